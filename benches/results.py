@@ -1,0 +1,122 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# results.py               Results table and plots of the typical benches
+# ==============================================================================
+
+import argparse
+import csv
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
+
+
+def figures(log):
+    values = {}
+    for line in log.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    return values
+
+
+def runs(bench):
+    base = ROOT / "build" / "signoff" / f"calring.sim.{bench}" / "spec" / bench
+    if not base.is_dir():
+        raise SystemExit(f"results: no runs of bench {bench} under {base}; run 'make' first")
+    found = sorted(path.parent for path in base.glob("*/command.log"))
+    if not found:
+        raise SystemExit(f"results: bench {bench} left no command.log under {base}")
+    return found
+
+
+def table(bench):
+    rows = []
+    for folder in runs(bench):
+        values = figures(folder / "command.log")
+        if not values:
+            raise SystemExit(f"results: {folder}/command.log holds no figures")
+        rows.append((folder.name, values))
+    names = sorted({name for _, values in rows for name in values})
+    print(f"\nBench {bench} (schematic, signoff sim at the typical corner)")
+    print(f"{'run':<28s}" + "".join(f"{name:>16s}" for name in names))
+    for where, values in rows:
+        print(f"{where:<28s}" + "".join(f"{values.get(name, float('nan')):>16.4g}" for name in names))
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Plots
+# ------------------------------------------------------------------------------
+
+def plot_bands(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = folder / "bands.csv"
+    with open(path) as handle:
+        rows = [row for row in csv.DictReader(handle)]
+    if len(rows) != 64:
+        raise SystemExit(f"results: {path} holds {len(rows)} codes, not 64")
+    code = [int(row["code"]) for row in rows]
+    figure, axes = plt.subplots(figsize=(6.0, 3.6), dpi=100)
+    for key, label in (("f_lo_mhz", "lowest fine"), ("f_mid_mhz", "centre"), ("f_hi_mhz", "highest fine")):
+        axes.plot(code, [float(row[key]) for row in rows], label=label)
+    axes.axhline(400, color="grey", lw=0.6, ls="--")
+    axes.axhline(800, color="grey", lw=0.6, ls="--")
+    axes.set_xlabel("centre code")
+    axes.set_ylabel("frequency (MHz)")
+    axes.set_title(f"Tuning curves, schematic, {folder.name}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_lock(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    data = np.loadtxt(folder / "lock_transient.csv", delimiter=",", skiprows=1, ndmin=2)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), dpi=100, sharex=True)
+    top.plot(data[:, 0] * 1e6, data[:, 1] * 1e9, ".-", ms=2, lw=0.8)
+    top.axhspan(-0.3, 0.3, color="green", alpha=0.15)
+    top.set_ylabel("phase error (ns)")
+    top.set_title(f"Lock transient, transistor loop, schematic, {folder.name}", fontsize=9)
+    top.grid(alpha=0.3)
+    bottom.plot(data[:, 0] * 1e6, data[:, 2], label="vint")
+    bottom.plot(data[:, 0] * 1e6, data[:, 3], label="vprop")
+    bottom.set_xlabel("time from loop start (us)")
+    bottom.set_ylabel("volts")
+    bottom.legend(fontsize=8)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the typical results and draw their plots.")
+    parser.add_argument("--plots", type=pathlib.Path)
+    args = parser.parse_args(argv)
+
+    table("osc")
+    lock_rows = table("lock")
+
+    if args.plots:
+        args.plots.mkdir(parents=True, exist_ok=True)
+        nominal = [folder for folder in runs("osc") if folder.name == "tt_temp_27_vdd_1.8"]
+        plot_bands(nominal[0] if nominal else runs("osc")[0], args.plots / "tuning_curves.png")
+        plot_lock(runs("lock")[0], args.plots / "lock_transient.png")
+        print(f"\nplots written to {args.plots}")
+    return 0 if lock_rows else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,121 @@
+.. ==============================================================================
+.. design_review.rst        Faults found in the plan and their cover
+.. ==============================================================================
+
+=====================
+calring design review
+=====================
+
+1 Method
+========
+
+The plan was read against the specification and its locked limits by reviewers
+who had no part in it. Each fault below was shown with a concrete failing case
+and its numbers recomputed, and the plan was then fixed. No limit was eased. The
+last column names the test or run that covers the fault. Where that test is not
+built yet, the column says so, and the part stands in signoff/pending.
+
+2 Faults
+========
+
+The following table holds every fault found, in the order it was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - DR1
+     - A DAC sized by its step (2 to 4.5 %) spans only 2.25 in current, which
+       reaches 1.8 to 2.5 in frequency. At a slope of 0.6 one corner already
+       misses 400 to 800 MHz, and the resistor corners alone move the bias by
+       about 30 %.
+     - high
+     - The DAC is sized by its current span, I(63)/I(0) of at least 4, from
+       the spread of frequency at a fixed code over corners, temperatures and
+       supplies.
+     - osc bench, every corner with both temperature and both supply ends;
+       it prints dac_span.
+   * - DR2
+     - A 0.8 MHz crossover was set against a 0.4 to 1.6 MHz bandwidth row,
+       but the closed-loop bandwidth is about 1.6 times the crossover, so the
+       row fails at a slope of 1.
+     - high
+     - The loop is sized on closed-loop bandwidth. Crossover 0.6 MHz at mid
+       slope, zero at 0.15 MHz, ripple pole at 6 MHz or more, gm·R_deg of at
+       least 5 at the lowest code.
+     - Model bench bandwidth and phase margin rows (not built yet). The
+       behavioural loop deck settles with these values at the typical corner.
+   * - DR3
+     - The ring's share of jitter needs better than -93 dBc/Hz at 1 MHz. At
+       the lowest crossover the total passes 15 ps.
+     - high
+     - Jitter budgeted at the lowest crossover through the closed-loop
+       transfers, with the ring at -98 dBc/Hz or better at 1 MHz.
+     - Model bench jitter row and the phase-noise print of the osc bench
+       (not built yet).
+   * - DR4
+     - With the ring free-running during the search, a 32-cycle count reads
+       the floor or the ceiling of 32·r at random, so a target midway between
+       codes gives about 30 % false calibration failures.
+     - high
+     - The divider restarts on the reference edge that opens each window, so
+       a count of 32 or more is an exact test. Verify over 64 cycles,
+       cal_fail only with the code pinned at 0 or 63, and a time-out from
+       tracking into failure.
+     - tests/test_search.py repeats the search with seeded start phases and
+       the target midway between codes. The time-out and the full sequencer
+       are not built yet.
+   * - DR5
+     - Exact counts over 16 cycles cannot see errors under 6.25 %, so a loop
+       slipping at 3 % keeps lock and ungated outputs.
+     - high
+     - Lock needs exact counts and 64 consecutive cycles without a wide PFD
+       pulse (over about 1 ns). Loss of lock is any inexact window or four
+       wide cycles in a row.
+     - Logic bench cases (not built yet). The pfd cell gives wide, and its
+       block bench measures the window.
+   * - DR6
+     - With no reference from power-up the sequencer never leaves OFF, so
+       the ring never runs and loss of reference is never seen. After a stop
+       the frozen reference domain keeps lock set.
+     - medium
+     - core_en comes from the register domain. Loss of reference resets the
+       reference domain, and a returning reference must earn lock again.
+     - Logic bench cases (not built yet).
+   * - DR7
+     - After a DIVN write only lock was cleared, so the first reads return a
+       stale cal_done. DIVN of 8 divides by 24, and post_sel of 3 has no
+       ratio.
+     - medium
+     - An accepted write sets busy and clears lock, cal_done and cal_fail at
+       once. DIVN under 16 and post_sel of 3 are refused with pslverr.
+     - Logic bench cases (not built yet).
+   * - DR8
+     - The transistor loop was estimated at 10 to 20 minutes a corner from
+       400 k steps, but truncation control at every edge gives 0.8 to 1.2 M
+       steps, so 25 to 70 minutes.
+     - medium
+     - CPU seconds per simulated microsecond are measured on the first loop
+       and recorded. A corner over 30 minutes uses the two-run substitute.
+     - lock bench prints cpu_s_per_us at every corner; README records it.
+   * - DR9
+     - A fixed 2 us before the N step leaves the lock check at 0 for
+       crossovers of 0.5 MHz or less, although the loop is healthy.
+     - medium
+     - The lock bench judges lock over the last ten reference cycles of a run
+       long enough for the slowest corner, and prints the settling time.
+     - lock bench prints settle_us. The N step is not built yet.
+   * - DR10
+     - Near mid-supply at ss, 1.71 V and 125 °C a converter pair has no room
+       for ±0.3 V, so the fine range below the band centre shrinks to -3 %.
+     - medium
+     - The references and the vint preset are placed where the input pair has
+       room over the whole range at ss, 1.71 V. The converter gain across the
+       range is a bench figure.
+     - osc bench prints gi_dev_pct, fine_lo_pct and fine_hi_pct at every
+       corner and extreme, including ss, 1.71 V, 125 °C.
