@@ -64,13 +64,15 @@ pending:
 # Block benches, one corner a run (CORNER=tt|ss|ff)
 # ------------------------------------------------------------------------------
 
-blocks: $(addprefix build/blocks/$(CORNER)/,$(addsuffix .log,$(BLOCK_BENCHES)))
+# Each run folder sits two levels below the root, so a deck reaches the cells
+# as ../../cells
+blocks: $(addprefix build/blocks-$(CORNER)-,$(addsuffix /run.log,$(BLOCK_BENCHES)))
 
-build/blocks/$(CORNER)/%.log: benches/blocks/%.spice cells/*.spice
-	mkdir -p $(@D)/$*
-	python3 benches/header.py $(CORNER) -o $(@D)/$*/header.spice
-	cp $< $(@D)/$*/deck.spice
-	cd $(@D)/$* && ngspice -b deck.spice > ../$*.log 2>&1 || { tail -20 ../$*.log; exit 1; }
+build/blocks-$(CORNER)-%/run.log: benches/blocks/%.spice cells/*.spice
+	mkdir -p $(@D)
+	python3 benches/header.py $(CORNER) -o $(@D)/header.spice
+	cp $< $(@D)/deck.spice
+	cd $(@D) && ngspice -b deck.spice > run.log 2>&1 || { tail -20 run.log; exit 1; }
 	grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' $@ || { echo "no figures in $@"; exit 1; }
 
 clean:

@@ -25,8 +25,12 @@ SKEW       = 2e-9
 LOCK_PS    = 300.0
 LOCK_PPM   = 500.0
 LOCK_CYCLES = 10
-SETTLE     = {"tt": 5.0e-6, "ss": 6.0e-6, "ff": 5.0e-6}
+PROBE_STOP = 100e-9
+SETTLE     = {"tt": 1.6e-6, "ss": 2.0e-6, "ff": 1.6e-6}
 STEPS_PER_CYCLE = 50
+REFBUF_DELAY = 0.4e-9
+DIVIDER    = str(ROOT / "cells" / "divider.spice")
+RING_KICK  = "v(xcore.xico.n0)=0"
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -36,9 +40,10 @@ DECK = """\
 * lock: calring core at N = {n}, code {code}, {skew_ns:g} ns phase error
 .include {header}
 .include {netlist}
-.include {root}/cells/divider.spice
-.include {root}/cells/calring_core.spice
+.include {divider}
+.include {core}
 
+* Supply with its package resistance
 * Supply with its package resistance
 Vdd       vdd_pin 0   {vdd}
 Rpkg      vdd_pin vdd 0.2
@@ -76,8 +81,11 @@ wrdata {wave} v(ref_clk) v(div_clk) v(xcore.vint) v(xcore.vprop) i(vdd)
 
 
 def logic_sources(vdd, code, n, release):
-    """Bench drivers for the control pins, each through 1 kohm."""
-    levels = {"core_en": 1, "div_rst": 0, "s0": 0, "s1": 0, "out_en": 1}
+    """Bench drivers for the control pins, each through 1 kohm.
+
+    vint is preset by an initial condition, so int_preset stays low.
+    """
+    levels = {"core_en": 1, "div_rst": 0, "s0": 0, "s1": 0, "out_en": 1, "int_preset": 0}
     for bit in range(6):
         levels[f"d{bit}"] = (code >> bit) & 1
         levels[f"n{bit}"] = (n >> bit) & 1
@@ -85,23 +93,23 @@ def logic_sources(vdd, code, n, release):
     for pin, level in levels.items():
         lines.append(f"V{pin:<10s} {pin}_drv 0 {vdd * level:g}")
         lines.append(f"R{pin:<10s} {pin}_drv {pin} 1k")
-    lines.append(f"Vint_preset int_preset_drv 0 pwl(0 {vdd:g} {release:.4e} {vdd:g} "
-                 f"{release + 100e-12:.4e} 0)")
-    lines.append("Rint_preset int_preset_drv int_preset 1k")
     lines.append(f"Vpump_en    pump_en_drv 0 pwl(0 0 {release:.4e} 0 "
                  f"{release + 100e-12:.4e} {vdd:g})")
     lines.append("Rpump_en    pump_en_drv pump_en 1k")
     return "\n".join(lines)
 
 
-def write_deck(path, env, code, n, f_osc, ref_delay, release, tstop, wave):
+def write_deck(path, env, code, f_osc, vint, ref_delay, release, tstop, wave):
+    """Loop deck from a settled operating point, vint preset and the ring kicked."""
     period = 1.0 / F_REF
     tmax = 1.0 / (f_osc * STEPS_PER_CYCLE)
+    preset = f".ic v(xcore.vint)={vint:.5f} {env.get('kick', RING_KICK)}"
     text = DECK.format(
-        n=n, code=code, skew_ns=SKEW * 1e9, header=env["header"], netlist=env["netlist"],
-        root=ROOT, vdd=env["vdd"], ref_delay=f"{ref_delay:.5e}", ref_high=f"{period / 2 - 200e-12:.5e}",
-        ref_period=f"{period:.5e}", logic=logic_sources(env["vdd"], code, n, release),
-        ic=osc.RING_KICK, tstep=f"{tmax:.3e}", tstop=f"{tstop:.5e}", tmax=f"{tmax:.3e}", wave=wave)
+        n=N_LOCK, code=code, skew_ns=SKEW * 1e9, header=env["header"], netlist=env["netlist"],
+        divider=DIVIDER, core=ROOT / "cells" / "calring_core.spice", vdd=env["vdd"],
+        ref_delay=f"{ref_delay:.5e}", ref_high=f"{period / 2 - 200e-12:.5e}",
+        ref_period=f"{period:.5e}", logic=logic_sources(env["vdd"], code, N_LOCK, release),
+        ic=preset, tstep=f"{tmax:.3e}", tstop=f"{tstop:.5e}", tmax=f"{tmax:.3e}", wave=wave)
     path.write_text(text)
 
 
@@ -167,6 +175,58 @@ def lock_figures(wave, vdd, start):
 # Bench
 # ------------------------------------------------------------------------------
 
+def run_loop(work, env, code, f_osc, vint, settle):
+    """Place the first compared edges, run the whole loop and judge lock."""
+    work.mkdir(parents=True, exist_ok=True)
+
+    # Pre-run with the detector held off, to find the divider's edges
+    deck = work / "probe.spice"
+    write_deck(deck, env, code, f_osc, vint, 1.0, PROBE_STOP, PROBE_STOP, "probe.dat")
+    run_ngspice(deck, work / "probe.log")
+    data = measure.read_wrdata(work / "probe.dat")
+    div_edges = measure.edges(data["time"], data["v(div_clk)"], env["vdd"] / 2)
+    div_edges = div_edges[div_edges > PROBE_STOP - 1.5 / F_REF]
+    if len(div_edges) == 0:
+        raise SystemExit("lock: the divider gave no edge in the pre-run")
+    target = div_edges[0]
+    ref_delay = target - SKEW - REFBUF_DELAY
+    ref_delay -= np.floor(ref_delay * F_REF) / F_REF
+    release = target - 10e-9
+    start = target - 5e-9
+
+    # Whole loop
+    tstop = start + settle
+    deck = work / "lock.spice"
+    write_deck(deck, env, code, f_osc, vint, ref_delay, release, tstop, "lock.dat")
+    cpu = run_ngspice(deck, work / "lock.log")
+    figures, table = lock_figures(work / "lock.dat", env["vdd"], start)
+    np.savetxt(work / "lock_transient.csv", table, delimiter=",",
+               header="time_s,phase_error_s,vint_v,vprop_v", comments="")
+    figures["cpu_s_per_us"] = cpu / (tstop * 1e6)
+    return figures
+
+
+def vint_preset(f_lo, f_mid, f_hi, target, vrefi):
+    """vint that puts the band on the target, from its three fine settings.
+
+    The band is taken as a parabola through the fine settings at vrefi - 0.35,
+    vrefi and vrefi + 0.35 V, and the root nearest the centre is used.
+    """
+    step = osc.FINE["hi"]
+    a = (f_hi + f_lo - 2 * f_mid) / (2 * step * step)
+    b = (f_hi - f_lo) / (2 * step)
+    c = f_mid - target
+    if abs(a) < 1e-12 * abs(b):
+        roots = [-c / b]
+    else:
+        roots = [root.real for root in np.roots([a, b, c]) if abs(root.imag) < 1e-12]
+    roots = [root for root in roots if -step <= root <= step]
+    if not roots:
+        raise measure.MeasureError(f"target {target:.2f} MHz is outside the band "
+                                   f"{f_lo:.2f} to {f_hi:.2f} MHz")
+    return vrefi + min(roots, key=abs)
+
+
 def main():
     env = {
         "header": os.environ["SIGNOFF_HEADER"],
@@ -177,47 +237,29 @@ def main():
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
     # Band table and search at this corner
-    bands = osc.measure_bands(work / "bands", env["header"], env["netlist"], env["vdd"])
+    bands = work / "bands"
+    bands.mkdir(parents=True, exist_ok=True)
+    table, results = osc.band_table(env["header"], env["netlist"], str(bands), env["vdd"])
     bands_file = work / "bands.txt"
-    bands_file.write_text("".join(f"{code} {f_mid / 1e6:.4f}\n" for code, f_mid in bands))
+    bands_file.write_text("".join(f"{code} {row[1]:.4f}\n" for code, row in enumerate(table)))
     found = search.run_search(str(bands_file), N_LOCK, 1, str(work / "search"))
     code = int(found["code"])
-    f_osc = dict(bands)[code]
+
+    # Preset at the band's own target setting
+    target = N_LOCK * F_REF / 1e6
+    f_lo, f_mid, f_hi = table[code]
+    vint = vint_preset(f_lo, f_mid, f_hi, target, results[(code, "mid")]["vrefi"])
     print(f"code = {code}")
-    print(f"band_mhz = {f_osc / 1e6:.2f}")
+    print(f"band_mhz = {f_mid:.2f}")
+    print(f"vint_preset_v = {vint:.4f}")
 
-    # Pre-run to place the first compared edges
-    probe_stop = 260e-9
-    deck = work / "probe.spice"
-    write_deck(deck, env, code, N_LOCK, f_osc, 1.0, probe_stop, probe_stop, "probe.dat")
-    run_ngspice(deck, work / "probe.log")
-    data = measure.read_wrdata(work / "probe.dat")
-    div_edges = measure.edges(data["time"], data["v(div_clk)"], env["vdd"] / 2)
-    div_edges = div_edges[div_edges > 150e-9]
-    if len(div_edges) == 0:
-        raise SystemExit("lock: the divider gave no edge in the pre-run")
-    target = div_edges[0]
-    ref_delay = target - SKEW - 0.4e-9
-    ref_delay -= np.floor(ref_delay * F_REF) / F_REF
-    release = target - 10e-9
-    start = target - 5e-9
-
-    # Whole loop
-    tstop = start + SETTLE.get(env["corner"], 6e-6)
-    deck = work / "lock.spice"
-    write_deck(deck, env, code, N_LOCK, f_osc, ref_delay, release, tstop, "lock.dat")
-    cpu = run_ngspice(deck, work / "lock.log")
-    figures, table = lock_figures(work / "lock.dat", env["vdd"], start)
-    np.savetxt(work / "lock_transient.csv", table, delimiter=",",
-               header="time_s,phase_error_s,vint_v,vprop_v", comments="")
-
+    figures = run_loop(work, env, code, target * 1e6, vint, SETTLE.get(env["corner"], 2e-6))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    print(f"cpu_s_per_us = {cpu / (tstop * 1e6):.4g}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, search.SearchError, osc.BenchError) as error:
         raise SystemExit(f"lock: {error}")

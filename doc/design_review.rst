@@ -119,3 +119,79 @@ The following table holds every fault found, in the order it was found.
        range is a bench figure.
      - osc bench prints gi_dev_pct, fine_lo_pct and fine_hi_pct at every
        corner and extreme, including ss, 1.71 V, 125 °C.
+
+3 Faults in the refined plan
+============================
+
+The first loop refined the plan: an edge-triggered divider restart, two
+separate references with push-pull converters, the loop values R_P = 20 kΩ,
+C_r = 1.2 pF, G_p = 0.30 mS, I_I = I_c/192, G_i = 0.70 mS and C_I = 20 pF, the
+search rule that ends below the target, and the transistor lock bench. These
+changes were reviewed in the same way, with short ngspice runs where a number
+needed one. The following table holds what that review showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - CR1
+     - In lock the divider edge sits within the static error of the
+       reference edge, so a window end read on the rising reference edge
+       samples the Gray counter as it changes. A healthy loop then reads 31
+       or 33 and loses lock. During the search, a restart latency of c ring
+       cycles moves the decision threshold by c/(32·N).
+     - high
+     - The lock detector's windows are read on the falling reference edge,
+       20 ns from any locked divider edge. The divider's restart latency is a
+       fixed two ring cycles, so the search threshold is biased by at most
+       0.4 % (N = 16), which the symmetric fine range absorbs.
+     - Lock detector not built yet (logic in signoff/pending, with a case of
+       divider edges jittering either side of the reference).
+       tests/test_search.py keeps every code 0.5 % from the target.
+   * - CR2
+     - With the references at 0.9 V, a degenerated NMOS pair driven to
+       vref - 0.35 V has its tail in triode (source node at 10 to 30 mV), and
+       the gain falls to 1.5 % of its centre value at ss, -40 °C.
+     - high
+     - References and converter input stage placed so the pair keeps its
+       tail in saturation over the whole fine range at every corner and both
+       temperature ends.
+     - osc bench prints gi_dev_pct, fine_lo_pct and fine_hi_pct at every
+       corner and extreme; benches/blocks/v2i_tb.spice sweeps the input.
+   * - CR3
+     - Released from a reference-domain flop, pump_en arrives one
+       clock-to-q after the reference edge that should be compared, so the
+       PFD sees only the divider edge and pumps down for 38 ns.
+     - medium
+     - The lock bench releases the preset and the PFD 10 ns before the first
+       compared edge. The sequencer must release them on the falling
+       reference edge.
+     - lock bench prints error_first_ps. Sequencer not built yet.
+   * - CR4
+     - The lock bench ends before the step to N = 31, so model agreement has
+       no transistor run, and with the step the ss run would take about
+       10 µs at 235 s/µs (39 minutes).
+     - medium
+     - The N step comes with the model. Corners over 30 minutes use the
+       two-run substitute. The CPU rate is measured and recorded.
+     - lock bench prints cpu_s_per_us. model_agreement and two-run stand in
+       signoff/pending.
+   * - CR5
+     - 0.70 mS × 0.35 V is 9.8 % of a 2.5 mA top-band current, which moves
+       the frequency by only 5.9 to 7.8 % for slopes of 0.6 to 0.8, short of
+       ±8 %.
+     - low
+     - Converter gain and C_I scaled together from the measured slope, so
+       the zero stays at 0.15 MHz.
+     - osc bench prints fine_lo_pct and fine_hi_pct at every corner.
+   * - CR6
+     - A converter that swings ±0.245 mA with a push-pull output draws about
+       1.3 mW, over the 1 mW share of pumps and converters.
+     - low
+     - Share raised to 2 mW; the total stays under 28 mW.
+     - lock bench power row at tt.

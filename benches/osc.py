@@ -1,0 +1,354 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# osc.py                   Oscillator bench: bands, fine range, converter gain
+# ==============================================================================
+
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from calring.measure import MeasureError, edges, frequency, read_wrdata  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+CODES = range(64)
+FINE = {"lo": -0.35, "mid": 0.0, "hi": 0.35}    # vint - vrefi, V
+SKELETON = (16, 32, 48)
+STEPS_PER_CYCLE = 50
+SKIPPED_EDGES = 1                               # start-up cycle left out
+COUNTED_EDGES = 5
+SPREAD = 0.10                                   # allowed period spread in a window
+MARGIN = 0.06                                   # on interpolated frequencies
+ATTEMPTS = 3                                    # per operating point
+
+# First guesses of the end codes, MHz. A guess that misses costs one more pass.
+PROBE = {(0, "lo"): (60, 350), (0, "mid"): (120, 500), (0, "hi"): (200, 700),
+         (63, "lo"): (600, 1500), (63, "mid"): (650, 1600), (63, "hi"): (700, 1700)}
+
+GAIN_STEP = 0.005                               # V, converter sweep
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    header, netlist, folder = (os.path.abspath(os.environ[name]) for name in names)
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise BenchError(f"{path} not found")
+    os.makedirs(folder, exist_ok=True)
+
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        with open(header) as handle:
+            found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", handle.read(), re.M)
+        if not found:
+            raise BenchError("supply not given by SIGNOFF_VDD or the header")
+        vdd = found.group(1)
+    return header, netlist, folder, float(vdd)
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def circuit(header, netlist, vdd):
+    return f"""\
+.include {header}
+.include {netlist}
+
+* Supplies, with the oscillator on its own source for its power
+Vdd    vdd     0  {vdd}
+Vico   vdd_ico 0  {vdd}
+
+* Blocks as joined in the loop
+Xbias  en ib_ico ib_vp ib_vi vrefp vrefi vdd 0                    bias
+Xvp    en vprop vrefp ib_vp vring vdd 0                           v2i_p
+Xvi    en vint vrefi ib_vi vring vdd 0                            v2i_i
+Xico   en d0 d1 d2 d3 d4 d5 ib_ico irp iri vring clk vdd_ico 0    ico
+
+* Proportional input held at vrefp through R_P
+XRp    vprop vrefp 0  sky130_fd_pr__res_high_po  w=1 l=60
+
+* Integral input at vrefi plus the fine setting
+Efine  vcopy 0 vrefi 0 1
+Vfine  vset vcopy dc 0
+Rfine  vset vint 1k
+
+* Pump input diodes as loads of the replica outputs
+Virp   irp irp_d dc 0
+XMirp  irp_d irp_d 0 0  sky130_fd_pr__nfet_01v8  w=8 l=2 m=4  ad=2.32 as=2.32 pd=16.6 ps=16.6
+Viri   iri iri_d dc 0
+XMiri  iri_d iri_d 0 0  sky130_fd_pr__nfet_01v8  w=4 l=2 m=3  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Estimated load of the divider's first cell, postdiv and output gate
+Cclk   clk 0 40f
+
+* Enable and code through source resistance
+Ven    en_s 0 {vdd}
+Ren    en_s en 1k
+""" + "".join(f"Vd{bit}    d{bit}_s 0 dc 0\nRd{bit}    d{bit}_s d{bit} 1k\n" for bit in range(6))
+
+
+def tran_deck(title, body, runs, vdd):
+    lines = [title, body, ".ic v(xico.n0)=0", ".option method=trap klu", "",
+             ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for run in runs:
+        for bit in range(6):
+            lines.append(f"alter Vd{bit} dc={vdd if (run['code'] >> bit) & 1 else 0}")
+        lines.append(f"alter Vfine dc={FINE[run['fine']]}")
+        lines.append(f"tran {run['tmax']:.4g} {run['tstop']:.4g} 0 {run['tmax']:.4g}")
+        lines.append(f"wrdata {run['file']} v(clk) v(vring) v(vrefi) i(virp) i(vico)")
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def gain_deck(header, netlist, vdd, vring, file):
+    return f"""\
+osc bench: integral converter gain over the fine range
+.include {header}
+.include {netlist}
+
+Vdd    vdd 0 {vdd}
+Xbias  en ib_ico ib_vp ib_vi vrefp vrefi vdd 0   bias
+Xvp    en vprop vrefp ib_vp out vdd 0           v2i_p
+Xvi    en vint vrefi ib_vi out vdd 0            v2i_i
+XRp    vprop vrefp 0  sky130_fd_pr__res_high_po  w=1 l=60
+
+* Reference diode of the oscillator's DAC
+XMref  ib_ico ib_ico vdd vdd  sky130_fd_pr__pfet_01v8  w=0.5 l=0.5 m=46  ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Output held at the running vring of the middle band
+Vhold  out 0 {vring:.4f}
+
+Efine  vcopy 0 vrefi 0 1
+Vfine  vset vcopy dc 0
+Rfine  vset vint 1k
+
+Ven    en_s 0 {vdd}
+Ren    en_s en 1k
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc Vfine -0.36 0.36 {GAIN_STEP}
+wrdata {file} i(vhold)
+.endc
+
+.end
+"""
+
+
+def simulate(folder, name, text, outputs):
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    for path in outputs:
+        if os.path.exists(path):
+            os.remove(path)
+    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    with open(log, errors="replace") as handle:
+        text = handle.read()
+    trouble = re.search(r"^.*(error|timestep too small|singular matrix|aborted).*$", text,
+                        re.I | re.M)
+    if result.returncode != 0 or trouble:
+        detail = trouble.group(0).strip() if trouble else result.stderr.strip()[-300:]
+        raise BenchError(f"ngspice failed on {name}.sp: {detail or 'exit ' + str(result.returncode)}")
+    for path in outputs:
+        if not os.path.isfile(path):
+            raise BenchError(f"{name}.sp wrote no {os.path.basename(path)}")
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+def plan(point, lower, upper, skip, folder):
+    code, fine = point
+    return {"code": code, "fine": fine, "lower": lower, "upper": upper, "skip": skip,
+            "tmax": 1.0 / (STEPS_PER_CYCLE * upper * 1e6),
+            "tstop": (skip + COUNTED_EDGES + 0.5) / (lower * 1e6),
+            "file": os.path.join(folder, f"wave_{code:02d}_{fine}.txt")}
+
+
+def evaluate(run, vdd):
+    """Frequency, mean replica current and mean supply power of one run.
+
+    Returns None with a new plan when the window or the time step did not fit.
+    """
+    wave = read_wrdata(run["file"], ["v(clk)", "v(vring)", "v(vrefi)", "i(virp)", "i(vico)"])
+    time, clk = wave["time"], wave["v(clk)"]
+    rising = edges(time, clk, vdd / 2, "rise")
+    skip = run["skip"]
+    if len(rising) < skip + COUNTED_EDGES:
+        if len(rising) >= 2:
+            guess = 1e-6 / np.max(np.diff(rising))
+        else:
+            guess = run["lower"] / 3
+        return None, (min(run["lower"] / 1.5, 0.8 * guess), run["upper"], skip)
+
+    # An uneven window is a ring still settling or a restorer adding edges, so
+    # it is run again longer and never averaged into a frequency.
+    start = rising[skip]
+    cycles = np.diff(rising[skip:])
+    if np.ptp(cycles) > SPREAD * np.mean(cycles):
+        return None, (run["lower"] / 2, run["upper"], 2 * skip + 2)
+
+    hertz = frequency(time, clk, vdd / 2, start=start)
+    mhz = hertz / 1e6
+    if mhz > run["upper"]:
+        return None, (run["lower"], 1.2 * mhz, skip)
+
+    stop = rising[-1]
+    span = (time >= start) & (time <= stop)
+    mean = {}
+    for name in ("v(vring)", "v(vrefi)", "i(virp)", "i(vico)"):
+        value = wave[name][span]
+        mean[name] = np.sum((value[1:] + value[:-1]) * np.diff(time[span])) / 2 / (stop - start)
+    return {"f": mhz, "vring": mean["v(vring)"], "vrefi": mean["v(vrefi)"], "irp": mean["i(virp)"],
+            "power": -vdd * mean["i(vico)"]}, None
+
+
+def measure(points, bounds, folder, vdd, body, results, label):
+    pending = {point: (*bounds[point], SKIPPED_EDGES) for point in points}
+    for attempt in range(1, ATTEMPTS + 1):
+        if not pending:
+            return
+        runs = [plan(point, *pending[point], folder) for point in sorted(pending)]
+        name = f"osc_{label}_{attempt}"
+        simulate(folder, name,
+                 tran_deck(f"osc bench: ico bands, {label} pass {attempt}", body, runs, vdd),
+                 [run["file"] for run in runs])
+        retry = {}
+        for run in runs:
+            point = (run["code"], run["fine"])
+            value, again = evaluate(run, vdd)
+            if value is None:
+                retry[point] = again
+            else:
+                results[point] = value
+        pending = retry
+    if pending:
+        missing = ", ".join(f"code {code} {fine}" for code, fine in sorted(pending))
+        raise MeasureError(f"no steady clock after {ATTEMPTS} attempts at {missing}")
+
+
+def interpolated(results, fine, codes, known):
+    """Frequencies expected at codes from the measured codes of one fine setting."""
+    known = sorted(known)
+    curve = PchipInterpolator(known, np.log([results[(code, fine)]["f"] for code in known]))
+    return np.exp(curve(codes))
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def converter_gain(folder, header, netlist, vdd, vring):
+    file = os.path.join(folder, "gain.txt")
+    simulate(folder, "osc_gain", gain_deck(header, netlist, vdd, vring, file), [file])
+    with open(file) as handle:
+        names = handle.readline().split()
+        table = np.loadtxt(handle, ndmin=2)
+    if names[:2] != ["v-sweep", "i(vhold)"] or table.shape[0] < 10 or table.shape[1] < 2:
+        raise MeasureError(f"{file}: unexpected converter sweep ({' '.join(names)})")
+    offset, current = table[:, 0], table[:, 1]
+    slope = np.gradient(current, offset)
+    inside = np.abs(offset) <= 0.35 + 1e-9
+    centre = float(np.interp(0.0, offset, slope))
+    if not centre > 0:
+        raise MeasureError(f"converter gain at the centre is {centre:.3g} S")
+    deviation = float(np.max(np.abs(slope[inside] / centre - 1.0)))
+    return centre * 1e3, deviation * 100
+
+
+def band_table(header, netlist, folder, vdd):
+    """Frequencies of every code at its three fine settings, in MHz."""
+    body = circuit(header, netlist, vdd)
+    results = {}
+
+    # End codes from wide first guesses
+    measure(list(PROBE), PROBE, folder, vdd, body, results, "ends")
+
+    # Every eighth code, bounded by the end codes
+    known = [0, 63]
+    bounds = {}
+    for code in SKELETON:
+        for fine in FINE:
+            chord, bow = interpolated(results, fine, code, known)
+            bounds[(code, fine)] = ((1 - 2 * MARGIN) * chord, (1 + MARGIN) * bow)
+    measure(list(bounds), bounds, folder, vdd, body, results, "skeleton")
+
+    # The remaining codes, interpolated tightly
+    known = [0, *SKELETON, 63]
+    bounds = {}
+    for code in CODES:
+        if code in known:
+            continue
+        for fine in FINE:
+            chord, bow = interpolated(results, fine, code, known)
+            bounds[(code, fine)] = ((1 - MARGIN) * chord, (1 + MARGIN) * bow)
+    measure(list(bounds), bounds, folder, vdd, body, results, "bands")
+
+    table = np.array([[results[(code, fine)]["f"] for fine in FINE] for code in CODES])
+    with open(os.path.join(folder, "bands.csv"), "w") as handle:
+        handle.write("code,f_lo_mhz,f_mid_mhz,f_hi_mhz\n")
+        for code in CODES:
+            handle.write(f"{code},{table[code, 0]:.3f},{table[code, 1]:.3f},{table[code, 2]:.3f}\n")
+    return table, results
+
+
+def main():
+    header, netlist, folder, vdd = environment()
+    table, results = band_table(header, netlist, folder, vdd)
+    low, middle, high = table[:, 0], table[:, 1], table[:, 2]
+
+    width = high - low
+    if np.any(width <= 0):
+        raise MeasureError("a band has no width: the fine setting does not move f")
+    overlap = (high[:-1] - low[1:]) / width[:-1] * 100
+
+    gain, deviation = converter_gain(folder, header, netlist, vdd, results[(32, "mid")]["vring"])
+    figures = {
+        "fmin_mhz": low[0],
+        "fmax_mhz": high[63],
+        "overlap_pct": np.min(overlap),
+        "dac_span": results[(63, "mid")]["irp"] / results[(0, "mid")]["irp"],
+        "gi_ms": gain,
+        "gi_dev_pct": deviation,
+        "fine_lo_pct": np.min((middle - low) / middle) * 100,
+        "fine_hi_pct": np.min((high - middle) / middle) * 100,
+        "ring_mw": results[(63, "mid")]["power"] * 1e3,
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
+        print(f"osc.py: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,169 @@
+* ==============================================================================
+* ico.spice                Banded ring oscillator with centre-current DAC
+* ==============================================================================
+
+* ------------------------------------------------------------------------------
+* Gates
+* ------------------------------------------------------------------------------
+
+.subckt ico_inv a y vdd vss wn=0.5 wp=1.0
+XMP  y a vdd vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMN  y a vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ico_inv
+
+.subckt ico_nand2 a b y vdd vss wn=1.0 wp=1.0
+XMPA  y  a vdd vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB  y  b vdd vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMNA  y  a s1  vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB  s1 b vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ico_nand2
+
+* ------------------------------------------------------------------------------
+* Ring stage
+* ------------------------------------------------------------------------------
+* L is held at 0.15 um. At 0.2 um the top band loses about 20 % at ss, -40 C,
+* 1.71 V and vring rises to 1.4 V, where the DAC leaves saturation. Widths of
+* 40 and 80 um per stage set about 1 GHz at 2 mA with vring under 1.25 V. The
+* PMOS sits in its own well on vring to avoid body effect.
+
+.subckt ico_stage a y vring vss
+XMP  y a vring vring  sky130_fd_pr__pfet_01v8  w=10  l=0.15  m=8  ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMN  y a vss   vss    sky130_fd_pr__nfet_01v8  w=5   l=0.15  m=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* Estimated wire load of the stage output
+Cwire y vss 10f
+.ends ico_stage
+
+* ------------------------------------------------------------------------------
+* Restorer front end
+* ------------------------------------------------------------------------------
+* The ring swing (0 to vring) is coupled onto an inverter biased at its own
+* trip point, so the restored edge does not depend on vring. Every ring node
+* carries one front end, so the stage loads are equal.
+
+.subckt ico_front ring y vtrip vhead vdd vss
+XC   ring a  sky130_fd_pr__cap_mim_m3_1  w=5 l=5
+* 30 kohm with 56 fF puts the coupling corner near 95 MHz, below the lowest band
+XR   a vtrip vss  sky130_fd_pr__res_high_po  w=0.35 l=30
+* Small inverter keeps the load on each ring node near 5 fF
+XMP  y a vhead vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN  y a vss   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.15 as=0.15 pd=1.58 ps=1.58
+.ends ico_front
+
+* ------------------------------------------------------------------------------
+* Oscillator
+* ------------------------------------------------------------------------------
+
+.subckt ico en d0 d1 d2 d3 d4 d5 ib irp iri vring clk vdd vss
+
+* Enable and code inverters
+Xen   en enb vdd vss  ico_inv
+Xb0   d0 db0 vdd vss  ico_inv
+Xb1   d1 db1 vdd vss  ico_inv
+Xb2   d2 db2 vdd vss  ico_inv
+Xb3   d3 db3 vdd vss  ico_inv  wn=1.0 wp=2.0
+Xb4   d4 db4 vdd vss  ico_inv  wn=1.0 wp=2.0
+Xb5   d5 db5 vdd vss  ico_inv  wn=2.0 wp=4.0
+
+* ------------------------------------------------------------------------------
+* Centre-current DAC
+* ------------------------------------------------------------------------------
+* One unit is w=0.5 l=0.5 at 0.43 uA (20 uA over 46 units). The main DAC has 64
+* units for each unit of the iri replica, so I_lsb = 27.8 uA and the minimum
+* current of 832 units is 0.36 mA, giving I_c(63)/I_c(0) = 5.8. I_c(63) stays
+* near 2.1 mA so the integral converter still moves the top band by 8 %.
+
+* Reference diode, pulled to vdd while disabled
+XMD    ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=46    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMoff  ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* Minimum current
+XMM    vring  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=832   ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Binary-weighted units, switched at the drain so the large gate line never
+* moves when the code changes. Switch widths follow the bit weight to hold
+* each drop near 40 mV.
+XM0    s0  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM1    s1  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=128   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM2    s2  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=256   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM3    s3  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=512   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM4    s4  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1024  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM5    s5  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2048  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XS0    vring  db0  s0  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XS1    vring  db1  s1  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58  ps=4.58
+XS2    vring  db2  s2  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58  ps=8.58
+XS3    vring  db3  s3  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4    vring  db4  s4  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS5    vring  db5  s5  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ------------------------------------------------------------------------------
+* Pump replicas
+* ------------------------------------------------------------------------------
+* irp carries I_c/32 and iri I_c/64 from the same units and code. The pump
+* diodes sit at 0.5 to 1.0 V, so these switches have room for a larger drop.
+
+XRPM   irp   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=26    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP0   rp0   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP1   rp1   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP2   rp2   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP3   rp3   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP4   rp4   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP5   rp5   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSP0   irp  db0  rp0  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP1   irp  db1  rp1  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP2   irp  db2  rp2  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3   irp  db3  rp3  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP4   irp  db4  rp4  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSP5   irp  db5  rp5  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+XRIM   iri   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=13    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI0   ri0   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI1   ri1   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI2   ri2   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI3   ri3   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI4   ri4   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI5   ri5   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XSI0   iri  db0  ri0  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI1   iri  db1  ri1  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI2   iri  db2  ri2  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI3   iri  db3  ri3  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI4   iri  db4  ri4  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSI5   iri  db5  ri5  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Ring
+* ------------------------------------------------------------------------------
+
+Xr0   n0 n1 vring vss  ico_stage
+Xr1   n1 n2 vring vss  ico_stage
+Xr2   n2 n3 vring vss  ico_stage
+Xr3   n3 n4 vring vss  ico_stage
+Xr4   n4 n0 vring vss  ico_stage
+
+* Holds vring low while disabled, so the ring stops
+XMstop  vring  enb  vss  vss  sky130_fd_pr__nfet_01v8  w=2  l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Level restorer
+* ------------------------------------------------------------------------------
+
+* Shared header and trip-point replica, both off while disabled
+XMhead  vhead  enb    vdd    vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMtp    vtrip  vtrip  vhead  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.29 pd=2.58  ps=2.58
+XMtn    vtrip  vtrip  vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.15 as=0.15 pd=1.58  ps=1.58
+XMtoff  vtrip  enb    vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.15 as=0.15 pd=1.58  ps=1.58
+XCtrip  vtrip  vss    sky130_fd_pr__cap_mim_m3_1  w=10 l=10
+
+Xf0   n0 b0 vtrip vhead vdd vss  ico_front
+Xf1   n1 b1 vtrip vhead vdd vss  ico_front
+Xf2   n2 b2 vtrip vhead vdd vss  ico_front
+Xf3   n3 b3 vtrip vhead vdd vss  ico_front
+Xf4   n4 b4 vtrip vhead vdd vss  ico_front
+
+* Output gate and buffer, clk low while disabled. Only b0 drives a gate, which
+* adds well under 1 fF to its ring node through the front-end inverter. The
+* 2/4 um buffer gives 120 to 180 ps edges into the 40 fF clock load.
+Xgate  b0 en c0 vdd vss  ico_nand2
+Xout   c0 clk vdd vss    ico_inv  wn=2.0 wp=4.0
+
+.ends ico

@@ -1,0 +1,84 @@
+* ==============================================================================
+* pump_i.spice             Integral charge pump with C_I and preset
+* ==============================================================================
+
+.subckt pump_i en up upb dn dnb iri preset vref vint vdd vss
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+XMEP  enb   en     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMEN  enb   en     vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Gate lines are cut from the input diode and parked off while disabled
+XMG1  gn    en     iri   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG2  gn    enb    iri   vdd  sky130_fd_pr__pfet_01v8  w=1.0   l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMG3  gn    enb    vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMG4  gp    en     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Current mirrors
+* ------------------------------------------------------------------------------
+* Three input units against one output unit give I_I = I(iri)/3. Units of
+* 4/2 hold 0.2 V of overdrive or less up to 13 uA.
+XMND  iri   iri    vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=3
+XMNS  nsink gn     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNR  nrep  gn     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PMOS 20/2 keeps 0.25 V overdrive or less at 13 uA
+XMPD  pdio  gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
+XMPS  psrc  gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
+
+* ------------------------------------------------------------------------------
+* Cascodes
+* ------------------------------------------------------------------------------
+* NMOS gates at vref and PMOS gates at the NMOS diode voltage, as in pump_p
+XMNC  nsw   vref   nsink vss  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNQ  gp    vref   nrep  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPC  psw   gn     psrc  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.0   l=0.35  ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMPQ  gp    gn     pdio  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.0   l=0.35  ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ------------------------------------------------------------------------------
+* Steering switches
+* ------------------------------------------------------------------------------
+* Minimum switches, because their injected charge sets the static phase error
+* at the lowest code
+XMSU  vint  upb    psw   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSV  dump  up     psw   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSD  vint  dn     nsw   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSE  dump  dnb    nsw   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Dump follower
+* ------------------------------------------------------------------------------
+* The idle current goes to a node that follows vint, so the switched nodes
+* share no charge with C_I and the open switches see no drain-source voltage.
+* The tail carries 2 I_I so the follower can hold the node while only one
+* side is switched out.
+* The tail gate is fed through 100 kohm because the tail drops into triode
+* at the bottom of the range and would otherwise kick the mirror gate line.
+XRT   gn    gt     vss   sky130_fd_pr__res_high_po_0p35  l=110.0
+XMOT  tail  gt     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2
+XMO1  omir  vint   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMO2  dump  dump   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMO3  omir  omir   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4  dump  omir   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 0.25 pF holds the node through the switching edges
+XCD   dump  vss          sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
+
+* ------------------------------------------------------------------------------
+* Preset switch
+* ------------------------------------------------------------------------------
+XMPB  presetb preset vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.15  ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMNB  presetb preset vss vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Both halves are held 0.5 V or more beyond cut-off when open, so only
+* junction leakage is left, about 10 pA at 125 C (0.2 ps at the lowest code).
+XMTN  vint  preset  vref  vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.5   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTP  vint  presetb vref  vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.5   ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* ------------------------------------------------------------------------------
+* Integrating capacitor
+* ------------------------------------------------------------------------------
+* C_I of 20 pF as sixteen 1.25 pF plates
+XCI   vint  vss          sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  m=16
+
+.ends pump_i
