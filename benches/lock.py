@@ -19,18 +19,18 @@ from calring import measure          # noqa: E402
 import osc                           # noqa: E402
 import search                        # noqa: E402
 
-F_REF      = 25e6
-N_LOCK     = 32
-SKEW       = 2e-9
-LOCK_PS    = 300.0
-LOCK_PPM   = 500.0
-LOCK_CYCLES = 10
-PROBE_STOP = 100e-9
-SETTLE     = {"tt": 1.6e-6, "ss": 2.0e-6, "ff": 1.6e-6}
+F_REF           = 25e6
+N_LOCK          = 32
+SKEW            = 2e-9
+LOCK_PS         = 300.0
+LOCK_PPM        = 500.0
+LOCK_CYCLES     = 10
+PROBE_STOP      = 100e-9
+SETTLE          = {"tt": 2.4e-6, "ss": 2.8e-6, "ff": 2.4e-6}
 STEPS_PER_CYCLE = 50
-REFBUF_DELAY = 0.4e-9
-DIVIDER    = str(ROOT / "cells" / "divider.spice")
-RING_KICK  = "v(xcore.xico.n0)=0"
+REFBUF_DELAY    = 0.4e-9
+DIVIDER         = str(ROOT / "cells" / "divider.spice")
+RING_KICK       = "v(xcore.xico.n0)=0"
 
 # ------------------------------------------------------------------------------
 # Deck
@@ -43,7 +43,6 @@ DECK = """\
 .include {divider}
 .include {core}
 
-* Supply with its package resistance
 * Supply with its package resistance
 Vdd       vdd_pin 0   {vdd}
 Rpkg      vdd_pin vdd 0.2
@@ -138,7 +137,8 @@ def lock_figures(wave, vdd, start):
     ref_edges = measure.edges(time, data["v(ref_clk)"], level)
     div_edges = measure.edges(time, data["v(div_clk)"], level)
     ref_edges = ref_edges[ref_edges > start]
-    div_edges = div_edges[div_edges > start - 0.5 / F_REF]
+    # One divider edge before the start, so the first reference edge is paired
+    div_edges = div_edges[div_edges > start - 1.5 / F_REF]
     if len(ref_edges) < LOCK_CYCLES + 2 or len(div_edges) < LOCK_CYCLES + 2:
         raise measure.MeasureError("too few reference or divider edges after the start")
 
@@ -227,6 +227,25 @@ def vint_preset(f_lo, f_mid, f_hi, target, vrefi):
     return vrefi + min(roots, key=abs)
 
 
+def preset(work, env):
+    """Band table and search at this corner, then the vint that meets the target."""
+    bands = work / "bands"
+    bands.mkdir(parents=True, exist_ok=True)
+    table, results = osc.band_table(env["header"], env["netlist"], str(bands), env["vdd"])
+    bands_file = work / "bands.txt"
+    bands_file.write_text("".join(f"{code} {row[1]:.4f}\n" for code, row in enumerate(table)))
+    found = search.run_search(str(bands_file), N_LOCK, 1, str(work / "search"))
+    code = int(found["code"])
+
+    target = N_LOCK * F_REF / 1e6
+    f_lo, f_mid, f_hi = table[code]
+    vint = vint_preset(f_lo, f_mid, f_hi, target, results[(code, "mid")]["vrefi"])
+    print(f"code = {code}")
+    print(f"band_mhz = {f_mid:.2f}")
+    print(f"vint_preset_v = {vint:.4f}")
+    return code, vint, target
+
+
 def main():
     env = {
         "header": os.environ["SIGNOFF_HEADER"],
@@ -236,23 +255,7 @@ def main():
     }
     work = pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-    # Band table and search at this corner
-    bands = work / "bands"
-    bands.mkdir(parents=True, exist_ok=True)
-    table, results = osc.band_table(env["header"], env["netlist"], str(bands), env["vdd"])
-    bands_file = work / "bands.txt"
-    bands_file.write_text("".join(f"{code} {row[1]:.4f}\n" for code, row in enumerate(table)))
-    found = search.run_search(str(bands_file), N_LOCK, 1, str(work / "search"))
-    code = int(found["code"])
-
-    # Preset at the band's own target setting
-    target = N_LOCK * F_REF / 1e6
-    f_lo, f_mid, f_hi = table[code]
-    vint = vint_preset(f_lo, f_mid, f_hi, target, results[(code, "mid")]["vrefi"])
-    print(f"code = {code}")
-    print(f"band_mhz = {f_mid:.2f}")
-    print(f"vint_preset_v = {vint:.4f}")
-
+    code, vint, target = preset(work, env)
     figures = run_loop(work, env, code, target * 1e6, vint, SETTLE.get(env["corner"], 2e-6))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -290,24 +290,20 @@ def band_table(header, netlist, folder, vdd):
     # End codes from wide first guesses
     measure(list(PROBE), PROBE, folder, vdd, body, results, "ends")
 
-    # Every eighth code, bounded by the end codes
-    known = [0, 63]
+    # A few codes between, bounded loosely from the end codes
     bounds = {}
-    for code in SKELETON:
-        for fine in FINE:
-            chord, bow = interpolated(results, fine, code, known)
-            bounds[(code, fine)] = ((1 - 2 * MARGIN) * chord, (1 + MARGIN) * bow)
+    for fine in FINE:
+        for code, guess in zip(SKELETON, interpolated(results, fine, list(SKELETON), [0, 63])):
+            bounds[(code, fine)] = ((1 - 4 * MARGIN) * guess, (1 + 4 * MARGIN) * guess)
     measure(list(bounds), bounds, folder, vdd, body, results, "skeleton")
 
-    # The remaining codes, interpolated tightly
+    # The remaining codes, bounded tightly
     known = [0, *SKELETON, 63]
+    rest = [code for code in CODES if code not in known]
     bounds = {}
-    for code in CODES:
-        if code in known:
-            continue
-        for fine in FINE:
-            chord, bow = interpolated(results, fine, code, known)
-            bounds[(code, fine)] = ((1 - MARGIN) * chord, (1 + MARGIN) * bow)
+    for fine in FINE:
+        for code, guess in zip(rest, interpolated(results, fine, rest, known)):
+            bounds[(code, fine)] = ((1 - MARGIN) * guess, (1 + MARGIN) * guess)
     measure(list(bounds), bounds, folder, vdd, body, results, "bands")
 
     table = np.array([[results[(code, fine)]["f"] for fine in FINE] for code in CODES])

@@ -36,7 +36,7 @@ def netlist(behavioural):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(header.CORNERS))
-    parser.add_argument("--code", type=int, required=True)
+    parser.add_argument("--code", type=int, help="preset code; without it the band search picks one")
     parser.add_argument("--fosc", type=float, default=800e6)
     parser.add_argument("--vint", type=float, default=1.08)
     parser.add_argument("--behavioural", default="")
@@ -61,7 +61,11 @@ def main(argv=None):
            "corner": args.corner}
     if "ico" in behavioural:
         env["kick"] = "v(xcore.xico.cycles)=0"
-    figures = lock.run_loop(args.work, env, args.code, args.fosc, args.vint, args.settle)
+    if args.code is None:
+        code, vint, target = lock.preset(args.work, env)
+        figures = lock.run_loop(args.work, env, code, target * 1e6, vint, args.settle)
+    else:
+        figures = lock.run_loop(args.work, env, args.code, args.fosc, args.vint, args.settle)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

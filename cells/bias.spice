@@ -1,5 +1,5 @@
 * ==============================================================================
-* bias.spice               Beta-multiplier bias and buffered loop references
+* bias.spice               Bias currents and buffered loop references
 * ==============================================================================
 
 .subckt bias en ib_ico ib_vp ib_vi vrefp vrefi vdd vss
@@ -22,13 +22,13 @@ XMoffd  vrefi enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15  ad=0
 * ------------------------------------------------------------------------------
 * Beta-multiplier core (10 uA a branch)
 * ------------------------------------------------------------------------------
-* L = 4 um keeps ib_ico within 1 % over its 0.6 to 1.3 V pin range, K = 4
+* L = 4 um mirrors hold ib_ico within about 3 % over its pin range, K = 4
 XMn1    vn    vn    vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6
 XMn2    vp    vn    vr    vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=4
 * Low-threshold PMOS so that both branches fit under 1.71 V at -40 C
 XMp1    vp    vp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=2     ad=4.64  as=4.64  pd=32.6  ps=32.6
 XMp2    vn    vp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=2     ad=4.64  as=4.64  pd=32.6  ps=32.6
-* 9.1 kohm sets 20 uA into ib_ico at tt, and the core's gm follows 1/Rb
+* About 9.2 kohm sets 10 uA a branch at tt, and the core's gm follows 1/Rb
 XRb     vr    vss   vss         sky130_fd_pr__res_high_po    w=1    l=27
 
 * ------------------------------------------------------------------------------
@@ -42,9 +42,40 @@ XMsd    st    enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15  ad=0
 XMsi    vp    st    vn    vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * ------------------------------------------------------------------------------
+* Oscillator reference (PMOS Vgs over Rr, 3.8 uA)
+* ------------------------------------------------------------------------------
+* Mr2 holds the Vgs of Mr1 across Rr. Mr1 is a short low-threshold PMOS
+* because its Vgs rises by about 8 % at ss and falls as much at ff, which
+* offsets the process spread of Rr.
+XRr     vdd   rg    vss         sky130_fd_pr__res_high_po    w=1    l=500
+XMr1    rd    rg    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35  ad=0.12  as=0.12  pd=1.42  ps=1.42
+* Own well on rg, and weak inversion, so rd keeps 0.23 V at ss, -40 C, 1.71 V
+XMr2    rn    rd    rg    rg    sky130_fd_pr__pfet_01v8_lvt  w=32   l=0.5   ad=9.28  as=9.28  pd=64.6  ps=64.6
+XMr3    rn    rn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6
+XMr4    rd    rn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6
+* Loop compensation (0.2 pF)
+XCr     rd    vss               sky130_fd_pr__cap_mim_m3_1   w=10   l=10
+
+* Off state
+XMroffg rg    en    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMroffd rd    en    vdd   vdd   sky130_fd_pr__pfet_01v8      w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMroffn rn    enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* Start-up, as for the core
+XMrsp   rs    enb   vdd   vdd   sky130_fd_pr__pfet_01v8      w=0.42 l=10    ad=0.12  as=0.12  pd=1.42  ps=1.42
+XMrsn   rs    rn    vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6
+XMrsd   rs    enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15  ad=0.29  as=0.29  pd=2.58  ps=2.58
+XMrsi   rg    rs    rn    vss   sky130_fd_pr__nfet_01v8      w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* ------------------------------------------------------------------------------
 * Current outputs
 * ------------------------------------------------------------------------------
-XMico   ib_ico vn   vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=2
+* ib_ico is 3 x Vgs/Rr plus a PTAT share of the core current. Vgs/Rr falls by
+* 45 % from -40 to 125 C. The PTAT share cancels most of that and leaves
+* ib_ico about 9 % lower at 125 C, on purpose, because the ring runs 8 to 20 %
+* faster hot at a fixed current.
+XMicc   ib_ico rn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=3
+XMico   ib_ico vn   vss   vss   sky130_fd_pr__nfet_01v8      w=6.7  l=4     ad=1.94  as=1.94  pd=13.98  ps=13.98
 
 * Estimated wire loads to the oscillator and both converters
 Cw_ico  ib_ico vss  10f

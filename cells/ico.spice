@@ -68,17 +68,18 @@ Xb5   d5 db5 vdd vss  ico_inv  wn=2.0 wp=4.0
 * ------------------------------------------------------------------------------
 * Centre-current DAC
 * ------------------------------------------------------------------------------
-* One unit is w=0.5 l=0.5 at 0.43 uA (20 uA over 46 units). The main DAC has 64
-* units for each unit of the iri replica, so I_lsb = 27.8 uA and the minimum
-* current of 832 units is 0.36 mA, giving I_c(63)/I_c(0) = 5.8. I_c(63) stays
-* near 2.1 mA so the integral converter still moves the top band by 8 %.
+* One unit is w=0.5 l=0.5 at 0.385 uA (20 uA over 52 units). The main DAC has
+* 64 units for each unit of the iri replica, so I_lsb = 24.6 uA and the minimum
+* current of 960 units is 0.37 mA, giving I_c(63)/I_c(0) = 5.2. I_c(63) is held
+* near 1.9 mA, which keeps the top band under 1.6 GHz at ff, -40 C, 1.89 V and
+* lets the integral converter move it by 8 % or more at ss, 125 C.
 
 * Reference diode, pulled to vdd while disabled
-XMD    ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=46    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD    ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=52    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoff  ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Minimum current
-XMM    vring  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=832   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMM    vring  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=960   ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Binary-weighted units, switched at the drain so the large gate line never
 * moves when the code changes. Switch widths follow the bit weight to hold
@@ -102,7 +103,7 @@ XS5    vring  db5  s5  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=4  ad=2.32
 * irp carries I_c/32 and iri I_c/64 from the same units and code. The pump
 * diodes sit at 0.5 to 1.0 V, so these switches have room for a larger drop.
 
-XRPM   irp   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=26    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRPM   irp   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=30    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRP0   rp0   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRP1   rp1   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRP2   rp2   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
@@ -116,7 +117,7 @@ XSP3   irp  db3  rp3  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.
 XSP4   irp  db4  rp4  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP5   irp  db5  rp5  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XRIM   iri   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=13    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRIM   iri   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=15    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRI0   ri0   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1     ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRI1   ri1   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
 XRI2   ri2   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58

@@ -195,3 +195,68 @@ needed one. The following table holds what that review showed.
      - low
      - Share raised to 2 mW; the total stays under 28 mW.
      - lock bench power row at tt.
+
+4 Further cases worked through the plan
+=======================================
+
+A second reading of the plan, without simulation, gave the cases below. Each
+was then checked with the shortest run that shows it, or kept open where the
+part that would show it is not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - DR11
+     - The code is frozen after the search, so vint must absorb every
+       temperature drift. Calibrated at 85 °C and cooled to 25 °C, a
+       PTAT-biased band falls by about 15 %, past the ±8 % fine range, and the
+       outputs are gated for a new search. Every row calibrates at one fixed
+       temperature, so all of them pass.
+     - high
+     - The DAC reference is a PMOS Vgs over a kit resistor plus a smaller
+       PTAT share, sized so that it falls about 9 % from -40 to 125 °C and
+       offsets the ring's own rise at a fixed current. The drift at a fixed
+       code is now 0 to 11 % and lies inside the fine range at every code.
+     - Project rows hold_cold_to_hot and hold_hot_to_cold (drift bench): a
+       code chosen at one temperature end, held at the other, must still
+       reach its targets. The loop itself is not yet run across a
+       temperature sweep.
+   * - DR12
+     - In TRACK and LOCKED the divider cannot be restarted, the divider edge
+       sits within the static error of the reference edge, and a window count
+       read on the reference edge is read as it changes. A good window reads
+       31 or 33 and a healthy loop loses lock.
+     - high
+     - Same cause as CR1. The lock detector reads its windows on the falling
+       reference edge, half a period from any locked divider edge.
+     - Lock detector not built yet. The rule and a logic case with div_clk
+       jittering either side of ref_clk stand in signoff/pending (logic).
+   * - DR13
+     - The pump bench named no code, so static phase error was judged only at
+       the 800 MHz code. At the N = 16 code the integral pump current is 3.2
+       times lower while switch charge and leakage are not, which gives about
+       164 ps against the 150 ps row.
+     - high
+     - The pump bench must run at the codes for both N = 16 and N = 32, with
+       its mismatch samples, and print the larger magnitude. pump_i uses
+       minimum switches, since channel charge sets the error at low codes.
+     - Pump bench not built yet (pump-bench in signoff/pending). The pump
+       block testbench gives 0.13 fC of net charge per cycle at 1.8 µA, worth
+       77 ps, at ff and the lowest fine setting.
+   * - DR14
+     - If div_rst is a level restart, a reference that stops while div_rst is
+       high holds the divider, div_clk stops, the loss-of-reference detector
+       loses its clock and the search hangs with no failure bit.
+     - medium
+     - div_rst is edge-triggered. Each rising edge restarts the divider once,
+       a flop releases the restart on an input edge, and the divider keeps
+       running while div_rst stays high.
+     - benches/blocks/divider_tb.spice restarts twice with rst held high in
+       between and checks the ratio. The logic case that stops the reference
+       during a restart waits for the logic (signoff/pending).

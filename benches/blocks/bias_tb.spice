@@ -1,4 +1,4 @@
-bias_tb: bias start-up from 1 us and 10 us supply ramps, settling after enable, ib_ico, vrefp under DC and pulsed load, power
+bias_tb: bias start-up from 1 us and 10 us supply ramps, settling after enable, ib_ico and its temperature spread, vrefp under DC and pulsed load, power
 * ==============================================================================
 * bias_tb.spice            Start-up, outputs and load regulation of bias
 * ==============================================================================
@@ -81,6 +81,15 @@ Xbf     vddf   icf    vpf    vif    vrpf   vrif   vddf   0      bias
 Vpinf   icf    0      {vdd-0.6}
 Vvpf    vpf    0      0.65
 Vvif    vif    0      0.65
+
+* ------------------------------------------------------------------------------
+* G: ib_ico into a pin held at vdd-0.85 V, swept over temperature
+* ------------------------------------------------------------------------------
+Vddg    vddg   0      {vdd}
+Xbg     vddg   icg    vpg    vig    vrpg   vrig   vddg   0      bias
+Vping   icg    0      {vdd-0.85}
+Vvpg    vpg    0      0.65
+Vvig    vig    0      0.65
 
 * ------------------------------------------------------------------------------
 * E: en held low
@@ -251,6 +260,28 @@ if ib_ico_pin_pct > 1e29
   echo "ERROR: ib_ico pin figure was not computed"
   let const.failed = 1
 end
+
+* ------------------------------------------------------------------------------
+* ib_ico at both temperature ends of this corner and supply
+* ------------------------------------------------------------------------------
+* Swept after the transient, so the figures above stay at the header temperature.
+dc temp -40 125 165
+let ig = -i(Vping)
+if length(ig) < 2
+  echo "ERROR: ib_ico temperature sweep found nothing"
+  quit 1
+end
+let ib_ico_cold_ua = 1e6 * ig[0]
+let ib_ico_hot_ua  = 1e6 * ig[1]
+if ib_ico_cold_ua < 1 or ib_ico_hot_ua < 1
+  echo "ERROR: ib_ico is off at a temperature end"
+  let const.failed = 1
+end
+let ib_ico_temp_pct = 100 * (ib_ico_hot_ua / ib_ico_cold_ua - 1)
+let e1 = abs(ib_ico_cold_ua / 20 - 1)
+let e2 = abs(ib_ico_hot_ua / 20 - 1)
+let ib_ico_dev_pct = 100 * 0.5 * (e1 + e2 + abs(e1 - e2))
+print ib_ico_cold_ua ib_ico_hot_ua ib_ico_temp_pct ib_ico_dev_pct
 if const.failed > 0
   quit 1
 end

@@ -4,8 +4,8 @@ divider block testbench: ratio, restart, top band and power
 * ==============================================================================
 
 .include header.spice
-.include ../../../../cells/div23.spice
-.include ../../../../cells/divider.spice
+.include ../../cells/div23.spice
+.include ../../cells/divider.spice
 
 * ------------------------------------------------------------------------------
 * Case parameters

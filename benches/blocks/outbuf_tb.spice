@@ -4,8 +4,8 @@ outbuf block testbench: post-divider ratios, glitch-free gating, edges and power
 * ==============================================================================
 
 .include header.spice
-.include ../../../../cells/postdiv.spice
-.include ../../../../cells/outbuf.spice
+.include ../../cells/postdiv.spice
+.include ../../cells/outbuf.spice
 
 * ------------------------------------------------------------------------------
 * Case parameters

@@ -4,9 +4,9 @@ PFD block bench: reset width, pulse widths, gain near zero and lock window
 * ==============================================================================
 
 .include header.spice
-.include ../../../../cells/pfd.spice
-.include ../../../../cells/pump_p.spice
-.include ../../../../cells/pump_i.spice
+.include ../../cells/pfd.spice
+.include ../../cells/pump_p.spice
+.include ../../cells/pump_i.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and references

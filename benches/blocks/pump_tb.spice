@@ -4,9 +4,9 @@ Pump block bench: up and down currents against output level, net charge per cycl
 * ==============================================================================
 
 .include header.spice
-.include ../../../../cells/pfd.spice
-.include ../../../../cells/pump_p.spice
-.include ../../../../cells/pump_i.spice
+.include ../../cells/pfd.spice
+.include ../../cells/pump_p.spice
+.include ../../cells/pump_i.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, references and pump currents
