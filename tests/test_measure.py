@@ -178,6 +178,7 @@ def test_worst_empty_raises():
 # ------------------------------------------------------------------------------
 
 def test_read_ngspice_file():
+    # wrdata_pulse.txt is written by ngspice -b wrdata_pulse.cir in tests/cases
     data = read_wrdata(os.path.join(CASES, "wrdata_pulse.txt"))
     assert list(data) == ["time", "v(clk)", "v(out)"]
     assert len(data["time"]) == 191
