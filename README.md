@@ -39,7 +39,7 @@ names the run that made it.
 | osc_fmax | at least 800 MHz | 1217 MHz worst | ss, -40 °C, 1.71 V | `signoff sim signoff/calring.toml osc --corner ss` |
 | osc_overlap | at least 25 % | 93.95 % worst | ss, 125 °C, 1.89 V | `signoff sim signoff/calring.toml osc --corner ss` |
 | lock_typical | 1 | 1 (settled under 300 ps at 1.56 µs) | tt | `signoff sim signoff/calring.toml lock --corner tt` |
-| lock_corners | 1 at every corner | LOCK_CORNERS | tt, ss, ff | LOCK_RUNS |
+| lock_corners | 1 at every corner | tt 1; ss 0, last ten cycles within -323 ps and -313 ppm after 2.8 µs, not met | tt, ss | tt as above; ss by benches/lock.py with the ss header |
 | power | at most 28 mW | 5.07 mW | tt, 800 MHz, both outputs at ÷1 with their loads | `signoff sim signoff/calring.toml lock --corner tt` |
 
 The oscillator rows are judged at both temperature ends and both supply ends
