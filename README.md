@@ -39,7 +39,7 @@ names the run that made it.
 | osc_fmax | at least 800 MHz | 1217 MHz worst | ss, -40 °C, 1.71 V | `signoff sim signoff/calring.toml osc --corner ss` |
 | osc_overlap | at least 25 % | 93.95 % worst | ss, 125 °C, 1.89 V | `signoff sim signoff/calring.toml osc --corner ss` |
 | lock_typical | 1 | 1 (settled under 300 ps at 1.56 µs) | tt | `signoff sim signoff/calring.toml lock --corner tt` |
-| lock_corners | 1 at every corner | tt 1; ss 0, last ten cycles within -323 ps and -313 ppm after 2.8 µs, not met | tt, ss | tt as above; ss by benches/lock.py with the ss header |
+| lock_corners | 1 at every corner | tt 1, ff 1, ss 0 (not met, last ten cycles at up to -323 ps and -313 ppm after 2.8 µs) | tt, ss, ff | tt as above; ss and ff by benches/lock.py with the header of each corner, as signoff runs it |
 | power | at most 28 mW | 5.07 mW | tt, 800 MHz, both outputs at ÷1 with their loads | `signoff sim signoff/calring.toml lock --corner tt` |
 
 The oscillator rows are judged at both temperature ends and both supply ends
@@ -57,9 +57,15 @@ with vint set where the band meets 800 MHz. It places the first compared
 reference edge 2 ns ahead of the divider's edge and then runs the whole
 transistor loop. At tt the search chose code 26 (798.1 MHz at the band
 centre). The last ten reference cycles had errors under 151 ps and a mean
-divided frequency 212 ppm from the reference. doc/plots/lock_transient.png
-shows that run, and doc/plots/tuning_curves.png the tt, -40 °C, 1.71 V band
-table. Both are drawn by `make` (benches/results.py) from the runs above.
+divided frequency 212 ppm from the reference. At ff (code 24) the loop settled
+under 300 ps at 1.20 µs and ended within 44 ps, with 5.52 mW. At ss (code 33)
+the preset started the ring 0.35 % fast, against 0.07 % at tt. The band
+table that sets the preset comes from the oscillator bench, whose clock load
+and converter inputs are not the loop's, which is the likely cause. The phase
+error undershot to -1.26 ns and was still -323 ps at the end of the 2.8 µs
+run, so lock_corners is not met at ss and stands in signoff/pending.
+doc/plots/lock_transient.png shows the tt run, and doc/plots/tuning_curves.png
+the tt, -40 °C, 1.71 V band table. Both are drawn by `make` (benches/results.py) from the runs above.
 
 Rows not yet met and parts not yet built are listed in signoff/pending, which
 `make test` prints.
@@ -102,7 +108,34 @@ The repository is laid out as follows.
 
 ## 5 Status
 
-SIMULATION_COST
+The loop was first closed on behavioural blocks, and the blocks were then
+swapped for transistors a few at a time with benches/swap.py at tt, code 40
+for the stand-in oscillator and the searched code for the transistor one. The
+table below gives each step. Step 1 ramped the supply from 0 V and ran 4 µs;
+the later steps start from the operating point and run 1.5 µs.
+
+| Step | Blocks as transistors | Locked | Last ten errors within | CPU s/µs |
+|---|---|---|---|---|
+| 1 | refbuf, postdiv, outbuf | 1 | 13 ps | 161 |
+| 2 | and pfd, pump_p, pump_i | 1 | 269 ps | 502 |
+| 3 | and bias, v2i_p, v2i_i | 1 | 271 ps | 694 |
+| 4 | and ico (divider behavioural) | 0 | 386 ps | 824 |
+| 5 | all (lock bench, 2.4 µs) | 1 | 151 ps | 1037 |
+
+Step 4 failed because the transistor oscillator gave a deeper undershoot than
+the stand-in, and the lock bench now runs longer (doc/failures.md, section 6).
+
+The whole transistor loop holds about 750 devices and runs with a time step
+of at most 25 ps (50 steps a cycle at 800 MHz). A 120 ns run of the tt loop
+deck on an otherwise idle core took 500 CPU seconds per simulated
+microsecond. The runs above were made beside other simulations and took
+1037 s/µs (tt, beside eight others), 815 s/µs (ss) and 1081 s/µs (ff, each
+beside two to six others). Their rate on an idle core was not measured, and
+is estimated at 500 to 650 s/µs, since the loop has the same devices and time
+step at every corner. A corner needs 2.5 to 2.9 µs of loop after its band
+table, so each lock run takes 25 to 50 minutes, and it can pass the 30 minutes
+over which the specification asks for the two-run substitute (not built
+yet). CI_TIME
 
 The following parts of the specification are not built yet: the full control
 logic and registers, the loop model and its bench, the detector and pump bench,

@@ -773,9 +773,9 @@ corners column says otherwise.
 
 | Row | Limit | Corners | Source (bench, figure) | Status |
 |---|---|---|---|---|
-| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | see README section 2 |
-| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | see README section 2 |
-| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | see README section 2 |
+| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 178.7 MHz worst (ff, 125 °C, 1.89 V) |
+| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1217 MHz worst (ss, -40 °C, 1.71 V) |
+| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.95 % worst (ss, 125 °C, 1.89 V) |
 | static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | not built, pending |
 | static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | not built, pending |
 | reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | not built, pending |
@@ -786,10 +786,10 @@ corners column says otherwise.
 | jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | not built, pending |
 | jitter_stretch | ≤ 12 ps rms (stretch) | every corner | model, model.jitter_ps | not built, pending |
 | lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | not built, pending |
-| lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | see README section 2 |
-| lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | see README section 2 |
-| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | not built, pending |
-| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | see README section 2 |
+| lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met, 1 at tt |
+| lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met at tt and ff, not met at ss (pending) |
+| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | not built (no N step, no model), pending |
+| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.07 mW |
 | logic_bench | 0 failures | tt | logic, logic.failures | not built, pending |
 | logic_cases | ≥ 6 cases | tt | logic, logic.cases | not built, pending |
 | logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | not built, pending |
@@ -799,9 +799,13 @@ corners column says otherwise.
 | slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
-The sign-off configuration adds two project rows on the drift bench,
-hold_cold_to_hot and hold_hot_to_cold (drift.hold_cold_to_hot_pct and
-drift.hold_hot_to_cold_pct, each ≥ 0 % of f). They are not rows of the
+The oscillator figures come from `signoff sim signoff/calring.toml osc` at
+each corner, the tt lock figures from `signoff sim signoff/calring.toml lock
+--corner tt`, and the ss and ff lock figures from benches/lock.py run with the
+header of each corner. All are schematic figures. The sign-off configuration
+adds two project rows on the drift bench, hold_cold_to_hot and
+hold_hot_to_cold (drift.hold_cold_to_hot_pct and drift.hold_hot_to_cold_pct,
+each ≥ 0 % of f), which gave 9.1 % and 8.3 % at ss. They are not rows of the
 specification and are not listed above.
 
 ## 12 Register map, bring-up and area

@@ -242,3 +242,12 @@ undershot only to -280 ps, so the transistor oscillator gives the loop less
 phase margin than planned, and the 0.15 MHz zero leaves a slow tail. The lock
 bench now runs 2.4 µs after the start (2.8 µs at ss), and the phase margin is
 left to the model bench.
+
+**Lock check missed at ss.** At ss the loop bench started the ring 0.35 %
+fast (0.07 % at tt), so the phase error ran from +1.7 ns to -1.26 ns before
+the integral path caught up, and it was still -323 ps at the end of the 2.8 µs
+run. The vint preset is taken from the oscillator bench's band table, whose
+clock load (a 40 fF estimate) and converter inputs differ from the joined
+loop's, which is the likely cause. Not fixed yet: the preset should be corrected from the ring frequency
+measured in the loop's own pre-run, or the band table measured with the loop's
+loads.
