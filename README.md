@@ -38,9 +38,9 @@ names the run that made it.
 | osc_fmin | at most 400 MHz | 178.7 MHz worst | ff, 125 °C, 1.89 V | `signoff sim signoff/calring.toml osc --corner ff` |
 | osc_fmax | at least 800 MHz | 1217 MHz worst | ss, -40 °C, 1.71 V | `signoff sim signoff/calring.toml osc --corner ss` |
 | osc_overlap | at least 25 % | 93.95 % worst | ss, 125 °C, 1.89 V | `signoff sim signoff/calring.toml osc --corner ss` |
-| lock_typical | 1 | 1 (settled under 300 ps at 1.56 µs) | tt | `signoff sim signoff/calring.toml lock --corner tt` |
-| lock_corners | 1 at every corner | tt 1, ff 1, ss 0 (not met, last ten cycles at up to -323 ps and -313 ppm after 2.8 µs) | tt, ss, ff | tt as above; ss and ff by benches/lock.py with the header of each corner, as signoff runs it |
-| power | at most 28 mW | 5.07 mW | tt, 800 MHz, both outputs at ÷1 with their loads | `signoff sim signoff/calring.toml lock --corner tt` |
+| lock_typical | 1 | 1 (settled under 300 ps at 1.72 µs) | tt | `signoff run signoff/calring.toml` in CI |
+| lock_corners | 1 at every corner | tt 1, ff 1, ss 0 (not met, last ten cycles at up to -323 ps and -313 ppm after 2.8 µs) | tt, ss, ff | tt as above; ss and ff by benches/lock.py with the header of each corner, as signoff runs it, and again in CI |
+| power | at most 28 mW | 5.07 mW | tt, 800 MHz, both outputs at ÷1 with their loads | `signoff run signoff/calring.toml` in CI |
 
 The oscillator rows are judged at both temperature ends and both supply ends
 of each corner (12 runs). The oscillator bench also gives a DAC span of 4.74 to
@@ -55,9 +55,9 @@ The loop bench measures the band table at its corner, runs the band search
 (rtl/band_search.sv in Icarus) against it for N = 32, and presets that code
 with vint set where the band meets 800 MHz. It places the first compared
 reference edge 2 ns ahead of the divider's edge and then runs the whole
-transistor loop. At tt the search chose code 26 (798.1 MHz at the band
-centre). The last ten reference cycles had errors under 151 ps and a mean
-divided frequency 212 ppm from the reference. At ff (code 24) the loop settled
+transistor loop. At tt the search chose code 28 (788.8 MHz at the band
+centre). The last ten reference cycles had errors under 185 ps and a mean
+divided frequency 260 ppm from the reference. At ff (code 24) the loop settled
 under 300 ps at 1.20 µs and ended within 44 ps, with 5.52 mW. At ss (code 33)
 the preset started the ring 0.35 % fast, against 0.07 % at tt. The band
 table that sets the preset comes from the oscillator bench, whose clock load
@@ -112,7 +112,8 @@ The loop was first closed on behavioural blocks, and the blocks were then
 swapped for transistors a few at a time with benches/swap.py at tt, code 40
 for the stand-in oscillator and the searched code for the transistor one. The
 table below gives each step. Step 1 ramped the supply from 0 V and ran 4 µs;
-the later steps start from the operating point and run 1.5 µs.
+the later steps start from the operating point and run 1.5 µs. These steps
+were run before the DAC reference was made flat over temperature.
 
 | Step | Blocks as transistors | Locked | Last ten errors within | CPU s/µs |
 |---|---|---|---|---|
@@ -129,7 +130,7 @@ The whole transistor loop holds about 750 devices and runs with a time step
 of at most 25 ps (50 steps a cycle at 800 MHz). A 120 ns run of the tt loop
 deck on an otherwise idle core took 500 CPU seconds per simulated
 microsecond. The runs above were made beside other simulations and took
-1037 s/µs (tt, beside eight others), 815 s/µs (ss) and 1081 s/µs (ff, each
+1017 s/µs (tt, in CI beside two other lock runs), 815 s/µs (ss) and 1081 s/µs (ff, each
 beside two to six others). Their rate on an idle core was not measured, and
 is estimated at 500 to 650 s/µs, since the loop has the same devices and time
 step at every corner. A corner needs 2.5 to 2.9 µs of loop after its band

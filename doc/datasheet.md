@@ -800,8 +800,8 @@ corners column says otherwise.
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
 The oscillator figures come from `signoff sim signoff/calring.toml osc` at
-each corner, the tt lock figures from `signoff sim signoff/calring.toml lock
---corner tt`, and the ss and ff lock figures from benches/lock.py run with the
+each corner, the tt lock figures from the CI run of `signoff run
+signoff/calring.toml`, and the ss and ff lock figures from benches/lock.py run with the
 header of each corner. All are schematic figures. The sign-off configuration
 adds two project rows on the drift bench, hold_cold_to_hot and
 hold_hot_to_cold (drift.hold_cold_to_hot_pct and drift.hold_hot_to_cold_pct,
