@@ -105,7 +105,7 @@ def write_deck(path, env, code, f_osc, vint, ref_delay, release, tstop, wave):
     preset = f".ic v(xcore.vint)={vint:.5f} {env.get('kick', RING_KICK)}"
     text = DECK.format(
         n=N_LOCK, code=code, skew_ns=SKEW * 1e9, header=env["header"], netlist=env["netlist"],
-        divider=DIVIDER, core=ROOT / "cells" / "calring_core.spice", vdd=env["vdd"],
+        divider=env.get("divider", DIVIDER), core=ROOT / "cells" / "calring_core.spice", vdd=env["vdd"],
         ref_delay=f"{ref_delay:.5e}", ref_high=f"{period / 2 - 200e-12:.5e}",
         ref_period=f"{period:.5e}", logic=logic_sources(env["vdd"], code, N_LOCK, release),
         ic=preset, tstep=f"{tmax:.3e}", tstop=f"{tstop:.5e}", tmax=f"{tmax:.3e}", wave=wave)

@@ -48,9 +48,6 @@ def main(argv=None):
     unknown = [name for name in behavioural if name not in STAND_INS]
     if unknown:
         raise SystemExit(f"swap: no stand-in for {', '.join(unknown)}")
-    if "divider" in behavioural:
-        # The stand-in divider sits in place of cells/divider.spice
-        lock.DIVIDER = str(ROOT / "benches" / "behav" / "divider.spice")
 
     args.work.mkdir(parents=True, exist_ok=True)
     head = args.work / "header.spice"
@@ -59,6 +56,9 @@ def main(argv=None):
     cells.write_text(netlist(set(behavioural) - {"divider"}))
     env = {"header": str(head), "netlist": str(cells), "vdd": header.CORNERS[args.corner][5],
            "corner": args.corner}
+    if "divider" in behavioural:
+        # The stand-in divider sits in place of cells/divider.spice
+        env["divider"] = str(ROOT / "benches" / "behav" / "divider.spice")
     if "ico" in behavioural:
         env["kick"] = "v(xcore.xico.cycles)=0"
     if args.code is None:
