@@ -14,6 +14,8 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from calring.measure import MeasureError, edges, frequency, read_wrdata  # noqa: E402
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from search import SearchError, run_searches  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -34,6 +36,10 @@ PROBE = {(0, "lo"): (60, 350), (0, "mid"): (120, 500), (0, "hi"): (200, 700),
          (63, "lo"): (600, 1500), (63, "mid"): (650, 1600), (63, "hi"): (700, 1700)}
 
 GAIN_STEP = 0.005                               # V, converter sweep
+
+CAL_RATIOS = range(16, 33)
+CAL_REFUSED = 48                                # above code 63 at the slow corner
+CAL_SEED = 1
 
 
 class BenchError(Exception):
@@ -341,10 +347,46 @@ def main():
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
 
+    for name, value in calibration(folder, middle).items():
+        print(f"{name} = {value}")
+
+
+# ------------------------------------------------------------------------------
+# Calibration of every ratio
+# ------------------------------------------------------------------------------
+
+def calibration(folder, middle):
+    """Search and verify of calring_ctrl in Icarus against this band table."""
+    bands = os.path.join(folder, "bands.txt")
+    with open(bands, "w") as handle:
+        handle.write("# code f_mhz, band centres of this run\n")
+        handle.writelines(f"{code} {f:.4f}\n" for code, f in enumerate(middle))
+
+    before = os.times()
+    ratios = [*CAL_RATIOS, CAL_REFUSED]
+    results = run_searches(bands, ratios, CAL_SEED, os.path.join(folder, "search"))
+    after = os.times()
+
+    with open(os.path.join(folder, "calibration.txt"), "w") as handle:
+        handle.write("n code count done fail\n")
+        for n, result in results.items():
+            handle.write(f"{n} {result['code']} {result['count']} {result['done']} {result['fail']}\n")
+
+    missed = [n for n in CAL_RATIOS if results[n]["done"] != 1 or results[n]["fail"] != 0]
+    if missed:
+        print("calibration failed at N = " + ", ".join(str(n) for n in missed))
+    refused = results[CAL_REFUSED]
+    return {
+        "cal_misses": len(missed),
+        "n48_refused": int(refused["fail"] == 1 and refused["done"] == 0),
+        "cal_cpu_s": round(after.children_user + after.children_system
+                           - before.children_user - before.children_system, 2),
+    }
+
 
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, MeasureError, OSError, KeyError, ValueError) as error:
+    except (BenchError, MeasureError, SearchError, OSError, KeyError, ValueError) as error:
         print(f"osc.py: {error}", file=sys.stderr)
         sys.exit(1)
