@@ -18,6 +18,31 @@ XMNA  y  a s1  vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.2
 XMNB  s1 b vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends ico_nand2
 
+.subckt ico_nor2 a b y vdd vss wn=0.5 wp=2.0
+XMPA  s1 a vdd vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB  y  b s1  vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMNA  y  a vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XMNB  y  b vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ico_nor2
+
+* ------------------------------------------------------------------------------
+* Code edge detector
+* ------------------------------------------------------------------------------
+* Pulls tm low for a few nanoseconds while d and its delayed copy differ
+
+.subckt ico_edge d db tm vdd vss
+* Slow inverter, its gate load and the long devices give a pulse of several ns
+XMsp  dlb d   vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=4     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMsn  dlb d   vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=8     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcd  vss dlb vss vss  sky130_fd_pr__nfet_01v8  w=2    l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xdl   dlb dl  vdd vss  ico_inv  wn=0.42 wp=0.84
+* Wide enough to empty Ct within the pulse at ff, -40 C
+XMa   tm  d   x1  vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMb   x1  dlb vss vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMc   tm  db  x2  vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMd   x2  dl  vss vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends ico_edge
+
 * ------------------------------------------------------------------------------
 * Ring stage
 * ------------------------------------------------------------------------------
@@ -78,18 +103,71 @@ Xb5   d5 db5 vdd vss  ico_inv  wn=2.0 wp=4.0
 XMD    ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=52    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoff  ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Minimum current
-XMM    vring  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=960   ad=0.15 as=0.15 pd=1.58 ps=1.58
+* ------------------------------------------------------------------------------
+* Gate-line filter
+* ------------------------------------------------------------------------------
+* The units' gate line gl is fed from the diode through Rf (3.1 Mohm), which
+* with Cf (20 pF) and the line's own 8 pF of gate capacitance puts a pole near
+* 1.8 kHz at tt. The noise of the diode and of the bias output then stays off
+* the ring current across the loop bandwidth. Rf carries no DC current, so it
+* adds neither offset nor flicker noise, and its own thermal noise falls with
+* the total capacitance, which sets Cf.
+XRf    ib   gl   vss  sky130_fd_pr__res_high_po  w=0.35  l=3200
+* Drawn over the DAC array, on metal 3 and 4
+XCf    gl   vdd  sky130_fd_pr__cap_mim_m3_1  w=100  l=100
 
-* Binary-weighted units, switched at the drain so the large gate line never
-* moves when the code changes. Switch widths follow the bit weight to hold
-* each drop near 40 mV.
-XM0    s0  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM1    s1  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=128   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM2    s2  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=256   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM3    s3  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=512   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM4    s4  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1024  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM5    s5  ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2048  ad=0.15 as=0.15 pd=1.58 ps=1.58
+* Rf is bypassed for 1.4 to 3.3 us after en rises and after every code edge,
+* because each code change kicks gl by up to 5 mV through the gate charge of
+* the switched units, and the filter alone would take about 100 us to recover.
+* The bypass covers bias start-up and every search and verify window, so the
+* sequencer needs no extra signal. The switches are wide, so the line settles
+* as fast through them as through the diode alone.
+XSbp   ib   byp  gl   vdd  sky130_fd_pr__pfet_01v8  w=16   l=0.15  ad=4.64 as=4.64 pd=32.6 ps=32.6
+XSbn   ib   bypb gl   vss  sky130_fd_pr__nfet_01v8  w=8    l=0.15  ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* Timing node, held low while disabled and pulled low by any code edge
+XMtr   tm   enb  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Two long PMOS in series charge Ct, so the bypass ends about 2 us after en
+* rises or after the last code edge (l = 20 um has no model bin at ss)
+XMtc   tm   enb  tc   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMtc2  tc   enb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCt    tm   vss  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
+* Long-L first inverter limits the crossbar current while tm ramps
+XMt1p  bypb tm   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMt1n  bypb tm   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xbyp   bypb byp vdd vss  ico_inv
+
+* The bias sinks only 20 uA from ib, which would take over a microsecond to
+* pull the 28 pF line down from vdd. For 0.3 to 0.7 us after en rises a sink
+* of about 100 uA helps it, and because it loads the diode, gl cannot fall
+* below the diode's voltage at 120 uA.
+XMpr   tp   enb  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpc   tp   enb  tq   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpc2  tq   enb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCp    tp   vss  sky130_fd_pr__cap_mim_m3_1  w=12  l=12
+Xpre   tp enb pre vdd vss  ico_nor2
+XMpre  ib   pre  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=3     ad=0.44 as=0.44 pd=3.58 ps=3.58
+
+* Code edge detector, each bit compared with a copy delayed by a slow inverter
+Xe0    d0 db0 tm vdd vss  ico_edge
+Xe1    d1 db1 tm vdd vss  ico_edge
+Xe2    d2 db2 tm vdd vss  ico_edge
+Xe3    d3 db3 tm vdd vss  ico_edge
+Xe4    d4 db4 tm vdd vss  ico_edge
+Xe5    d5 db5 tm vdd vss  ico_edge
+
+* Minimum current
+XMM    vring  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=960   ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* Binary-weighted units, switched at the drain so the large gate line moves
+* only by the gate charge of the switched units when the code changes. Switch
+* widths follow the bit weight to hold each drop near 40 mV.
+XM0    s0  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM1    s1  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=128   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM2    s2  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=256   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM3    s3  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=512   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM4    s4  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1024  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM5    s5  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2048  ad=0.15 as=0.15 pd=1.58 ps=1.58
 XS0    vring  db0  s0  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XS1    vring  db1  s1  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XS2    vring  db2  s2  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58  ps=8.58
@@ -103,13 +181,13 @@ XS5    vring  db5  s5  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=4  ad=2.32
 * irp carries I_c/32 and iri I_c/64 from the same units and code. The pump
 * diodes sit at 0.5 to 1.0 V, so these switches have room for a larger drop.
 
-XRPM   irp   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=30    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP0   rp0   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP1   rp1   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP2   rp2   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP3   rp3   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP4   rp4   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP5   rp5   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRPM   irp   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=30    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP0   rp0   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP1   rp1   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP2   rp2   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP3   rp3   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP4   rp4   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP5   rp5   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSP0   irp  db0  rp0  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP1   irp  db1  rp1  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP2   irp  db2  rp2  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,13 +195,13 @@ XSP3   irp  db3  rp3  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.
 XSP4   irp  db4  rp4  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP5   irp  db5  rp5  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XRIM   iri   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=15    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI0   ri0   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI1   ri1   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI2   ri2   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI3   ri3   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI4   ri4   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI5   ri5   ib  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRIM   iri   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=15    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI0   ri0   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI1   ri1   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI2   ri2   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI3   ri3   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI4   ri4   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI5   ri5   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSI0   iri  db0  ri0  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSI1   iri  db1  ri1  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSI2   iri  db2  ri2  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58

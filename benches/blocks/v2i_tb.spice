@@ -25,7 +25,11 @@ XMico   ico    ico    vddb   vddb   sky130_fd_pr__pfet_01v8_lvt  w=10  l=2  ad=2
 * Converters, input offset from the reference and output held by a source
 * ------------------------------------------------------------------------------
 Vxp     vinp   vrefp  DC 0 AC 1
-Vxi     vini   vrefi  DC 0
+* vint sits on C_I in the loop and does not carry the noise of vrefi, so the
+* integral input is offset from a quiet copy of vrefi
+Rqi     vrefi  vqi    1g
+Cqi     vqi    0      1n
+Vxi     vini   vqi    DC 0
 Xp      en     vinp   vrefp  ibp    outp   vddp   0      v2i_p
 Xi      en     vini   vrefi  ibi    outi   vddi   0      v2i_i
 Voutp   outp   0      1.1
@@ -41,9 +45,9 @@ Hi      ni     0      Vouti  1
 Vrp     nrp    0      1
 XRp     nrp    0      0      sky130_fd_pr__res_high_po  w=1  l=60.4
 Vrdp    nrdp   0      1
-XRdp    nrdp   0      0      sky130_fd_pr__res_high_po  w=1  l=153
+XRdp    nrdp   0      0      sky130_fd_pr__res_high_po  w=4  l=153
 Vrdi    nrdi   0      1
-XRdi    nrdi   0      0      sky130_fd_pr__res_high_po  w=1  l=52
+XRdi    nrdi   0      0      sky130_fd_pr__res_high_po  w=4  l=52
 
 .control
 set num_threads=1

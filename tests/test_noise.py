@@ -1,0 +1,182 @@
+# ==============================================================================
+# test_noise.py            Measurement routines of the noise bench
+# ==============================================================================
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+sys.path.insert(0, ROOT)
+
+from calring.measure import MeasureError                      # noqa: E402
+from noise import (NoiseError, cycle_weights, group_psd, kick_phases,  # noqa: E402
+                   kick_shifts, read_raw, ring_phase_noise, spectrum)
+
+CASES = os.path.join(ROOT, "tests", "cases")
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+def test_raw_file_values():
+    plots = read_raw(os.path.join(CASES, "noise_spectrum.raw"))
+    assert [name.split()[0] for name, _ in plots] == ["Noise", "Integrated"]
+    vectors = spectrum(os.path.join(CASES, "noise_spectrum.raw"))
+    assert vectors["frequency"].tolist() == [1e4, 1e5, 1e6]
+    assert vectors["onoise_spectrum"].tolist() == [5e-12, 4e-12, 3e-12]
+    assert plots[1][1]["onoise_total"].tolist() == [7e-6]
+
+
+@pytest.mark.parametrize("name", ["noise_spectrum_garbled.raw", "noise_spectrum_short.raw",
+                                  "missing.raw"])
+def test_raw_file_refused(name):
+    with pytest.raises(NoiseError):
+        read_raw(os.path.join(CASES, name))
+
+
+def test_raw_file_without_spectrum(tmp_path):
+    text = open(os.path.join(CASES, "noise_spectrum.raw")).read()
+    path = tmp_path / "integrated.raw"
+    path.write_text(text.replace("Noise Spectral Density Curves", "Noise Curves"))
+    with pytest.raises(NoiseError):
+        spectrum(str(path))
+
+
+# ------------------------------------------------------------------------------
+# Groups of device contributions
+# ------------------------------------------------------------------------------
+
+def test_groups_sum_device_totals_only():
+    vectors = {
+        "frequency": np.array([1e4, 1e6]),
+        "onoise_spectrum": np.array([5.0, 5.0]),
+        "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8": np.array([3.0, 1.0]),
+        "onoise.m.xa.xm1.msky130_fd_pr__nfet_01v8.id": np.array([2.0, 1.0]),
+        "onoise.m.xa.xr0.xm2.msky130_fd_pr__pfet_01v8": np.array([4.0, 2.0]),
+        "onoise_r.xb.xr1.rbody": np.array([1.0, 3.0]),
+        "onoise_r.xb.xr1.rbody_thermal": np.array([1.0, 3.0]),
+        "onoise_r.xb.xr1.rhead": np.array([2.0, 0.0]),
+        "onoise_total": np.array([9.0, 9.0]),
+    }
+    groups = group_psd(vectors, {"a": r"^xa\.(?!xr\d\.)", "b": r"^xb\."})
+    assert groups["a"].tolist() == [9.0, 1.0]
+    assert groups["b"].tolist() == [5.0, 9.0]
+
+
+def test_group_without_device_fails():
+    vectors = {"onoise.m.xa.xm1.m": np.array([1.0])}
+    with pytest.raises(NoiseError):
+        group_psd(vectors, {"a": r"^xa\.", "c": r"^xc\."})
+
+
+# ------------------------------------------------------------------------------
+# Ring phase noise from the impulse sensitivity
+# ------------------------------------------------------------------------------
+
+def test_white_noise_level():
+    sensitivity = np.full(12, 1e12)
+    white = np.full(12, 1e-22)
+    level, corner = ring_phase_noise(sensitivity, white, np.zeros(12), [1e6], stages=5)
+    expected = 10 * math.log10(5 * 1e24 * 1e-22 / (2 * math.pi * 1e6) ** 2 / 2)
+    assert level[0] == pytest.approx(expected, abs=0.01)
+    assert corner == 0
+    doubled, _ = ring_phase_noise(sensitivity, 2 * white, np.zeros(12), [1e6], stages=5)
+    assert doubled[0] - level[0] == pytest.approx(3.01, abs=0.01)
+
+
+def test_flicker_corner_follows_the_mean_sensitivity():
+    white = np.full(12, 1e-22)
+    flicker = 1e5 * white
+    even = np.full(12, 1e12)
+    _, corner = ring_phase_noise(even, white, flicker, [1e6])
+    assert corner == pytest.approx(1e5, rel=1e-9)
+
+    # A sensitivity of zero mean upconverts no flicker noise
+    odd = np.tile([1e12, -1e12], 6)
+    _, corner = ring_phase_noise(odd, white, flicker, [1e6])
+    assert corner == pytest.approx(0, abs=1e-6)
+
+    # Below the corner the slope is 30 dB a decade
+    level, _ = ring_phase_noise(even, white, 1e7 * white, [1e4, 1e5])
+    assert level[0] - level[1] == pytest.approx(30, abs=0.5)
+
+
+def test_weights_follow_the_spacing_of_the_points():
+    weights = cycle_weights([0.9, 0.1, 0.2, 0.5])
+    assert weights == pytest.approx([0.3, 0.15, 0.2, 0.35])
+    assert cycle_weights([0.5, 0.0]) == pytest.approx([0.5, 0.5])
+    with pytest.raises(NoiseError):
+        cycle_weights([0.2, 0.2, 0.5])
+    with pytest.raises(NoiseError):
+        cycle_weights([0.2, 1.0])
+
+
+def test_weighted_points():
+    # Eight points, the sensitive one standing for half the cycle
+    sensitivity = np.array([2e12] + [1e12] * 7)
+    white = np.full(8, 1e-22)
+    weights = np.array([0.5] + [0.5 / 7] * 7)
+    level, _ = ring_phase_noise(sensitivity, white, np.zeros(8), [1e6], weights, stages=1)
+    mean_square = 0.5 * 4e24 + 0.5 * 1e24
+    expected = 10 * math.log10(mean_square * 1e-22 / (2 * math.pi * 1e6) ** 2 / 2)
+    assert level[0] == pytest.approx(expected, abs=0.01)
+    flat, _ = ring_phase_noise(sensitivity, white, np.zeros(8), [1e6], stages=1)
+    assert level[0] - flat[0] == pytest.approx(10 * math.log10(2.5e24 / (11e24 / 8)), abs=0.01)
+
+
+def test_ring_noise_refuses_bad_input():
+    with pytest.raises(NoiseError):
+        ring_phase_noise(np.ones(4), np.ones(4), np.zeros(4), [1e6])
+    with pytest.raises(NoiseError):
+        ring_phase_noise(np.ones(12), -np.ones(12), np.zeros(12), [1e6])
+    with pytest.raises(NoiseError):
+        ring_phase_noise(np.zeros(12), np.ones(12), np.zeros(12), [1e6])
+    with pytest.raises(NoiseError):
+        ring_phase_noise(np.ones(12), np.ones(12), np.zeros(12), [1e6], np.zeros(12))
+
+
+# ------------------------------------------------------------------------------
+# Phase shifts of charge kicks
+# ------------------------------------------------------------------------------
+
+def two_rings(steps):
+    """Two 1 GHz sines, the second given phase steps (rad) at the listed times."""
+    period = 1e-9
+    time = np.arange(0, 40e-9, period / 400)
+    phase = np.zeros_like(time)
+    for moment, step in steps:
+        phase[time >= moment] += step
+    quiet = np.sin(2 * math.pi * time / period)
+    kicked = np.sin(2 * math.pi * time / period + phase)
+    return time, quiet, kicked, period
+
+
+@pytest.mark.parametrize("steps", [[(10.3e-9, 0.01), (20.6e-9, -0.02)],
+                                   [(10.3e-9, -0.02), (20.6e-9, 0.01)]])
+def test_kick_shifts(steps):
+    time, quiet, kicked, period = two_rings(steps)
+    kicks = [moment for moment, _ in steps]
+    shifts = kick_shifts(time, quiet, kicked, 0.0, kicks, period)
+    assert shifts == pytest.approx([step for _, step in steps], abs=2e-4)
+
+
+def test_kick_phases():
+    time, quiet, _, period = two_rings([])
+    phases = kick_phases(time, quiet, 0.0, [10.25e-9, 20.75e-9], period)
+    assert phases == pytest.approx([0.25, 0.75], abs=1e-3)
+
+
+def test_kicks_without_edges_fail():
+    time = np.linspace(0, 10e-9, 1000)
+    flat = np.zeros_like(time)
+    with pytest.raises(MeasureError):
+        kick_shifts(time, flat, flat, 0.5, [5e-9], 1e-9)
+    time, quiet, kicked, period = two_rings([])
+    with pytest.raises(MeasureError):
+        kick_shifts(time, quiet, kicked, 0.0, [10e-9, 10.5e-9], period)
