@@ -25,23 +25,23 @@ CASES = os.path.join(ROOT, "tests", "cases")
 # ------------------------------------------------------------------------------
 
 def test_raw_file_values():
-    plots = read_raw(os.path.join(CASES, "noise_spectrum.raw"))
+    plots = read_raw(os.path.join(CASES, "noise_spectrum.txt"))
     assert [name.split()[0] for name, _ in plots] == ["Noise", "Integrated"]
-    vectors = spectrum(os.path.join(CASES, "noise_spectrum.raw"))
+    vectors = spectrum(os.path.join(CASES, "noise_spectrum.txt"))
     assert vectors["frequency"].tolist() == [1e4, 1e5, 1e6]
     assert vectors["onoise_spectrum"].tolist() == [5e-12, 4e-12, 3e-12]
     assert plots[1][1]["onoise_total"].tolist() == [7e-6]
 
 
-@pytest.mark.parametrize("name", ["noise_spectrum_garbled.raw", "noise_spectrum_short.raw",
-                                  "missing.raw"])
+@pytest.mark.parametrize("name", ["noise_spectrum_garbled.txt", "noise_spectrum_short.txt",
+                                  "missing.txt"])
 def test_raw_file_refused(name):
     with pytest.raises(NoiseError):
         read_raw(os.path.join(CASES, name))
 
 
 def test_raw_file_without_spectrum(tmp_path):
-    text = open(os.path.join(CASES, "noise_spectrum.raw")).read()
+    text = open(os.path.join(CASES, "noise_spectrum.txt")).read()
     path = tmp_path / "integrated.raw"
     path.write_text(text.replace("Noise Spectral Density Curves", "Noise Curves"))
     with pytest.raises(NoiseError):
