@@ -24,18 +24,19 @@ XMG4  gp    en     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 a
 XMND  iri   iri    vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=3
 XMNS  nsink gn     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNR  nrep  gn     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58
-* PMOS 20/2 keeps 0.25 V overdrive or less at 13 uA
-XMPD  pdio  gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
-XMPS  psrc  gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
+* PMOS 20/2 keeps 0.25 V overdrive or less at 13 uA. The source drives the up
+* switch directly, because a cascode biased from gn held psw under about
+* 1.05 V and stopped the up current at the top of the fine range (vrefi +
+* 0.35 V). The 2 um channel stands in for the cascode's output resistance.
+XMPD  gp    gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
+XMPS  psw   gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
 
 * ------------------------------------------------------------------------------
 * Cascodes
 * ------------------------------------------------------------------------------
-* NMOS gates at vref and PMOS gates at the NMOS diode voltage, as in pump_p
+* NMOS gates at vref
 XMNC  nsw   vref   nsink vss  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNQ  gp    vref   nrep  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPC  psw   gn     psrc  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.0   l=0.35  ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMPQ  gp    gn     pdio  vdd  sky130_fd_pr__pfet_01v8_lvt  w=8.0   l=0.35  ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ------------------------------------------------------------------------------
 * Steering switches
@@ -60,8 +61,11 @@ XRT   gn    gt     vss   sky130_fd_pr__res_high_po_0p35  l=110.0
 XMOT  tail  gt     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2
 XMO1  omir  vint   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMO2  dump  dump   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMO3  omir  omir   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO4  dump  omir   vdd   vdd  sky130_fd_pr__pfet_01v8  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+* LVT loads hold omir near 1.3 V at tt, so the input pair stays saturated and
+* dump follows vint to the top of the fine range. Standard-threshold loads
+* left dump 85 mV below vint there.
+XMO3  omir  omir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO4  dump  omir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 0.25 pF holds the node through the switching edges
 XCD   dump  vss          sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
 

@@ -1,0 +1,657 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# pump.py                  Detector and pump bench: static phase error, spur
+# ==============================================================================
+
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from calring.measure import MeasureError, edges  # noqa: E402
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+F_REF           = 25e6
+PERIOD          = 1.0 / F_REF
+TARGETS         = {16: 400e6, 32: 800e6}
+FINE            = {"lo": -0.35, "mid": 0.0, "hi": 0.35}     # vint - vrefi, V
+PROBE           = {0: (150e6, 600e6), 40: (500e6, 1500e6)}   # code: Hz either side
+UNITS           = 15                                         # DAC minimum current, LSBs
+ATTEMPTS        = 3                                          # reruns of a ring point
+BRACKETS        = 6                                          # bracket runs
+
+RING_STEPS      = 50                                         # per ring cycle
+RING_SKIP       = 2                                          # start-up cycles
+RING_COUNTED    = 6
+RING_SPREAD     = 0.10                                       # period spread allowed
+K_ICO_STEP      = 40e-6                                      # A, either side
+
+OFFSETS         = (-150e-12, 0.0, 150e-12)                   # div after ref
+REPEATS         = 2                                          # cycles per offset
+EXTRAPOLATION   = 4                                          # spans, zero crossing
+FIRST_EDGE      = 10e-9
+EDGE_TIME       = 200e-12
+PUMP_TMAX       = 1e-9
+BREAK_STEP      = 40e-12                                     # after each rising edge
+BREAK_COUNT     = 35
+HOLD_OHMS       = 100                                        # vint hold, charge run
+FLOAT_OHMS      = 10e6                                       # vint hold, spur run
+SPUR_CYCLES     = 4
+SPUR_AGREEMENT  = 0.15                                       # last two cycles
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Measurement routines
+# ------------------------------------------------------------------------------
+
+def _samples(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or value.shape != time.shape:
+        raise MeasureError(f"time and value differ in shape ({time.shape}, {value.shape})")
+    if len(time) < 3:
+        raise MeasureError(f"{len(time)} samples, at least 3 needed")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+def _clip(time, value, start, stop):
+    """Samples inside [start, stop], with both ends interpolated in."""
+    if not start < stop:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.4g} to {stop:.4g} s lies outside the run "
+                           f"({time[0]:.4g} to {time[-1]:.4g} s)")
+    inside = (time > start) & (time < stop)
+    clipped = np.concatenate(([start], time[inside], [stop]))
+    return clipped, np.interp(clipped, time, value)
+
+
+def charge(time, current, start, stop):
+    """Charge in coulombs carried by current over [start, stop], trapezoidal."""
+    time, current = _samples(time, current)
+    time, current = _clip(time, current, start, stop)
+    return float(np.sum((current[1:] + current[:-1]) * np.diff(time)) / 2)
+
+
+def fourier_component(time, value, frequency, start, stop):
+    """Peak amplitude of the component at frequency over [start, stop].
+
+    The window must hold a whole number of periods. Between samples the
+    waveform is taken as linear, so the integral is exact for that shape.
+    A settled waveform ends the window where it began, so the line between
+    the two ends is taken as drift and removed first.
+    """
+    time, value = _samples(time, value)
+    if not frequency > 0:
+        raise MeasureError(f"frequency {frequency} is not positive")
+    periods = (stop - start) * frequency
+    if periods < 0.999 or abs(periods - round(periods)) > 1e-3:
+        raise MeasureError(f"window holds {periods:.4f} periods, not a whole number")
+    time, value = _clip(time, value, start, stop)
+    value = value - (value[0] + (value[-1] - value[0]) * (time - start) / (stop - start))
+    omega = 2 * math.pi * frequency
+    step = np.diff(time)
+    slope = np.diff(value) / step
+    # Exact integral of (a + b t) exp(-j w t) over each interval
+    left = np.exp(-1j * omega * time[:-1])
+    right = np.exp(-1j * omega * time[1:])
+    piece = (1j / omega) * (value[1:] * right - value[:-1] * left) \
+        + (slope / omega ** 2) * (right - left)
+    return 2 * abs(np.sum(piece)) / (stop - start)
+
+
+def zero_crossing(offsets, charges):
+    """Offset at which the net charge per cycle is zero.
+
+    The charge must rise with the offset (a later divider edge gives more up
+    current). The zero is interpolated between the two points that bracket it,
+    or extrapolated from the two end points nearest it. A zero more than
+    EXTRAPOLATION spans outside the offsets run is refused.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if offsets.ndim != 1 or offsets.shape != charges.shape or len(offsets) < 2:
+        raise MeasureError("at least two offsets with one charge each are needed")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges))):
+        raise MeasureError("offsets or charges are not finite")
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise MeasureError("two runs share one offset")
+    if np.any(np.diff(charges) <= 0):
+        raise MeasureError("net charge does not rise with the divider's delay")
+
+    above = np.nonzero(charges >= 0)[0]
+    if len(above) and 0 < above[0]:
+        low, high = above[0] - 1, above[0]
+    elif len(above) == 0:
+        low, high = len(offsets) - 2, len(offsets) - 1
+    else:
+        low, high = 0, 1
+    zero = offsets[low] - charges[low] * (offsets[high] - offsets[low]) / (charges[high] - charges[low])
+    span = offsets[-1] - offsets[0]
+    if zero < offsets[0] - EXTRAPOLATION * span or zero > offsets[-1] + EXTRAPOLATION * span:
+        raise MeasureError(f"zero at {zero * 1e12:.0f} ps lies over {EXTRAPOLATION} spans "
+                           "outside the offsets run")
+    return float(zero)
+
+
+def spur_dbc(k_ico, current, f_ref=F_REF):
+    """Reference sideband in dBc from a narrow-band FM of peak K_ico * |I_1|."""
+    for name, value in (("K_ico", k_ico), ("I_1", current), ("f_ref", f_ref)):
+        if not (isinstance(value, (int, float)) and math.isfinite(value)):
+            raise MeasureError(f"{name} is not a finite number")
+    if k_ico <= 0:
+        raise MeasureError(f"K_ico of {k_ico:.3g} Hz/A is not positive")
+    if f_ref <= 0:
+        raise MeasureError(f"f_ref of {f_ref:.3g} Hz is not positive")
+    if current == 0:
+        raise MeasureError("I_1 is zero")
+    return 20 * math.log10(k_ico * abs(current) / (2 * f_ref))
+
+
+def largest(values):
+    """Largest magnitude of a set of signed values."""
+    values = np.asarray(values, dtype=float).ravel()
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise MeasureError("no finite values")
+    return float(np.max(np.abs(values)))
+
+
+def read_table(path, names):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            table = np.loadtxt(handle, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: cannot read ({error})") from None
+    if not header or header[0] != "time" or table.shape[1] != len(header) or table.shape[0] < 3:
+        raise MeasureError(f"{path}: unexpected table ({' '.join(header)})")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no vector {', '.join(missing)}")
+    return {name: table[:, header.index(name)] for name in ["time", *names]}
+
+
+# ------------------------------------------------------------------------------
+# Environment and ngspice
+# ------------------------------------------------------------------------------
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    header, netlist, folder = (pathlib.Path(os.environ[name]).resolve() for name in names)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path} not found")
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not vdd:
+        found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", header.read_text(), re.M)
+        if not found:
+            raise BenchError("supply not given by SIGNOFF_VDD or the header")
+        vdd = found.group(1)
+    return {"header": header, "netlist": netlist, "folder": folder, "vdd": float(vdd), "cpu": 0.0}
+
+
+def simulate(env, name, text, outputs):
+    deck = env["folder"] / f"{name}.sp"
+    log = env["folder"] / f"{name}.log"
+    deck.write_text(text)
+    for path in outputs:
+        if path.exists():
+            path.unlink()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=env["folder"],
+                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    env["cpu"] += (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    trouble = re.search(r"^\s*error.*$|^.*(timestep too small|singular matrix|aborted).*$", text,
+                        re.I | re.M)
+    if result.returncode != 0 or trouble:
+        detail = trouble.group(0).strip() if trouble else result.stderr.strip()[-300:]
+        raise BenchError(f"ngspice failed on {name}.sp: {detail or 'exit ' + str(result.returncode)}")
+    for path in outputs:
+        if not path.is_file():
+            raise BenchError(f"{name}.sp wrote no {path.name}")
+
+
+def code_lines(vdd):
+    return "".join(f"Vd{bit}  d{bit}_s 0 dc 0\nRd{bit}  d{bit}_s d{bit} 1k\n" for bit in range(6))
+
+
+def code_alters(code, vdd):
+    return [f"alter Vd{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
+
+
+# ------------------------------------------------------------------------------
+# Ring runs: band codes, the 800 MHz setting and K_ico
+# ------------------------------------------------------------------------------
+
+def ring_deck(env, title, runs):
+    vdd = env["vdd"]
+    lines = [f"pump bench: ring frequency, {title}", f"""\
+.include {env['header']}
+.include {env['netlist']}
+
+Vdd    vdd 0 {vdd}
+
+* Blocks as joined in the core, pumps idle
+Xbias  en ib_ico ib_vp ib_vi vrefp vrefi vdd 0                  bias
+Xvp    en vprop vrefp ib_vp vring vdd 0                         v2i_p
+Xvi    en vint vrefi ib_vi vring vdd 0                          v2i_i
+Xico   en d0 d1 d2 d3 d4 d5 ib_ico irp iri vring clk vdd 0      ico
+Xpp    en up upb dn dnb irp vprop vrefp vdd 0                   pump_p
+Xpi    en up upb dn dnb iri preset vrefi vint vdd 0             pump_i
+
+* Detector outputs and preset at rest
+Vup    up  0 0
+Vupb   upb 0 {vdd}
+Vdn    dn  0 0
+Vdnb   dnb 0 {vdd}
+Vpre   preset 0 0
+
+* Integral input at vrefi plus the fine setting
+Efine  vcopy 0 vrefi 0 1
+Vfine  vset vcopy dc 0
+Rfine  vset vint 1k
+
+* Test current into the ring supply, for K_ico
+Ik     vdd vring dc 0
+
+* Estimated loads: divider, post divider and output gate on clk, wires
+Cclk   clk   0 40f
+Cvr    vring 0 10f
+Cvp    vprop 0 6f
+Cvi    vint  0 6f
+Cirp   irp   0 6f
+Ciri   iri   0 6f
+
+Ven    en_s 0 {vdd}
+Ren    en_s en 1k
+{code_lines(vdd)}
+.ic v(xico.n0)=0
+.option method=trap klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames"""]
+    for run in runs:
+        tmax = 1.0 / (RING_STEPS * run["fmax"])
+        tstop = (RING_SKIP + RING_COUNTED + 1.5) / run["fmin"]
+        lines += code_alters(run["code"], vdd)
+        lines.append(f"alter Vfine dc={run['fine']:.5f}")
+        lines.append(f"alter Ik dc={run['extra']:.5e}")
+        lines.append(f"tran {tmax:.4g} {tstop:.4g} 0 {tmax:.4g}")
+        lines.append(f"wrdata {run['file'].name} v(clk) v(vring)")
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def ring_frequency(path, vdd):
+    """Frequency and mean vring over the counted cycles of one ring run."""
+    wave = read_table(path, ["v(clk)", "v(vring)"])
+    time = wave["time"]
+    rising = edges(time, wave["v(clk)"], vdd / 2, "rise")
+    if len(rising) < RING_SKIP + RING_COUNTED + 1:
+        return None
+    counted = rising[RING_SKIP:RING_SKIP + RING_COUNTED + 1]
+    cycles = np.diff(counted)
+    if np.ptp(cycles) > RING_SPREAD * np.mean(cycles):
+        return None
+    span = (time >= counted[0]) & (time <= counted[-1])
+    vring = np.trapezoid(wave["v(vring)"][span], time[span]) / (counted[-1] - counted[0])
+    return {"f": len(cycles) / (counted[-1] - counted[0]), "vring": float(vring)}
+
+
+def ring_runs(env, label, requests, known):
+    """Ring frequency at each (code, fine offset, extra current) point.
+
+    requests maps each point to the lowest and highest frequency expected,
+    which set the run length and time step. A run too short for its count,
+    or faster than its step allows, is run again with wider bounds. Results
+    are added to known.
+    """
+    pending = {point: bounds for point, bounds in requests.items() if point not in known}
+    for attempt in range(1, ATTEMPTS + 1):
+        if not pending:
+            return
+        runs = [{"code": code, "fine": fine, "extra": extra, "fmin": low, "fmax": high,
+                 "file": env["folder"] / f"ring_{label}_{attempt}_{index}.txt"}
+                for index, ((code, fine, extra), (low, high)) in enumerate(pending.items())]
+        simulate(env, f"ring_{label}_{attempt}", ring_deck(env, f"{label} pass {attempt}", runs),
+                 [run["file"] for run in runs])
+        again = {}
+        for point, run in zip(pending, runs):
+            value = ring_frequency(run["file"], env["vdd"])
+            if value is None:
+                again[point] = (run["fmin"] / 2, run["fmax"])
+            elif value["f"] > 1.2 * run["fmax"]:
+                again[point] = (run["fmin"], 1.5 * value["f"])
+            else:
+                known[point] = value
+        pending = again
+    if pending:
+        raise MeasureError(f"no steady ring clock at {sorted(pending)}")
+
+
+def power_law(centres, code):
+    """Centre frequency of a code, from the nearest measured codes.
+
+    The ring's frequency follows a power of its current, and the DAC current
+    is the minimum current plus the code, so log f is interpolated linearly
+    in log(UNITS + code).
+    """
+    order = sorted(centres)
+    position = np.log(UNITS + np.array(order, dtype=float))
+    here = np.log(UNITS + code)
+    index = int(np.clip(np.searchsorted(position, here), 1, len(order) - 1))
+    x0, x1 = position[index - 1], position[index]
+    y0, y1 = np.log(centres[order[index - 1]]), np.log(centres[order[index]])
+    return float(np.exp(y0 + (y1 - y0) * (here - x0) / (x1 - x0)))
+
+
+def pick_code(frequency_of, target):
+    """Code the band search ends on: the highest whose centre is below target."""
+    below = [code for code in range(64) if frequency_of(code) < target]
+    return max(below) if below else 0
+
+
+def search_codes(env, known):
+    """Codes for N = 16 and 32, from probe codes and a bracket check at mid fine.
+
+    The lowest and highest fine settings of the N = 32 code are run with the
+    bracket, because the 800 MHz setting needs them.
+    """
+    ring_runs(env, "probe", {(code, 0.0, 0.0): bounds for code, bounds in PROBE.items()}, known)
+    for attempt in range(BRACKETS):
+        centres = {code: value["f"] for (code, fine, extra), value in known.items()
+                   if fine == 0.0 and extra == 0.0}
+        guess = {n: pick_code(lambda code: centres.get(code, power_law(centres, code)), target)
+                 for n, target in TARGETS.items()}
+        requests = {}
+        for n, target in TARGETS.items():
+            for code in (guess[n], guess[n] + 1):
+                if code <= 63:
+                    requests[(code, 0.0, 0.0)] = (0.7 * target, 1.4 * target)
+        for fine in (FINE["lo"], FINE["hi"]):
+            requests[(guess[32], fine, 0.0)] = (0.6 * TARGETS[32], 1.5 * TARGETS[32])
+        if all(point in known for point in requests):
+            return guess
+        ring_runs(env, f"bracket{attempt}", requests, known)
+    raise MeasureError(f"band codes not settled after {BRACKETS} bracket runs")
+
+
+def fine_for(levels, target):
+    """Fine offset (vint - vrefi) that puts a band on target, from three settings."""
+    offsets = np.array(sorted(levels))
+    freqs = np.array([levels[offset] for offset in offsets])
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("the band's frequency does not rise with vint")
+    if not freqs[0] <= target <= freqs[-1]:
+        raise MeasureError(f"{target / 1e6:.1f} MHz lies outside the band "
+                           f"({freqs[0] / 1e6:.1f} to {freqs[-1] / 1e6:.1f} MHz)")
+    return float(PchipInterpolator(freqs, offsets)(target))
+
+
+def operating_point(env, code, known):
+    """Fine setting, vring and K_ico with the N = 32 code at 800 MHz."""
+    target = TARGETS[32]
+    fine = fine_for({offset: known[(code, offset, 0.0)]["f"] for offset in FINE.values()}, target)
+    points = [(code, fine, -K_ICO_STEP), (code, fine, K_ICO_STEP)]
+    ring_runs(env, "gain", {point: (0.8 * target, 1.25 * target) for point in points}, known)
+    slow, fast = (known[point] for point in points)
+    if not slow["f"] < target < fast["f"]:
+        raise MeasureError(f"{target / 1e6:.0f} MHz is not between {slow['f'] / 1e6:.2f} and "
+                           f"{fast['f'] / 1e6:.2f} MHz either side of the operating point")
+    return {"code": code, "fine": fine, "f": (slow["f"] + fast["f"]) / 2,
+            "vring": (slow["vring"] + fast["vring"]) / 2,
+            "k_ico": (fast["f"] - slow["f"]) / (2 * K_ICO_STEP)}
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump runs
+# ------------------------------------------------------------------------------
+
+def clock_pwl(vdd, rises):
+    """Clock with the given rising edges, high for half a reference period.
+
+    Flat points after each rising edge are breakpoints, which hold the time
+    step short while the detector and pumps switch and let it grow between.
+    """
+    points = ["0 0"]
+    for rise in rises:
+        fall = rise + PERIOD / 2
+        points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {vdd}")
+        for step in range(1, BREAK_COUNT + 1):
+            points.append(f"{rise + EDGE_TIME + step * BREAK_STEP:.6e} {vdd}")
+        points.append(f"{fall:.6e} {vdd} {fall + EDGE_TIME:.6e} 0")
+    return "PWL(" + " ".join(points) + ")"
+
+
+def pump_deck(env, title, runs, hold_ohms):
+    vdd = env["vdd"]
+    if any(run["ref"] != runs[0]["ref"] or run["div"] != runs[0]["div"] for run in runs):
+        raise BenchError("runs of one deck must share their clock edges")
+    lines = [f"pump bench: {title}", f"""\
+.include {env['header']}
+.include {env['netlist']}
+
+Vdd    vdd 0 {vdd}
+
+* Blocks as joined in the core
+Xbias  en ib_ico ib_vp ib_vi vrefp vrefi vdd 0                        bias
+Xrr    ref_in ref_clk vdd 0                                           refbuf
+Xrd    div_in div_clk vdd 0                                           refbuf
+Xpfd   pen ref_clk div_clk up upb dn dnb wide vdd 0                   pfd
+Xpp    en up upb dn dnb irp vprop vrefp vdd 0                         pump_p
+Xpi    en up upb dn dnb iri preset vrefi vint vdd 0                   pump_i
+Xvp    en vprop vrefp ib_vp vconv vdd 0                               v2i_p
+Xvi    en vint vrefi ib_vi vconv vdd 0                                v2i_i
+Xico   en d0 d1 d2 d3 d4 d5 ib_ico irp iri vstop clk vdd 0            ico
+
+* The ring is held stopped, because only its replica outputs and the
+* converters' current are wanted here. The converters feed a source at the
+* running vring, which reads their output current.
+Vstop  vstop 0 0
+Vconv  vconv 0 dc 0
+
+* vint held at vrefi plus the fine setting through a resistor
+Efine  vcopy 0 vrefi 0 1
+Vfine  vset vcopy dc 0
+Rhold  vset vint {hold_ohms:g}
+
+* Clocks from 50 ohm sources with 200 ps edges; the divider side goes
+* through a second reference buffer for real edges
+Vref   ref_src 0 {clock_pwl(vdd, runs[0]["ref"])}
+Rref   ref_src ref_in 50
+Vdiv   div_src 0 {clock_pwl(vdd, runs[0]["div"])}
+Rdiv   div_src div_in 50
+
+* Estimated loads: lock-window flop on wide, wires as in the core
+Cwide  wide    0 5f
+Cref   ref_clk 0 10f
+Cdiv   div_clk 0 10f
+Cup    up      0 8f
+Cupb   upb     0 8f
+Cdn    dn      0 8f
+Cdnb   dnb     0 8f
+Cvp    vprop   0 6f
+Cvi    vint    0 6f
+Cirp   irp     0 6f
+Ciri   iri     0 6f
+
+* Detector released 5 ns before the first reference edge
+Ven    en_s 0 {vdd}
+Ren    en_s en 1k
+Vpen   pen_s 0 PWL(0 0 {FIRST_EDGE - 5e-9:.4e} 0 {FIRST_EDGE - 4.9e-9:.4e} {vdd})
+Rpen   pen_s pen 1k
+Vpre   pre_s 0 0
+Rpre   pre_s preset 1k
+{code_lines(vdd)}
+.option method=trap klu
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames"""]
+    for run in runs:
+        lines += code_alters(run["code"], vdd)
+        lines.append(f"alter Vfine dc={run['fine']:.5f}")
+        lines.append(f"alter Vconv dc={run['vring']:.5f}")
+        lines.append(f"tran {PUMP_TMAX:.4g} {run['tstop']:.4g} 0 {PUMP_TMAX:.4g}")
+        lines.append(f"wrdata {run['file'].name} v(ref_clk) v(div_clk) i(vfine) i(vconv) v(vprop) v(vint)")
+    lines += [".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def cycle_edges(wave, vdd, count):
+    """Rising edges at the detector's inputs, one a cycle, checked for count."""
+    found = []
+    for name in ("v(ref_clk)", "v(div_clk)"):
+        rising = edges(wave["time"], wave[name], vdd / 2, "rise")
+        if len(rising) != count:
+            raise MeasureError(f"{len(rising)} rising edges on {name[2:-1]}, {count} expected")
+        found.append(rising)
+    return found
+
+
+def charge_run(env, code, fine, vring, tag):
+    schedule = [offset for offset in OFFSETS for _ in range(REPEATS)]
+    ref = [FIRST_EDGE + k * PERIOD for k in range(len(schedule))]
+    div = [edge + offset for edge, offset in zip(ref, schedule)]
+    return {"code": code, "fine": fine, "vring": vring, "ref": ref, "div": div,
+            "tstop": ref[-1] + 0.8 * PERIOD, "file": env["folder"] / f"charge_{tag}.txt"}
+
+
+def phase_error(run, vdd):
+    """Static phase error of one charge run, with the charges it rests on."""
+    wave = read_table(run["file"], ["v(ref_clk)", "v(div_clk)", "i(vfine)"])
+    ref, div = cycle_edges(wave, vdd, len(run["ref"]))
+    offsets, charges, first = [], [], []
+    for index in range(REPEATS - 1, len(ref), REPEATS):
+        start = ref[index] - PERIOD / 4
+        offsets.append(div[index] - ref[index])
+        charges.append(charge(wave["time"], wave["i(vfine)"], start, start + PERIOD))
+        early = ref[index - 1] - PERIOD / 4
+        first.append(charge(wave["time"], wave["i(vfine)"], early, early + PERIOD))
+    zero = zero_crossing(offsets, charges)
+    settling = max(abs(a - b) for a, b in zip(charges, first))
+    slope = np.polyfit(offsets, charges, 1)[0]
+    return zero, {"offsets": offsets, "charges": charges, "settling": settling, "slope": slope}
+
+
+def spur_run(env, point, offset, tag):
+    ref = [FIRST_EDGE + k * PERIOD for k in range(SPUR_CYCLES)]
+    div = [edge + offset for edge in ref]
+    return {"code": point["code"], "fine": point["fine"], "vring": point["vring"], "ref": ref,
+            "div": div, "tstop": ref[-1] + 0.8 * PERIOD, "file": env["folder"] / f"spur_{tag}.txt"}
+
+
+def spur_current(run, vdd):
+    """Reference-rate component of the converters' current, last two cycles."""
+    wave = read_table(run["file"], ["v(ref_clk)", "v(div_clk)", "i(vconv)", "i(vfine)"])
+    ref, div = cycle_edges(wave, vdd, len(run["ref"]))
+    values = []
+    for index in (-2, -1):
+        start = ref[index] - PERIOD / 4
+        values.append(fourier_component(wave["time"], wave["i(vconv)"], F_REF, start, start + PERIOD))
+    if abs(values[1] - values[0]) > SPUR_AGREEMENT * values[1]:
+        raise MeasureError(f"I_1 not settled: {values[0]:.4g} then {values[1]:.4g} A")
+    start = ref[-1] - PERIOD / 4
+    net = charge(wave["time"], wave["i(vfine)"], start, start + PERIOD)
+    return values[1], float(np.mean(div - ref)), net
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    env = environment()
+    vdd = env["vdd"]
+
+    # Band codes and the 800 MHz setting
+    known = {}
+    codes = search_codes(env, known)
+    point = operating_point(env, codes[32], known)
+
+    # Static phase error at both codes over the fine range
+    runs = []
+    for n in sorted(codes):
+        for name, fine in FINE.items():
+            vring = known[(codes[n], 0.0, 0.0)]["vring"]
+            runs.append(charge_run(env, codes[n], fine, vring, f"n{n}_{name}"))
+    simulate(env, "charge", pump_deck(env, "static phase error, net integral charge per cycle "
+                                      "against edge offset", runs, HOLD_OHMS),
+             [run["file"] for run in runs])
+    errors, at_800 = {}, {}
+    for run, (n, name) in zip(runs, [(n, name) for n in sorted(codes) for name in FINE]):
+        zero, detail = phase_error(run, vdd)
+        errors[(n, name)] = zero
+        if n == 32:
+            at_800[FINE[name]] = zero
+        print(f"phase_error_n{n}_{name}_ps = {zero * 1e12:.2f}")
+        print(f"settling_n{n}_{name}_fc = {detail['settling'] * 1e15:.4f}")
+        print(f"slope_n{n}_{name}_ua = {detail['slope'] * 1e6:.4f}")
+
+    worst = largest(list(errors.values()))
+    print(f"code_n16 = {codes[16]}")
+    print(f"code_n32 = {codes[32]}")
+    print(f"phase_error_ps = {worst * 1e12:.6g}")
+
+    # Spur at 800 MHz, at the static phase error of that setting
+    offset = float(np.interp(point["fine"], sorted(at_800), [at_800[key] for key in sorted(at_800)]))
+    run = spur_run(env, point, offset, "n32")
+    simulate(env, "spur", pump_deck(env, "converter current at the reference rate in lock, "
+                                    "800 MHz", [run], FLOAT_OHMS), [run["file"]])
+    current, applied, net = spur_current(run, vdd)
+    spur = spur_dbc(point["k_ico"], current)
+
+    figures = {
+        "f_op_mhz": point["f"] / 1e6,
+        "vint_fine_mv": point["fine"] * 1e3,
+        "k_ico_hz_per_a": point["k_ico"],
+        "i1_na": current * 1e9,
+        "spur_offset_ps": applied * 1e12,
+        "spur_net_fc": net * 1e15,
+        "spur_dbc": spur,
+        "cpu_s": env["cpu"],
+    }
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, MeasureError, OSError, ValueError) as error:
+        print(f"pump.py: {error}", file=sys.stderr)
+        sys.exit(1)
