@@ -24,7 +24,7 @@ XMoffd  vrefi enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15  ad=0
 * ------------------------------------------------------------------------------
 * L = 4 um mirrors hold ib_ico within about 3 % over its pin range, K = 4
 XMn1    vn    vn    vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6
-XMn2    vp    vn    vr    vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=4
+XMn2    vp    vn    vr    vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=4 mult=4
 * Low-threshold PMOS so that both branches fit under 1.71 V at -40 C
 XMp1    vp    vp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=2     ad=4.64  as=4.64  pd=32.6  ps=32.6
 XMp2    vn    vp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=16   l=2     ad=4.64  as=4.64  pd=32.6  ps=32.6
@@ -74,7 +74,7 @@ XMrsi   rg    rs    rn    vss   sky130_fd_pr__nfet_01v8      w=2    l=1     ad=0
 * 45 % from -40 to 125 C. The PTAT share cancels most of that and leaves
 * ib_ico about 9 % lower at 125 C, on purpose, because the ring runs 8 to 20 %
 * faster hot at a fixed current.
-XMicc   ib_ico rn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=3
+XMicc   ib_ico rn   vss   vss   sky130_fd_pr__nfet_01v8_lvt  w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=3 mult=3
 XMico   ib_ico vn   vss   vss   sky130_fd_pr__nfet_01v8      w=6.7  l=4     ad=1.94  as=1.94  pd=13.98  ps=13.98
 
 * Estimated wire loads to the oscillator and both converters
@@ -111,7 +111,7 @@ XMxa    xa    xfb   xt    vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1
 XMxb    ax    tap   xt    vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMxl1   xa    xa    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMxl2   ax    xa    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMxo    xfb   ax    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=4
+XMxo    xfb   ax    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=4 mult=4
 * 108 kohm, same kit resistor as the degeneration
 XRx     xfb   vss   vss         sky130_fd_pr__res_high_po    w=1    l=331
 * Miller compensation (0.5 pF, 13 kohm)
@@ -120,9 +120,9 @@ XCxc    xz    xfb               sky130_fd_pr__cap_mim_m3_1   w=16   l=16
 
 * Converter currents (10 uA each), half tap/Rx and half from the core
 * The core's PTAT half lifts the converters' gm*Rdeg at 125 C, where gm/I is lowest
-XMvpx   ib_vp ax    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2
+XMvpx   ib_vp ax    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 mult=2
 XMvpc   ib_vp vp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=2     ad=2.32  as=2.32  pd=16.6  ps=16.6
-XMvix   ib_vi ax    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2
+XMvix   ib_vi ax    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=2     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=2 mult=2
 XMvic   ib_vi vp    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=8    l=2     ad=2.32  as=2.32  pd=16.6  ps=16.6
 
 * ------------------------------------------------------------------------------
@@ -138,8 +138,8 @@ XMpb    ap    tap   psb   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1
 XMpl1   pa    pa    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMpl2   ap    pa    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
 * Output device at 5x the load, matched to the sink for zero systematic offset
-XMpo    vrefp ap    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-XMps    vrefp vn    vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=3
+XMpo    vrefp ap    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5 mult=5
+XMps    vrefp vn    vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=3 mult=3
 * Miller compensation (1.6 pF, 26 kohm) gives 75 degrees with the 10 pF load
 XRpz    ap    pz    vss         sky130_fd_pr__res_high_po    w=1    l=80
 XCpc    pz    vrefp             sky130_fd_pr__cap_mim_m3_1   w=28   l=28
@@ -156,8 +156,8 @@ XMia    ia    vrefi isa   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1
 XMib    ai    tap   isb   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58
 XMil1   ia    ia    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
 XMil2   ai    ia    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58
-XMio    vrefi ai    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5
-XMis    vrefi vn    vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=2
+XMio    vrefi ai    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=2    l=1     ad=0.58  as=0.58  pd=4.58  ps=4.58  m=5 mult=5
+XMis    vrefi vn    vss   vss   sky130_fd_pr__nfet_01v8      w=8    l=4     ad=2.32  as=2.32  pd=16.6  ps=16.6  m=2 mult=2
 * Miller compensation (1.25 pF, 5 kohm)
 XRiz    ai    iz    vss         sky130_fd_pr__res_high_po    w=1    l=15
 XCic    iz    vrefi             sky130_fd_pr__cap_mim_m3_1   w=25   l=25

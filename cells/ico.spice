@@ -52,8 +52,8 @@ XMd   x2  dl  vss vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 p
 * PMOS sits in its own well on vring to avoid body effect.
 
 .subckt ico_stage a y vring vss
-XMP  y a vring vring  sky130_fd_pr__pfet_01v8  w=10  l=0.15  m=8  ad=2.90 as=2.90 pd=20.58 ps=20.58
-XMN  y a vss   vss    sky130_fd_pr__nfet_01v8  w=5   l=0.15  m=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMP  y a vring vring  sky130_fd_pr__pfet_01v8  w=10  l=0.15  m=8 mult=8  ad=2.90 as=2.90 pd=20.58 ps=20.58
+XMN  y a vss   vss    sky130_fd_pr__nfet_01v8  w=5   l=0.15  m=8 mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * Estimated wire load of the stage output
 Cwire y vss 10f
@@ -100,7 +100,7 @@ Xb5   d5 db5 vdd vss  ico_inv  wn=2.0 wp=4.0
 * lets the integral converter move it by 8 % or more at ss, 125 C.
 
 * Reference diode, pulled to vdd while disabled
-XMD    ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=52    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMD    ib   ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=52 mult=52    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XMoff  ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15         ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
@@ -157,23 +157,23 @@ Xe4    d4 db4 tm vdd vss  ico_edge
 Xe5    d5 db5 tm vdd vss  ico_edge
 
 * Minimum current
-XMM    vring  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=960   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMM    vring  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=960 mult=960   ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * Binary-weighted units, switched at the drain so the large gate line moves
 * only by the gate charge of the switched units when the code changes. Switch
 * widths follow the bit weight to hold each drop near 40 mV.
-XM0    s0  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM1    s1  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=128   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM2    s2  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=256   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM3    s3  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=512   ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM4    s4  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1024  ad=0.15 as=0.15 pd=1.58 ps=1.58
-XM5    s5  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2048  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM0    s0  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64 mult=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM1    s1  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=128 mult=128   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM2    s2  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=256 mult=256   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM3    s3  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=512 mult=512   ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM4    s4  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1024 mult=1024  ad=0.15 as=0.15 pd=1.58 ps=1.58
+XM5    s5  gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2048 mult=2048  ad=0.15 as=0.15 pd=1.58 ps=1.58
 XS0    vring  db0  s0  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XS1    vring  db1  s1  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58  ps=4.58
 XS2    vring  db2  s2  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58  ps=8.58
 XS3    vring  db3  s3  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS4    vring  db4  s4  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
-XS5    vring  db5  s5  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS4    vring  db4  s4  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=2 mult=2  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XS5    vring  db5  s5  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=4 mult=4  ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Pump replicas
@@ -181,13 +181,13 @@ XS5    vring  db5  s5  vdd  sky130_fd_pr__pfet_01v8  w=8    l=0.15  m=4  ad=2.32
 * irp carries I_c/32 and iri I_c/64 from the same units and code. The pump
 * diodes sit at 0.5 to 1.0 V, so these switches have room for a larger drop.
 
-XRPM   irp   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=30    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP0   rp0   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP1   rp1   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP2   rp2   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP3   rp3   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP4   rp4   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRP5   rp5   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRPM   irp   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=30 mult=30    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP0   rp0   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2 mult=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP1   rp1   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4 mult=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP2   rp2   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8 mult=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP3   rp3   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16 mult=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP4   rp4   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32 mult=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRP5   rp5   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=64 mult=64    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSP0   irp  db0  rp0  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP1   irp  db1  rp1  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSP2   irp  db2  rp2  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -195,13 +195,13 @@ XSP3   irp  db3  rp3  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.
 XSP4   irp  db4  rp4  vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSP5   irp  db5  rp5  vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15  ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-XRIM   iri   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=15    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI0   ri0   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI1   ri1   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI2   ri2   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI3   ri3   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI4   ri4   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
-XRI5   ri5   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRIM   iri   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=15 mult=15    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI0   ri0   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=1 mult=1     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI1   ri1   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=2 mult=2     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI2   ri2   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4 mult=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI3   ri3   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8 mult=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI4   ri4   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=16 mult=16    ad=0.15 as=0.15 pd=1.58 ps=1.58
+XRI5   ri5   gl  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=32 mult=32    ad=0.15 as=0.15 pd=1.58 ps=1.58
 XSI0   iri  db0  ri0  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSI1   iri  db1  ri1  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSI2   iri  db2  ri2  vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58

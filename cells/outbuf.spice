@@ -53,8 +53,8 @@ XPP14   pb1      pg       vdd      vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0
 XNP14   pb1      pg       vss      vss  sky130_fd_pr__nfet_01v8      w=0.75  l=0.15  ad=0.217  as=0.217  pd=2.08   ps=2.08
 XPP15   pb2      pb1      vdd      vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.15  ad=1.74   as=1.74   pd=12.58  ps=12.58
 XNP15   pb2      pb1      vss      vss  sky130_fd_pr__nfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
-XPP16   phy      pb2      vdd      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  m=6
-XNP16   phy      pb2      vss      vss  sky130_fd_pr__nfet_01v8      w=1.35  l=0.15  ad=0.392  as=0.392  pd=3.28   ps=3.28  m=6
+XPP16   phy      pb2      vdd      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  m=6 mult=6
+XNP16   phy      pb2      vss      vss  sky130_fd_pr__nfet_01v8      w=1.35  l=0.15  ad=0.392  as=0.392  pd=3.28   ps=3.28  m=6 mult=6
 
 * ------------------------------------------------------------------------------
 * AUX output, 100 fF
@@ -99,8 +99,8 @@ XPA14   ab1      ag       vdd      vdd  sky130_fd_pr__pfet_01v8      w=1     l=0
 XNA14   ab1      ag       vss      vss  sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XPA15   ab2      ab1      vdd      vdd  sky130_fd_pr__pfet_01v8      w=3     l=0.15  ad=0.87   as=0.87   pd=6.58   ps=6.58
 XNA15   ab2      ab1      vss      vss  sky130_fd_pr__nfet_01v8      w=1.5   l=0.15  ad=0.435  as=0.435  pd=3.58   ps=3.58
-XPA16   aux      ab2      vdd      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  m=3
-XNA16   aux      ab2      vss      vss  sky130_fd_pr__nfet_01v8      w=1.35  l=0.15  ad=0.392  as=0.392  pd=3.28   ps=3.28  m=3
+XPA16   aux      ab2      vdd      vdd  sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16   as=1.16   pd=8.58   ps=8.58  m=3 mult=3
+XNA16   aux      ab2      vss      vss  sky130_fd_pr__nfet_01v8      w=1.35  l=0.15  ad=0.392  as=0.392  pd=3.28   ps=3.28  m=3 mult=3
 
 * Estimated wire load
 Cwp  phy  vss  5f

@@ -21,15 +21,15 @@ XMG4  gp    en     vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 a
 * ------------------------------------------------------------------------------
 * Three input units against one output unit give I_I = I(iri)/3. Units of
 * 4/2 hold 0.2 V of overdrive or less up to 13 uA.
-XMND  iri   iri    vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=3
+XMND  iri   iri    vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=3 mult=3
 XMNS  nsink gn     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNR  nrep  gn     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58
 * PMOS 20/2 keeps 0.25 V overdrive or less at 13 uA. The source drives the up
 * switch directly, because a cascode biased from gn held psw under about
 * 1.05 V and stopped the up current at the top of the fine range (vrefi +
 * 0.35 V). The 2 um channel stands in for the cascode's output resistance.
-XMPD  gp    gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
-XMPS  psw   gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2
+XMPD  gp    gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2 mult=2
+XMPS  psw   gp     vdd   vdd  sky130_fd_pr__pfet_01v8  w=10.0  l=2.0   ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2 mult=2
 
 * ------------------------------------------------------------------------------
 * Cascodes
@@ -58,7 +58,7 @@ XMSE  dump  dnb    nsw   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 a
 * The tail gate is fed through 100 kohm because the tail drops into triode
 * at the bottom of the range and would otherwise kick the mirror gate line.
 XRT   gn    gt     vss   sky130_fd_pr__res_high_po_0p35  l=110.0
-XMOT  tail  gt     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2
+XMOT  tail  gt     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2 mult=2
 XMO1  omir  vint   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMO2  dump  dump   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
 * LVT loads hold omir near 1.3 V at tt, so the input pair stays saturated and
@@ -83,6 +83,6 @@ XMTP  vint  presetb vref  vdd  sky130_fd_pr__pfet_01v8  w=2.0   l=0.5   ad=0.58 
 * Integrating capacitor
 * ------------------------------------------------------------------------------
 * C_I of 20 pF as sixteen 1.25 pF plates
-XCI   vint  vss          sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  m=16
+XCI   vint  vss          sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  m=16 mult=16
 
 .ends pump_i

@@ -21,13 +21,13 @@ XMG4  gp    en    vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 as
 * ------------------------------------------------------------------------------
 * NMOS units of 16/4 keep the output conductance low enough for 2 % up/down
 * match over vprop = vref +- 0.3 V, with 0.2 V overdrive at 80 uA
-XMND  irp   irp   vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2  m=4
-XMNS  nsink gn    vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2  m=4
+XMND  irp   irp   vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2  m=4 mult=4
+XMNS  nsink gn    vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2  m=4 mult=4
 XMNR  nrep  gn    vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2
 * The PMOS diode runs at a quarter of I_P to save power. Sixteen 8/1 units
 * hold the source overdrive near 0.15 V at 80 uA for headroom at 1.71 V.
-XMPD  pdio  gp    vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=1.0   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=4
-XMPS  psrc  gp    vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=1.0   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=16
+XMPD  pdio  gp    vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=1.0   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=4 mult=4
+XMPS  psrc  gp    vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=1.0   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=16 mult=16
 
 * ------------------------------------------------------------------------------
 * Cascodes
@@ -60,11 +60,11 @@ XMSE  dump  dnb   nsw   vss  sky130_fd_pr__nfet_01v8  w=2.0   l=0.15  ad=0.58 as
 * The tail gate is fed through 100 kohm because the tail drops into triode
 * at the bottom of the range and would otherwise kick the mirror gate line.
 XRT   gn    gt    vss   sky130_fd_pr__res_high_po_0p35  l=110.0
-XMOT  tail  gt    vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2  m=8
-XMO1  omir  vprop tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=20.0  l=0.5  ad=5.8 as=5.8 pd=40.6 ps=40.6  m=4
-XMO2  dump  dump  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=20.0  l=0.5  ad=5.8 as=5.8 pd=40.6 ps=40.6  m=4
-XMO3  omir  omir  vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.5   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=8
-XMO4  dump  omir  vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.5   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=8
+XMOT  tail  gt    vss   vss  sky130_fd_pr__nfet_01v8  w=16.0  l=4.0   ad=4.64 as=4.64 pd=33.2 ps=33.2  m=8 mult=8
+XMO1  omir  vprop tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=20.0  l=0.5  ad=5.8 as=5.8 pd=40.6 ps=40.6  m=4 mult=4
+XMO2  dump  dump  tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=20.0  l=0.5  ad=5.8 as=5.8 pd=40.6 ps=40.6  m=4 mult=4
+XMO3  omir  omir  vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.5   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=8 mult=8
+XMO4  dump  omir  vdd   vdd  sky130_fd_pr__pfet_01v8  w=8.0   l=0.5   ad=2.32 as=2.32 pd=16.6 ps=16.6  m=8 mult=8
 * 0.5 pF holds the node through the switching edges
 XCD   dump  vss         sky130_fd_pr__cap_mim_m3_1  w=15.7  l=15.7
 

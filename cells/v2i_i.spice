@@ -21,9 +21,9 @@ XMoff3 nm    enb   vss   vss   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15  ad=0.
 * current. The output noise of every device behind the pair scales with the
 * mirror gain B, so B = 2 at four times the tail current gives half the noise
 * of B = 8 for the same output current.
-XMb    ib    ib    tb    vss   sky130_fd_pr__nfet_01v8      w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=10
-XMt1   s1    ib    t1    vss   sky130_fd_pr__nfet_01v8      w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=128
-XMt2   s2    ib    t2    vss   sky130_fd_pr__nfet_01v8      w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=128
+XMb    ib    ib    tb    vss   sky130_fd_pr__nfet_01v8      w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=10 mult=10
+XMt1   s1    ib    t1    vss   sky130_fd_pr__nfet_01v8      w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=128 mult=128
+XMt2   s2    ib    t2    vss   sky130_fd_pr__nfet_01v8      w=4    l=2     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=128 mult=128
 * 0.05 V source resistors cut each tail's noise current by a third. At 0.1 V
 * the gain deviation reached 10 % at ss, -40 C, 1.71 V.
 XRtb   tb    vss   vss         sky130_fd_pr__res_high_po    w=1    l=15
@@ -33,8 +33,8 @@ XRt2   t2    vss   vss         sky130_fd_pr__res_high_po    w=12.8 l=15
 * Input pair and degeneration
 * Four times the width at four times the current keeps the pair in weak
 * inversion, so gm*Rdeg holds while Rdeg falls fourfold
-XM1    d1    vin   s1    vss   sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2  as=23.2  pd=160.6 ps=160.6  m=4
-XM2    d2    vrf   s2    vss   sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2  as=23.2  pd=160.6 ps=160.6  m=4
+XM1    d1    vin   s1    vss   sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2  as=23.2  pd=160.6 ps=160.6  m=4 mult=4
+XM2    d2    vrf   s2    vss   sky130_fd_pr__nfet_01v8_lvt  w=80   l=0.5   ad=23.2  as=23.2  pd=160.6 ps=160.6  m=4 mult=4
 * 4.3 kohm between sources
 XRdeg  s1    s2    vss         sky130_fd_pr__res_high_po    w=4    l=52
 
@@ -64,16 +64,16 @@ XMt2n  byp   bypb  vss   vss   sky130_fd_pr__nfet_01v8      w=0.5  l=0.15  ad=0.
 
 * Loads and output mirrors
 * Source mirror 1:2. The sink path is long and runs at half current, 1:0.5 then 1:4.
-XMp1   d1    d1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=1     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=8
-XMp2   d2    d2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=3     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=8
-XMp3   out   d1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=1     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=16
-XMp4   nm    d2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=3     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=4
-XMn3   nm    nm    ns3   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=8
+XMp1   d1    d1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=1     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=8 mult=8
+XMp2   d2    d2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=3     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=8 mult=8
+XMp3   out   d1    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=1     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=16 mult=16
+XMp4   nm    d2    vdd   vdd   sky130_fd_pr__pfet_01v8_lvt  w=20   l=3     ad=5.8   as=5.8   pd=40.6  ps=40.6  m=4 mult=4
+XMn3   nm    nm    ns3   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=8 mult=8
 * 0.22 V source resistors on a twice-wide pair, because the sink diode's noise
 * reaches the output fourfold. At 0.3 V nm rose far enough at ff, 125 C to
 * push the PMOS feeding it out of saturation.
 XRn3   ns3   vss   vss         sky130_fd_pr__res_high_po    w=4    l=45
-XMn4   out   nm    ns4   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=32
+XMn4   out   nm    ns4   vss   sky130_fd_pr__nfet_01v8      w=4    l=1     ad=1.16  as=1.16  pd=8.58  ps=8.58  m=32 mult=32
 XRn4   ns4   vss   vss         sky130_fd_pr__res_high_po    w=16   l=45
 
 * Estimated wire load on the internal mirror gates
