@@ -1,0 +1,243 @@
+# ==============================================================================
+# test_characterise.py     Measurement routines of the block characterisation
+# ==============================================================================
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+
+import characterise as ch                 # noqa: E402
+from calring.measure import MeasureError  # noqa: E402
+
+VDD = 1.8
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def square(time, starts, widths, edge=20e-12):
+    """0 to VDD pulses with linear edges, starting at starts and lasting widths."""
+    value = np.zeros_like(time)
+    for start, width in zip(starts, widths):
+        rise = np.clip((time - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((time - start - width + edge / 2) / edge, 0, 1)
+        value += VDD * (rise - fall)
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Logs and tables
+# ------------------------------------------------------------------------------
+
+def test_printed_reads_the_last_value():
+    log = "vrefp = 1.07\nnoise\nvrefp = 1.08007\n"
+    assert ch.printed(log, "vrefp") == pytest.approx(1.08007)
+
+
+@pytest.mark.parametrize("log", ["", "vrefp = \n", "vrefp = 1e30\n", "vrefpx = 1.0\n"])
+def test_printed_refuses_a_missing_or_unmeasured_value(log):
+    with pytest.raises(MeasureError):
+        ch.printed(log, "vrefp")
+
+
+def test_read_table_and_grid(tmp_path):
+    path = tmp_path / "conv.txt"
+    rows = [(offset, 1e-3 * offset + 1e-5 * ring) for ring in (0.8, 0.9) for offset in (-0.1, 0, 0.1)]
+    path.write_text("v-sweep i(voi)\n" + "".join(f"{a:.6e} {b:.6e}\n" for a, b in rows))
+    inner, outer, table = ch.grid(path, "i(voi)", "v-sweep", [0.8, 0.9])
+    assert list(inner) == pytest.approx([-0.1, 0, 0.1])
+    assert table.shape == (2, 3)
+    assert table[1, 2] == pytest.approx(1e-4 + 9e-6)
+
+
+def test_grid_refuses_a_count_that_does_not_divide(tmp_path):
+    path = tmp_path / "conv.txt"
+    path.write_text("v-sweep i(voi)\n0 1\n1 2\n2 3\n")
+    with pytest.raises(MeasureError):
+        ch.grid(path, "i(voi)", "v-sweep", [0.8, 0.9])
+
+
+@pytest.mark.parametrize("text", ["", "frequency gre\n1 2\n", "v-sweep gre\n1 2\n2 x\n",
+                                  "v-sweep gre\n1 2\n2\n", "v-sweep gre\n1 nan\n2 3\n"])
+def test_read_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "table.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        ch.read_table(path, ["gre"], "v-sweep")
+
+
+def test_read_table_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        ch.read_table(tmp_path / "absent.txt", ["gre"], "v-sweep")
+
+
+# ------------------------------------------------------------------------------
+# Pump compliance and converter pole
+# ------------------------------------------------------------------------------
+
+def test_limits_of_finds_the_compliance_either_side():
+    offset = np.round(np.arange(-1.0, 0.71, 0.01), 6)
+    # Full current from -0.6 to 0.4 V, falling linearly to zero 0.2 V beyond
+    current = 5e-6 * np.clip(np.minimum((offset + 0.8) / 0.2, (0.6 - offset) / 0.2), 0, 1)
+    low, high = ch.limits_of(offset, current, 0.5)
+    assert low == pytest.approx(-0.70, abs=0.011)
+    assert high == pytest.approx(0.50, abs=0.011)
+
+
+def test_limits_of_takes_magnitudes_of_a_sink_current():
+    offset = np.round(np.arange(-0.5, 0.51, 0.01), 6)
+    current = -4e-6 * np.clip((0.3 - offset) / 0.1, 0, 1)
+    low, high = ch.limits_of(offset, current, 0.5)
+    assert low == pytest.approx(-0.5)
+    assert high == pytest.approx(0.25, abs=0.011)
+
+
+def test_limits_of_refuses_no_current():
+    with pytest.raises(MeasureError):
+        ch.limits_of(np.linspace(-1, 1, 11), np.zeros(11), 0.5)
+
+
+@pytest.mark.parametrize("pole", [2e6, 40e6])
+def test_pole_of_a_first_order_gain(pole):
+    frequency = np.logspace(3, 10, 141)
+    gain = 7e-4 / (1 + 1j * frequency / pole)
+    low, found = ch.pole_of(frequency, gain)
+    assert low == pytest.approx(7e-4, rel=1e-4)
+    assert found == pytest.approx(pole, rel=0.01)
+
+
+def test_pole_of_refuses_a_flat_gain():
+    frequency = np.logspace(3, 6, 31)
+    with pytest.raises(MeasureError):
+        ch.pole_of(frequency, np.full(31, 1e-3 + 0j))
+
+
+# ------------------------------------------------------------------------------
+# Detector
+# ------------------------------------------------------------------------------
+
+def detector_wave(reset, threshold, swap=False):
+    """up, dn and wide of the detector schedule with a known reset width and threshold."""
+    ref, div, offsets = ch.pfd_schedule()
+    time = np.arange(0, ref[-1] + ch.PFD_PERIOD, 2e-12)
+    up_width = offsets + reset
+    dn_width = np.full(len(ref), reset)
+    up = square(time, ref, up_width)
+    dn = square(time, div, dn_width)
+    wide = np.zeros_like(time)
+    for start, width in zip(ref, up_width):
+        if width > threshold:
+            wide[time >= start + width + 100e-12] = VDD
+        else:
+            wide[time >= start + width + 100e-12] = 0
+    if swap:
+        up, dn = dn, up
+    return time, up, dn, wide, ref, offsets
+
+
+def test_reset_width_and_wide_threshold():
+    time, up, dn, wide, ref, offsets = detector_wave(220e-12, 1.0e-9)
+    reset, threshold = ch.reset_and_threshold(time, up, dn, wide, VDD / 2, ref, offsets)
+    assert reset == pytest.approx(220e-12, abs=2e-12)
+    step = offsets[-1] - offsets[-2]
+    assert abs(threshold - 1.0e-9) <= step / 2 + 2e-12
+
+
+def test_wide_threshold_follows_the_reset_width():
+    # A longer reset makes every pulse longer, so the threshold in pulse width stays
+    time, up, dn, wide, ref, offsets = detector_wave(300e-12, 1.2e-9)
+    reset, threshold = ch.reset_and_threshold(time, up, dn, wide, VDD / 2, ref, offsets)
+    assert reset == pytest.approx(300e-12, abs=2e-12)
+    assert abs(threshold - 1.2e-9) <= 26e-12
+
+
+def test_swapped_up_and_dn_is_refused():
+    time, up, dn, wide, ref, offsets = detector_wave(220e-12, 1.0e-9, swap=True)
+    with pytest.raises(MeasureError):
+        ch.reset_and_threshold(time, up, dn, wide, VDD / 2, ref, offsets)
+
+
+def test_wide_never_set_is_refused():
+    time, up, dn, wide, ref, offsets = detector_wave(220e-12, 5e-9)
+    with pytest.raises(MeasureError):
+        ch.reset_and_threshold(time, up, dn, wide, VDD / 2, ref, offsets)
+
+
+# ------------------------------------------------------------------------------
+# Divider and ring
+# ------------------------------------------------------------------------------
+
+def divider_wave(n, latency, period=1.25e-9, restart=10.3e-9):
+    time = np.arange(0, restart + (2 * n + latency + 6) * period, period / 50)
+    clocks = period * np.arange(0, int(time[-1] / period) + 1)
+    clk = square(time, clocks, np.full(len(clocks), period / 2))
+    rst = VDD * np.clip((time - restart) / 100e-12, 0, 1)
+    first = clocks[clocks > restart][n + latency - 1] + 150e-12
+    outputs = first + n * period * np.arange(2)
+    out = square(time, outputs, np.full(2, n // 2 * period))
+    return time, clk, rst, out
+
+
+@pytest.mark.parametrize("latency", [1, 3])
+def test_restart_latency(latency):
+    time, clk, rst, out = divider_wave(16, latency)
+    assert ch.restart_latency(time, clk, rst, out, VDD / 2, 16) == latency
+
+
+def test_restart_latency_refuses_a_wrong_ratio():
+    time, clk, rst, out = divider_wave(16, 2)
+    with pytest.raises(MeasureError):
+        ch.restart_latency(time, clk, rst, out, VDD / 2, 32)
+
+
+def ring_file(path, period, vring=1.05, cycles=20, jump=None):
+    time = np.arange(0, cycles * period, period / 100)
+    starts = period * np.arange(cycles)
+    if jump is not None:
+        starts[jump:] += 0.4 * period
+    clk = square(time, starts, np.full(cycles, period / 2))
+    with open(path, "w") as handle:
+        handle.write("time v(clk) v(vring)\n")
+        for row in zip(time, clk, np.full(len(time), vring)):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+@pytest.mark.parametrize("frequency", [400e6, 1.2e9])
+def test_ring_point(tmp_path, frequency):
+    path = tmp_path / "ring.txt"
+    ring_file(path, 1 / frequency)
+    found, vring = ch.ring_point(path, VDD, 6, 8, 0.1)
+    assert found == pytest.approx(frequency, rel=1e-4)
+    assert vring == pytest.approx(1.05, rel=1e-6)
+
+
+def test_ring_point_asks_again_when_short_or_uneven(tmp_path):
+    path = tmp_path / "ring.txt"
+    ring_file(path, 1e-9, cycles=10)
+    assert ch.ring_point(path, VDD, 6, 8, 0.1) is None
+    ring_file(path, 1e-9, jump=15)
+    assert ch.ring_point(path, VDD, 6, 8, 0.1) is None
+
+
+def test_ring_point_refuses_a_garbled_file():
+    with pytest.raises(MeasureError):
+        ch.ring_point(CASES / "wrdata_garbled.txt", VDD, 6, 8, 0.1)
+
+
+# ------------------------------------------------------------------------------
+# Search over a band table
+# ------------------------------------------------------------------------------
+
+def test_search_code_ends_below_the_target():
+    band = 400e6 * 1.025 ** np.arange(64)
+    code = ch.search_code(band, 32)
+    assert band[code] < 800e6 <= band[code + 1]
+
+
+@pytest.mark.parametrize("n, lowest, code", [(16, 500e6, 0), (48, 400e6, 63)])
+def test_search_code_pins_at_the_ends(n, lowest, code):
+    band = lowest * 1.01 ** np.arange(64)
+    assert ch.search_code(band, n) == code
