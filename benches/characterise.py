@@ -1179,3 +1179,77 @@ def with_noise(parameters, header, netlist, folder, vdd, corner):
 
 
 characterise.last = None
+
+
+# ------------------------------------------------------------------------------
+# Band table alone
+# ------------------------------------------------------------------------------
+# The same bias, DAC, converter and ring decks as characterise(), so the table
+# equals its bands.csv. The pump, filter, detector and divider decks are left
+# out because the bands do not depend on them.
+
+def fine_bands(blocks):
+    """Frequency of every code at vint - vrefi = -FINE, 0 and +FINE, in MHz."""
+    return np.array([[blocks.frequency(blocks.operating_point(code, offset)[0])
+                      for offset in (-FINE, 0.0, FINE)] for code in range(CODES)]) / 1e6
+
+
+def band_table(header, netlist, folder, vdd):
+    """Band table in MHz from the block decks the bands need; writes bands.csv."""
+    header, netlist = (str(pathlib.Path(path).resolve()) for path in (header, netlist))
+    for path in (header, netlist):
+        if not pathlib.Path(path).is_file():
+            raise CharacteriseError(f"{path} not found")
+    folder = pathlib.Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = float(vdd)
+
+    # Bias and the ring's DC current
+    logs = run_jobs([Job(folder, "bias", bias_deck(header, netlist, vdd), []),
+                     Job(folder, "ring_dc", ring_dc_deck(header, netlist, vdd), ["ring_dc.txt"])])
+    bias = echoed(logs["bias"], ("vrefp", "vrefi", "ib_ico", "ib_vp", "ib_vi"))
+    for name in ("ib_ico", "ib_vp", "ib_vi"):
+        if not bias[name] > 0:
+            raise MeasureError(f"bias current {name} is {bias[name]:.3g} A")
+
+    # DAC and converters
+    basis_files = [f"dac_{code:02d}.txt" for code in BASIS] + \
+                  [f"replica_{code:02d}.txt" for code in BASIS]
+    run_jobs([
+        Job(folder, "dac", dac_deck(header, netlist, vdd, bias), basis_files),
+        Job(folder, "converter", converter_deck(header, netlist, vdd, bias),
+            ["conv_i.txt", "conv_p.txt"] + [f"ac_{path}_{index}.txt" for path in "pi"
+                                            for index in range(len(AC_RING))]),
+    ])
+    ring_dc = read_table(folder / "ring_dc.txt", ["i(vring)"], "v-sweep")
+    vring_grid = ring_dc["v-sweep"]
+    basis = {}
+    for code in BASIS:
+        data = read_table(folder / f"dac_{code:02d}.txt", ["i(vring)"], "v-sweep")
+        if len(data["v-sweep"]) != len(vring_grid):
+            raise MeasureError(f"dac_{code:02d}.txt: sweep differs from the ring's")
+        basis[code] = data["i(vring)"] - ring_dc["i(vring)"]
+    dac = basis[0]
+    bits = [basis[1 << bit] - basis[0] for bit in range(6)]
+    if np.any(dac <= 0) or any(np.any(bit <= 0) for bit in bits):
+        raise MeasureError("a DAC bit or the minimum current is not positive")
+    ring_table = sweep_values(*RING_TABLE)
+    int_offset, _, int_grid = grid(folder / "conv_i.txt", "i(voi)", "v-sweep", ring_table)
+    prop_offset, _, prop_grid = grid(folder / "conv_p.txt", "i(vop)", "v-sweep", ring_table)
+
+    # Ring over the whole current range
+    low = min(np.interp(vring_grid, vring_grid, dac)) + np.min(int_grid) + np.min(prop_grid)
+    high = (np.max(dac + sum(bits)) + np.max(int_grid) + np.max(prop_grid))
+    if not low > 0:
+        low = 0.5 * float(np.min(dac))
+    currents = np.geomspace(0.85 * low, 1.15 * high, RING_POINTS)
+    ring_frequency, ring_vring = measure_ring(header, netlist, folder, vdd, currents)
+    blocks = Blocks(vring_grid, dac, bits, currents, ring_frequency, ring_vring,
+                    int_offset, prop_offset, ring_table, int_grid, prop_grid)
+
+    table = fine_bands(blocks)
+    with open(folder / "bands.csv", "w") as handle:
+        handle.write("code,f_lo_mhz,f_mid_mhz,f_hi_mhz\n")
+        for code, row in enumerate(table):
+            handle.write(f"{code},{row[0]:.3f},{row[1]:.3f},{row[2]:.3f}\n")
+    return table

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from calring.measure import MeasureError    # noqa: E402
+import characterise                         # noqa: E402
 import osc                                  # noqa: E402
 
 ENDS    = (-40.0, 125.0)
@@ -59,7 +60,7 @@ def main():
         run = work / f"t{temp:g}"
         run.mkdir(parents=True, exist_ok=True)
         at = header_at(header, temp, run / "header.spice")
-        tables[temp], _ = osc.band_table(at, netlist, str(run), vdd)
+        tables[temp] = characterise.band_table(at, netlist, run, vdd)
 
     cold, hot = tables[ENDS[0]], tables[ENDS[1]]
     figures = {
@@ -71,11 +72,13 @@ def main():
         if not np.isfinite(value):
             raise MeasureError(f"{name} is not finite")
         print(f"{name} = {value:.4g}")
+    print(f"cpu_s = {characterise.cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":
     try:
         main()
-    except (osc.BenchError, MeasureError, OSError, ValueError) as error:
+    except (osc.BenchError, characterise.CharacteriseError, MeasureError, OSError,
+            ValueError) as error:
         print(f"drift.py: {error}", file=sys.stderr)
         sys.exit(1)

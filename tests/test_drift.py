@@ -53,3 +53,37 @@ def test_header_without_temperature_fails(tmp_path):
     header.write_text(".param vdd=1.8\n")
     with pytest.raises(drift.osc.BenchError):
         drift.header_at(str(header), 125, tmp_path / "out.spice")
+
+
+class RisingBlocks:
+    """Ring current rises with the code and vint, frequency 1 GHz per mA."""
+
+    def operating_point(self, code, int_offset=0.0, prop_offset=0.0):
+        current = (0.3 + 0.01 * code) * 1e-3 * (1 + int_offset)
+        return current, 1.0, current
+
+    def frequency(self, current):
+        return current * 1e12
+
+
+def test_fine_bands_order_and_unit():
+    table = drift.characterise.fine_bands(RisingBlocks())
+    assert table.shape == (64, 3)
+    assert table[0] == pytest.approx([300 * 0.65, 300, 300 * 1.35])
+    assert table[63, 1] == pytest.approx(930)
+
+
+def test_fine_band_failure_is_raised():
+    class Broken(RisingBlocks):
+        def frequency(self, current):
+            raise MeasureError("outside the measured range")
+
+    with pytest.raises(MeasureError):
+        drift.characterise.fine_bands(Broken())
+
+
+def test_band_table_without_header_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    with pytest.raises(drift.characterise.CharacteriseError):
+        drift.characterise.band_table(tmp_path / "missing.spice", netlist, tmp_path / "run", 1.8)
