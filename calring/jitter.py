@@ -132,6 +132,8 @@ def estimate(parameters, n=32, code=None, f_low=1e4, f_high=12.5e6, points=400, 
     """
     if points < 50:
         raise JitterError(f"{points} points are too few")
+    if parameters.ring_noise_1mhz is None or parameters.ring_flicker_corner is None:
+        raise JitterError(f"{parameters.label}: the ring's noise was not measured")
     if loop is None:
         if code is None:
             from calring.locktime import calibrate

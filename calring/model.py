@@ -128,8 +128,8 @@ class LoopParameters:
     divider_latency:  int     # ring cycles added before the first div_clk edge after div_rst
 
     # noise
-    ring_noise_1mhz:  float   # ring's own L(1 MHz) at 800 MHz, dBc/Hz
-    ring_flicker_corner: float  # 1/f^3 corner of the ring's phase noise, Hz (0 if none)
+    ring_noise_1mhz:  float   # ring's own L(1 MHz) at 800 MHz, dBc/Hz (None if not measured)
+    ring_flicker_corner: float  # 1/f^3 corner of the ring's phase noise, Hz (None if not measured)
     noise:            list = dataclasses.field(default_factory=list)  # NoiseSource entries
 
     def __post_init__(self):
@@ -148,12 +148,19 @@ class LoopParameters:
         for name in ("f_ref", "g_p", "g_i", "pole_p", "pole_i", "r_p", "c_r", "c_i",
                      "pfd_reset_width", "wide_threshold"):
             _positive(name, getattr(self, name))
-        for name in ("vrefp", "vrefi", "vint_preset", "vint_min", "vint_max",
-                     "ring_noise_1mhz"):
+        for name in ("vrefp", "vrefi", "vint_preset", "vint_min", "vint_max"):
             _finite(name, getattr(self, name))
-        _finite("ring_flicker_corner", self.ring_flicker_corner)
-        if self.ring_flicker_corner < 0:
-            raise ParameterError("ring_flicker_corner is negative")
+
+        # Ring noise not measured: both fields None, and no jitter can be estimated
+        unmeasured = [self.ring_noise_1mhz is None, self.ring_flicker_corner is None]
+        if any(unmeasured) and not all(unmeasured):
+            raise ParameterError("ring_noise_1mhz and ring_flicker_corner must both be "
+                                 "measured or both be None")
+        if not any(unmeasured):
+            _finite("ring_noise_1mhz", self.ring_noise_1mhz)
+            _finite("ring_flicker_corner", self.ring_flicker_corner)
+            if self.ring_flicker_corner < 0:
+                raise ParameterError("ring_flicker_corner is negative")
         if (not isinstance(self.divider_latency, (int, np.integer)) or isinstance(self.divider_latency, bool)
                 or self.divider_latency < 0):
             raise ParameterError(f"divider_latency must be a whole number of ring cycles >= 0, "

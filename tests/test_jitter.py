@@ -142,3 +142,9 @@ def test_source_must_cover_the_band(typical):
         NoiseSource("dac", "ring_node", "A^2/Hz", [1e5, 1e8], [1e-20, 1e-20])])
     with pytest.raises(JitterError, match="dac covers"):
         estimate(parameters, n=32, code=44)
+
+
+def test_unmeasured_ring_noise_refused(typical):
+    quiet = dataclasses.replace(typical, ring_noise_1mhz=None, ring_flicker_corner=None)
+    with pytest.raises(JitterError, match="not measured"):
+        estimate(quiet)

@@ -390,3 +390,15 @@ def test_step_response_follows_the_linear_loop(typical):
         inside = np.linspace(end - period, end, 65) - response.step_time
         expected = 800e6 - typical.f_ref * np.interp(inside, times, settled, left=0).mean()
         assert value == pytest.approx(expected, abs=1.5e6)
+
+
+def test_unmeasured_ring_noise_round_trip(typical, tmp_path):
+    quiet = dataclasses.replace(typical, ring_noise_1mhz=None, ring_flicker_corner=None, noise=[])
+    path = tmp_path / "parameters.json"
+    quiet.to_json(path)
+    assert LoopParameters.from_json(path).ring_noise_1mhz is None
+
+
+def test_half_measured_ring_noise_fails(typical):
+    with pytest.raises(ParameterError, match="both"):
+        dataclasses.replace(typical, ring_noise_1mhz=None)
