@@ -48,16 +48,18 @@ The following table holds every fault found, in the order it was found.
      - The loop is sized on closed-loop bandwidth. Crossover 0.6 MHz at mid
        slope, zero at 0.15 MHz, ripple pole at 6 MHz or more, gm·R_deg of at
        least 5 at the lowest code.
-     - Model bench bandwidth and phase margin rows (not built yet). The
-       behavioural loop deck settles with these values at the typical corner.
+     - model bench rows bandwidth_min, bandwidth_max and phase_margin at
+       every corner; tests/test_linear.py checks the bandwidth routine
+       against 2.48·ω_n for an ideal loop with ζ = 1.
    * - DR3
      - The ring's share of jitter needs better than -93 dBc/Hz at 1 MHz. At
        the lowest crossover the total passes 15 ps.
      - high
      - Jitter budgeted at the lowest crossover through the closed-loop
        transfers, with the ring at -98 dBc/Hz or better at 1 MHz.
-     - Model bench jitter row and the phase-noise print of the osc bench
-       (not built yet).
+     - model bench jitter row at every corner, with L(1 MHz) of the ring and
+       the crossover printed; tests/test_jitter.py checks the estimator
+       against a flat phase noise and a white current through a known loop.
    * - DR4
      - With the ring free-running during the search, a 32-cycle count reads
        the floor or the ceiling of 32·r at random, so a target midway between
@@ -68,8 +70,8 @@ The following table holds every fault found, in the order it was found.
        cal_fail only with the code pinned at 0 or 63, and a time-out from
        tracking into failure.
      - tests/test_search.py repeats the search with seeded start phases and
-       the target midway between codes. The time-out and the full sequencer
-       are not built yet.
+       the target midway between codes; logic bench case midway_repeated;
+       held_off ends in the TRACK time-out.
    * - DR5
      - Exact counts over 16 cycles cannot see errors under 6.25 %, so a loop
        slipping at 3 % keeps lock and ungated outputs.
@@ -77,8 +79,9 @@ The following table holds every fault found, in the order it was found.
      - Lock needs exact counts and 64 consecutive cycles without a wide PFD
        pulse (over about 1 ns). Loss of lock is any inexact window or four
        wide cycles in a row.
-     - Logic bench cases (not built yet). The pfd cell gives wide, and its
-       block bench measures the window.
+     - logic bench cases held_off (lock never rises at 1.2 % off) and
+       reference_step (lock falls within three windows after a 3 % step);
+       the pfd block bench measures the wide window.
    * - DR6
      - With no reference from power-up the sequencer never leaves OFF, so
        the ring never runs and loss of reference is never seen. After a stop
@@ -86,7 +89,7 @@ The following table holds every fault found, in the order it was found.
      - medium
      - core_en comes from the register domain. Loss of reference resets the
        reference domain, and a returning reference must earn lock again.
-     - Logic bench cases (not built yet).
+     - logic bench cases no_reference_from_enable and reference_gap.
    * - DR7
      - After a DIVN write only lock was cleared, so the first reads return a
        stale cal_done. DIVN of 8 divides by 24, and post_sel of 3 has no
@@ -94,7 +97,8 @@ The following table holds every fault found, in the order it was found.
      - medium
      - An accepted write sets busy and clears lock, cal_done and cal_fail at
        once. DIVN under 16 and post_sel of 3 are refused with pslverr.
-     - Logic bench cases (not built yet).
+     - logic bench cases first_read_after_write and refused_writes; the
+       planted fault logic_stale_status.
    * - DR8
      - The transistor loop was estimated at 10 to 20 minutes a corner from
        400 k steps, but truncation control at every edge gives 0.8 to 1.2 M
@@ -109,7 +113,8 @@ The following table holds every fault found, in the order it was found.
      - medium
      - The lock bench judges lock over the last ten reference cycles of a run
        long enough for the slowest corner, and prints the settling time.
-     - lock bench prints settle_us. The N step is not built yet.
+     - lock bench prints settle_us; the N step (`make step`) runs until the
+       model of its corner last leaves 775 ± 2.5 MHz.
    * - DR10
      - Near mid-supply at ss, 1.71 V and 125 °C a converter pair has no room
        for ±0.3 V, so the fine range below the band centre shrinks to -3 %.
@@ -150,9 +155,9 @@ needed one. The following table holds what that review showed.
        20 ns from any locked divider edge. The divider's restart latency is a
        fixed two ring cycles, so the search threshold is biased by at most
        0.4 % (N = 16), which the symmetric fine range absorbs.
-     - Lock detector not built yet (logic in signoff/pending, with a case of
-       divider edges jittering either side of the reference).
-       tests/test_search.py keeps every code 0.5 % from the target.
+     - logic bench case jitter_in_lock (±600 ps of reference jitter for 1000
+       cycles in lock); tests/rtl/calring_ctrl_tb.sv with divider edges
+       ±0.1 ns either side of the reference.
    * - CR2
      - With the references at 0.9 V, a degenerated NMOS pair driven to
        vref - 0.35 V has its tail in triode (source node at 10 to 30 mV), and
@@ -171,7 +176,8 @@ needed one. The following table holds what that review showed.
      - The lock bench releases the preset and the PFD 10 ns before the first
        compared edge. The sequencer must release them on the falling
        reference edge.
-     - lock bench prints error_first_ps. Sequencer not built yet.
+     - lock bench prints error_first_ps; every logic bench case checks that
+       pump_en rises only on a falling reference edge.
    * - CR4
      - The lock bench ends before the step to N = 31, so model agreement has
        no transistor run, and with the step the ss run would take about
@@ -179,8 +185,9 @@ needed one. The following table holds what that review showed.
      - medium
      - The N step comes with the model. Corners over 30 minutes use the
        two-run substitute. The CPU rate is measured and recorded.
-     - lock bench prints cpu_s_per_us. model_agreement and two-run stand in
-       signoff/pending.
+     - lock bench prints the CPU time of each run. The substitute is built.
+       The N step runs as `make step`, outside CI, and model_agreement stands
+       in signoff/pending with its recorded figures.
    * - CR5
      - 0.70 mS × 0.35 V is 9.8 % of a 2.5 mA top-band current, which moves
        the frequency by only 5.9 to 7.8 % for slopes of 0.6 to 0.8, short of
@@ -235,8 +242,7 @@ part that would show it is not built.
      - high
      - Same cause as CR1. The lock detector reads its windows on the falling
        reference edge, half a period from any locked divider edge.
-     - Lock detector not built yet. The rule and a logic case with div_clk
-       jittering either side of ref_clk stand in signoff/pending (logic).
+     - logic bench case jitter_in_lock; tests/rtl/calring_ctrl_tb.sv.
    * - DR13
      - The pump bench named no code, so static phase error was judged only at
        the 800 MHz code. At the N = 16 code the integral pump current is 3.2
@@ -246,9 +252,8 @@ part that would show it is not built.
      - The pump bench must run at the codes for both N = 16 and N = 32, with
        its mismatch samples, and print the larger magnitude. pump_i uses
        minimum switches, since channel charge sets the error at low codes.
-     - Pump bench not built yet (pump-bench in signoff/pending). The pump
-       block testbench gives 0.13 fC of net charge per cycle at 1.8 µA, worth
-       77 ps, at ff and the lowest fine setting.
+     - pump bench at the codes of N = 16 and N = 32 and three vint levels,
+       every corner and 20 mismatch samples at each of tt, ss and ff.
    * - DR14
      - If div_rst is a level restart, a reference that stops while div_rst is
        high holds the divider, div_clk stops, the loss-of-reference detector
@@ -258,5 +263,161 @@ part that would show it is not built.
        a flop releases the restart on an input edge, and the divider keeps
        running while div_rst stays high.
      - benches/blocks/divider_tb.spice restarts twice with rst held high in
-       between and checks the ratio. The logic case that stops the reference
-       during a restart waits for the logic (signoff/pending).
+       between and checks the ratio; logic bench case stop_during_restart.
+
+5 Review of the first loop
+==========================
+
+The first loop, with every block as transistors and lock at tt, was read as
+netlists and waveforms, and its band tables, lock transient and CI run were
+checked. Each case below was confirmed by a run or recomputed from the
+measured band tables. The changes of the plan that followed were read once
+more, against the specification and the plan alone, and gave DR20 to DR24.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - DR15
+     - N = 48 on the slow corner must end in calibration failed, but at ss,
+       125 °C, 1.71 V the centre of code 63 was 1134.6 MHz and its highest
+       fine setting 1235.4 MHz, so 1200 MHz was reachable 5.8 % above the
+       centre and the loop would lock there, with too little fine range left
+       for drift.
+     - high
+     - With the code pinned at 63, a verify count under 62 of 64 raises
+       cal_fail and leaves lock and cal_done clear. The count accepts a target
+       at most 3.1 % above the centre of code 63, which leaves more than the
+       4 % drift of that code inside its fine range. At code 0 only a
+       saturated count is refused, so N = 16 at ff, 125 °C still calibrates.
+     - osc bench rows cal_misses (every N of 16 to 32 at every condition)
+       and n48_refused (ss, 125 °C, 1.71 V); logic bench cases
+       bringup_n48_slow and lock_tt_n16 to lock_ff_n32 (tt at 27 °C, ss and
+       ff at 125 °C); tests/test_search.py.
+   * - DR16
+     - Each whole-loop run took 41 to 76 minutes in CI, and CI took 61 and
+       96 minutes with only the osc, drift and lock benches. The model,
+       pump, logic, N step and fault runs would pass the CI time limit.
+     - high
+     - Whole loop at tt and wherever its recorded CI cost stays under 30
+       minutes, the two-run substitute elsewhere, the N step on transistors
+       started in lock, and the CPU time printed by every bench.
+     - .ci/run time and each bench's CPU time in the README.
+   * - DR17
+     - The lock run at ss missed because the vint preset from the oscillator
+       bench started the ring 0.35 % fast, and the frequency error decays
+       only through the integral path.
+     - high
+     - The preset is corrected by pre-runs of the joined loop with the
+       detector held off, so it carries the loop's own loads.
+     - lock bench at every corner; it prints the preset's frequency error.
+   * - DR18
+     - The centre DAC mirrored its reference diode and the bias output's
+       noise into the ring current whole across the jitter band, 428 pA/√Hz
+       at 1 MHz at code 28, about 90 ps rms through the loop.
+     - high
+     - The DAC's gate line is filtered (3.1 MΩ res_high_po and a 20 pF MIM,
+       a pole near 1.8 kHz at tt), and its resistor is bypassed for 1.4 to
+       3.3 µs after core_en rises and after every code edge, self-timed in
+       the ico. The DAC with its filter gives 15.9 pA/√Hz and the bias
+       3.6 pA/√Hz at 1 MHz (tt, schematic).
+     - benches/noise.py through the model bench (jitter share of each
+       source); the bypass timing was checked by transients at tt, ss at
+       both temperature ends and ff that are not kept as a bench.
+   * - DR19
+     - The response to a step of N overshoots by 12 to 16 % and decays with
+       the 0.155 MHz zero, so a comparison window fixed in advance holds
+       different shares of the response at different corners.
+     - medium
+     - The N step's run lasts until the model of the same corner last leaves
+       775 ± 2.5 MHz, and the window is printed.
+     - lock bench prints the step edge and the window beside
+       lock.step_error_pct.
+   * - DR20
+     - Loss of reference on one empty div_clk read reports false losses when
+       div_clk runs faster than the reference (one read in 18 at 26.5 MHz),
+       and a flag reset with the ref_clk domain is never set again.
+     - high
+     - Loss after eight empty reads in a row, with the flag and its counter
+       outside the ref_clk reset and the divider running through it.
+     - logic bench cases divider_fastest and divider_slowest;
+       tests/rtl/calring_ctrl_tb.sv at 100 MHz and 3 MHz.
+   * - DR21
+     - An extracted ring runs at 0.45 to 0.8 of its schematic, so osc_fmax
+       fails at ss below a ratio of 0.65 and N = 32 fails to calibrate at ss
+       below about 0.70.
+     - high
+     - The drawn ring must hold 0.75 or more of its schematic frequency,
+       measured on one drawn stage before the whole block.
+     - Not built: the ico is not drawn yet (layout in signoff/pending).
+   * - DR22
+     - With a preset that carries the loop's loads, the whole loop settles in
+       0.8 to 1.7 µs, so at a fast corner it fits in 30 minutes, where the
+       substitute would not be allowed. The pre-run, loop and N step in
+       series took 50 to 95 minutes at tt.
+     - medium
+     - Whole loop wherever its recorded CI cost stays under 30 minutes, the
+       substitute elsewhere, and the whole loop and N step side by side.
+     - lock bench prints settle time, run length and CPU time of each run;
+       the README records them.
+   * - DR23
+     - A window ending when the model first enters ±10 % of the step closes
+       before the overshoot, and a model step one reference cycle late gives
+       15 to 21 % error by itself.
+     - medium
+     - The window ends when the model last leaves 775 ± 2.5 MHz, and the
+       model's step is applied at the transistors' first divider edge counted
+       with 31.
+     - lock bench prints the step edge and the window.
+   * - DR24
+     - Every N of 16 to 32 must calibrate at every corner and temperature
+       end, but no CI run checked N = 16 at ff, 125 °C, 1.89 V, where it must
+       lock 5.7 % below the centre of code 0.
+     - medium
+     - The osc bench runs calring_ctrl's search and verify in Icarus against
+       its own band table for every N at its twelve conditions.
+     - osc bench row cal_misses at every condition.
+   * - DR25
+     - The converters added 73 and 37 pA/√Hz at 1 MHz straight into the ring
+       current, about 15 and 8 ps, against a planned 6 ps for DAC and
+       converters together.
+     - high
+     - Mirror gain from the input stage cut from 8 to 2 (v2i_i) and from 10
+       to 2.5 (v2i_p) with four times the tail current, wider pairs and
+       lower degeneration, so G_p and G_i hold within 2 %. The converters now
+       give 25.2 and 17.5 pA/√Hz (tt, schematic). The cut is 2.6 and 2.1
+       times, short of three, and no output pole was added to v2i_i, because
+       it would need about 280 pF or a series resistor noisier than what it
+       removes.
+     - benches/blocks/v2i_tb.spice prints both converters' noise; the model
+       bench gives each converter's jitter share.
+   * - DR26
+     - vint sits on C_I and does not follow vrefi, so the noise of the vrefi
+       buffer entered v2i_i differentially, 50 pA/√Hz at 1 MHz at tt (about
+       10 ps). The block bench tied vin to vrefi, where it cancels.
+     - high
+     - v2i_i takes its reference through 1.6 MΩ and 10 pF, bypassed at start
+       up, and the block bench drives vin from a quiet copy of vrefi.
+     - benches/noise.py (bias source); v2i_tb noise_i_pa.
+   * - DR27
+     - At vint = vrefi + 0.35 V the PMOS cascode of pump_i held its output
+       switch under about 1.05 V, so the integral pump gave no up current at
+       the top of the fine range, and its dump follower sat 85 mV below vint
+       there (about 500 ps of static error at the N = 16 code). The block
+       bench stopped at 1.25 V and did not see it.
+     - high
+     - Cascodes removed from pump_i's PMOS output and replica, follower loads
+       made low-threshold.
+     - pump bench at the codes of N = 16 and 32 and at three vint levels, at
+       every corner and mismatch sample; the fault pump_i_follower_svt.
+   * - DR28
+     - The kit scales mismatch by 1/sqrt(l·w·mult), and ngspice's m= does not
+       set mult, so every array drew the mismatch of one unit.
+     - medium
+     - Every arrayed device carries mult equal to its m.
+     - pump bench mismatch samples (static_phase_error_mismatch).

@@ -1,4 +1,4 @@
-# calring analog core datasheet
+# calring datasheet
 
 ## 1 Design
 
@@ -400,6 +400,112 @@ in the repository.
 | ss, 125 °C, 1.71 V | 256 | 51 |
 | ff, -40 °C, 1.89 V | 282 | 56 |
 
+### 5.4 Detector and pump bench
+
+benches/pump.py gives the static phase error of the detector and both pumps
+before any trim (pump.phase_error_ps) and the reference spur at 800 MHz
+(pump.spur_dbc), on the schematic of bias, refbuf, pfd, pump_p, pump_i,
+v2i_p, v2i_i and ico with the core's estimated wire loads.
+
+#### Band codes and operating point
+
+The pump currents are mirrored from the DAC, so the bench first finds the
+codes that the band search picks for N = 16 and N = 32 at its corner. The
+ring (ico with bias, both converters and both pumps at rest, 40 fF clock
+load) is run at codes 0 and 40 with vint at vrefi. The centre frequency of
+any other code is interpolated as a power law of the DAC current
+(log f linear in log(15 + code), 15 being the minimum current in LSBs). The
+guessed code and the code above it are then run for each N, and the code is
+taken as the highest whose centre lies below N x 25 MHz, as the search does.
+A guess that the bracket does not confirm is run again (at most six
+times). The lowest and highest fine settings (vrefi -/+ 0.35 V) of the
+N = 32 code run with the bracket, and the fine setting that puts that band
+on 800 MHz is interpolated from the three settings.
+
+K_ico is the slope of the ring's frequency against its supply current at
+that setting: two short ring runs with a bench current source of -40 uA and
++40 uA into vring. Ring runs use trap with 50 steps a cycle and count six
+cycles after two start-up cycles.
+
+#### Static phase error
+
+The detector is driven as in the core: ref_clk and div_clk each come from a
+50 ohm source with 200 ps edges through a refbuf cell, so both inputs have
+real edges, and the offset is measured between the vdd/2 crossings at the
+detector's inputs. pump_p and pump_i are fed by the ico's replica outputs
+(irp, iri) at the chosen code, with the ring held stopped (its vring at 0 V,
+which leaves the replica mirrors unchanged). vprop is left free on R_P and
+C_r with the v2i_p input as its load. vint is held at vrefi - 0.35 V,
+vrefi or vrefi + 0.35 V by a source through 100 ohm, so with C_I the node
+settles within 2 ns, and the charge that flows through that source over one
+reference period is the net charge of the integral pump plus the leakage of
+every device on vint.
+
+Each run holds the divider edge 150 ps early, aligned and 150 ps late, two
+reference cycles each. The second cycle of each pair is used, because the
+first still carries up to 0.07 fC from the previous offset. Each window runs
+from a quarter period before the reference edge to three quarters after it,
+so it holds the pulse, its decay and the falling edges. The static phase
+error is the offset at which the net charge is zero, interpolated between
+the two offsets that bracket it (the charge against offset has a kink at
+zero, where the slope changes from the down to the up current, so the
+aligned point is always one of the pair). The figure pump.phase_error_ps is
+the largest magnitude over both codes and the three vint levels. A positive
+value means the divider edge lags the reference edge.
+
+The proportional pump's net charge does not set the phase error: it returns
+through R_P, which shifts the mean of vprop by Q_P x f_ref x R_P, and the
+integral path absorbs the resulting current offset with a small shift of
+vint. The bench keeps vprop free, so this shift appears in the converters'
+current of the spur run, and the vint range run covers it.
+
+Time steps: trap, 1 ns at most, with breakpoints every 40 ps for 1.4 ns after
+each rising edge. Against a run with a 10 ps maximum step, the charges agree
+within 0.005 fC and the edge offsets within 1.5 ps (tt, codes 3 and 28).
+
+#### Reference spur
+
+At the N = 32 code and the 800 MHz fine setting, the detector is run for four
+reference cycles with the divider edge at the static phase error of that
+setting (interpolated between the vint levels), vint floating on C_I (the
+hold resistor raised to 10 Mohm) and vprop free. Both converters drive a
+source held at the running vring of that setting. I_1 is the peak amplitude
+of the 25 MHz component of that source's current over the last reference
+period, after the line between the window's two ends is removed as drift
+(the converters' outputs are still settling slowly from the operating
+point). It must agree with the period before within 15 % (1.2 dB). The spur
+is
+
+    spur = 20 log10(K_ico |I_1| / (2 f_ref))
+
+the sideband of a narrow-band FM whose peak deviation is K_ico |I_1|.
+
+#### Results
+
+The following table gives the figures of the three corners. All are from the
+schematic, by `signoff sim signoff/calring.toml pump --corner C --samples 0`
+(with `--out build/pump/so_C` for ss and ff), with the files as delivered,
+on a machine shared with other simulations.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Code for N = 16 | 3 | 4 | 2 |
+| Code for N = 32 | 28 | 33 | 23 |
+| Phase error, N = 16, vint low / mid / high (ps) | 3.1 / -21.4 / -8.8 | -14.3 / -42.8 / -27.8 | 13.2 / -13.3 / -1.7 |
+| Phase error, N = 32, vint low / mid / high (ps) | 5.0 / -8.9 / -4.8 | -8.8 / -22.9 / -12.5 | 12.2 / -1.5 / -1.6 |
+| pump.phase_error_ps (limit 150) | 21.4 | 42.7 | 13.2 |
+| Operating point (MHz, vint - vrefi in mV) | 799.9, 19 | 799.9, 8 | 800.2, 23 |
+| K_ico (Hz/A) | 6.33e11 | 5.96e11 | 6.87e11 |
+| I_1 (nA) | 35.7 | 46.7 | 24.4 |
+| pump.spur_dbc (limit -30, stretch -35) | -66.9 | -65.1 | -69.5 |
+| CPU time (s) | 263 | 258 | 306 |
+
+The integral pump's effective current, the slope of net charge against
+offset, is 2.6 to 2.9 uA at the N = 16 code and 5.6 to 6.7 uA at the N = 32
+code. The worst static phase error is at the N = 16 code with vint at vrefi,
+at ss (-42.8 ps, the divider edge leading), against the 110 ps budget of the
+architecture. The spur is 25 dB or more inside the stretch limit.
+
 ## 6 Converters (v2i_p, v2i_i)
 
 Both converters have the same topology. A low-threshold NMOS pair in weak
@@ -418,11 +524,22 @@ The design values are listed below.
 
 | Parameter | v2i_p | v2i_i |
 |---|---:|---:|
-| Tail current I0 (tt) | 10.5 uA | 32 uA |
-| Output mirror ratio B | 10 | 8 |
-| Rdeg | 50 kohm | 17 kohm |
+| Tail current I0 (tt) | 42 uA | 128 uA |
+| Output mirror ratio B | 2.5 | 2 |
+| Rdeg | 12.5 kohm | 4.3 kohm |
 | Class-A output current B·I0 | 105 uA | 256 uA |
 | Full-scale output | ±45 uA at 0.15 V | ±245 uA at 0.35 V |
+
+The mirror ratio sets the output noise, because every device behind the
+input pair reaches the output multiplied by B while B·I0 sets the full-scale
+current. B was lowered from 10 and 8 to 2.5 and 2, with four times the tail
+current, pairs four times as wide and a quarter of the degeneration, so G_p
+and G_i hold within 2 %. v2i_i takes its reference through 1.6 MΩ and 10 pF
+(a pole near 10 kHz), bypassed for 1.3 to 3.1 us after en rises, because
+vint sits on C_I and does not follow the noise of the vrefi buffer. v2i_p
+needs no such filter, because vprop follows vrefp through R_P. Sections 6.2
+and 6.3 give the sizes and figures measured before this change. Section 6.4
+gives the change.
 
 ### 6.1 Ports
 
@@ -482,6 +599,44 @@ The v2i_p bandwidth is 30 to 45 MHz. The output current at balance is within
 ends of the out range, which the integral path absorbs as a shift of vint of
 under 45 mV. With en low the output current is under 1 nA at tt and ss,
 27 °C, and reaches 0.41 uA (v2i_p) and 1.33 uA (v2i_i) at ff, 125 °C.
+
+### 6.4 Noise change
+
+The integral converter was changed as follows.
+
+| Item | Before | After |
+|---|---|---|
+| Mirror gain B (source, and sink 0.5 x 4) | 8 | 2 |
+| Tail current I0 | 32 uA | 128 uA |
+| Input pair | 80/0.5 lvt | 4 x 80/0.5 lvt |
+| Rdeg | 17 kohm (w=1 l=52) | 4.3 kohm (w=4 l=52) |
+| Tail source resistors | none | 0.05 V (res_high_po l=15) |
+| Sink diode source resistors | 0.15 V | 0.22 V, pair twice as wide |
+| Reference input | vrefi | vrefi through 1.6 Mohm and 10 pF (pole near 10 kHz), bypassed for 1.3 to 3.1 us after en |
+
+v2i_p went from B = 10 to 2.5 with I0 from 10.5 to 42 uA, a pair four times
+as wide, Rdeg from 50 to 12.5 kΩ (w = 4, l = 153, still the kit resistor of
+R_P, so G_p·R_P tracks) and 0.05 V tail source resistors. The converter
+figures before and after are listed below (benches/blocks/v2i_tb.spice at tt
+unless named, schematic).
+
+| Figure | Before | After |
+|---|---|---|
+| G_p | 0.3003 mS | 0.2996 mS (-0.2 %) |
+| G_i | 0.7127 mS | 0.7002 mS (-1.8 %, zero 1.8 % lower) |
+| v2i_p output pole (-3 dB) | 36.7 MHz | 93.9 MHz |
+| v2i_i output pole (-3 dB) | 25.6 MHz | 27.7 MHz |
+| v2i_p input capacitance (10 MHz) | 76 fF | 301 fF |
+| v2i_p linearity over +-0.15 V | 1.16 % | 1.03 % (ss 0.29 %, ff 1.36 %) |
+| v2i_i linearity over +-0.35 V | 4.68 % | 4.41 % (ss 3.53 %, ff 4.79 %, ss -40 C 4.26 %, ff 125 C 1.71 V 5.65 %) |
+| v2i_p power | 245 uW | 412 uW |
+| v2i_i power | 605 uW | 1 028 uW |
+
+No pole was added to the integral converter's output. A pole near 2 MHz would
+need about 280 pF on the 1:2 mirror gates, and a series resistor in the gate
+line adds more noise than it removes. The wider v2i_p pair adds 0.23 pF on
+vprop, which moves the ripple pole from 6.2 to 5.3 MHz and costs about 1° at a
+0.6 MHz crossover.
 
 ## 7 Oscillator (ico)
 
@@ -576,6 +731,61 @@ A band searched at one temperature end therefore stays inside the fine range
 at the other, with 2 to 11 points left. Each frequency is the mean over four
 periods after one start-up cycle. At the top codes those periods still spread
 by up to 3.4 %, so the top-band frequencies can read about 1 % high.
+
+### 7.4 Gate-line filter
+
+The units' gate line gl is fed from the reference diode through a resistor
+Rf, and a MIM capacitor Cf to vdd adds to the line's own gate capacitance. The
+code switches sit at the drains, so the line carries no signal, and Rf carries
+no DC current, so it adds neither offset nor flicker noise. The filter is
+listed in the following table.
+
+| Item | Device | Value | Area |
+|---|---|---|---|
+| Rf | res_high_po w=0.35 l=3200 | 3.1 Mohm | about 4 300 um2 as a serpentine |
+| Cf | cap_mim_m3_1 100 x 100 | 20 pF | 10 000 um2, drawn over the DAC array on metal 3 and 4 |
+| Gate line | 5 226 units of 0.5/0.5 | about 8 pF | (in the DAC) |
+| Pole | | 1.8 kHz at tt | |
+
+The pole was measured by .ac from the diode node to gl (tt,
+build/noise/pole.sp). A pole at 20 kHz, as first planned, left Rf's own thermal
+noise as the largest DAC term near 100 kHz (17 ps with 0.4 Mohm and 10 pF);
+Rf's noise above the pole falls as 1/sqrt(tau C), so the larger capacitor and
+resistor were chosen.
+
+A code change kicks gl by about 5 mV through the gate charge of the switched
+units (1 024 units switched off moved gl by 4.7 mV in a transient at tt),
+which is a 3 % current error in these weakly inverted units. Through Rf alone
+it would take about 100 us to decay. Rf is therefore bypassed by a
+transmission gate (PMOS 16/0.15, NMOS 8/0.15) whenever the line may move:
+
+- A timing node tm is held low while en is low and is pulled low by any edge
+  of d0 to d5. Each bit has an edge detector (a slow inverter gives a delayed
+  copy, and two NMOS stacks pull tm low while the bit and its copy differ).
+- Two 0.42/10 PMOS in series charge a 1.6 pF MIM (28 x 28) on tm. The bypass
+  is on while tm is below the threshold of a long-L inverter.
+- For 0.3 to 0.7 us after en rises, a sink of about 100 uA on the diode node
+  helps the bias's 20 uA pull the 28 pF line down from vdd. It loads the
+  diode, so gl cannot fall below the diode's voltage at about 120 uA.
+
+The bypass lasts as follows (transient of bias and DAC with vring held at
+1.1 V, en at 0.1 us, code 32 to 16 at 4 us, build/noise/kick_*.sp, final
+cells).
+
+| Condition | After en rises | After a code edge | gl - ib after release |
+|---|---|---|---|
+| tt, 27 C, 1.80 V | 2.1 us | 2.1 us | -0.05 mV |
+| ss, 125 C, 1.71 V | 3.3 us | 3.2 us | 0.03 mV |
+| ss, -40 C, 1.71 V | 3.2 us | 3.1 us | -0.08 mV |
+| ff, -40 C, 1.89 V | 1.4 us | 1.4 us | -0.11 mV |
+
+With the bypass on, the line settles through the switches about as fast as
+through the diode alone: 0.5 us after the code change the current is within
+0.25 % of its final value at every corner above. Every search and verify
+window therefore sees a settled line, and the sequencer needs no extra signal
+or port. The filter takes over within 3.3 us of the last code edge, that is
+before or early in TRACK, where its release step is at most 0.11 mV on gl
+(about 0.2 % of the DAC current), which the loop removes.
 
 ## 8 Feedback divider (divider, div23)
 
@@ -808,13 +1018,557 @@ hold_hot_to_cold (drift.hold_cold_to_hot_pct and drift.hold_hot_to_cold_pct,
 each ≥ 0 % of f), which gave 9.1 % and 8.3 % at ss. They are not rows of the
 specification and are not listed above.
 
-## 12 Register map, bring-up and area
+## 12 Control logic (calring_ctrl)
 
-The register map, the bring-up sequence and the area are not given in this
-release. The registers belong to the control logic, of which only the band
-search is built, and the area waits for a layout, which is not drawn.
+calring_ctrl holds the start-up sequencer, the band search and verify, the
+lock and loss-of-lock detector, the loss-of-reference detector and the APB
+register block. It runs in three clock domains. The sequencer, search and lock
+detector run on ref_clk. A Gray-coded edge counter and the loss-of-reference
+reads run on div_clk. The registers run on pclk (up to 100 MHz). core_en,
+div_n and post_sel come straight from the registers, so the bias and the ring
+start at the default code 32 as soon as CTRL.enable is set, with or without a
+reference.
 
-## 13 Open limits of the first cut
+Every signal that crosses a domain goes through a two-flop synchroniser. The
+edge count crosses in Gray code. The request number (pclk to ref_clk) and its
+acknowledge (ref_clk to pclk) are two-bit Gray counters. BAND and COUNT cross
+as a bundle qualified by a toggle that changes on the same ref_clk edge as the
+data. Generic synthesis in Yosys (rtl/synth.ys, `make synth`) gives 925 cells
+and 196 flip-flops, with no latch and no multi-driven net.
+
+### 12.1 Registers
+
+The registers are 32 bits wide at byte offsets. Every register answers
+pready = 1 at once. An access to any other offset answers pslverr = 1, reads
+0 and changes nothing. A write to BAND, COUNT or ID is ignored without an
+error.
+
+| Offset | Name | Access | Reset | Fields |
+|---|---|---|---|---|
+| 0x00 | CTRL | R/W | 0x0 | bit 0 enable, bit 1 restart (reads 0), bits 3:2 post_sel (0 for /1, 1 for /2, 2 for /4) |
+| 0x04 | DIVN | R/W | 32 | bits 5:0 n, 16 to 63 |
+| 0x08 | STATUS | R, W1C | 0x0 | bit 0 lock, bit 1 cal_done, bit 2 cal_fail, bit 3 lor (sticky, write 1 to clear), bit 4 busy |
+| 0x0C | BAND | R | 32 | bits 5:0 code at the end of the last window |
+| 0x10 | COUNT | R | 0 | bits 7:0 count of the last window, saturating at 255 |
+| 0x14 | ID | R | 0x43414C31 | constant |
+
+A write of DIVN with n below 16, or of CTRL with post_sel = 3, is refused. It
+answers pslverr = 1 and leaves every register unchanged. Every accepted write
+of DIVN or CTRL is a calibration request. It sets busy and clears lock,
+cal_done and cal_fail in STATUS, and it drops the lock and out_en outputs, on
+the same pclk edge. They stay cleared until the ref_clk domain acknowledges
+that request number, one ref_clk cycle after it has restarted the sequencer
+and cleared its own status. The first read after a write therefore never
+returns the status of the previous calibration. Up to three requests can be in
+flight, and a fourth is merged into the third. With no reference, busy stays
+set until the reference returns.
+
+STATUS.lor is set while loss of reference is flagged and stays set until a 1
+is written to bit 3 while the reference is present. BAND and COUNT are
+captured on the same ref_clk edge as cal_done, so a read of BAND or COUNT that
+follows a read showing cal_done returns the verify result.
+
+### 12.2 Sequencer
+
+The sequencer has the states below. It goes to OFF whenever CTRL.enable is
+clear, and to BIAS on every calibration request while enabled.
+
+| State | dac_code | int_preset | pump_en | out_en, lock | Leaves | To |
+|---|---|---|---|---|---|---|
+| OFF | 32 | 1 | 0 | 0 | enable set | BIAS |
+| BIAS | 32 | 1 | 0 | 0 | after 25 cycles | SEARCH |
+| SEARCH | trial code | 1 | 0 | 0 | after 6 steps | VERIFY |
+| VERIFY | end code | 1 | 0 | 0 | verify count accepted, or refused | TRACK, FAIL |
+| TRACK | end code | 0 | 1 | 0 | lock qualified, or 1024 cycles | LOCKED, FAIL |
+| LOCKED | end code | 0 | 1 | 1 | loss of lock | SEARCH |
+| FAIL | last code | 1 | 0 | 0 | request or loss of reference | BIAS, OFF |
+
+cal_done is set on entry to TRACK and cleared by a request, by loss of lock,
+by the TRACK time-out and by loss of reference. cal_fail is set on entry to
+FAIL and cleared by a request or by loss of reference. int_preset and pump_en
+change on the falling ref_clk edge after the state changes.
+
+#### Search and verify
+
+The search tries code 32 first and decides one bit a step, MSB first. Each
+step sets the code, waits 2 settling cycles, restarts the divider (div_rst is
+high for one cycle from the rising edge that opens the window) and counts
+div_clk over 32 reference cycles. The count is the number of divider edges
+between the falling edge after the restart and the rising edge that closes
+the window, so it is floor(32·f_div/f_ref) less the restart latency of two
+ring cycles, for any div_clk below twice ref_clk. A count of 32 or more means
+too fast and clears the bit. The decision is taken 2 cycles after the window
+closes, so each step takes 36 cycles. Verify counts the end code in the same
+way over 64 cycles (68 cycles with settling and the read latency). From BIAS
+to the verify decision takes 25 + 6 × 36 + 68 = 309 reference cycles
+(12.4 µs), and 2 to 3 cycles more from the CTRL or DIVN write.
+
+Window counts are summed from one reference cycle to the next and saturate at
+255. A window counter that wraps would read a long window at a slow reference
+as a small count, which reads as too slow and drives the search the wrong way.
+
+Only the pinned end codes can miss the target, so only they are refused:
+
+| End code | Verify count (of 64) | Result |
+|---|---|---|
+| 63 | under 62 | refused, cal_fail |
+| 63 | 62 or more | accepted |
+| 1 to 62 | any | accepted |
+| 0 | under 255 | accepted |
+| 0 | 255 (saturated) | refused, cal_fail |
+
+The threshold at code 63 keeps the fine range for drift. The fine range of
+code 63 is about ±9 % of f, and a code held across temperature and supply
+drifts by about 4 % at code 63 (drift bench). A count of 62 of 64 accepts a
+target at most 3.1 % above the centre of code 63, so calibration spends at
+most 3.1 % and leaves at least 5.5 % of the 8.67 % least fine range measured
+by the oscillator bench, more than the 4 % drift. At ss, 125 °C, 1.71 V the
+centre of code 63 is 1147.0 MHz, so N = 48 (1200 MHz) counts 61 and is
+refused, although the fine range would reach it. Code 0 has about ±60 % of
+fine range, so a target below its centre (N = 16 at ff, 125 °C) is accepted.
+
+#### Lock detector
+
+On entry to TRACK the divider is restarted on the rising edge, and the pumps
+and the vint preset are released on the following falling edge, so the next
+reference edge is the first compared edge. The lock detector counts div_clk in
+back-to-back 16-cycle windows read on the falling ref_clk edge, half a period
+away from the divider edges of a locked loop, so a locked count never reads as
+it changes. The first window runs from the falling edge of release to the
+sixteenth falling edge after it. wide is synchronised by two ref_clk flops.
+
+| Rule | Condition |
+|---|---|
+| Lock (TRACK to LOCKED) | 4 consecutive exact windows (count 16) and 64 consecutive reference cycles without wide |
+| Loss of lock (LOCKED to SEARCH) | any window count other than 16, or 4 consecutive cycles with wide |
+| Time-out (TRACK to FAIL) | 1024 reference cycles in TRACK without lock |
+
+Lock can be set 67 reference cycles (2.7 µs) after cal_done at the earliest,
+which the testbench checks for a clean start.
+out_en and lock are set together and cleared together.
+
+#### Loss of reference
+
+A flag is set by every rising ref_clk edge. It is read from div_clk through a
+two-flop synchroniser, and each read that finds it set clears it for one
+div_clk cycle. Loss of reference is declared after eight empty reads in a row
+and cleared by the first read that finds the flag. The flag, the reads and the
+div_clk edge counter are reset by presetn alone, so they keep running through
+the reset of the ref_clk domain and a returning reference is always seen. At
+the fastest div_clk (100 MHz) at most 2 reads in a row were empty with a
+25 MHz reference in the Icarus testbench, and at the slowest (3 MHz) none.
+Loss is declared about 11 div_clk cycles after the last reference edge, the
+eight empty reads and the synchroniser and flag latency (115 ns at 100 MHz and
+3.59 µs at 3 MHz in the testbench).
+
+Loss of reference resets the ref_clk domain asynchronously. lock, out_en,
+pump_en, cal_done and cal_fail clear at once, int_preset is set and dac_code
+returns to 32. The reset is released two ref_clk edges after the reference
+returns, and the sequencer starts again at BIAS, so a returning reference
+earns lock through a new search. div_rst is edge-triggered in the divider, and
+a reference that stops while div_rst is high leaves the divider and the
+detector running.
+
+### 12.3 Verification
+
+The control logic is checked by its own Icarus testbench (tests/rtl/calring_ctrl_tb.sv, `make rtl`, 11 cases with 0 failures), by generic synthesis in Yosys (`make synth`, no latch and no multi-driven net) and by the oscillator bench, which runs the search and verify of calring_ctrl against the schematic band table of each of its twelve conditions. At the four ss conditions every N of 16 to 32 calibrated, and N = 48 was refused at ss, 125 °C, 1.71 V with a verify count of 61 (`signoff sim -j 1 signoff/calring.toml osc --corner ss`, one condition a run, schematic).
+
+## 13 Bring-up code
+
+
+The bring-up code (sw/calring.h, sw/calring.c) is plain C99 with no library
+calls. It reaches the registers only through two functions that the caller
+gives, so the same code runs on a processor and under the logic bench. Each
+access returns 0 when the slave answers without error and nonzero when it
+answers pslverr, so a refused write is seen at once. Every wait polls STATUS a
+bounded number of times (CALRING_POLL_LIMIT, 8192 reads by default, set per
+device in poll_limit) and never measures time. One STATUS read takes at least
+two bus clocks, so the default bound spans at least 164 us at a 100 MHz pclk,
+past the 30 us lock time and the 41 us track time-out. A slower bus or a
+faster processor needs no change, because the bound counts bus reads.
+
+The library is built by `make sw` into build/sw/libcalring.so with
+`gcc -O2 -Wall -Wextra -Werror -std=c99 -fPIC -shared`.
+
+### 13.1 Functions
+
+The functions below make up the interface. Each returns one of the codes of
+section 13.3.
+
+| Function | Action |
+|---|---|
+| calring_init(device, read32, write32, context) | Binds the bus functions and sets the default poll limit |
+| calring_check_id(device) | Reads ID and compares it with 0x43414C31 |
+| calring_power_up(device, n, post) | Checks ID and arguments, writes DIVN, clears a left-over lor, sets CTRL.enable and post_sel, then waits for lock |
+| calring_wait_lock(device) | Polls STATUS until lock, cal_fail or lor, or the poll limit |
+| calring_set_ratio(device, n, post) | Writes CTRL if post_sel changes, then DIVN, then waits for lock |
+| calring_restart(device) | Sets CTRL.restart and waits for lock |
+| calring_check_reference(device) | Reports lor |
+| calring_clear_reference(device) | Writes 1 to STATUS.lor and reports whether it stays clear |
+| calring_read_status, calring_read_band, calring_read_count | Read STATUS, BAND (code 0 to 63) and COUNT |
+| calring_power_down(device) | Clears CTRL.enable |
+| calring_error_name(result) | Text of a result code |
+
+After each call device.polls holds the number of STATUS reads of the last wait
+and device.status the last STATUS word read.
+
+### 13.2 Sequences
+
+Power-up writes DIVN first, so that the enable starts the search on the
+requested ratio, then clears lor, then writes CTRL with enable and post_sel.
+The wait reads STATUS in this order of precedence:
+
+1. lor set ends the wait with CALRING_ERR_NO_REFERENCE. It is checked first
+   because a missing reference never acknowledges a request, and busy would
+   then stay set for good.
+2. busy set means that the request is not yet acknowledged, and the other bits
+   are not read.
+3. cal_fail set ends the wait with CALRING_ERR_CAL_FAILED.
+4. lock set ends the wait with CALRING_OK.
+
+A new ratio is programmed with calring_set_ratio while enabled. Every accepted
+CTRL or DIVN write sets busy and clears lock, cal_done and cal_fail at once,
+so the first STATUS read after the write never returns the old result. After
+a loss of reference the caller restores the reference, calls
+calring_clear_reference and then calring_wait_lock, and lock returns only
+after a fresh calibration.
+
+### 13.3 Result codes
+
+The following codes are returned. Arguments are checked before any access,
+so CALRING_ERR_ARGUMENT leaves the registers untouched.
+
+| Code | Value | Meaning |
+|---|---|---|
+| CALRING_OK | 0 | Done, or locked |
+| CALRING_ERR_ARGUMENT | -1 | N outside 16 to 63, post_sel of 3, a null device, or a ratio change while disabled |
+| CALRING_ERR_ID | -2 | ID is not 0x43414C31 |
+| CALRING_ERR_BUS | -3 | The slave answered pslverr (a refused write) |
+| CALRING_ERR_LOCK_TIMEOUT | -4 | No lock, failure or loss of reference within the poll limit |
+| CALRING_ERR_CAL_FAILED | -5 | STATUS.cal_fail with lock and cal_done clear |
+| CALRING_ERR_NO_REFERENCE | -6 | STATUS.lor |
+
+tests/test_sw.py checks each code against a scripted register file, the exact
+poll count of a timeout, and that a wrong ID or a bad argument writes nothing.
+
+## 14 Loop model
+
+The model is an event-driven description of the calring loop at one corner.
+Its state moves from one edge to the next: reference rising edges, divider
+edges, detector resets, vint reaching a compliance limit and control
+changes. Between two edges the pump currents are constant, so every
+analog quantity has a closed form and one step of the model is one edge.
+
+| Quantity | Between edges |
+|---|---|
+| vprop - vrefp | x_p(t) = R_P·i_p + (x_p(0) - R_P·i_p)·exp(-t/(R_P·C_r)) |
+| vint - vrefi | x_i(t) = x_i(0) + i_i·t/C_I, held at vint_min or vint_max, or at vint_preset while int_preset is set |
+| v2i_p output | first-order lag (pole_p) of the large-signal table at x_p, with the secant slope between x_p(0) and its asymptote |
+| v2i_i output | first-order lag (pole_i) of the large-signal table at x_i |
+| ring frequency | f(I_c(code) + I_prop + I_int) from the ring table, log-log, linearised in the converter currents over the step |
+| ring phase | the integral of the frequency, closed form; divider edges are found on it by a bracketed Newton search |
+
+The detector is a tri-state PFD. A reference rising edge sets up and a
+divider rising edge sets dn; once both are set they are cleared
+pfd_reset_width later, and edges that arrive during the reset are lost. Up
+alone drives +I_P into vprop and +I_I into C_I, dn alone the negative
+currents, and both together nothing. The phase error of each comparison is
+the divider edge minus the reference edge, positive when the divider lags.
+The wide level is that of the lock-window flop in the pfd cell. At the end of
+every pulse it is set when the pulse (first edge to the end of the reset)
+lasted longer than wide_threshold and cleared when it did not, and it is
+cleared while the detector is off. The detector and both pumps run
+only while core_en and pump_en are set.
+
+The divider counts ring rising edges. After a restart (a rising edge of
+div_rst) div_clk is pulled low at once, and its first rising edge is ring
+edge N + divider_latency, then one every N edges; it is high for N // 2 ring
+cycles. A new N is taken at the next divider cycle boundary, or at once by a
+restart. With the divider restarted on the window's opening reference edge,
+a window of W reference cycles therefore counts floor((E - divider_latency)/N)
+edges, where E is the number of ring edges in the window. That equals
+floor(W·f_div/f_ref) unless the fractional part of W·f_div/f_ref is under
+about (divider_latency + 1)/N, when it may read one lower. calring_ctrl.sv,
+as read, counts the same window (from the restart to the reference edge W
+cycles later), and the tests check the model's count against the formula,
+not against the RTL.
+
+When core_en rises, the ring starts at a seeded random phase and the divider
+at a seeded random count, both drawn from the `seed` given to `Loop`. A
+restart made while the ring is off is kept for the start. With core_en low
+the ring and div_clk stop and vint holds.
+
+### 14.1 Parameters
+
+The parameters of one corner are listed below. benches/characterise.py
+fills them from block simulations of the same corner. The JSON form is for
+run folders, not for committed parameter files; loading refuses a missing,
+unknown or non-finite field.
+
+| Field | Unit | Meaning |
+|---|---|---|
+| label | | corner and run |
+| f_ref | Hz | reference frequency |
+| ring_current, ring_frequency | A, Hz | ring frequency against its supply current (K_ico and γ follow from it) |
+| centre_current | A | DAC current for each code 0 to 63 (`centre_currents(minimum, bits)` builds it from the unit and bit currents) |
+| pump_p_current, pump_i_current | A | pump currents for each code |
+| prop_offset, prop_current | V, A | v2i_p output current against vprop - vrefp |
+| int_offset, int_current | V, A | v2i_i output current against vint - vrefi, spanning the vint limits |
+| g_p, g_i | S | converter small-signal gains |
+| pole_p, pole_i | Hz | converter output poles |
+| r_p, c_r, c_i | Ω, F, F | R_P, ripple capacitor, C_I |
+| vrefp, vrefi, vint_preset, vint_min, vint_max | V | references, preset and the integral pump's compliance |
+| pfd_reset_width, wide_threshold | s | detector reset width and the wide threshold |
+| divider_latency | ring cycles | added before the first divider edge after a restart |
+| ring_noise_1mhz, ring_flicker_corner | dBc/Hz, Hz | the ring's own L(1 MHz) at 800 MHz and its 1/f³ corner |
+| noise | | simulated sources: name, injection point, unit, frequencies, one-sided PSD |
+
+The band table (`band_table(vint_offset)`) gives the ring frequency of every
+code with vprop at vrefp. `vint_offset_for(code, f)` gives the vint offset at
+which a code runs at f, and `place_in_lock` uses it.
+
+### 14.2 Driving the model from a testbench
+
+A bench that runs the RTL gives the model its reference rising edges and its
+control changes with their times, and receives div_clk edges and wide
+changes.
+
+| Call | Effect |
+|---|---|
+| `Loop(parameters, seed, time)` | loop at rest: core_en 0, code 32, n 32, int_preset 1, pump_en 0 |
+| `set_controls(time, core_en=, code=, n=, int_preset=, pump_en=)` | queues a change; None leaves a control as it is |
+| `restart_divider(time)` | queues a div_rst rising edge |
+| `advance(until, reference_edges)` | runs to until and returns the `Event` list (div_clk, wide) in (time, until] |
+| `place_in_lock(time, code, n)` | sets a locked state with a divider edge at time |
+| `state()`, `frequency()`, `comparisons()`, `copy()` | present state, ring frequency, phase errors, an independent copy |
+
+Changes must be given in time order and never before the model's time.
+At equal times the model's own edges come first, then the reference edge,
+then queued changes. Events returned are final, so a bench advances no
+further than the next edge at which the RTL may change a control.
+
+### 14.3 Linear loop
+
+The linear loop is
+
+L(s) = (K_ico/N)·[I_P·R_P·G_p/((1 + s/ω_r)(1 + s/ω_p)) + I_I·G_i/(s·C_I·(1 + s/ω_i))]/s · exp(-s·T_ref/2)
+
+with ω_r = 1/(R_P·C_r), K_ico the slope of the ring table at the lock point,
+and I_P, I_I the pump currents of the code. For each N of 16 to 32 the code
+is the one that the model's own search chooses (`locktime.calibrate`), and
+the lock point is where that band meets N·f_ref. The closed-loop -3 dB
+bandwidth is taken on |L/(1+L)| above its peak, the crossover where |L|
+falls through 1, and the phase margin there with the phase unwrapped from
+10 kHz.
+
+The known answers of the routine are listed below.
+
+| Case | Expected | Routine |
+|---|---|---|
+| ideal type II, ζ = 1 | 2.482·ω_n | 2.4824·ω_n |
+| ideal type II, ζ = 0.707 | 2.058·ω_n | within 1e-4 |
+| crossover 0.45 MHz, zero 0.15 MHz, ripple pole 6 MHz, T_ref/2 delay | 0.68 MHz, 64° | 0.648 MHz, 64.0°, 1.83 dB |
+| crossover 0.6 MHz, same loop | 0.90 MHz, 66° | 0.877 MHz, 65.9°, 1.48 dB |
+| crossover 0.9 MHz, same loop | 1.42 MHz, 65° | 1.412 MHz, 65.5°, 1.10 dB |
+
+The architecture's bandwidths are 1 to 5 % above what this routine gives for
+the stated zero, ripple pole and delay. The phase margins and peaking agree.
+
+### 14.4 Lock time
+
+`locktime` runs a Python copy of the sequencer on the event model, with
+reference edges at k/f_ref from reset. Each step of the search takes 2
+settling cycles, a window of 32 cycles from the divider restart on the
+opening edge and 2 cycles for the synchronised count, as in calring_ctrl.sv,
+so one step is 36 cycles and the verify 68. TRACK restarts the divider on the
+verify's decision edge and releases int_preset and pump_en on the falling
+edge that follows. Lock windows of 16 cycles run between falling edges; the
+lock bit is set after 4 exact windows and 64 cycles without wide (read
+through a two-stage synchroniser). An inexact window or 4 wide cycles in a
+row after lock restarts the search, and 1024 cycles in TRACK without lock end
+in FAIL. The verify refuses code 63 with a count under 62 of 64 and code 0
+with a saturated count (255).
+
+The lock time is the later of the lock bit and the first compared reference
+edge from which every phase error stays under 300 ps, and it must then hold
+for 128 more cycles. `lock_times` returns each N's result, the worst N and
+its time, and the N that failed to calibrate or lock, which count as the
+worst.
+
+### 14.5 Jitter estimate
+
+ngspice devices are silent in transient, so the model's edges carry no
+random jitter. The jitter is an estimate: each simulated noise source (.noise
+at the cycle's bias points, the ring from its impulse sensitivity) is taken
+through its own linear transfer to the output phase, and the output L(f) of
+every source is integrated from 10 kHz to 12.5 MHz at N·f_ref. Sources are
+taken as uncorrelated.
+
+The transfers by injection point are listed below, with E = 1/(1+L),
+H = L/(1+L) and the oscillator 2π·K_ico/s.
+
+| Point | Unit | Transfer to the output phase |
+|---|---|---|
+| ring | dBc/Hz | E |
+| ring_node (DAC, its reference, bias output, converters) | A²/Hz | 2π·K_ico/s · E |
+| vprop | V²/Hz | G_p/(1 + s/ω_p) · 2π·K_ico/s · E |
+| vint | V²/Hz | G_i/(1 + s/ω_i) · 2π·K_ico/s · E |
+| pump_p | A²/Hz | R_P/(1 + s·R_P·C_r) · G_p/(1 + s/ω_p) · 2π·K_ico/s · E |
+| pump_i | A²/Hz | 1/(s·C_I) · G_i/(1 + s/ω_i) · 2π·K_ico/s · E |
+| reference (reference buffer and detector) | dBc/Hz at f_ref | N·H |
+
+The ring's own noise is L(1 MHz) with a 1/f² slope and a 1/f³ slope below
+ring_flicker_corner, scaled by 20·log10(f0/800 MHz), unless a source at
+point ring replaces it. Every source must cover the integration band. L(f)
+is integrated exactly as a power law between grid points, and
+σ_t = sqrt(2∫L df)/(2π·f0). A flat -100 dBc/Hz gives 9.94 ps at 800 MHz. `plot_phase_noise` draws the output L(f) of every source with the
+total (doc/plots/phase_noise.png is drawn by the model bench).
+
+### 14.6 What the model leaves out
+
+The model has no pump up/down mismatch, charge injection, C_I leakage or
+detector asymmetry, so it gives no static phase error. It has no noise in the
+time domain, no DAC settling after a code change, no bias start-up (the ring
+runs at its code as soon as core_en rises), no dependence of the DAC current
+on the ring's supply node, and no supply or temperature drift within a run.
+The converter tables are read at one ring-node voltage. The lock-window flop
+is reduced to its threshold, and a pulse that never ends leaves wide as it was.
+
+### 14.7 Characterisation
+
+benches/characterise.py fills every field of LoopParameters (calring/model.py)
+at one corner from a short set of block simulations through the corner's
+header and the cells of $SIGNOFF_NETLIST, with cells/divider.spice included
+for the divider. benches/model.py runs it as the model bench (model) and
+prints the model's figures. Every figure below is from the model, fitted to
+schematic block simulations (transistors with junction areas and estimated
+wire loads), not to an extracted layout.
+
+The decks run two ngspice processes side by side, one thread each. The bias
+cell is simulated once under its loads, and its references and bias currents
+then feed the other DC decks from bench sources. With the bias, the pumps
+and the converters in one deck, every point of a DC sweep fell back to gmin
+stepping (4770 times in one deck, 9.5 minutes), while each alone sweeps in
+seconds.
+
+The blocks are characterised as follows.
+
+| Quantity | Deck | Method |
+|---|---|---|
+| vrefp, vrefi, bias currents | bias | operating point of the bias cell loaded by the ico and both converters |
+| Ring f and running vring against its supply current | ring | 16 transients of the ico with its DAC off (diode node at vdd), fed by a bench current source at vring, 40 fF clock load, logarithmic currents from 0.85 times the lowest to 1.15 times the highest current of codes 0 to 63 with the converters' swing; frequency over 8 cycles after at least 6, period spread under 10 %, else rerun longer (3 passes at most) |
+| Ring DC current at a held vring | ring_dc | DC sweep of vring, ico with its DAC off |
+| DAC minimum and bit currents | dac | DC sweep of the held vring from 0.5 to 1.6 V at code 0 and at each one-bit code, the ring's own DC current taken off |
+| Pump replica currents | dac | DC sweep of the held replica outputs, code 0 and each bit |
+| Pump up and down currents for each code | pump | pumps fed by a bench current into their inputs, vprop and vint held at their references; each code's replica current is solved against the pump input voltage |
+| vint limits | pump | integral pump against vint (up, then down) at 15 uA input; the limit is where the current falls to half its value at vrefi |
+| Converter tables | converter | DC sweeps of the input offset (v2i_i over the whole vint range, v2i_p over +-0.45 V) at held outputs of 0.5 to 1.6 V |
+| Converter gain and output pole | converter | .ac of the output current at held outputs of 0.8 to 1.4 V, read at the vring where the ring runs at 800 MHz |
+| R_P, C_r, C_I | filter | .ac admittance of vprop and vint with both pumps idle and both converter inputs attached; R_P from the real part at 1 kHz, C_r from the imaginary part at 1 MHz, C_I at 100 kHz |
+| Detector reset width and wide threshold | pfd | transient of the pfd loaded by both pumps, clocks through 200 ohm with 100 ps edges: 3 cycles with coincident edges, then the divider lagging by 0.40 to 1.60 ns in 50 ps steps |
+| Divider restart latency | divider_30, divider_70 | N = 16 at 800 MHz, restart at 0.3 and 0.7 of a ring period |
+| Noise sources, ring L(1 MHz) | noise | benches/noise.py at the code the search picks for N = 32 |
+
+The band of each code is the point where the DAC's current at vring, plus
+both converters' output at vring, meets the running ring's current and
+vring. The centre current of a code is the DAC current at that point with
+vprop and vint at their references. The converter tables of the parameters
+are read at the vring of 800 MHz. The vint preset is vrefi, because the
+preset switch of pump_i joins vint to vrefi.
+
+### 14.8 Fast band table against the oscillator bench
+
+The fast band table (the same operating points at vint - vrefi = -0.35, 0
+and +0.35 V) was compared at tt, 27 C, 1.80 V with the oscillator bench's
+192-transient band table (benches/osc.py run with the tt header at 27 C and
+1.80 V). Both tables are from the present cells.
+
+The fast band table of this comparison came from a copy of the project with
+the planted C_I fault. The band table is a DC result, in which vint is held
+by a source, so C_I does not enter it.
+The following table gives the difference of the fast table from the
+oscillator bench's, in % of the oscillator bench's frequency, over codes 0
+to 63.
+
+| Fine setting | Largest difference | At code | Mean | RMS |
+|---|---|---|---|---|
+| vrefi - 0.35 V | 0.39 % | 0 | +0.09 % | 0.16 % |
+| vrefi | 0.30 % | 62 | -0.05 % | 0.15 % |
+| vrefi + 0.35 V | 0.61 % | 62 | -0.20 % | 0.28 % |
+
+The band search in Icarus (benches/search.py)
+ends on the same code with either table for N = 16, 20, 24, 28 and 32
+(code 28 for N = 32). The vint preset that the fast table gives for code 28
+(vrefi + 17.2 mV) puts the oscillator bench's band at 800.25 MHz, 310 ppm
+from the target, against 0.35 % of preset error that led to the slow
+settling at ss (DR17).
+
+The fast table costs about 250 CPU seconds a corner with every other
+quantity of the parameters, against about 270 s for the 192 transients of
+the oscillator bench at one temperature and supply on this machine (7 minutes
+a corner in CI).
+
+At ss, -40 °C the fast table reads lower than the oscillator bench's, by up
+to 0.94 % (rms 1.06 %) over the codes that the drift rows judge and 2.3 % at
+codes 58 to 62, while at 125 °C it agrees within 0.36 %. The drift bench
+takes both of its tables from the fast characterisation, and at ss its hold
+margins came out 0.52 and 0.40 points below those of the oscillator bench's
+tables, which is the smaller and safer figure. The cause of the cold offset
+has not been found.
+
+### 14.9 Figures at the corners
+
+
+The model bench was run at each corner with `signoff sim
+signoff/calring.toml model --corner CORNER`. Every figure is from the
+model.
+
+The following table gives the model's figures. Bandwidth and phase margin
+are the worst over N = 16 to 32, each N on the code that the model's search
+gives it. Jitter is at N = 32 (800 MHz), integrated from 10 kHz to 12.5 MHz.
+It is an estimate: ngspice devices are silent in transient, so each source
+is its simulated noise (benches/noise.py) taken through its linear transfer
+to the output. The jitter shares are each source alone. The pumps' share
+holds both pumps and R_P.
+
+| Figure | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| bw_min_mhz | at least 0.4 | 0.978 (N = 28) | 0.904 (N = 29) | 1.078 (N = 32) |
+| bw_max_mhz | at most 1.6 | 1.057 (N = 19) | 0.978 (N = 16) | 1.162 (N = 16) |
+| pm_min_deg | at least 50 | 64.7 (N = 19) | 65.7 (N = 16) | 62.8 (N = 32) |
+| Crossover, MHz | | 0.643 to 0.687 | 0.593 to 0.633 | 0.705 to 0.752 |
+| jitter_ps | at most 15 (12 stretch) | 10.34 | 10.41 | 10.67 |
+| lock_time_us | at most 30 | 17.64 (N = 16) | 17.84 (N = 19) | 17.12 (N = 18) |
+| Ring L(1 MHz) at 800 MHz, dBc/Hz | | -101.5 | -101.3 | -101.1 |
+| Jitter share, ring, ps | | 4.32 | 4.54 | 4.48 |
+| Jitter share, centre DAC, ps | | 5.18 | 5.18 | 5.18 |
+| Jitter share, bias, ps | | 1.19 | 1.28 | 1.22 |
+| Jitter share, v2i_p, ps | | 4.25 | 4.17 | 4.52 |
+| Jitter share, v2i_i, ps | | 6.00 | 5.96 | 6.24 |
+| Jitter share, pumps and R_P, ps | | 2.44 | 2.50 | 2.47 |
+| CPU time of the bench, s | | 505 | 564 | 581 |
+
+The runs were made on the present cells, before mult was added beside m on
+the arrayed devices, which changes only mismatch runs. The CPU time includes
+the noise runs of benches/noise.py and the model's lock-time runs over
+N = 16 to 32. The ss and ff runs were made with one
+ngspice process at a time, which changes the wall time, not the figures.
+
+Every row is met at every corner, including the jitter stretch row of 12 ps.
+The largest jitter shares are the integral converter and the centre DAC.
+
+The tt run measured R_P = 20.0 kohm, C_r = 1.59 pF (the 1.2 pF MIM with both
+converter and pump parasitics at vprop), C_I = 20.3 pF, G_p = 0.301 mS,
+G_i = 0.703 mS, output poles of 93 MHz (v2i_p) and 32 MHz (v2i_i), a detector
+reset width of 221 ps, a wide threshold of 0.95 ns, a divider restart latency
+of 2 ring cycles, vrefp = vrefi = 1.080 V, and vint limits of 0.06 and 1.73 V
+(the integral pump keeps half its current to within 70 mV of either rail).
+
+## 15 Area
+
+The area waits for the layout of the ico, which is not drawn yet.
+
+## 16 Open limits of the first cut
 
 The following figures of the first cut are missed or marginal.
 
@@ -857,10 +1611,10 @@ The following figures of the first cut are missed or marginal.
   in the architecture and within the 2 mW of the calring design review,
   section 3 (CR6). Most of the converter power is the class-A output of
   v2i_i, which must carry ±0.25 mA.
-- The output noise of v2i_i at 1 MHz is 54 to 80 pA/√Hz, set by its tails. Its
-  share of the jitter budget waits for the model bench.
-- Phase noise of the ring is not measured, so L(1 MHz) ≤ -98 dBc/Hz is not
-  yet shown.
+- The converters' noise was cut 2.6 times (v2i_i) and 2.1 times (v2i_p), short
+  of the threefold cut aimed for. With the DAC's gate-line filter the model
+  bench gives 10.3 to 10.7 ps of jitter, within the 15 ps limit and the 12 ps
+  stretch row, and v2i_i (6.0 ps) and the DAC (5.2 ps) are its largest shares.
 - The enable transient of the oscillator has not been repeated with the
   present bias.
 - The refbuf figures and the pump and detector power come from short decks
