@@ -27,7 +27,7 @@ F_REF           = 25e6
 PERIOD          = 1.0 / F_REF
 TARGETS         = {16: 400e6, 32: 800e6}
 FINE            = {"lo": -0.35, "mid": 0.0, "hi": 0.35}     # vint - vrefi, V
-PROBE           = {0: (150e6, 600e6), 40: (500e6, 1500e6)}   # code: Hz either side
+PROBE           = {0: (250e6, 450e6), 40: (700e6, 1300e6)}   # code: Hz either side
 UNITS           = 15                                         # DAC minimum current, LSBs
 ATTEMPTS        = 3                                          # reruns of a ring point
 BRACKETS        = 6                                          # bracket runs
@@ -36,10 +36,12 @@ RING_STEPS      = 50                                         # per ring cycle
 RING_SKIP       = 2                                          # start-up cycles
 RING_COUNTED    = 6
 RING_SPREAD     = 0.10                                       # period spread allowed
+RING_MARGIN     = 0.15                                       # either side of a guess
 K_ICO_STEP      = 40e-6                                      # A, either side
 
-OFFSETS         = (-150e-12, 0.0, 150e-12)                   # div after ref
+SIDE            = 150e-12                                    # div after ref, second offset
 REPEATS         = 2                                          # cycles per offset
+SIDE_TOLERANCE  = 2e-18                                      # C, aligned charge
 EXTRAPOLATION   = 4                                          # spans, zero crossing
 FIRST_EDGE      = 10e-9
 EDGE_TIME       = 200e-12
@@ -214,7 +216,10 @@ def environment():
         if not found:
             raise BenchError("supply not given by SIGNOFF_VDD or the header")
         vdd = found.group(1)
-    return {"header": header, "netlist": netlist, "folder": folder, "vdd": float(vdd), "cpu": 0.0}
+    switch = re.search(r"^\s*\.param\s+mc_mm_switch\s*=\s*([0-9.]+)", header.read_text(), re.I | re.M)
+    sample = bool(os.environ.get("SIGNOFF_SEED")) and switch is not None and float(switch.group(1)) == 1
+    return {"header": header, "netlist": netlist, "folder": folder, "vdd": float(vdd), "cpu": 0.0,
+            "sample": sample}
 
 
 def simulate(env, name, text, outputs):
@@ -382,25 +387,28 @@ def pick_code(frequency_of, target):
     return max(below) if below else 0
 
 
-def search_codes(env, known):
+def search_codes(env, known, ends=True):
     """Codes for N = 16 and 32, from probe codes and a bracket check at mid fine.
 
     The lowest and highest fine settings of the N = 32 code are run with the
-    bracket, because the 800 MHz setting needs them.
+    bracket when ends is set, because the 800 MHz setting needs them.
     """
     ring_runs(env, "probe", {(code, 0.0, 0.0): bounds for code, bounds in PROBE.items()}, known)
     for attempt in range(BRACKETS):
         centres = {code: value["f"] for (code, fine, extra), value in known.items()
                    if fine == 0.0 and extra == 0.0}
-        guess = {n: pick_code(lambda code: centres.get(code, power_law(centres, code)), target)
-                 for n, target in TARGETS.items()}
+        estimate = lambda code: centres.get(code, power_law(centres, code))  # noqa: E731
+        guess = {n: pick_code(estimate, target) for n, target in TARGETS.items()}
         requests = {}
         for n, target in TARGETS.items():
             for code in (guess[n], guess[n] + 1):
                 if code <= 63:
-                    requests[(code, 0.0, 0.0)] = (0.7 * target, 1.4 * target)
-        for fine in (FINE["lo"], FINE["hi"]):
-            requests[(guess[32], fine, 0.0)] = (0.6 * TARGETS[32], 1.5 * TARGETS[32])
+                    centre = estimate(code)
+                    requests[(code, 0.0, 0.0)] = ((1 - RING_MARGIN) * centre,
+                                                  (1 + RING_MARGIN) * centre)
+        if ends:
+            requests[(guess[32], FINE["lo"], 0.0)] = (0.6 * TARGETS[32], 1.0 * TARGETS[32])
+            requests[(guess[32], FINE["hi"], 0.0)] = (1.0 * TARGETS[32], 1.4 * TARGETS[32])
         if all(point in known for point in requests):
             return guess
         ring_runs(env, f"bracket{attempt}", requests, known)
@@ -424,7 +432,7 @@ def operating_point(env, code, known):
     target = TARGETS[32]
     fine = fine_for({offset: known[(code, offset, 0.0)]["f"] for offset in FINE.values()}, target)
     points = [(code, fine, -K_ICO_STEP), (code, fine, K_ICO_STEP)]
-    ring_runs(env, "gain", {point: (0.8 * target, 1.25 * target) for point in points}, known)
+    ring_runs(env, "gain", {point: (0.9 * target, 1.1 * target) for point in points}, known)
     slow, fast = (known[point] for point in points)
     if not slow["f"] < target < fast["f"]:
         raise MeasureError(f"{target / 1e6:.0f} MHz is not between {slow['f'] / 1e6:.2f} and "
@@ -438,26 +446,43 @@ def operating_point(env, code, known):
 # Detector and pump runs
 # ------------------------------------------------------------------------------
 
-def clock_pwl(vdd, rises):
+def clock_points(vdd, rises, measured=(), corners=()):
     """Clock with the given rising edges, high for half a reference period.
 
-    Flat points after each rising edge are breakpoints, which hold the time
-    step short while the detector and pumps switch and let it grow between.
+    Flat points after the rising edges listed in measured are breakpoints,
+    which hold the time step short while the detector and pumps switch. The
+    other cycles only settle the pumps, so they run on the coarse step.
+
+    corners holds, for each rising edge, the start of every ramp that another
+    variant of this clock has there. Their points are added on this clock's
+    own waveform, so that all variants share one list of times. ngspice keeps
+    a PWL source's next breakpoint across an alter, and a variant with other
+    times would lose its later breakpoints and run over its edges.
     """
+    def level(time, start, rising):
+        ramp = min(max((time - start) / EDGE_TIME, 0.0), 1.0)
+        return vdd * (ramp if rising else 1.0 - ramp)
+
     points = ["0 0"]
-    for rise in rises:
-        fall = rise + PERIOD / 2
-        points.append(f"{rise:.6e} 0 {rise + EDGE_TIME:.6e} {vdd}")
-        for step in range(1, BREAK_COUNT + 1):
-            points.append(f"{rise + EDGE_TIME + step * BREAK_STEP:.6e} {vdd}")
-        points.append(f"{fall:.6e} {vdd} {fall + EDGE_TIME:.6e} 0")
-    return "PWL(" + " ".join(points) + ")"
+    for index, rise in enumerate(rises):
+        starts = set(corners[index]) if corners else set()
+        for shift, rising in ((0.0, True), (PERIOD / 2, False)):
+            edge = rise + shift
+            times = {start + shift + step * EDGE_TIME for start in starts | {rise} for step in (0, 1)}
+            if rising and index in measured:
+                times |= {edge + EDGE_TIME + step * BREAK_STEP for step in range(1, BREAK_COUNT + 1)}
+            times = sorted({round(time, 15) for time in times})
+            points += [f"{time:.6e} {round(level(time, edge, rising), 9):.6g}" for time in times]
+    return " ".join(points)
 
 
 def pump_deck(env, title, runs, hold_ohms):
     vdd = env["vdd"]
-    if any(run["ref"] != runs[0]["ref"] or run["div"] != runs[0]["div"] for run in runs):
+    if any(run["ref"] != runs[0]["ref"] or run["div"] != runs[0]["div"]
+           or run["measured"] != runs[0]["measured"] for run in runs):
         raise BenchError("runs of one deck must share their clock edges")
+    corners = list(zip(runs[0]["div"], runs[0]["early"])) if "early" in runs[0] else ()
+    divider = clock_points(vdd, runs[0]["div"], (), corners)
     lines = [f"pump bench: {title}", f"""\
 .include {env['header']}
 .include {env['netlist']}
@@ -488,9 +513,9 @@ Rhold  vset vint {hold_ohms:g}
 
 * Clocks from 50 ohm sources with 200 ps edges; the divider side goes
 * through a second reference buffer for real edges
-Vref   ref_src 0 {clock_pwl(vdd, runs[0]["ref"])}
+Vref   ref_src 0 PWL({clock_points(vdd, runs[0]["ref"], runs[0]["measured"])})
 Rref   ref_src ref_in 50
-Vdiv   div_src 0 {clock_pwl(vdd, runs[0]["div"])}
+Vdiv   div_src 0 PWL({divider})
 Rdiv   div_src div_in 50
 
 * Estimated loads: lock-window flop on wide, wires as in the core
@@ -520,11 +545,29 @@ Rpre   pre_s preset 1k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames"""]
-    for run in runs:
+    for index, run in enumerate(runs):
         lines += code_alters(run["code"], vdd)
         lines.append(f"alter Vfine dc={run['fine']:.5f}")
         lines.append(f"alter Vconv dc={run['vring']:.5f}")
-        lines.append(f"tran {PUMP_TMAX:.4g} {run['tstop']:.4g} 0 {PUMP_TMAX:.4g}")
+        if "early" not in run:
+            lines.append(f"tran {PUMP_TMAX:.4g} {run['tstop']:.4g} 0 {PUMP_TMAX:.4g}")
+        else:
+            # The run pauses after the aligned pair, and the sign of its
+            # charge picks the side of the second pair. phase_error checks
+            # the pick again from the waveform.
+            start, stop = run["window"]
+            name = f"aligned{index}"
+            corners = list(zip(run["div"], run["early"]))
+            lines += [f"stop when time = {stop + 1e-9:.6e}",
+                      f"tran {PUMP_TMAX:.4g} {run['tstop']:.4g} 0 {PUMP_TMAX:.4g}",
+                      f"meas tran {name} integ i(vfine) from={start:.6e} to={stop:.6e}",
+                      f"if {name} < 0",
+                      f"alter @vdiv[pwl] = [ {clock_points(vdd, run['div'], (), corners)} ]",
+                      "else",
+                      f"alter @vdiv[pwl] = [ {clock_points(vdd, run['early'], (), corners)} ]",
+                      "end",
+                      "resume",
+                      "delete all"]
         lines.append(f"wrdata {run['file'].name} v(ref_clk) v(div_clk) i(vfine) i(vconv) v(vprop) v(vint)")
     lines += [".endc", "", ".end", ""]
     return "\n".join(lines)
@@ -542,15 +585,28 @@ def cycle_edges(wave, vdd, count):
 
 
 def charge_run(env, code, fine, vring, tag):
-    schedule = [offset for offset in OFFSETS for _ in range(REPEATS)]
-    ref = [FIRST_EDGE + k * PERIOD for k in range(len(schedule))]
-    div = [edge + offset for edge, offset in zip(ref, schedule)]
-    return {"code": code, "fine": fine, "vring": vring, "ref": ref, "div": div,
+    """Aligned pair, then a pair on the side that the aligned charge picks.
+
+    div holds the late side and early the early side. The second cycle of
+    each pair is measured, and the first settles the pumps after the change.
+    """
+    ref = [FIRST_EDGE + k * PERIOD for k in range(2 * REPEATS)]
+    late = [0.0] * REPEATS + [SIDE] * REPEATS
+    measured = tuple(range(REPEATS - 1, len(ref), REPEATS))
+    start = ref[REPEATS - 1] - PERIOD / 4
+    return {"code": code, "fine": fine, "vring": vring, "ref": ref,
+            "div": [edge + offset for edge, offset in zip(ref, late)],
+            "early": [edge - offset for edge, offset in zip(ref, late)],
+            "measured": measured, "window": (start, start + PERIOD),
             "tstop": ref[-1] + 0.8 * PERIOD, "file": env["folder"] / f"charge_{tag}.txt"}
 
 
 def phase_error(run, vdd):
-    """Static phase error of one charge run, with the charges it rests on."""
+    """Static phase error of one charge run, with the charges it rests on.
+
+    The offset nearest zero is the aligned one. When its charge is clear of
+    zero, another offset must lie on the side where the charge changes sign.
+    """
     wave = read_table(run["file"], ["v(ref_clk)", "v(div_clk)", "i(vfine)"])
     ref, div = cycle_edges(wave, vdd, len(run["ref"]))
     offsets, charges, first = [], [], []
@@ -560,6 +616,11 @@ def phase_error(run, vdd):
         charges.append(charge(wave["time"], wave["i(vfine)"], start, start + PERIOD))
         early = ref[index - 1] - PERIOD / 4
         first.append(charge(wave["time"], wave["i(vfine)"], early, early + PERIOD))
+    aligned = int(np.argmin(np.abs(offsets)))
+    if charges[aligned] > SIDE_TOLERANCE and min(offsets) >= offsets[aligned]:
+        raise MeasureError("aligned charge is positive, but no earlier divider edge was run")
+    if charges[aligned] < -SIDE_TOLERANCE and max(offsets) <= offsets[aligned]:
+        raise MeasureError("aligned charge is negative, but no later divider edge was run")
     zero = zero_crossing(offsets, charges)
     settling = max(abs(a - b) for a, b in zip(charges, first))
     slope = np.polyfit(offsets, charges, 1)[0]
@@ -570,7 +631,8 @@ def spur_run(env, point, offset, tag):
     ref = [FIRST_EDGE + k * PERIOD for k in range(SPUR_CYCLES)]
     div = [edge + offset for edge in ref]
     return {"code": point["code"], "fine": point["fine"], "vring": point["vring"], "ref": ref,
-            "div": div, "tstop": ref[-1] + 0.8 * PERIOD, "file": env["folder"] / f"spur_{tag}.txt"}
+            "div": div, "measured": (SPUR_CYCLES - 2, SPUR_CYCLES - 1),
+            "tstop": ref[-1] + 0.8 * PERIOD, "file": env["folder"] / f"spur_{tag}.txt"}
 
 
 def spur_current(run, vdd):
@@ -596,10 +658,10 @@ def main():
     env = environment()
     vdd = env["vdd"]
 
-    # Band codes and the 800 MHz setting
+    # Band codes, and the 800 MHz setting outside mismatch samples
     known = {}
-    codes = search_codes(env, known)
-    point = operating_point(env, codes[32], known)
+    codes = search_codes(env, known, ends=not env["sample"])
+    point = None if env["sample"] else operating_point(env, codes[32], known)
 
     # Static phase error at both codes over the fine range
     runs = []
@@ -624,6 +686,12 @@ def main():
     print(f"code_n16 = {codes[16]}")
     print(f"code_n32 = {codes[32]}")
     print(f"phase_error_ps = {worst * 1e12:.6g}")
+
+    # A mismatch sample is judged on the static phase error alone
+    if point is None:
+        print(f"Mismatch sample (seed {os.environ['SIGNOFF_SEED']}): spur and K_ico not run")
+        print(f"cpu_s = {env['cpu']:.6g}")
+        return
 
     # Spur at 800 MHz, at the static phase error of that setting
     offset = float(np.interp(point["fine"], sorted(at_800), [at_800[key] for key in sorted(at_800)]))

@@ -12,8 +12,8 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 
 from calring.measure import MeasureError  # noqa: E402
-from pump import (charge, fourier_component, largest, phase_error, pick_code,  # noqa: E402
-                  power_law, read_table, spur_dbc, zero_crossing)
+from pump import (charge, environment, fourier_component, largest, phase_error,  # noqa: E402
+                  pick_code, power_law, read_table, spur_dbc, zero_crossing)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -221,9 +221,8 @@ def test_power_law_interpolation_is_exact_for_a_power_law():
 # A whole charge run from a waveform file
 # ------------------------------------------------------------------------------
 
-def charge_wave(path, zero, vdd=1.8):
+def charge_wave(path, zero, vdd=1.8, offsets=(0.0, 0.0, 150e-12, 150e-12)):
     """Clocks and pump current of a charge run whose net charge is zero at zero."""
-    offsets = [-150e-12, -150e-12, 0.0, 0.0, 150e-12, 150e-12]
     ref = [10e-9 + k * PERIOD for k in range(len(offsets))]
     div = [edge + offset for edge, offset in zip(ref, offsets)]
     time = np.arange(0, ref[-1] + 0.8 * PERIOD, 5e-12)
@@ -244,12 +243,26 @@ def charge_wave(path, zero, vdd=1.8):
     return {"file": path, "ref": ref, "div": div}
 
 
-@pytest.mark.parametrize("zero", [45e-12, -70e-12])
-def test_phase_error_from_a_charge_run(tmp_path, zero):
-    run = charge_wave(tmp_path / "charge.txt", zero)
+@pytest.mark.parametrize("zero, side", [(45e-12, 150e-12), (-70e-12, -150e-12),
+                                        (260e-12, 150e-12), (-20e-12, -150e-12)])
+def test_phase_error_from_a_charge_run(tmp_path, zero, side):
+    run = charge_wave(tmp_path / "charge.txt", zero, offsets=(0.0, 0.0, side, side))
     found, detail = phase_error(run, 1.8)
     assert found == pytest.approx(zero, abs=0.5e-12)
     assert detail["settling"] < 0.01e-15
+
+
+def test_phase_error_with_three_offsets(tmp_path):
+    offsets = (-150e-12, -150e-12, 0.0, 0.0, 150e-12, 150e-12)
+    run = charge_wave(tmp_path / "charge.txt", -52e-12, offsets=offsets)
+    assert phase_error(run, 1.8)[0] == pytest.approx(-52e-12, abs=0.5e-12)
+
+
+@pytest.mark.parametrize("zero, side", [(45e-12, -150e-12), (-70e-12, 150e-12)])
+def test_phase_error_on_the_wrong_side_fails(tmp_path, zero, side):
+    run = charge_wave(tmp_path / "charge.txt", zero, offsets=(0.0, 0.0, side, side))
+    with pytest.raises(MeasureError):
+        phase_error(run, 1.8)
 
 
 def test_phase_error_with_a_missing_edge_fails(tmp_path):
@@ -269,3 +282,42 @@ def test_read_table_rejects_missing_and_garbled_files(tmp_path):
     wrong.write_text("time v(a)\n0 1\n1 2\n2 3\n")
     with pytest.raises(MeasureError):
         read_table(wrong, ["v(clk)"])
+
+
+# ------------------------------------------------------------------------------
+# Mismatch samples
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("switch, seed, sample", [("1", "7", True), ("0", "7", False),
+                                                  ("1", "", False)])
+def test_environment_marks_a_mismatch_sample(tmp_path, monkeypatch, switch, seed, sample):
+    header = tmp_path / "header.spice"
+    header.write_text(f"* tt\n.param MC_MM_SWITCH={switch}\n.param vdd=1.8\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_SEED", seed)
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    env = environment()
+    assert env["sample"] is sample
+    assert env["vdd"] == pytest.approx(1.8)
+
+
+def test_charge_run_schedules_both_sides(tmp_path):
+    from pump import SIDE, charge_run, clock_points, pump_deck
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.8}
+    run = charge_run(env, 3, 0.0, 0.9, "t")
+    ref, late, early = (np.array(run[key]) for key in ("ref", "div", "early"))
+    assert np.allclose(late - ref, [0, 0, SIDE, SIDE], rtol=0, atol=1e-15)
+    assert np.allclose(early - ref, [0, 0, -SIDE, -SIDE], rtol=0, atol=1e-15)
+    start, stop = run["window"]
+    assert start < ref[1] < stop < early[2]
+    corners = list(zip(run["div"], run["early"]))
+    shapes = [clock_points(1.8, run[key], (), corners).split() for key in ("div", "early")]
+    assert shapes[0][0::2] == shapes[1][0::2]
+    assert shapes[0][1::2] != shapes[1][1::2]
+    deck = pump_deck(env, "test", [run], 100)
+    assert deck.count("stop when time") == 1 and "if aligned0 < 0" in deck
+    assert deck.index("resume") < deck.index("wrdata")
