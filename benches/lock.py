@@ -1,13 +1,16 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# lock.py                  Whole transistor loop, lock from a preset code
+# lock.py                  Transistor loop: preset, lock, power and N step
 # ==============================================================================
 
+import json
+import math
 import os
 import pathlib
 import resource
 import subprocess
 import sys
+import time as clock
 
 import numpy as np
 
@@ -19,36 +22,60 @@ from calring import measure          # noqa: E402
 import osc                           # noqa: E402
 import search                        # noqa: E402
 
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
 F_REF           = 25e6
 N_LOCK          = 32
-SKEW            = 2e-9
+N_STEP          = 31
+SKEW            = 2e-9              # first compared reference edge ahead of the divider's
+OFFSET          = 100e-12           # divider lag at the start of the run in lock
 LOCK_PS         = 300.0
 LOCK_PPM        = 500.0
 LOCK_CYCLES     = 10
-PROBE_STOP      = 100e-9
-SETTLE          = {"tt": 2.4e-6, "ss": 2.8e-6, "ff": 2.4e-6}
 STEPS_PER_CYCLE = 50
-REFBUF_DELAY    = 0.4e-9
-DIVIDER         = str(ROOT / "cells" / "divider.spice")
 RING_KICK       = "v(xcore.xico.n0)=0"
 
+PROBE_STOP      = 90e-9             # pre-run with the detector held off, past a divider edge after 40 ns
+PROBE_FROM      = 30e-9             # ring counted from here to the end
+PROBE_PASSES    = 3                 # at most two corrections
+PROBE_PPM       = 150.0             # preset good enough to stop correcting
+IN_LOCK_WHOLE   = 4                 # cycles in lock before the step where the whole loop runs
+CHUNK_CYCLES    = 2                 # lock judged after each chunk of the whole loop
+LOOP_MAX        = 3.0e-6            # whole loop, bounded
+STEP_MARGIN     = 2                 # reference cycles run past the model's window
+STEP_BAND       = 2.5e6             # model's settling band around the new frequency
+
+# Whole loop where its recorded length costs under 30 minutes at the CI rate.
+# Lengths run to the lock judgement: tt on transistors, ss and ff from the
+# behavioural settling run, which came within 0.16 us of the transistors at tt.
+CI_RATE         = 1900.0            # CPU s per simulated us in CI
+CI_LIMIT        = 1800.0            # s
+RECORDED_LOOP   = {"tt": 1.44e-6, "ss": 1.50e-6, "ff": 1.44e-6}
+
+
+class LockError(Exception):
+    pass
+
+
 # ------------------------------------------------------------------------------
-# Deck
+# Loop deck
 # ------------------------------------------------------------------------------
 
 DECK = """\
-* lock: calring core at N = {n}, code {code}, {skew_ns:g} ns phase error
+* lock: calring core, {what}
 .include {header}
 .include {netlist}
 .include {divider}
-.include {core}
+{core}
 
 * Supply with its package resistance
 Vdd       vdd_pin 0   {vdd}
 Rpkg      vdd_pin vdd 0.2
 Vss       vss     0   0
 
-* Reference from a 50 ohm source, first compared edge {skew_ns:g} ns before the divider's
+* Reference from a 50 ohm source
 Vref_src  ref_src 0   pulse(0 {vdd} {ref_delay} 200p 200p {ref_high} {ref_period})
 Rref_src  ref_src ref_in 50
 
@@ -65,145 +92,295 @@ Cwide     wide    vss 5f
 Xcore ref_in core_en d0 d1 d2 d3 d4 d5 n0 n1 n2 n3 n4 n5 div_rst s0 s1 int_preset
 + pump_en out_en ref_clk div_clk wide clk_phy clk_aux vdd vss calring_core
 
-{ic}
-.option method=trap
+.ic v(xcore.vint)={vint:.5f} {kick}
+.option method=trap klu
 .control
 set num_threads=1
-save v(ref_clk) v(div_clk) v(xcore.vint) v(xcore.vprop) i(vdd)
-tran {tstep} {tstop} 0 {tmax}
 set wr_singlescale
 set wr_vecnames
-wrdata {wave} v(ref_clk) v(div_clk) v(xcore.vint) v(xcore.vprop) i(vdd)
+save {saves}
+{run}
 .endc
 .end
 """
 
+SAVES = ["v(ref_clk)", "v(div_clk)", "v(xcore.clk_ring)", "v(xcore.vint)", "v(xcore.vprop)",
+         "v(xcore.vring)", "i(vdd)"]
+JUDGED = ["v(ref_clk)", "v(div_clk)"]
 
-def logic_sources(vdd, code, n, release):
-    """Bench drivers for the control pins, each through 1 kohm.
 
-    vint is preset by an initial condition, so int_preset stays low.
+def step_levels(value, vdd, switch):
+    """Source value of a pin whose bit moves from value[0] to value[1] at switch."""
+    before, after = (vdd * bit for bit in value)
+    if switch is None or before == after:
+        return f"{before:g}"
+    return f"pwl(0 {before:g} {switch:.5e} {before:g} {switch + 100e-12:.5e} {after:g})"
+
+
+def logic_sources(vdd, code, release, n_switch=None):
+    """Bench drivers of the control pins, each through 1 kohm.
+
+    vint is preset by an initial condition, so int_preset stays low. The
+    ratio pins move from 32 to 31 at n_switch when it is given.
     """
-    levels = {"core_en": 1, "div_rst": 0, "s0": 0, "s1": 0, "out_en": 1, "int_preset": 0}
+    pins = {"core_en": (1, 1), "div_rst": (0, 0), "s0": (0, 0), "s1": (0, 0), "out_en": (1, 1),
+            "int_preset": (0, 0)}
     for bit in range(6):
-        levels[f"d{bit}"] = (code >> bit) & 1
-        levels[f"n{bit}"] = (n >> bit) & 1
+        pins[f"d{bit}"] = ((code >> bit) & 1,) * 2
+        pins[f"n{bit}"] = ((N_LOCK >> bit) & 1, (N_STEP >> bit) & 1)
     lines = []
-    for pin, level in levels.items():
-        lines.append(f"V{pin:<10s} {pin}_drv 0 {vdd * level:g}")
+    for pin, value in pins.items():
+        switch = n_switch if pin.startswith("n") else None
+        lines.append(f"V{pin:<10s} {pin}_drv 0 {step_levels(value, vdd, switch)}")
         lines.append(f"R{pin:<10s} {pin}_drv {pin} 1k")
-    lines.append(f"Vpump_en    pump_en_drv 0 pwl(0 0 {release:.4e} 0 "
-                 f"{release + 100e-12:.4e} {vdd:g})")
+    if release is None:
+        lines.append("Vpump_en    pump_en_drv 0 0")
+    else:
+        lines.append(f"Vpump_en    pump_en_drv 0 pwl(0 0 {release:.5e} 0 "
+                     f"{release + 100e-12:.5e} {vdd:g})")
     lines.append("Rpump_en    pump_en_drv pump_en 1k")
     return "\n".join(lines)
 
 
-def write_deck(path, env, code, f_osc, vint, ref_delay, release, tstop, wave):
-    """Loop deck from a settled operating point, vint preset and the ring kicked."""
+def loop_deck(env, what, code, vint, ref_delay, release, run, n_switch=None,
+              core=(ROOT / "cells" / "calring_core.spice",), saves=SAVES):
     period = 1.0 / F_REF
-    tmax = 1.0 / (f_osc * STEPS_PER_CYCLE)
-    preset = f".ic v(xcore.vint)={vint:.5f} {env.get('kick', RING_KICK)}"
-    text = DECK.format(
-        n=N_LOCK, code=code, skew_ns=SKEW * 1e9, header=env["header"], netlist=env["netlist"],
-        divider=env.get("divider", DIVIDER), core=ROOT / "cells" / "calring_core.spice", vdd=env["vdd"],
+    return DECK.format(
+        what=what, header=env["header"], netlist=env["netlist"],
+        divider=env.get("divider", ROOT / "cells" / "divider.spice"),
+        core="\n".join(f".include {path}" for path in core), vdd=env["vdd"],
         ref_delay=f"{ref_delay:.5e}", ref_high=f"{period / 2 - 200e-12:.5e}",
-        ref_period=f"{period:.5e}", logic=logic_sources(env["vdd"], code, N_LOCK, release),
-        ic=preset, tstep=f"{tmax:.3e}", tstop=f"{tstop:.5e}", tmax=f"{tmax:.3e}", wave=wave)
-    path.write_text(text)
+        ref_period=f"{period:.5e}", logic=logic_sources(env["vdd"], code, release, n_switch),
+        vint=vint, kick=env.get("kick", RING_KICK), saves=" ".join(saves), run=run)
 
 
-def run_ngspice(deck, log):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+def time_step():
+    return 1.0 / (N_LOCK * F_REF * STEPS_PER_CYCLE)
+
+
+def batch_run(tstop, wave):
+    step = f"{time_step():.3e}"
+    return (f"tran {step} {tstop:.5e} 0 {step}\n"
+            f"wrdata {wave} {' '.join(SAVES)}")
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+def log_trouble(text):
+    lines = [line for line in text.splitlines()
+             if line.lstrip().lower().startswith("error")
+             or "timestep too small" in line.lower() or "aborted" in line.lower()]
+    return lines
+
+
+def cpu_of(usage):
+    return usage.ru_utime + usage.ru_stime
+
+
+def start_batch(deck, log):
+    handle = open(log, "w")
+    process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                               stderr=subprocess.STDOUT)
+    return process, handle
+
+
+def finish_batch(job, deck, log):
+    process, handle = job
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    handle.close()
     text = pathlib.Path(log).read_text(errors="replace")
-    failed = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or failed:
+    trouble = log_trouble(text)
+    if process.returncode != 0 or trouble:
         tail = "\n".join(text.splitlines()[-20:])
-        raise SystemExit(f"lock: ngspice failed on {deck.name}\n{tail}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        raise LockError(f"ngspice failed on {deck.name}\n{tail}")
+    return cpu_of(usage)
+
+
+def run_batch(deck, log):
+    return finish_batch(start_batch(deck, log), deck, log)
+
+
+class Session:
+    """ngspice on a pipe, so a transient can be halted, read and resumed."""
+
+    MARK = "lock_session_mark"
+
+    def __init__(self, deck, log):
+        self.deck = deck
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.started = False
+        self.command("")
+
+    def command(self, text):
+        self.process.stdin.write(f"{text}\necho {self.MARK}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        else:
+            raise LockError(f"ngspice ended while running '{text}' on {self.deck.name}")
+        output = "".join(lines)
+        trouble = log_trouble(output)
+        if trouble:
+            raise LockError(f"ngspice on {self.deck.name}: {trouble[0].strip()}")
+        return output
+
+    def advance(self, until, tstop):
+        """Run the transient to 'until' and halt there."""
+        self.command("delete all")
+        self.command(f"stop when time > {until:.5e}")
+        if self.started:
+            self.command("resume")
+        else:
+            step = f"{time_step():.3e}"
+            self.command(f"tran {step} {tstop:.5e} 0 {step}")
+            self.started = True
+
+    def write(self, wave, vectors):
+        if os.path.exists(wave):
+            os.remove(wave)
+        self.command(f"wrdata {wave} {' '.join(vectors)}")
+        if not os.path.isfile(wave):
+            raise LockError(f"ngspice wrote no {wave}")
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        for line in self.process.stdout:
+            self.log.write(line)
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.log.close()
+        return cpu_of(usage)
 
 
 # ------------------------------------------------------------------------------
-# Analysis
+# Edges, lock judgement and ring frequency
 # ------------------------------------------------------------------------------
 
-def lock_figures(wave, vdd, start):
-    data = measure.read_wrdata(wave)
-    time = data["time"]
-    level = vdd / 2
-    ref_edges = measure.edges(time, data["v(ref_clk)"], level)
-    div_edges = measure.edges(time, data["v(div_clk)"], level)
+def clock_edges(wave, vdd, names=("v(ref_clk)", "v(div_clk)")):
+    data = measure.read_wrdata(wave, list(names))
+    return data, [measure.edges(data["time"], data[name], vdd / 2) for name in names]
+
+
+def judge(ref_edges, div_edges, start):
+    """Lock check over the last LOCK_CYCLES compared reference edges after start.
+
+    Returns the figures and the compared reference edges with their errors.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    div_edges = np.asarray(div_edges, dtype=float)
     ref_edges = ref_edges[ref_edges > start]
     # One divider edge before the start, so the first reference edge is paired
     div_edges = div_edges[div_edges > start - 1.5 / F_REF]
-    if len(ref_edges) < LOCK_CYCLES + 2 or len(div_edges) < LOCK_CYCLES + 2:
-        raise measure.MeasureError("too few reference or divider edges after the start")
-
+    if len(ref_edges) < LOCK_CYCLES + 1 or len(div_edges) < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"{len(ref_edges)} reference and {len(div_edges)} divider "
+                                   f"edges after the start, {LOCK_CYCLES + 1} needed")
     errors = measure.phase_errors(ref_edges, div_edges)
     ref_used = ref_edges[-len(errors):]
+    if len(errors) < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"{len(errors)} compared edges, {LOCK_CYCLES + 1} needed")
+
+    # Mean divided frequency over the last ten cycles, from the paired edges
+    last_ref = ref_used[-LOCK_CYCLES - 1:]
+    last_div = last_ref + errors[-LOCK_CYCLES - 1:]
+    ppm = ((last_ref[-1] - last_ref[0]) / (last_div[-1] - last_div[0]) - 1.0) * 1e6
     last = errors[-LOCK_CYCLES:]
-    window = (ref_used[-LOCK_CYCLES - 1], ref_used[-1])
-    f_div = measure.frequency(time, data["v(div_clk)"], level, window[0] - 0.5 / F_REF, window[1] + 0.5 / F_REF)
-    f_ref = measure.frequency(time, data["v(ref_clk)"], level, window[0] - 1e-12, window[1] + 1e-12)
-    ppm = (f_div / f_ref - 1.0) * 1e6
-    locked = int(np.all(np.abs(last) * 1e12 < LOCK_PS) and abs(ppm) < LOCK_PPM)
+    locked = int(bool(np.all(np.abs(last) * 1e12 < LOCK_PS)) and abs(ppm) < LOCK_PPM)
 
     outside = np.nonzero(np.abs(errors) * 1e12 >= LOCK_PS)[0]
-    settle = (ref_used[outside[-1] + 1] - start) if len(outside) and outside[-1] + 1 < len(ref_used) else 0.0
-
-    inside = (time >= window[0]) & (time <= window[1])
-    current = -data["i(vdd)"][inside]
-    power = vdd * np.trapezoid(current, time[inside]) / (time[inside][-1] - time[inside][0])
-
-    table = np.column_stack([ref_used - start, errors,
-                             np.interp(ref_used, time, data["v(xcore.vint)"]),
-                             np.interp(ref_used, time, data["v(xcore.vprop)"])])
+    if len(outside) == 0:
+        settle = ref_used[0] - start
+    elif outside[-1] + 1 < len(ref_used):
+        settle = ref_used[outside[-1] + 1] - start
+    else:
+        settle = math.nan
     return {
         "locked": locked,
-        "power_mw": power * 1e3,
         "settle_us": settle * 1e6,
         "error_first_ps": errors[0] * 1e12,
         "error_last_ps": measure.worst(last) * 1e12,
         "freq_error_ppm": ppm,
-    }, table
+    }, ref_used, errors
 
 
-# ------------------------------------------------------------------------------
-# Bench
-# ------------------------------------------------------------------------------
+def mean_power(time, current, vdd, start, stop):
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("no supply samples in the power window")
+    return -vdd * np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
-def run_loop(work, env, code, f_osc, vint, settle):
-    """Place the first compared edges, run the whole loop and judge lock."""
-    work.mkdir(parents=True, exist_ok=True)
 
-    # Pre-run with the detector held off, to find the divider's edges
-    deck = work / "probe.spice"
-    write_deck(deck, env, code, f_osc, vint, 1.0, PROBE_STOP, PROBE_STOP, "probe.dat")
-    run_ngspice(deck, work / "probe.log")
-    data = measure.read_wrdata(work / "probe.dat")
-    div_edges = measure.edges(data["time"], data["v(div_clk)"], env["vdd"] / 2)
-    div_edges = div_edges[div_edges > PROBE_STOP - 1.5 / F_REF]
-    if len(div_edges) == 0:
-        raise SystemExit("lock: the divider gave no edge in the pre-run")
-    target = div_edges[0]
-    ref_delay = target - SKEW - REFBUF_DELAY
-    ref_delay -= np.floor(ref_delay * F_REF) / F_REF
-    release = target - 10e-9
-    start = target - 5e-9
+def lock_figures(wave, vdd, start):
+    """Lock figures, supply power over the judged cycles and the transient table."""
+    data = measure.read_wrdata(wave)
+    time = data["time"]
+    ref_edges = measure.edges(time, data["v(ref_clk)"], vdd / 2)
+    div_edges = measure.edges(time, data["v(div_clk)"], vdd / 2)
+    figures, ref_used, errors = judge(ref_edges, div_edges, start)
+    figures["power_mw"] = mean_power(time, data["i(vdd)"], vdd, ref_used[-LOCK_CYCLES - 1],
+                                     ref_used[-1]) * 1e3
+    table = np.column_stack([ref_used - start, errors,
+                             np.interp(ref_used, time, data["v(xcore.vint)"]),
+                             np.interp(ref_used, time, data["v(xcore.vprop)"])])
+    return figures, table
 
-    # Whole loop
-    tstop = start + settle
-    deck = work / "lock.spice"
-    write_deck(deck, env, code, f_osc, vint, ref_delay, release, tstop, "lock.dat")
-    cpu = run_ngspice(deck, work / "lock.log")
-    figures, table = lock_figures(work / "lock.dat", env["vdd"], start)
-    np.savetxt(work / "lock_transient.csv", table, delimiter=",",
-               header="time_s,phase_error_s,vint_v,vprop_v", comments="")
-    figures["cpu_s_per_us"] = cpu / (tstop * 1e6)
-    return figures
+
+def cycle_frequency(ring_edges, bounds):
+    """Mean ring frequency between consecutive bounds, from interpolated ring phase."""
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if len(ring_edges) < 2 or np.any(np.diff(ring_edges) <= 0):
+        raise measure.MeasureError("ring edges are too few or not increasing")
+    if bounds[0] < ring_edges[0] or bounds[-1] > ring_edges[-1]:
+        raise measure.MeasureError("cycle bounds reach past the ring edges")
+    phase = np.interp(bounds, ring_edges, np.arange(len(ring_edges), dtype=float))
+    return np.diff(phase) / np.diff(bounds)
+
+
+def divider_counts(ring_edges, div_edges):
+    """Ring rising edges in each divider cycle (div_edges[k], div_edges[k + 1]]."""
+    index = np.searchsorted(np.asarray(ring_edges, dtype=float), np.asarray(div_edges, dtype=float),
+                            side="right")
+    return np.diff(index)
+
+
+def step_edge(counts, div_edges, ratio=N_STEP):
+    """First divider edge that ends a cycle counted with the new ratio."""
+    found = np.nonzero(np.asarray(counts) == ratio)[0]
+    if len(found) == 0:
+        raise measure.MeasureError(f"no divider cycle counted {ratio}")
+    return float(div_edges[found[0] + 1])
+
+
+def step_error(f_model, f_transistor, f_final):
+    """RMS model error as a percentage of the transistors' RMS deviation from f_final."""
+    f_model = np.asarray(f_model, dtype=float)
+    f_transistor = np.asarray(f_transistor, dtype=float)
+    if f_model.shape != f_transistor.shape or f_model.size < 2:
+        raise measure.MeasureError("model and transistor frequencies differ in length or are too few")
+    if not (np.all(np.isfinite(f_model)) and np.all(np.isfinite(f_transistor))):
+        raise measure.MeasureError("a frequency is not finite")
+    spread = math.sqrt(np.mean((f_transistor - f_final) ** 2))
+    if not spread > 0:
+        raise measure.MeasureError("the transistors do not move from the final frequency")
+    return 100.0 * math.sqrt(np.mean((f_model - f_transistor) ** 2)) / spread
+
+
+def vint_correction(f_measured, f_target, slope):
+    """vint step that moves the ring from f_measured to f_target along slope (Hz/V)."""
+    if not slope > 0:
+        raise measure.MeasureError(f"band slope {slope:.3g} Hz/V is not positive")
+    return (f_target - f_measured) / slope
 
 
 def vint_preset(f_lo, f_mid, f_hi, target, vrefi):
@@ -227,42 +404,599 @@ def vint_preset(f_lo, f_mid, f_hi, target, vrefi):
     return vrefi + min(roots, key=abs)
 
 
-def preset(work, env):
-    """Band table and search at this corner, then the vint that meets the target."""
-    bands = work / "bands"
-    bands.mkdir(parents=True, exist_ok=True)
-    table, results = osc.band_table(env["header"], env["netlist"], str(bands), env["vdd"])
-    bands_file = work / "bands.txt"
-    bands_file.write_text("".join(f"{code} {row[1]:.4f}\n" for code, row in enumerate(table)))
-    found = search.run_search(str(bands_file), N_LOCK, 1, str(work / "search"))
-    code = int(found["code"])
+def band_slope(f_lo, f_mid, f_hi, offset):
+    """Slope in MHz/V of the parabola through the fine settings, at vint - vrefi = offset."""
+    step = osc.FINE["hi"]
+    a = (f_hi + f_lo - 2 * f_mid) / (2 * step * step)
+    b = (f_hi - f_lo) / (2 * step)
+    return b + 2 * a * offset
 
+
+# ------------------------------------------------------------------------------
+# Band search on the codes it visits
+# ------------------------------------------------------------------------------
+
+def sar_path(frequency_of, target_mhz):
+    """Codes tried by the six-step search from code 32, MSB first, and the end code.
+
+    A code at or above the target is too fast and its bit is cleared.
+    """
+    code = 0
+    tried = []
+    for bit in range(5, -1, -1):
+        trial = code | (1 << bit)
+        tried.append(trial)
+        if frequency_of(trial) < target_mhz:
+            code = trial
+    return tried, code
+
+
+def filled_table(known):
+    """Frequencies of all 64 codes from the measured ones, log-linear between them."""
+    codes = sorted(known)
+    if len(codes) < 2:
+        raise measure.MeasureError("at least two measured codes are needed for a table")
+    logs = np.log([known[code] for code in codes])
+    every = np.arange(64)
+    table = np.interp(every, codes, logs)
+    # Outside the measured codes, extend the end slopes
+    below = every < codes[0]
+    above = every > codes[-1]
+    table[below] = logs[0] + (every[below] - codes[0]) * (logs[1] - logs[0]) / (codes[1] - codes[0])
+    table[above] = logs[-1] + (every[above] - codes[-1]) * (logs[-1] - logs[-2]) / (codes[-1] - codes[-2])
+    return np.exp(table)
+
+
+def search_code(work, env):
+    """Oscillator bench at the codes the search visits, then the RTL's search on them."""
+    folder = work / "bands"
+    folder.mkdir(parents=True, exist_ok=True)
+    body = osc.circuit(env["header"], env["netlist"], env["vdd"])
     target = N_LOCK * F_REF / 1e6
-    f_lo, f_mid, f_hi = table[code]
-    vint = vint_preset(f_lo, f_mid, f_hi, target, results[(code, "mid")]["vrefi"])
-    print(f"code = {code}")
-    print(f"band_mhz = {f_mid:.2f}")
-    print(f"vint_preset_v = {vint:.4f}")
-    return code, vint, target
+    results = {}
+
+    def frequency_of(code, fine="mid"):
+        if (code, fine) not in results:
+            bounds = {(code, fine): (250.0, 1800.0)}
+            osc.measure([(code, fine)], bounds, str(folder), env["vdd"], body, results,
+                        f"c{code:02d}_{fine}")
+        return results[(code, fine)]["f"]
+
+    tried, code = sar_path(frequency_of, target)
+    for fine in ("lo", "hi"):
+        frequency_of(code, fine)
+    if code == 0:
+        frequency_of(0)
+
+    # The RTL's search against a table holding the measured codes
+    for attempt in range(3):
+        known = {point[0]: value["f"] for point, value in results.items() if point[1] == "mid"}
+        table = filled_table(known)
+        bands_file = work / "bands.txt"
+        bands_file.write_text("# code f_mhz, measured codes: "
+                              + " ".join(str(c) for c in sorted(known)) + "\n"
+                              + "".join(f"{c} {f:.4f}\n" for c, f in enumerate(table)))
+        found = int(search.run_search(str(bands_file), N_LOCK, 1, str(work / "search"))["code"])
+        if found in known:
+            break
+        frequency_of(found)
+    else:
+        raise LockError(f"the RTL's search ended on code {found}, which was never measured")
+    if found != code:
+        for fine in ("lo", "hi"):
+            frequency_of(found, fine)
+    mid = results[(found, "mid")]
+    return {
+        "code": found,
+        "visited": tried,
+        "f_lo": results[(found, "lo")]["f"],
+        "f_mid": mid["f"],
+        "f_hi": results[(found, "hi")]["f"],
+        "vrefi": mid["vrefi"],
+        "vring": mid["vring"],
+        "irp": mid["irp"],
+    }
 
 
-def main():
+# ------------------------------------------------------------------------------
+# Preset from the joined loop's own pre-run
+# ------------------------------------------------------------------------------
+
+def pre_run(work, env, code, vint, index):
+    """Joined loop with the detector held off: ring frequency, divider edges, refbuf delay."""
+    deck = work / f"probe_{index}.spice"
+    wave = work / f"probe_{index}.dat"
+    ref_delay = 5e-9
+    deck.write_text(loop_deck(env, f"pre-run {index}, detector held off, vint {vint:.4f} V",
+                              code, vint, ref_delay, None, batch_run(PROBE_STOP, wave.name)))
+    cpu = run_batch(deck, work / f"probe_{index}.log")
+
+    vdd = env["vdd"]
+    data = measure.read_wrdata(wave, SAVES)
+    ring, div, ref = (measure.edges(data["time"], data[name], vdd / 2)
+                      for name in ("v(xcore.clk_ring)", "v(div_clk)", "v(ref_clk)"))
+    ring = ring[ring >= PROBE_FROM]
+    if len(ring) < 20 or len(ref) < 1:
+        raise LockError(f"pre-run {index}: {len(ring)} ring, {len(div)} divider and {len(ref)} "
+                        f"reference edges")
+    # Whole divider cycles only, since the divider's load ripples the ring once a cycle
+    if len(ring) <= N_LOCK:
+        raise LockError(f"pre-run {index}: {len(ring)} ring edges, over {N_LOCK} needed")
+    counted = N_LOCK * ((len(ring) - 1) // N_LOCK)
+    f_ring = counted / (ring[-1] - ring[-1 - counted])
+    pins = ref_delay + 100e-12 + np.round((ref - ref_delay) * F_REF) / F_REF
+    inside = (data["time"] >= ring[0]) & (data["time"] <= ring[-1])
+    return {
+        "vint": vint,
+        "f_ring": f_ring,
+        "div_edges": div,
+        "refbuf_delay": float(np.median(ref - pins)),
+        "vring": float(np.mean(data["v(xcore.vring)"][inside])),
+        "cpu": cpu,
+    }
+
+
+def preset(work, env):
+    """Searched code, and vint corrected from the pre-run until the ring meets 800 MHz."""
+    band = search_code(work, env)
+    code = band["code"]
+    f_target = N_LOCK * F_REF
+    vint = vint_preset(band["f_lo"], band["f_mid"], band["f_hi"], f_target / 1e6, band["vrefi"])
+
+    probes = []
+    for index in range(PROBE_PASSES):
+        probe = pre_run(work, env, code, vint, index)
+        probe["error_ppm"] = (probe["f_ring"] / f_target - 1) * 1e6
+        probes.append(probe)
+        if abs(probe["error_ppm"]) < PROBE_PPM or index == PROBE_PASSES - 1:
+            break
+        if len(probes) == 1:
+            slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"], vint - band["vrefi"]) * 1e6
+        else:
+            slope = (probes[-1]["f_ring"] - probes[-2]["f_ring"]) / (probes[-1]["vint"] - probes[-2]["vint"])
+        vint += vint_correction(probe["f_ring"], f_target, slope)
+    return band, probes
+
+
+def loop_timing(probe, lead):
+    """First compared divider edge, reference delay and detector release."""
+    later = probe["div_edges"][probe["div_edges"] > 40e-9]
+    if len(later) == 0:
+        raise LockError("the pre-run gave no divider edge after 40 ns")
+    target = float(later[0])
+    ref_delay = target - lead - probe["refbuf_delay"] - 100e-12
+    ref_delay -= math.floor(ref_delay * F_REF) / F_REF
+    return {"target": target, "ref_delay": ref_delay, "release": target - 0.5 / F_REF,
+            "start": target - 5e-9}
+
+
+# ------------------------------------------------------------------------------
+# Whole loop, halted as soon as lock can be judged
+# ------------------------------------------------------------------------------
+
+def whole_loop(work, env, code, probe):
+    timing = loop_timing(probe, SKEW)
+    start = timing["start"]
+    tstop = start + LOOP_MAX
+    deck = work / "loop.spice"
+    deck.write_text(loop_deck(env, f"whole loop at N = {N_LOCK}, code {code}, "
+                              f"{SKEW * 1e9:g} ns phase error", code, probe["vint"],
+                              timing["ref_delay"], timing["release"], ""))
+    session = Session(deck, work / "loop.log")
+    wall = clock.time()
+    try:
+        halt = timing["target"] + (LOCK_CYCLES + 0.25) / F_REF
+        figures = None
+        for _ in range(int(LOOP_MAX * F_REF / CHUNK_CYCLES) + 1):
+            halt = min(halt, tstop)
+            session.advance(halt, tstop)
+            session.write(work / "judge.dat", JUDGED)
+            _, (ref, div) = clock_edges(work / "judge.dat", env["vdd"])
+            try:
+                figures, _, _ = judge(ref, div, start)
+            except measure.MeasureError:
+                figures = None
+            if (figures and figures["locked"]) or halt >= tstop:
+                break
+            halt += CHUNK_CYCLES / F_REF
+        session.write(work / "loop.dat", SAVES)
+    finally:
+        cpu = session.close()
+    figures, table = lock_figures(work / "loop.dat", env["vdd"], start)
+    np.savetxt(work / "lock_transient.csv", table, delimiter=",",
+               header="time_s,phase_error_s,vint_v,vprop_v", comments="")
+    figures.update({"run_us": halt * 1e6, "cpu_s": cpu, "cpu_s_per_us": cpu / (halt * 1e6),
+                    "wall_s": clock.time() - wall})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Run in lock, with or without the N step
+# ------------------------------------------------------------------------------
+
+def in_lock_plan(probe, cycles):
+    """Timing of the run in lock, ending half a divider cycle after its cycles in lock."""
+    timing = loop_timing(probe, OFFSET)
+    period = N_LOCK / probe["f_ring"]
+    timing["in_lock_end"] = timing["target"] + (cycles + 0.5) * period
+    timing["tstop"] = timing["in_lock_end"]
+    return timing
+
+
+def step_plan(probe, in_lock, window):
+    """Timing of the run in lock: ratio pins switched in the divider cycle after in_lock cycles."""
+    timing = in_lock_plan(probe, in_lock)
+    period = N_LOCK / probe["f_ring"]
+    timing["n_switch"] = timing["in_lock_end"]
+    # Latched at the next divider edge, so the first cycle counted with 31 ends one cycle later
+    timing["step_guess"] = timing["target"] + (in_lock + 1) * period + N_STEP / probe["f_ring"]
+    timing["tstop"] = timing["step_guess"] + window + STEP_MARGIN / F_REF
+    return timing
+
+
+def start_in_lock_run(work, env, code, probe, timing, name):
+    """Run in lock as a batch job; it carries on into the N step when timing has a switch."""
+    switch = timing.get("n_switch")
+    what = f"started in lock at N = {N_LOCK}, {OFFSET * 1e12:g} ps lag"
+    if switch is not None:
+        what += f", N set to {N_STEP}"
+    deck = work / f"{name}.spice"
+    deck.write_text(loop_deck(env, what, code, probe["vint"], timing["ref_delay"],
+                              timing["release"], batch_run(timing["tstop"], f"{name}.dat"),
+                              switch))
+    return deck, start_batch(deck, work / f"{name}.log")
+
+
+def in_lock_run_figures(wave, vdd, timing, cycles):
+    data = measure.read_wrdata(wave)
+    ref, div, ring = (measure.edges(data["time"], data[name], vdd / 2)
+                      for name in ("v(ref_clk)", "v(div_clk)", "v(xcore.clk_ring)"))
+    return in_lock_figures(data, ref, div, ring, timing, cycles, vdd)
+
+
+def in_lock_figures(data, ref, div, ring, timing, cycles, vdd):
+    """Count and correction over the first cycles of the run in lock."""
+    paired = div[(div >= timing["target"] - 1e-9) & (div < timing["in_lock_end"])][:cycles + 1]
+    if len(paired) < cycles + 1:
+        raise measure.MeasureError(f"{len(paired)} divider edges in lock, {cycles + 1} needed")
+
+    # Each divider edge takes its nearest reference edge. The divider may have no
+    # edge before the target, so pairing from the reference side would lose the
+    # first cycle when the divider lags.
+    ref = np.asarray(ref, dtype=float)
+    if len(ref) < 2:
+        raise measure.MeasureError(f"{len(ref)} reference edges in the run in lock")
+    index = np.clip(np.searchsorted(ref, paired), 1, len(ref) - 1)
+    before, after = ref[index - 1], ref[index]
+    ref_used = np.where(paired - before < after - paired, before, after)
+    errors = paired - ref_used
+    counts = divider_counts(ring, paired)
+    vint = np.interp(ref_used, data["time"], data["v(xcore.vint)"])
+    moved = vint[-1] - vint[0]
+    right_sign = int(np.sign(moved) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
+    counted = int(len(counts) == cycles and np.all(counts == N_LOCK))
+    power = mean_power(data["time"], data["i(vdd)"], vdd, ref_used[0], ref_used[-1])
+    return {
+        "inlock_count_min": int(np.min(counts)),
+        "inlock_count_max": int(np.max(counts)),
+        "inlock_counted": counted,
+        "inlock_error_first_ps": errors[0] * 1e12,
+        "inlock_error_last_ps": errors[-1] * 1e12,
+        "inlock_vint_moved_mv": moved * 1e3,
+        "inlock_right_sign": right_sign,
+        "inlock_power_mw": power * 1e3,
+    }
+
+
+def step_figures(wave, vdd, timing, model, cycles):
+    """Transistor step against the model: error, step edge and window."""
+    data = measure.read_wrdata(wave)
+    time = data["time"]
+    ref, div, ring = (measure.edges(time, data[name], vdd / 2)
+                      for name in ("v(ref_clk)", "v(div_clk)", "v(xcore.clk_ring)"))
+    figures = in_lock_figures(data, ref, div, ring, timing, cycles, vdd)
+
+    # Step edge on the transistors
+    later = div[div > timing["n_switch"] - 0.5 / F_REF]
+    edge = step_edge(divider_counts(ring, later), later)
+
+    # Model shifted onto the transistors' step edge
+    shift = edge - model.step_time
+    model_end = np.asarray(model.time) + shift
+    window_end = model.window_end + shift
+    chosen = (model_end > edge + 0.5 / F_REF) & (model_end <= window_end + 1e-12)
+    if np.count_nonzero(chosen) < 3:
+        raise measure.MeasureError("fewer than three reference cycles in the step window")
+    if window_end > ring[-1]:
+        raise measure.MeasureError(f"the run ends at {ring[-1] * 1e6:.3f} us, before the window "
+                                   f"at {window_end * 1e6:.3f} us")
+    ends = model_end[chosen]
+    f_transistor = cycle_frequency(ring, np.concatenate([[ends[0] - 1 / F_REF], ends]))
+    f_model = np.asarray(model.frequency)[chosen]
+    f_final = N_STEP * F_REF
+    figures.update({
+        "step_error_pct": step_error(f_model, f_transistor, f_final),
+        "step_edge_us": edge * 1e6,
+        "step_window_us": (window_end - edge) * 1e6,
+        "step_cycles": int(np.count_nonzero(chosen)),
+        "step_peak_mhz": float(np.min(f_transistor)) / 1e6,
+        "model_peak_mhz": float(np.min(f_model)) / 1e6,
+    })
+    table = np.column_stack([ends - edge, f_transistor, f_model])
+    return figures, table
+
+
+# ------------------------------------------------------------------------------
+# Settling run with the behavioural oscillator and dividers
+# ------------------------------------------------------------------------------
+
+BEHAV_STEP = 100e-12
+FIT_SPAN   = 8.0                    # MHz between the stand-in's two fitted points
+BEHAV_SAVES = ["v(ref_clk)", "v(div_clk)", "v(xcore.vint)", "v(xcore.vprop)", "v(xcore.vring)",
+               "i(vdd)"]
+
+OP_DECK = """\
+* lock: converter and replica currents into a held vring, {what}
+.include {header}
+.include {netlist}
+Vdd       vdd_pin 0   {vdd}
+Rpkg      vdd_pin vdd 0.2
+Vss       vss     0   0
+Vcore_en  core_en_drv 0 {vdd}
+Rcore_en  core_en_drv core_en 1k
+Vpump_en  pump_en 0 0
+Vpreset   int_preset 0 0
+Vref      ref_in 0 0
+Xbias    core_en ib_ico ib_vp ib_vi vrefp vrefi vdd vss               bias
+Xpfd     pump_en ref_clk div_clk up upb dn dnb wide vdd vss            pfd
+Xrefbuf  ref_in ref_clk vdd vss                                        refbuf
+Vdiv     div_clk 0 0
+Xpump_p  core_en up upb dn dnb irp vprop vrefp vdd vss                 pump_p
+Xpump_i  core_en up upb dn dnb iri int_preset vrefi vint vdd vss       pump_i
+Xv2i_p   core_en vprop vrefp ib_vp vring vdd vss                       v2i_p
+Xv2i_i   core_en vint vrefi ib_vi vring vdd vss                        v2i_i
+Birp     vdd irp I = {irep}
+Biri     vdd iri I = {irep_half}
+Vhold    vring 0 {vring:.5f}
+Vvint    vint 0 {vint:.6f}
+.control
+set num_threads=1
+op
+print i(vhold) v(vprop) v(vrefp)
+.endc
+.end
+"""
+
+
+def converter_current(work, env, vint, vring, irep, index):
+    """Converter current into vring held at the pre-run's level, vint held by its capacitor."""
+    deck = work / f"fit_{index}.spice"
+    deck.write_text(OP_DECK.format(what=f"vint {vint:.4f} V, vring {vring:.4f} V",
+                                   header=env["header"], netlist=env["netlist"],
+                                   vdd=env["vdd"], irep=irep, irep_half=irep / 2, vring=vring,
+                                   vint=vint))
+    run_batch(deck, work / f"fit_{index}.log")
+    text = (work / f"fit_{index}.log").read_text(errors="replace")
+    found = [line.split("=")[1] for line in text.splitlines() if line.strip().startswith("i(vhold)")]
+    if len(found) != 1:
+        raise LockError(f"fit_{index}: no i(vhold) in the log")
+    # What the converters push into vring flows on through Vhold
+    return float(found[0])
+
+
+def fit_oscillator(work, env, band, probes):
+    """Load line and gain of the stand-in from two pre-runs of the joined loop, anchored on the first."""
+    first, second = probes
+    irep = abs(band["irp"])
+    currents = [converter_current(work, env, probe["vint"], probe["vring"], irep, index)
+                for index, probe in enumerate((first, second))]
+    idac = N_LOCK * irep
+    delta = currents[1] - currents[0]
+    if abs(delta) < 1e-9:
+        raise LockError("the two pre-runs give the same converter current")
+    fit = {
+        "f0": first["f_ring"],
+        "i0": idac + currents[0],
+        "v0": first["vring"],
+        "rinc": (second["vring"] - first["vring"]) / delta,
+        "kico": (second["f_ring"] - first["f_ring"]) / delta,
+        "idac": idac,
+        "irep": irep,
+    }
+    if not (fit["rinc"] > 0 and fit["kico"] > 0):
+        raise LockError(f"stand-in fit is not physical: {fit}")
+    return fit
+
+
+def behavioural_loop(work, env, code, probe, fit, tstop):
+    """Settling run of the substitute, from the same preset and phase error."""
+    timing = loop_timing(probe, SKEW)
+    phase0 = -(fit["f0"] / N_LOCK * timing["target"]) % 1.0
+    params = " ".join(f"{name}={value:.6g}" for name, value in fit.items())
+    behav = ROOT / "benches" / "behav"
+    text = loop_deck(dict(env, kick="v(xcore.xosc.phase)=0"),
+                     f"behavioural oscillator and dividers, {SKEW * 1e9:g} ns phase error",
+                     code, probe["vint"], timing["ref_delay"], timing["release"],
+                     f"tran {BEHAV_STEP:.3e} {timing['start'] + tstop:.5e} 0 {BEHAV_STEP:.3e}\n"
+                     f"wrdata behav.dat {' '.join(BEHAV_SAVES)}",
+                     core=(behav / "osc_divider.spice", behav / "core.spice"), saves=BEHAV_SAVES)
+    text = text.replace(".option method=trap klu",
+                        f".param {params} phase0={phase0:.6f}\n.option method=trap klu")
+    deck = work / "behav.spice"
+    deck.write_text(text)
+    cpu = run_batch(deck, work / "behav.log")
+    figures, table = lock_figures(work / "behav.dat", env["vdd"], timing["start"])
+    np.savetxt(work / "behav_transient.csv", table, delimiter=",",
+               header="time_s,phase_error_s,vint_v,vprop_v", comments="")
+    length = timing["start"] + tstop
+    figures.update({"run_us": length * 1e6, "cpu_s": cpu, "cpu_s_per_us": cpu / (length * 1e6)})
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+
+MODEL_LEAD = 0.4e-6
+
+
+def model_step(params, code):
+    """The model's response to N = 32 to 31 at the same corner, on the searched code."""
+    from calring import model
+    return model.step_response(params, N_LOCK, N_STEP, step_time=MODEL_LEAD, code=code,
+                               band=STEP_BAND / ((N_LOCK - N_STEP) * F_REF))
+
+
+def whole_loop_fits(corner):
+    """Whole loop where its recorded length costs under the limit at the CI rate."""
+    return corner == "tt" or RECORDED_LOOP.get(corner, math.inf) * 1e6 * CI_RATE < CI_LIMIT
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def run_lock(work, env, params=None, step=False):
+    """Preset, lock (whole loop or substitute) and power, and the N step against the model on request."""
+    work = pathlib.Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    corner = env.get("corner", "tt")
+    if step and params is None:
+        raise LockError("the N step needs the model parameters of the corner")
+    figures = {}
+
+    # Preset
+    band, probes = preset(work, env)
+    probe = probes[-1]
+    code = band["code"]
+    figures.update({
+        "code": code,
+        "preset_band_error_ppm": probes[0]["error_ppm"],
+        "preset_error_ppm": probe["error_ppm"],
+        "preset_corrections": len(probes) - 1,
+        "preset_vint_v": probe["vint"],
+        "prerun_cpu_s": sum(item["cpu"] for item in probes),
+        "prerun_us": len(probes) * PROBE_STOP * 1e6,
+    })
+
+    whole = whole_loop_fits(corner)
+    in_lock = IN_LOCK_WHOLE if whole else LOCK_CYCLES
+
+    # Model's step and its window; the parameters may still be on their way
+    if step:
+        if hasattr(params, "result"):
+            params = params.result()
+        response = model_step(params, code)
+        window = response.window_end - response.step_time
+        timing = step_plan(probe, in_lock, window)
+        run_name = "step"
+    elif not whole:
+        timing = in_lock_plan(probe, in_lock)
+        run_name = "inlock"
+    else:
+        timing = None
+
+    fit = None
+    if not whole:
+        # A second point FIT_SPAN away, since the preset's own passes lie too close
+        slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"], probe["vint"] - band["vrefi"])
+        extra = pre_run(work, env, code, probe["vint"] + FIT_SPAN / slope, len(probes))
+        figures["prerun_cpu_s"] += extra["cpu"]
+        figures["prerun_us"] += PROBE_STOP * 1e6
+        fit = fit_oscillator(work, env, band, [probe, extra])
+
+    # Run in lock beside the whole loop or the behavioural settling run
+    job = None
+    if timing is not None:
+        (work / f"{run_name}_timing.json").write_text(json.dumps({**timing, "code": code}, indent=1))
+        deck, job = start_in_lock_run(work, env, code, probe, timing, run_name)
+    try:
+        if whole:
+            loop = whole_loop(work, env, code, probe)
+        else:
+            loop = behavioural_loop(work, env, code, probe, fit, LOOP_MAX)
+    finally:
+        if job is not None:
+            run_cpu = finish_batch(job, deck, work / f"{run_name}.log")
+    if step:
+        in_lock_run, table = step_figures(work / "step.dat", env["vdd"], timing, response, in_lock)
+        np.savetxt(work / "step_response.csv", table, delimiter=",",
+                   header="time_from_step_s,f_transistor_hz,f_model_hz", comments="")
+    elif not whole:
+        in_lock_run = in_lock_run_figures(work / "inlock.dat", env["vdd"], timing, in_lock)
+
+    # Figures, each named by its run
+    prefix = "loop" if whole else "behav"
+    for name in ("settle_us", "error_first_ps", "error_last_ps", "freq_error_ppm", "run_us",
+                 "cpu_s", "cpu_s_per_us"):
+        figures[f"{prefix}_{name}"] = loop[name]
+    figures[f"{prefix}_locked"] = loop["locked"]
+    if timing is not None:
+        figures.update(in_lock_run)
+        figures[f"{run_name}_run_us"] = timing["tstop"] * 1e6
+        figures[f"{run_name}_cpu_s"] = run_cpu
+        figures[f"{run_name}_cpu_s_per_us"] = run_cpu / (timing["tstop"] * 1e6)
+    if step:
+        figures["model_window_us"] = window * 1e6
+    if whole:
+        figures["locked"] = loop["locked"]
+        figures["locked_run"] = 1
+        figures["power_mw"] = loop["power_mw"]
+        figures["power_run"] = 1
+    else:
+        figures["locked"] = int(loop["locked"] and in_lock_run["inlock_counted"]
+                                and in_lock_run["inlock_right_sign"])
+        figures["locked_run"] = 2
+        figures["power_mw"] = in_lock_run["inlock_power_mw"]
+        figures["power_run"] = 2
+        for name, value in fit.items():
+            figures[f"fit_{name}"] = value
+    return figures
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise LockError(f"{', '.join(missing)} not set")
     env = {
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "header": os.path.abspath(os.environ["SIGNOFF_HEADER"]),
+        "netlist": os.path.abspath(os.environ["SIGNOFF_NETLIST"]),
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "corner": os.environ.get("SIGNOFF_CORNER", "tt"),
     }
-    work = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    return env, pathlib.Path(os.environ["SIGNOFF_DIR"])
 
-    code, vint, target = preset(work, env)
-    figures = run_loop(work, env, code, target * 1e6, vint, SETTLE.get(env["corner"], 2e-6))
+
+def main(argv=None):
+    import argparse
+    from concurrent.futures import ThreadPoolExecutor
+    from characterise import characterise
+
+    parser = argparse.ArgumentParser(description="Transistor loop at one corner")
+    parser.add_argument("--step", action="store_true",
+                        help=f"carry the run in lock on into the N step from {N_LOCK} to {N_STEP}")
+    args = parser.parse_args(argv)
+    env, work = environment()
+    before = cpu_of(resource.getrusage(resource.RUSAGE_CHILDREN))
+    if args.step:
+        # Characterisation runs beside the band search and pre-runs, which do not need it
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            params = pool.submit(characterise, env["header"], env["netlist"],
+                                 str(work / "characterise"), env["vdd"], env["corner"], noise=False)
+            figures = run_lock(work, env, params, step=True)
+    else:
+        figures = run_lock(work, env)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    total = cpu_of(resource.getrusage(resource.RUSAGE_CHILDREN)) - before
+    print(f"cpu_s = {total:.1f}")
 
 
 if __name__ == "__main__":
+    from characterise import CharacteriseError
     try:
         main()
-    except (measure.MeasureError, search.SearchError, osc.BenchError) as error:
+    except (LockError, measure.MeasureError, search.SearchError, osc.BenchError,
+            CharacteriseError) as error:
         raise SystemExit(f"lock: {error}")

@@ -18,6 +18,9 @@ from calring import jitter, linear, locktime                  # noqa: E402
 from calring.measure import MeasureError                      # noqa: E402
 from calring.model import ModelError, ParameterError          # noqa: E402
 import characterise                                           # noqa: E402
+import lock                                                   # noqa: E402
+import osc                                                    # noqa: E402
+import search                                                 # noqa: E402
 
 JITTER_N = 32
 PLOT     = ROOT / "doc" / "plots" / "phase_noise.png"
@@ -133,19 +136,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Loop model figures at one corner")
     parser.add_argument("--loop", action="store_true",
                         help="go on to the transistor loop of benches/lock.py")
+    parser.add_argument("--step", action="store_true",
+                        help="with --loop, run the N step against the model as well")
     parser.add_argument("--plot", action="store_true",
                         help=f"draw {PLOT.relative_to(ROOT)} by noise source")
     args = parser.parse_args(argv)
+    if args.step and not args.loop:
+        parser.error("--step goes with --loop")
     start = cpu_seconds()
     env, work = environment()
 
-    parameters = characterise.characterise(env["header"], env["netlist"], work / "characterise",
-                                           env["vdd"], env["corner"], noise=False)
-    parameters.to_json(work / "parameters.json")
+    # The loop without the N step needs no model, so it skips the characterisation
+    parameters = None
+    if args.step or not args.loop:
+        parameters = characterise.characterise(env["header"], env["netlist"],
+                                               work / "characterise", env["vdd"], env["corner"],
+                                               noise=False)
+        parameters.to_json(work / "parameters.json")
 
     if args.loop:
-        import lock
-        figures = lock.run_lock(work / "lock", env, parameters)
+        figures = lock.run_lock(work / "lock", env, parameters, step=args.step)
         for name, value in figures.items():
             show(name, value, 6)
         show("cpu_s", cpu_seconds() - start, 4)
@@ -175,6 +185,7 @@ if __name__ == "__main__":
     try:
         sys.exit(main())
     except (BenchError, MeasureError, ModelError, ParameterError, characterise.CharacteriseError,
-            linear.LinearError, locktime.LockTimeError) as error:
+            linear.LinearError, locktime.LockTimeError, lock.LockError, search.SearchError,
+            osc.BenchError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,13 +77,21 @@ def plot_bands(folder, out):
     plt.close(figure)
 
 
+def run_file(folder, name):
+    """A file of the loop bench, in its run folder or, run from the model bench, in lock/."""
+    for path in (folder / name, folder / "lock" / name):
+        if path.is_file():
+            return path
+    raise SystemExit(f"results: no {name} in {folder}")
+
+
 def plot_lock(folder, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     import numpy as np
 
-    data = np.loadtxt(folder / "lock_transient.csv", delimiter=",", skiprows=1, ndmin=2)
+    data = np.loadtxt(run_file(folder, "lock_transient.csv"), delimiter=",", skiprows=1, ndmin=2)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), dpi=100, sharex=True)
     top.plot(data[:, 0] * 1e6, data[:, 1] * 1e9, ".-", ms=2, lw=0.8)
     top.axhspan(-0.3, 0.3, color="green", alpha=0.15)
@@ -96,6 +104,27 @@ def plot_lock(folder, out):
     bottom.set_ylabel("volts")
     bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def plot_step(folder, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    data = np.loadtxt(run_file(folder, "step_response.csv"), delimiter=",", skiprows=1, ndmin=2)
+    figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
+    axes.plot(data[:, 0] * 1e6, data[:, 1] / 1e6, ".-", ms=3, lw=0.8, label="transistors")
+    axes.plot(data[:, 0] * 1e6, data[:, 2] / 1e6, ".-", ms=3, lw=0.8, label="model")
+    axes.axhspan(772.5, 777.5, color="green", alpha=0.15)
+    axes.set_xlabel("time from the first divider edge counted with 31 (us)")
+    axes.set_ylabel("ring frequency each reference cycle (MHz)")
+    axes.set_title(f"N step 32 to 31, schematic against the model, {folder.name}", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -114,6 +143,7 @@ def main(argv=None):
         nominal = [folder for folder in runs("osc") if folder.name == "tt_temp_27_vdd_1.8"]
         plot_bands(nominal[0] if nominal else runs("osc")[0], args.plots / "tuning_curves.png")
         plot_lock(runs("lock")[0], args.plots / "lock_transient.png")
+        plot_step(runs("lock")[0], args.plots / "step_response.png")
         print(f"\nplots written to {args.plots}")
     return 0 if lock_rows else 1
 

@@ -37,7 +37,6 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="tt", choices=sorted(header.CORNERS))
     parser.add_argument("--code", type=int, help="preset code; without it the band search picks one")
-    parser.add_argument("--fosc", type=float, default=800e6)
     parser.add_argument("--vint", type=float, default=1.08)
     parser.add_argument("--behavioural", default="")
     parser.add_argument("--settle", type=float, default=4e-6)
@@ -61,11 +60,13 @@ def main(argv=None):
         env["divider"] = str(ROOT / "benches" / "behav" / "divider.spice")
     if "ico" in behavioural:
         env["kick"] = "v(xcore.xico.cycles)=0"
+    lock.LOOP_MAX = args.settle
     if args.code is None:
-        code, vint, target = lock.preset(args.work, env)
-        figures = lock.run_loop(args.work, env, code, target * 1e6, vint, args.settle)
+        band, probes = lock.preset(args.work, env)
+        code, probe = band["code"], probes[-1]
     else:
-        figures = lock.run_loop(args.work, env, args.code, args.fosc, args.vint, args.settle)
+        code, probe = args.code, lock.pre_run(args.work, env, args.code, args.vint, 0)
+    figures = lock.whole_loop(args.work, env, code, probe)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -1,8 +1,10 @@
 # ==============================================================================
-# test_lock.py             Lock judgement and vint preset of the loop bench
+# test_lock.py             Lock judgement, preset and N step of the loop bench
 # ==============================================================================
 
+import math
 import pathlib
+import shutil
 import sys
 
 import numpy as np
@@ -14,6 +16,7 @@ import lock                               # noqa: E402
 from calring.measure import MeasureError  # noqa: E402
 
 VDD = 1.8
+PERIOD = 1 / lock.F_REF
 
 
 def square(time, edges, width):
@@ -28,12 +31,11 @@ def square(time, edges, width):
 
 def write_wave(path, error, ppm=0.0, current=2e-3, cycles=40):
     """Reference and divider clocks where the divider lags by error(k) at edge k."""
-    period = 1 / lock.F_REF
-    ref_edges = 45e-9 + period * np.arange(cycles)
+    ref_edges = 45e-9 + PERIOD * np.arange(cycles)
     div_edges = ref_edges * (1 - ppm * 1e-6) + np.array([error(k) for k in range(cycles)])
     # The divider edge before the start, as the loop bench sees it
-    div_edges = np.concatenate([[div_edges[0] - period], div_edges])
-    time = np.arange(0, ref_edges[-1] + period, 5e-12)
+    div_edges = np.concatenate([[div_edges[0] - PERIOD], div_edges])
+    time = np.arange(0, ref_edges[-1] + PERIOD, 5e-12)
     columns = [time, square(time, ref_edges, 20e-9), square(time, div_edges, 1.25e-9),
                np.full_like(time, 1.08), np.full_like(time, 1.08), np.full_like(time, -current)]
     with open(path, "w") as handle:
@@ -41,6 +43,10 @@ def write_wave(path, error, ppm=0.0, current=2e-3, cycles=40):
         np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
     return ref_edges
 
+
+# ------------------------------------------------------------------------------
+# Lock judgement
+# ------------------------------------------------------------------------------
 
 def test_settled_loop_is_locked(tmp_path):
     wave = tmp_path / "lock.dat"
@@ -50,7 +56,7 @@ def test_settled_loop_is_locked(tmp_path):
     assert figures["error_first_ps"] == pytest.approx(2000, abs=1)
     assert figures["power_mw"] == pytest.approx(3.6, rel=1e-3)
     # The error fell under 300 ps at the sixth edge (2 ns x 0.7^6 = 235 ps)
-    assert figures["settle_us"] == pytest.approx((45e-9 + 6 * 40e-9 - 40e-9) * 1e6, abs=2e-5)
+    assert figures["settle_us"] == pytest.approx((45e-9 + 6 * PERIOD - 40e-9) * 1e6, abs=2e-5)
     assert table.shape[1] == 4
 
 
@@ -68,6 +74,16 @@ def test_error_over_window_is_not_locked(tmp_path):
     figures, _ = lock.lock_figures(wave, VDD, 40e-9)
     assert figures["locked"] == 0
     assert figures["error_last_ps"] == pytest.approx(320, abs=1)
+    assert math.isnan(figures["settle_us"]) is False
+
+
+@pytest.mark.parametrize("first, second", [(-350e-12, 320e-12), (320e-12, -350e-12)])
+def test_worst_error_in_both_orders(tmp_path, first, second):
+    wave = tmp_path / "lock.dat"
+    write_wave(wave, lambda k: first if k == 33 else second if k == 36 else 50e-12)
+    figures, _ = lock.lock_figures(wave, VDD, 40e-9)
+    assert figures["error_last_ps"] == pytest.approx(-350, abs=1)
+    assert figures["locked"] == 0
 
 
 def test_frequency_offset_is_not_locked(tmp_path):
@@ -79,6 +95,35 @@ def test_frequency_offset_is_not_locked(tmp_path):
     assert figures["locked"] == 0
 
 
+def test_judge_from_edges_with_a_slow_divider():
+    ref = 45e-9 + PERIOD * np.arange(14)
+    # 400 ppm slow: the divider drifts later by 16 ps a cycle
+    div = np.concatenate([[ref[0] - PERIOD], ref + 16e-12 * np.arange(14)])
+    figures, used, errors = lock.judge(ref, div, 40e-9)
+    assert figures["freq_error_ppm"] == pytest.approx(-400, rel=0.01)
+    assert figures["locked"] == 1
+    assert errors[-1] == pytest.approx(13 * 16e-12)
+    # 700 ppm fast is out of the 500 ppm window with every error in bounds
+    div = np.concatenate([[ref[0] - PERIOD], ref + 150e-12 - 28e-12 * np.arange(14)])
+    figures, _, _ = lock.judge(ref, div, 40e-9)
+    assert figures["freq_error_ppm"] == pytest.approx(700, rel=0.01)
+    assert figures["locked"] == 0
+
+
+def test_judge_never_settled_gives_nan():
+    ref = 45e-9 + PERIOD * np.arange(15)
+    div = np.concatenate([[ref[0] - PERIOD], ref + 400e-12])
+    figures, _, _ = lock.judge(ref, div, 40e-9)
+    assert figures["locked"] == 0
+    assert math.isnan(figures["settle_us"])
+
+
+def test_judge_with_too_few_edges_fails():
+    ref = 45e-9 + PERIOD * np.arange(6)
+    with pytest.raises(MeasureError):
+        lock.judge(ref, ref, 40e-9)
+
+
 def test_garbled_or_missing_wave_fails(tmp_path):
     wave = tmp_path / "lock.dat"
     wave.write_text("time v(ref_clk)\n0 0\n1e-9 zz\n")
@@ -87,6 +132,10 @@ def test_garbled_or_missing_wave_fails(tmp_path):
     with pytest.raises(MeasureError):
         lock.lock_figures(tmp_path / "absent.dat", VDD, 0.0)
 
+
+# ------------------------------------------------------------------------------
+# Preset
+# ------------------------------------------------------------------------------
 
 def test_vint_preset_on_a_straight_band():
     assert lock.vint_preset(700, 800, 900, 850, 1.0) == pytest.approx(1.175)
@@ -102,3 +151,231 @@ def test_vint_preset_on_a_bent_band():
 def test_vint_preset_outside_band_fails():
     with pytest.raises(MeasureError):
         lock.vint_preset(700, 800, 900, 950, 1.0)
+
+
+def test_band_slope_of_a_bent_band():
+    bend = [800 + 400 * v - 400 * v * v for v in (-0.35, 0.0, 0.35)]
+    assert lock.band_slope(*bend, 0.0) == pytest.approx(400)
+    assert lock.band_slope(*bend, 0.25) == pytest.approx(200)
+
+
+def test_correction_moves_vint_toward_the_target():
+    # 2 GHz/V: a ring 0.35 % slow at 800 MHz needs +1.4 mV
+    assert lock.vint_correction(797.2e6, 800e6, 2e9) == pytest.approx(1.4e-3)
+    assert lock.vint_correction(802.8e6, 800e6, 2e9) == pytest.approx(-1.4e-3)
+
+
+def test_correction_on_a_flat_or_falling_band_fails():
+    with pytest.raises(MeasureError):
+        lock.vint_correction(790e6, 800e6, 0.0)
+    with pytest.raises(MeasureError):
+        lock.vint_correction(790e6, 800e6, -1e9)
+
+
+def test_search_path_on_a_straight_table():
+    # 800 MHz at code 40; that code is too fast, so the search ends on 39
+    tried, code = lock.sar_path(lambda c: 400 + 10 * c, 800)
+    assert tried == [32, 48, 40, 36, 38, 39]
+    assert code == 39
+    tried, code = lock.sar_path(lambda c: 400 + 10 * c, 795)
+    assert code == 39
+    tried, code = lock.sar_path(lambda c: 400 + 10 * c, 805.5)
+    assert code == 40
+
+
+def test_filled_table_keeps_measured_codes():
+    table = lock.filled_table({16: 500.0, 32: 800.0, 48: 1100.0})
+    assert table[16] == pytest.approx(500)
+    assert table[32] == pytest.approx(800)
+    assert np.all(np.diff(table) > 0)
+    assert table[24] == pytest.approx(math.sqrt(500 * 800))
+
+
+def test_filled_table_from_one_code_fails():
+    with pytest.raises(MeasureError):
+        lock.filled_table({32: 800.0})
+
+
+# ------------------------------------------------------------------------------
+# Ring and divider counting
+# ------------------------------------------------------------------------------
+
+def ring_for(div_edges, counts):
+    """Ring edges placed evenly inside each divider cycle, counts[k] in cycle k."""
+    edges = []
+    for k, count in enumerate(counts):
+        width = (div_edges[k + 1] - div_edges[k]) / count
+        edges.extend(div_edges[k] + (np.arange(count) + 0.5) * width)
+    return np.array(edges)
+
+
+def test_divider_counts_and_step_edge():
+    div = 1e-9 + np.array([0, 32, 64, 96, 127, 158]) * 1.25e-9
+    ring = ring_for(div, [32, 32, 32, 31, 31])
+    counts = lock.divider_counts(ring, div)
+    assert list(counts) == [32, 32, 32, 31, 31]
+    # The first cycle counted with 31 ends at the fifth edge, not the fourth
+    assert lock.step_edge(counts, div) == pytest.approx(div[4])
+
+
+def test_step_edge_without_a_short_cycle_fails():
+    with pytest.raises(MeasureError):
+        lock.step_edge(np.array([32, 32, 32]), np.arange(4) * 40e-9)
+
+
+def test_cycle_frequency_follows_the_ring():
+    ring = np.concatenate([np.arange(400) / 800e6, 400 / 800e6 + np.arange(1, 400) / 775e6])
+    bounds = np.array([20e-9, 60e-9, 100e-9, 700e-9, 740e-9])
+    f = lock.cycle_frequency(ring, bounds)
+    assert f[0] == pytest.approx(800e6, rel=1e-6)
+    assert f[-1] == pytest.approx(775e6, rel=1e-6)
+
+
+def test_cycle_frequency_outside_the_ring_fails():
+    ring = np.arange(100) / 800e6
+    with pytest.raises(MeasureError):
+        lock.cycle_frequency(ring, np.array([0.0, 200e-9]))
+
+
+# ------------------------------------------------------------------------------
+# N step against the model
+# ------------------------------------------------------------------------------
+
+def settling(cycles=40):
+    k = np.arange(cycles)
+    return 775e6 - 25e6 * np.exp(-k / 8.0) * np.cos(k / 6.0)
+
+
+def test_step_error_known_answers():
+    transistor = settling()
+    deviation = transistor - 775e6
+    assert lock.step_error(transistor, transistor, 775e6) == pytest.approx(0.0)
+    assert lock.step_error(775e6 + 1.1 * deviation, transistor, 775e6) == pytest.approx(10.0)
+    assert lock.step_error(775e6 + 2 * deviation, transistor, 775e6) == pytest.approx(100.0)
+    # A model stepping the wrong way is off by twice the deviation
+    assert lock.step_error(775e6 - deviation, transistor, 775e6) == pytest.approx(200.0)
+
+
+def test_step_error_is_relative_to_the_transistors():
+    transistor = settling()
+    model = 775e6 + 0.8 * (transistor - 775e6)
+    # 20 % of the transistors' deviation, but 25 % of the model's
+    assert lock.step_error(model, transistor, 775e6) == pytest.approx(20.0)
+    assert lock.step_error(transistor, model, 775e6) == pytest.approx(25.0)
+
+
+def test_step_error_on_bad_input_fails():
+    transistor = settling()
+    with pytest.raises(MeasureError):
+        lock.step_error(transistor[:-1], transistor, 775e6)
+    with pytest.raises(MeasureError):
+        lock.step_error(np.where(transistor > 0, np.nan, 0), transistor, 775e6)
+    with pytest.raises(MeasureError):
+        lock.step_error(transistor, np.full(40, 775e6), 775e6)
+
+
+# ------------------------------------------------------------------------------
+# Run in lock: count and correction
+# ------------------------------------------------------------------------------
+
+def in_lock_case(error, vint_slope, counts=None, cycles=10):
+    ref = 45e-9 + PERIOD * np.arange(cycles + 3)
+    div = ref + np.array([error(k) for k in range(len(ref))])
+    # The divider edge before the first compared one
+    div = np.concatenate([[div[0] - PERIOD], div])
+    counts = counts or [32] * (len(div) - 1)
+    ring = ring_for(div, counts)
+    time = np.arange(0, ref[-1] + PERIOD, 0.1e-9)
+    data = {"time": time, "v(xcore.vint)": 1.1 + vint_slope * time, "i(vdd)": np.full_like(time, -3e-3)}
+    timing = {"start": 40e-9, "target": div[1], "in_lock_end": ref[cycles] + PERIOD / 2}
+    return lock.in_lock_figures(data, ref, div, ring, timing, cycles, VDD)
+
+
+def test_lagging_divider_pulled_back_with_rising_vint():
+    figures = in_lock_case(lambda k: 100e-12 * 0.8 ** k, 1e3)
+    assert figures["inlock_counted"] == 1
+    assert figures["inlock_right_sign"] == 1
+    assert figures["inlock_error_first_ps"] == pytest.approx(100)
+    assert figures["inlock_vint_moved_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["inlock_power_mw"] == pytest.approx(5.4, rel=1e-6)
+
+
+def test_falling_vint_is_the_wrong_sign():
+    assert in_lock_case(lambda k: 100e-12 * 0.8 ** k, -1e3)["inlock_right_sign"] == 0
+    # A leading divider needs vint to fall
+    assert in_lock_case(lambda k: -100e-12 * 0.8 ** k, -1e3)["inlock_right_sign"] == 1
+    # An error that grows is no correction, whatever vint does
+    assert in_lock_case(lambda k: 100e-12 * 1.1 ** k, 1e3)["inlock_right_sign"] == 0
+
+
+def test_four_cycles_in_lock_are_enough():
+    figures = in_lock_case(lambda k: 100e-12 * 0.8 ** k, 1e3, cycles=4)
+    assert figures["inlock_counted"] == 1
+    assert figures["inlock_error_last_ps"] == pytest.approx(100 * 0.8 ** 4)
+
+
+def test_lagging_divider_without_an_earlier_edge():
+    ref = 45e-9 + PERIOD * np.arange(13)
+    div = ref + 100e-12 * 0.8 ** np.arange(13)
+    ring = ring_for(np.concatenate([[div[0] - PERIOD], div]), [32] * 13)
+    time = np.arange(0, ref[-1] + PERIOD, 0.1e-9)
+    data = {"time": time, "v(xcore.vint)": 1.1 + 1e3 * time, "i(vdd)": np.full_like(time, -3e-3)}
+    timing = {"start": div[0] - 5e-9, "target": div[0], "in_lock_end": div[10] + PERIOD / 2}
+    figures = lock.in_lock_figures(data, ref, div, ring, timing, 10, VDD)
+    assert figures["inlock_error_first_ps"] == pytest.approx(100)
+    assert figures["inlock_counted"] == 1
+    assert figures["inlock_right_sign"] == 1
+
+
+def test_wrong_count_is_found():
+    counts = [32] * 6 + [33] + [32] * 6
+    figures = in_lock_case(lambda k: 100e-12 * 0.8 ** k, 1e3, counts=counts)
+    assert figures["inlock_counted"] == 0
+    assert figures["inlock_count_max"] == 33
+
+
+def probe_at(f_ring):
+    return {"f_ring": f_ring, "div_edges": np.array([20e-9, 20e-9 + 32 / f_ring]),
+            "refbuf_delay": 150e-12}
+
+
+def test_in_lock_plan_ends_half_a_cycle_after_its_cycles():
+    timing = lock.in_lock_plan(probe_at(800e6), 10)
+    assert timing["target"] == pytest.approx(60e-9)
+    assert timing["in_lock_end"] == pytest.approx(60e-9 + 10.5 * PERIOD)
+    assert timing["tstop"] == timing["in_lock_end"]
+    assert "n_switch" not in timing
+
+
+def test_step_plan_switches_where_the_cycles_in_lock_end():
+    timing = lock.step_plan(probe_at(800e6), 4, 1e-6)
+    assert timing["n_switch"] == pytest.approx(timing["in_lock_end"])
+    assert timing["n_switch"] == pytest.approx(60e-9 + 4.5 * PERIOD)
+    assert timing["tstop"] > timing["step_guess"] + 1e-6
+
+
+def test_step_without_parameters_fails(tmp_path):
+    with pytest.raises(lock.LockError):
+        lock.run_lock(tmp_path, {"corner": "tt"}, None, step=True)
+
+
+# ------------------------------------------------------------------------------
+# ngspice on a pipe
+# ------------------------------------------------------------------------------
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
+def test_session_halts_and_resumes(tmp_path):
+    deck = tmp_path / "rc.spice"
+    deck.write_text("* lock test: rc halted and resumed\nV1 a 0 sin(0 1 100meg)\nR1 a b 1k\n"
+                    "C1 b 0 1p\n.control\nset num_threads=1\nset wr_singlescale\n"
+                    "set wr_vecnames\n.endc\n.end\n")
+    session = lock.Session(deck, tmp_path / "rc.log")
+    session.advance(20e-9, 100e-9)
+    session.write(tmp_path / "a.dat", ["v(b)"])
+    session.advance(50e-9, 100e-9)
+    session.write(tmp_path / "b.dat", ["v(b)"])
+    session.close()
+    first = np.loadtxt(tmp_path / "a.dat", skiprows=1)
+    second = np.loadtxt(tmp_path / "b.dat", skiprows=1)
+    assert first[-1, 0] == pytest.approx(20e-9, abs=0.5e-9)
+    assert second[-1, 0] == pytest.approx(50e-9, abs=0.5e-9)
