@@ -143,7 +143,13 @@ def main(argv=None):
         nominal = [folder for folder in runs("osc") if folder.name == "tt_temp_27_vdd_1.8"]
         plot_bands(nominal[0] if nominal else runs("osc")[0], args.plots / "tuning_curves.png")
         plot_lock(runs("lock")[0], args.plots / "lock_transient.png")
-        plot_step(runs("lock")[0], args.plots / "step_response.png")
+
+        # The lock bench runs the N step only under make step
+        step = ROOT / "build" / "step-tt"
+        if any((folder / "step_response.csv").is_file() for folder in (step, step / "lock")):
+            plot_step(step, args.plots / "step_response.png")
+        else:
+            print("results: no N step run at tt (make step CORNER=tt), step_response.png not redrawn")
         print(f"\nplots written to {args.plots}")
     return 0 if lock_rows else 1
 

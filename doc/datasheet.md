@@ -68,12 +68,17 @@ design values at mid slope of log f against log I.
 | Ripple pole | 6.6 MHz |
 
 R_P and both degeneration resistors are the same kit resistor, so R_P·G_p
-stays near 6 over process.
+stays near 6 over process. The model bench measures these values at each
+corner (section 14.9). At tt it gives C_r = 1.59 pF, the MIM with the
+parasitics of both converters and pumps at vprop, so the ripple pole lies
+near 5 MHz, and crossovers of 0.64 to 0.69 MHz over N = 16 to 32.
 
 ### 1.3 Figures
 
 Every figure in this datasheet is from the schematic, with junction areas and
-estimated wire loads. None is from an extracted layout or from the model.
+estimated wire loads, except the figures of section 14, which are from the
+loop model fitted to schematic block simulations. None is from an extracted
+layout.
 A combination is written as process, temperature and supply (for example ss,
 125 °C, 1.71 V).
 
@@ -441,9 +446,14 @@ settles within 2 ns, and the charge that flows through that source over one
 reference period is the net charge of the integral pump plus the leakage of
 every device on vint.
 
-Each run holds the divider edge 150 ps early, aligned and 150 ps late, two
-reference cycles each. The second cycle of each pair is used, because the
-first still carries up to 0.07 fC from the previous offset. Each window runs
+Each run holds the divider edge aligned for two reference cycles, then 150 ps
+to one side for two more, the side picked by the sign of the aligned charge
+(early for a positive charge, late for a negative one). The second cycle of
+each pair is used, because the first still carries charge from the previous
+offset. Breakpoints every 40 ps after the reference edge are placed in the
+measured cycles only, and the settling cycles run on a 1 ns maximum step.
+Note that ngspice keeps a PWL source's next breakpoint across an alter, so
+both divider waveforms are written on one list of times. Each window runs
 from a quarter period before the reference edge to three quarters after it,
 so it holds the pulse, its decay and the falling edges. The static phase
 error is the offset at which the net charge is zero, interpolated between
@@ -482,29 +492,26 @@ the sideband of a narrow-band FM whose peak deviation is K_ico |I_1|.
 
 #### Results
 
-The following table gives the figures of the three corners. All are from the
-schematic, by `signoff sim signoff/calring.toml pump --corner C --samples 0`
-(with `--out build/pump/so_C` for ss and ff), with the files as delivered,
-on a machine shared with other simulations.
+The following table gives the figures of the three corners, from the
+schematic, by `signoff sim -j 1 signoff/calring.toml pump --corner C
+--samples 0` on a machine shared with other simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Code for N = 16 | 3 | 4 | 2 |
-| Code for N = 32 | 28 | 33 | 23 |
-| Phase error, N = 16, vint low / mid / high (ps) | 3.1 / -21.4 / -8.8 | -14.3 / -42.8 / -27.8 | 13.2 / -13.3 / -1.7 |
-| Phase error, N = 32, vint low / mid / high (ps) | 5.0 / -8.9 / -4.8 | -8.8 / -22.9 / -12.5 | 12.2 / -1.5 / -1.6 |
-| pump.phase_error_ps (limit 150) | 21.4 | 42.7 | 13.2 |
-| Operating point (MHz, vint - vrefi in mV) | 799.9, 19 | 799.9, 8 | 800.2, 23 |
-| K_ico (Hz/A) | 6.33e11 | 5.96e11 | 6.87e11 |
-| I_1 (nA) | 35.7 | 46.7 | 24.4 |
-| pump.spur_dbc (limit -30, stretch -35) | -66.9 | -65.1 | -69.5 |
-| CPU time (s) | 263 | 258 | 306 |
+| Code for N = 16 / N = 32 | 3 / 28 | 4 / 33 | 2 / 23 |
+| pump.phase_error_ps (limit 150) | 24.3 | 38.3 | 22.9 |
+| pump.spur_dbc (limit -30, stretch -35) | -68.0 | -65.4 | -68.9 |
+| CPU time (s) | 160 | 168 | 235 |
 
-The integral pump's effective current, the slope of net charge against
-offset, is 2.6 to 2.9 uA at the N = 16 code and 5.6 to 6.7 uA at the N = 32
-code. The worst static phase error is at the N = 16 code with vint at vrefi,
-at ss (-42.8 ps, the divider edge leading), against the 110 ps budget of the
-architecture. The spur is 25 dB or more inside the stretch limit.
+The worst static phase error of each corner is at the N = 16 code, where the
+integral pump current is lowest (2.6 to 2.9 uA of effective current against
+5.6 to 6.7 uA at the N = 32 code). A mismatch sample skips the fine ends of
+the N = 32 code, K_ico and the spur run, because only the static phase error
+is judged on samples, and prints a line that says so. Two mismatch samples
+at tt gave 56.9 and 117.0 ps (N = 16 code, vint high), each in about 145 s
+of CPU. The spur depends on the time step by a few dB (a 20 ps maximum step
+gave -69.1 dBc at tt, one 50 ps run -63.7 dBc), which the margin to the
+stretch row covers.
 
 ## 6 Converters (v2i_p, v2i_i)
 
