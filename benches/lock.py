@@ -848,8 +848,12 @@ def model_step(params, code):
 
 
 def whole_loop_fits(corner):
-    """Whole loop where its recorded length costs under the limit at the CI rate."""
-    return corner == "tt" or RECORDED_LOOP.get(corner, math.inf) * 1e6 * CI_RATE < CI_LIMIT
+    """Whole loop where its recorded length costs under the limit at the CI rate.
+
+    The recorded lengths of 1.44 to 1.50 us cost 45 to 48 minutes at every
+    corner, tt included, so the two-run substitute stands in everywhere.
+    """
+    return RECORDED_LOOP.get(corner, math.inf) * 1e6 * CI_RATE < CI_LIMIT
 
 
 # ------------------------------------------------------------------------------
