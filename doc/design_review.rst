@@ -304,9 +304,13 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        96 minutes with only the osc, drift and lock benches. The model,
        pump, logic, N step and fault runs would pass the CI time limit.
      - high
-     - Whole loop at tt and wherever its recorded CI cost stays under 30
-       minutes, the two-run substitute elsewhere, the N step on transistors
-       started in lock, and the CPU time printed by every bench.
+     - The whole loop's recorded length of 1.44 to 1.51 µs costs 45 to 48
+       minutes at 1900 s/µs at every corner, tt included, so the two-run
+       substitute stands in at every corner in CI. The whole loop at tt was
+       run once outside CI on the present cells and locked. The N step on
+       transistors costs 57 to 74 minutes a corner and runs as `make step`,
+       outside CI, so model_agreement stands in signoff/pending with its
+       recorded figures. Every bench prints its CPU time.
      - .ci/run time and each bench's CPU time in the README.
    * - DR17
      - The lock run at ss missed because the vint preset from the oscillator
@@ -362,7 +366,9 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        series took 50 to 95 minutes at tt.
      - medium
      - Whole loop wherever its recorded CI cost stays under 30 minutes, the
-       substitute elsewhere, and the whole loop and N step side by side.
+       substitute elsewhere. The recorded lengths (1.44 to 1.51 µs at every
+       corner) all pass 30 minutes at 1900 s/µs, so the substitute stands in
+       at every corner.
      - lock bench prints settle time, run length and CPU time of each run;
        the README records them.
    * - DR23
