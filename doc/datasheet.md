@@ -990,40 +990,100 @@ corners column says otherwise.
 
 | Row | Limit | Corners | Source (bench, figure) | Status |
 |---|---|---|---|---|
-| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 178.7 MHz worst (ff, 125 °C, 1.89 V) |
-| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1217 MHz worst (ss, -40 °C, 1.71 V) |
-| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.95 % worst (ss, 125 °C, 1.89 V) |
-| static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | not built, pending |
-| static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | not built, pending |
-| reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | not built, pending |
-| reference_spur_stretch | ≤ -35 dBc at 800 MHz (stretch) | every corner | pump, pump.spur_dbc | not built, pending |
-| bandwidth_min | ≥ 0.4 MHz over N = 16 to 32 | every corner | model, model.bw_min_mhz | not built, pending |
-| bandwidth_max | ≤ 1.6 MHz over N = 16 to 32 | every corner | model, model.bw_max_mhz | not built, pending |
-| phase_margin | ≥ 50° over N = 16 to 32 | every corner | model, model.pm_min_deg | not built, pending |
-| jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | not built, pending |
-| jitter_stretch | ≤ 12 ps rms (stretch) | every corner | model, model.jitter_ps | not built, pending |
-| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | not built, pending |
-| lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met, 1 at tt |
-| lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met at tt and ff, not met at ss (pending) |
-| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | not built (no N step, no model), pending |
-| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.07 mW |
-| logic_bench | 0 failures | tt | logic, logic.failures | not built, pending |
-| logic_cases | ≥ 6 cases | tt | logic, logic.cases | not built, pending |
-| logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | not built, pending |
+| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 165.5 MHz worst at tt and 166.8 MHz at ss on the present cells; ff last run before the converter change (178.7 MHz) |
+| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1222 MHz worst (ss, -40 °C, 1.71 V) |
+| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.46 % worst (ss, -40 °C, 1.71 V) |
+| static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | met, 38.3 ps worst (ss) |
+| static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | not met, 4 of 56 samples over (170.9 ps worst, ss), pending |
+| reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | met, -65.4 dBc worst (ss) |
+| reference_spur_stretch | ≤ -35 dBc at 800 MHz (stretch) | every corner | pump, pump.spur_dbc | met |
+| bandwidth_min | ≥ 0.4 MHz over N = 16 to 32 | every corner | model, model.bw_min_mhz | met, 0.904 MHz (ss) |
+| bandwidth_max | ≤ 1.6 MHz over N = 16 to 32 | every corner | model, model.bw_max_mhz | met, 1.162 MHz (ff) |
+| phase_margin | ≥ 50° over N = 16 to 32 | every corner | model, model.pm_min_deg | met, 62.8° (ff) |
+| jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | met, 10.67 ps (ff), an estimate |
+| jitter_stretch | ≤ 12 ps rms (stretch) | every corner | model, model.jitter_ps | met |
+| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.84 us (ss) |
+| lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met by the whole loop outside CI; CI runs the two-run substitute |
+| lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met, whole loop at tt, substitute at ss and ff |
+| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | 1.57, 2.07 and 4.03 % by `make step` on earlier cells, not run in CI, pending |
+| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.65 mW (whole loop) |
+| logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 26 cases |
+| logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 26 |
+| logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | met, 0 |
 | route_violations | 0 after detailed routing | tt | flow, flow.route_violations | not built, pending |
 | slack_slow_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_setup_slack_ns | not built, pending |
 | slack_slow_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_hold_slack_ns | not built, pending |
 | slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
-The oscillator figures come from `signoff sim signoff/calring.toml osc` at
-each corner, the tt lock figures from the CI run of `signoff run
-signoff/calring.toml`, and the ss and ff lock figures from benches/lock.py run with the
-header of each corner. All are schematic figures. The sign-off configuration
-adds two project rows on the drift bench, hold_cold_to_hot and
-hold_hot_to_cold (drift.hold_cold_to_hot_pct and drift.hold_hot_to_cold_pct,
-each ≥ 0 % of f), which gave 9.1 % and 8.3 % at ss. They are not rows of the
-specification and are not listed above.
+Each figure comes from one bench run at one corner with `signoff sim
+signoff/calring.toml BENCH --corner C`, as the README's results table names
+it. The transistor figures are from the schematic, and the model's from the
+loop model fitted to schematic block simulations at the same corner. The
+sign-off configuration adds project rows on the drift bench
+(hold_cold_to_hot and hold_hot_to_cold, 7.92 % and 7.10 % at ss) and on the
+osc bench (cal_misses, 0 at every condition run, and n48_refused, 1 at ss,
+125 °C, 1.71 V). They are not rows of the specification and are not listed
+above.
+
+### 11.1 Transistor loop
+
+The loop bench (benches/lock.py, run by `benches/model.py --loop`) first
+searches the code for N = 32 with calring_ctrl in Icarus against the codes
+that the search visits, measured on the oscillator bench's deck, and presets
+vint where that band meets 800 MHz. Pre-runs of the joined transistor loop
+with pump_en held low then correct vint by the band's slope, at most twice,
+so the preset carries the loop's own clock load and converter inputs (DR17).
+
+The whole loop's recorded length to its lock check is 1.44 to 1.51 us at
+every corner, 45 to 48 minutes at the 1900 CPU s/us of CI, so the two-run
+substitute stands in at every corner in CI. Its settling run keeps bias,
+reference buffer, detector, pumps and converters as transistors
+(benches/behav/core.spice) and replaces the ring and divider by a
+phase-domain stand-in (benches/behav/osc_divider.spice) fitted at the corner
+to two pre-runs, 8 MHz apart. The second run holds ten reference cycles on
+transistors alone, started in lock with the divider 100 ps behind the
+reference. lock.locked is 1 when the settling run passes the lock check and
+the transistor run counts 32 ring cycles in every divider cycle and moves
+vint the right way. locked_run and power_run print 1 for the whole loop and 2
+for the substitute.
+
+The following table gives the preset of each corner (schematic).
+
+| Corner | Code | Error of the band preset | Corrections | Preset error | vint |
+|---|---|---|---|---|---|
+| tt | 28 | -423 ppm | 1 | -9.4 ppm | 1.0998 V |
+| ss | 33 | -1600 ppm | 1 | +19.5 ppm | 1.0378 V |
+| ff | 23 | -760 ppm | 1 | -3.0 ppm | 1.1577 V |
+
+The following table gives the lock runs. The ss run is the CI form of the
+bench (`signoff sim -j 3 signoff/calring.toml lock`). The ff figures were
+judged again from that run's saved waveforms after a fix of the lock check,
+which had dropped the first cycle when the first divider edge came within
+0.1 ns after its reference edge. The tt row is the whole loop, run before the
+substitute took over at tt.
+
+| Corner | Run | Settled under 300 ps | Last ten errors within | Frequency error | Ten cycles on transistors | Power | Locked |
+|---|---|---|---|---|---|---|---|
+| tt | 1, whole loop, 1.513 us | 1.043 us | -288 ps | -176 ppm | | 5.65 mW | 1 |
+| ss | 2, behavioural settling, 3.06 us | 1.123 us | -127 ps | -0.2 ppm | count 32, +100.6 to -17.5 ps, vint +0.21 mV | 5.21 mW | 1 |
+| ff | 2, behavioural settling, 3.04 us | 1.043 us | -46 ps | +0.3 ppm | count 32, +95.7 to -22.2 ps, vint +0.17 mV | 6.21 mW | 1 |
+
+The whole loop at tt took 2024 CPU s (1338 s/us). At ss the pre-runs took
+510 s (0.27 us), the settling run 198 s (3.06 us) and the ten cycles on
+transistors 707 s (0.485 us, 1458 s/us), 1544 s for the bench.
+
+The N step from 32 to 31 (`make step`) runs on transistors started in lock
+and is compared with the model of the same corner, whose step is placed on
+the transistors' first divider edge counted with 31. The window ends when
+the model last leaves 775 ± 2.5 MHz. On cells before the last changes to
+ico, v2i_i and pump_i it gave the following (schematic against the model).
+
+| Corner | Step edge | Window | Cycles compared | Lowest frequency, transistors | Lowest frequency, model | step_error_pct |
+|---|---|---|---|---|---|---|
+| tt | 0.5439 us | 1.441 us | 36 | 771.31 MHz | 771.21 MHz | 1.57 % |
+| ss | 0.5441 us | 1.481 us | 37 | 771.87 MHz | 771.77 MHz | 2.07 % |
+| ff | | | | | | 4.03 % |
 
 ## 12 Control logic (calring_ctrl)
 
