@@ -53,7 +53,7 @@ module calring_ctrl (
     // and supply is about 4 %, so a target that code 63 reaches only more than
     // 3.1 % above its centre (a verify count under 62 of 64) leaves too little
     // of the range for drift and is refused. With 4 % kept for drift that
-    // spends at most 7.2 % of a fine range measured at 8.67 % or more.
+    // spends at most 7.2 % of a fine range measured at 8.47 % or more.
     localparam logic [COUNT_BITS-1:0] TOP_COUNT_MIN = 8'd62;
 
     localparam logic [31:0] ID_VALUE       = 32'h43414C31;

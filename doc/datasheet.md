@@ -1188,8 +1188,9 @@ The threshold at code 63 keeps the fine range for drift. The fine range of
 code 63 is about ±9 % of f, and a code held across temperature and supply
 drifts by about 4 % at code 63 (drift bench). A count of 62 of 64 accepts a
 target at most 3.1 % above the centre of code 63, so calibration spends at
-most 3.1 % and leaves at least 5.5 % of the 8.67 % least fine range measured
-by the oscillator bench, more than the 4 % drift. At ss, 125 °C, 1.71 V the
+most 3.1 % and leaves at least 5.3 % of the 8.47 % least fine range measured
+by the oscillator bench (ss, after the converter change), more than the 4 %
+drift. At ss, 125 °C, 1.71 V the
 centre of code 63 is 1147.0 MHz, so N = 48 (1200 MHz) counts 61 and is
 refused, although the fine range would reach it. Code 0 has about ±60 % of
 fine range, so a target below its centre (N = 16 at ff, 125 °C) is accepted.
