@@ -70,7 +70,7 @@ build/sw/libcalring.so: sw/calring.c sw/calring.h
 signoff: setup
 	@status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run -j 12 $$config || status=1; \
+	    signoff run $$config || status=1; \
 	done; \
 	exit $$status
 

@@ -171,13 +171,20 @@ simulations (load 7 to 10 on 8 cores).
 
 These add up to about 8 CPU hours, so CI cannot stay under 60 minutes on 8
 cores. signoff queues the runs in the order of the rows in the locked limits,
-so the 63 pump runs come before the model, lock and logic benches. The
-last fresh-clone `.ci/run` that finished was that of the first closed loop,
-in 3374 s. The fresh-clone run of this release (commit fb7235b, `signoff run
--j 12`) was started and had not finished when this file was written; it had
-run the osc bench for @@OSC@@ minutes. Cutting the CPU time of the pump bench's
-mismatch samples and of the osc bench is the next step, and stands in
-signoff/pending.
+so the 63 pump runs come before the model, lock and logic benches. The last
+fresh-clone `.ci/run` that finished was that of the first closed loop, in
+3374 s.
+
+Two fresh-clone runs of this release were started and neither finished. The
+first (commit 82884c7, whole loop at tt) was stopped after 17 minutes, once
+the queue order showed that it would run for about two hours. The second
+(commit fb7235b, substitute at every corner, `signoff run -j 12`) stopped all
+twelve osc runs at their 20-minute time-out, because twelve workers on eight
+cores slowed each run. The time-outs were then raised (osc 60 minutes, pump
+and drift 30, model and logic 40, lock 100) and signoff went back to one
+worker a core, and no whole run has been made since. Cutting the CPU time of
+the pump bench's mismatch samples and of the osc bench is the next step, and
+stands in signoff/pending.
 
 The following parts of the specification are not built yet: the layout of
 the ring with its DAC, the OpenROAD flow, the layout fault, the area, the
