@@ -427,3 +427,96 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
      - medium
      - Every arrayed device carries mult equal to its m.
      - pump bench mismatch samples (static_phase_error_mismatch).
+
+6 Review of the later changes
+=============================
+
+Three changes followed the review of the first loop: the gate-line filter of
+the centre DAC with its self-timed bypass, the two-run substitute at every
+corner with tt included, and the N step outside CI. They were read once more,
+against the specification and the plan alone, by a reader who had no part in
+them, and each case below was recomputed by hand. None has been checked by a
+run yet, and none is fixed, so every row stands open in signoff/pending
+(review-open).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - R1
+     - The ten cycles on transistors start 100 ps behind and judge the
+       correction's sign against zero. A corner whose static phase error sits
+       110 ps behind (within the 150 ps row) starts past its equilibrium, so
+       vint moves the wrong way on a sound loop, while a small pump fault can
+       pass.
+     - high
+     - Start at the pump bench's signed static error plus 250 to 400 ps and
+       judge vint against that equilibrium; the pump bench prints the sign.
+     - Not built. Ten-cycle run with a 120 ps up/down mismatch patch, which
+       must pass, and with up and dn swapped, which must fail.
+   * - R2
+     - With the N step outside CI and the settling run on a fitted ring, CI
+       never compares the model with the transistors on a step, which the
+       specification asks of CI, and model_agreement cannot leave the pending
+       list although its recorded figures are far inside 20 %.
+     - high
+     - Compare the model with the transistors in CI over the ten cycles on
+       transistors at every corner, or end the N step 0.5 us after the step
+       (about 19 minutes), and keep `make step` recorded on the present cells.
+     - Not built.
+   * - R3
+     - A code change of bit 5 switches about 2000 units, not 1024, and kicks
+       the gate line by about 9 mV, a 19 to 42 % current error in these
+       weakly inverted units. Through a 5 kΩ bypass gate the line settles with
+       about 176 ns, which leaves 3.7 % of error over the next window, more
+       than the 2.4 % step at mid code, so a search decision can flip.
+     - medium
+     - Size the bypass so that (R_TG + 1/gm)·28 pF stays under 70 ns at ss,
+       -40 °C, 1.71 V, and base the kick on bit 5.
+     - Not built. One search step on transistors at ss, -40 °C, whose count
+       must match the settled band table within one.
+   * - R4
+     - The gate line settles with 87 us, so a loop run that starts with the
+       line 1 mV off its DC value drifts the ring by about 0.2 MHz/us and
+       holds 58 to 99 ps of standing error; 3 mV fails the lock check.
+     - medium
+     - Start every transistor loop run from the operating point with en high
+       throughout, and release vint and vprop from sources.
+     - Not built. The decks print the gate line at start and end.
+   * - R5
+     - At enable the 100 uA sink outlasts the 0.12 to 0.21 us needed to pull
+       the line down, so the DAC runs at several times its current for up to
+       0.5 us, and the ring above the top band that the divider is verified
+       to, which can raise a false loss of reference.
+     - medium
+     - End the sink on a level, and hold the divider restart and the
+       loss-of-reference count until it ends.
+     - Not built. Enable on transistors at ff, -40 °C and ss, -40 °C with
+       DIVN = 16.
+   * - R6
+     - The edge detector must remove 3 pC from the timing node within its
+       pulse, and no pulse width or pull-down size is stated. A pulse of a
+       few gate delays would need about 10 mA, and without it the bypass is
+       not retriggered.
+     - low
+     - A one-cycle pulse from calring_ctrl on each code update, or a
+       pull-down sized for 3 pC at ss, -40 °C.
+     - Not built. Timer run at ss, -40 °C.
+   * - R7
+     - The tt whole loop passed with its last ten errors within -288 ps,
+       12 ps inside the bound, because the judged window starts where the
+       settling ends.
+     - low
+     - Run the cheap settling run ten cycles past its settling.
+     - Not built.
+   * - R8
+     - The whole loop at tt was run once outside CI with no make target and
+       no record tied to the cells, so it goes stale after any change.
+     - low
+     - A make target that records its result with a hash of cells/.
+     - Not built.
