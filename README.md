@@ -69,8 +69,8 @@ of each corner. The project's own rows are given below, from the same run.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| hold_cold_to_hot | ≥ 0 % of f | | 7.92 | | drift, schematic fast band tables |
-| hold_hot_to_cold | ≥ 0 % of f | | 7.10 | | drift, schematic fast band tables |
+| hold_cold_to_hot | ≥ 0 % of f | 11.53 | 7.92 | 15.82 | drift, schematic fast band tables |
+| hold_hot_to_cold | ≥ 0 % of f | 10.77 | 7.10 | 15.58 | drift, schematic fast band tables |
 | cal_misses | 0 ratios | 0 | 0 | 0 at 125 °C, 1.89 V, before the noise change | osc, schematic band table, calring_ctrl in Icarus |
 | n48_refused (ss, 125 °C, 1.71 V) | 1 | | 1 | | osc, as above |
 
@@ -180,9 +180,15 @@ first (commit 82884c7, whole loop at tt) was stopped after 17 minutes, once
 the queue order showed that it would run for about two hours. The second
 (commit fb7235b, substitute at every corner, `signoff run -j 12`) stopped all
 twelve osc runs at their 20-minute time-out, because twelve workers on eight
-cores slowed each run. The time-outs were then raised (osc 60 minutes, pump
-and drift 30, model and logic 40, lock 100) and signoff went back to one
-worker a core, and no whole run has been made since. Cutting the CPU time of
+cores slowed each run. The rest of that run gave, before the session that made it
+ended with the lock bench still running: pump 24.3, 38.3 and 22.9 ps and
+-68.0, -65.4 and -68.9 dBc at tt, ss and ff, with 4 mismatch samples over
+150 ps; drift 11.53 and 10.77 % (tt), 7.92 and 7.10 % (ss), 15.82 and 15.58 %
+(ff); model figures equal to those of section 2 at every corner, with 775
+to 850 CPU s a run; logic 0 failures in 26 cases and 0 unknown outputs, in
+1223 CPU s. The time-outs were then raised (osc 60 minutes, pump and drift
+30, model and logic 40, lock 100) and signoff went back to one worker a core,
+and no whole run has been made since. Cutting the CPU time of
 the pump bench's mismatch samples and of the osc bench is the next step, and
 stands in signoff/pending.
 
