@@ -38,7 +38,8 @@ model (fitted to schematic block simulations at the same corner). Nothing is
 from an extracted layout yet. The figures come from the runs named in the source column, made one bench at
 one corner with `signoff sim signoff/calring.toml BENCH --corner C` on the
 present cells, except where marked. The fresh-clone CI run of section 5 did
-not finish within the time it was given, so no figure here is from it.
+not finish, so no figure here is from it except the drift figures at tt and
+ff, which are from its drift runs.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
