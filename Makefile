@@ -98,7 +98,9 @@ build/blocks-$(CORNER)-%/run.log: benches/blocks/%.spice cells/*.spice
 # ------------------------------------------------------------------------------
 
 # signoff sim passes no option to a bench, so the header and the lock bench's
-# cells are put together here
+# cells are put together here. ngspice gets the kit's settings (ngbehavior=hsa),
+# as under signoff, because they change the models' results.
+SPICE_INIT := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
 STEP_DIR  := build/step-$(CORNER)
 STEP_VDD  := tt=1.8 ss=1.71 ff=1.89
 STEP_TEMP := tt=27 ss=125 ff=-40
@@ -112,7 +114,8 @@ step: setup
 	    print(" ".join(f"cells/{cell}.spice" for bench in config["bench"] if bench["name"] == "lock" \
 	    for cell in bench["cell"]))'); \
 	    test -n "$$cells"; cat $$cells > $(STEP_DIR)/cells.spice
-	SIGNOFF_HEADER=$(STEP_DIR)/header.spice SIGNOFF_NETLIST=$(STEP_DIR)/cells.spice \
+	printf '$(SPICE_INIT)' > $(STEP_DIR)/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(STEP_DIR)) SIGNOFF_HEADER=$(STEP_DIR)/header.spice SIGNOFF_NETLIST=$(STEP_DIR)/cells.spice \
 	    SIGNOFF_DIR=$(STEP_DIR) SIGNOFF_CORNER=$(CORNER) \
 	    SIGNOFF_VDD=$(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(STEP_VDD))) \
 	    SIGNOFF_TEMP=$(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(STEP_TEMP))) \
@@ -130,7 +133,8 @@ phase-noise: setup
 	    print(" ".join(f"cells/{cell}.spice" for bench in config["bench"] if bench["name"] == "model" \
 	    for cell in bench["cell"]))'); \
 	    test -n "$$cells"; cat $$cells > $(NOISE_DIR)/cells.spice
-	SIGNOFF_HEADER=$(NOISE_DIR)/header.spice SIGNOFF_NETLIST=$(NOISE_DIR)/cells.spice \
+	printf '$(SPICE_INIT)' > $(NOISE_DIR)/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(NOISE_DIR)) SIGNOFF_HEADER=$(NOISE_DIR)/header.spice SIGNOFF_NETLIST=$(NOISE_DIR)/cells.spice \
 	    SIGNOFF_DIR=$(NOISE_DIR) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
 	    python3 benches/model.py --plot 2>&1 | tee $(NOISE_DIR)/run.log
 

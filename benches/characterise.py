@@ -31,11 +31,12 @@ CODES           = 64
 BASIS           = (0, 1, 2, 4, 8, 16, 32)     # code 0 and one code a bit
 TARGET          = 800e6                       # Hz, where the converters are read
 FINE            = 0.35                        # V, osc bench's fine settings
-RING_POINTS     = 16
+RING_POINTS     = 11
 RING_SPREAD     = 0.10                        # allowed period spread in a window
 RING_ATTEMPTS   = 3
 RING_COUNTED    = 8                           # cycles averaged
 RING_SKIPPED    = 6                           # cycles left for vring to settle
+RING_GUESS      = (0.80, 1.25)                # ring frequency over its guess, lowest and highest
 STEPS_PER_CYCLE = 50
 VRING_SWEEP     = (0.50, 1.60, 0.10)          # V, held vring
 REPLICA_SWEEP   = (0.45, 0.85, 0.10)          # V, held pump inputs
@@ -50,7 +51,8 @@ AC_RING         = (0.8, 1.0, 1.2, 1.4)        # V, held vring for the .ac runs
 LOAD_CLK        = 40e-15                      # divider's first cell, postdiv and gate
 DIVIDER_N       = 16
 DIVIDER_PHASES  = (0.3, 0.7)                  # restart edge within a ring period
-PFD_PERIOD      = 8e-9
+DIVIDER_RATIOED = 0.3                         # phase whose run also checks the ratio
+PFD_PERIOD      = 5e-9                        # wide is read 4 ns after the reference edge
 PFD_ALIGNED     = 3                           # cycles with coincident edges
 PFD_OFFSETS     = np.arange(0.40e-9, 1.60e-9 + 1e-15, 0.05e-9)
 EDGE            = 100e-12
@@ -548,11 +550,11 @@ echo "pfd done"
 # Divider deck: latency from a restart
 # ------------------------------------------------------------------------------
 
-def divider_deck(header, netlist, vdd, phase):
+def divider_deck(header, netlist, vdd, phase, outputs=2):
     period = 1 / TARGET
-    start = 10 * period
+    start = 3 * period
     rst = start + phase * period
-    stop = start + (2 * DIVIDER_N + 8) * period
+    stop = start + (outputs * DIVIDER_N + 5) * period
     step = period / STEPS_PER_CYCLE
     levels = "".join(logic_level(f"n{bit}", (DIVIDER_N >> bit) & 1, vdd) for bit in range(6))
     return f"""\
@@ -743,9 +745,10 @@ def reset_and_threshold(time, up, dn, wide, level, ref, offsets):
     """
     up_pulses = pulse_widths(time, up, level)
     dn_pulses = pulse_widths(time, dn, level)
+    period = ref[1] - ref[0]
     widths = []
     for index, edge in enumerate(ref):
-        found = [width for start, width in up_pulses if edge - 0.5e-9 <= start < edge + 5e-9]
+        found = [width for start, width in up_pulses if edge - 0.5e-9 <= start < edge + period / 2]
         if len(found) != 1:
             raise MeasureError(f"{len(found)} up pulses in detector cycle {index}")
         widths.append(found[0])
@@ -754,7 +757,8 @@ def reset_and_threshold(time, up, dn, wide, level, ref, offsets):
         raise MeasureError("no aligned detector cycle after the first")
     downs = []
     for index in aligned:
-        found = [width for start, width in dn_pulses if ref[index] - 0.5e-9 <= start < ref[index] + 5e-9]
+        found = [width for start, width in dn_pulses
+                 if ref[index] - 0.5e-9 <= start < ref[index] + period / 2]
         if len(found) != 1:
             raise MeasureError(f"{len(found)} dn pulses in aligned cycle {index}")
         downs.append(found[0])
@@ -765,7 +769,6 @@ def reset_and_threshold(time, up, dn, wide, level, ref, offsets):
     if not 0.8 < slope < 1.2:
         raise MeasureError(f"up pulses grow {slope:.2f} times the phase error, not once")
 
-    period = ref[1] - ref[0]
     flags = [float(np.interp(edge + period - 1e-9, time, wide)) > level for edge in ref]
     if flags[swept[0]]:
         raise MeasureError("wide set by the narrowest swept pulse")
@@ -777,21 +780,24 @@ def reset_and_threshold(time, up, dn, wide, level, ref, offsets):
     return float(reset), float(0.5 * (widths[first - 1] + widths[first]))
 
 
-def restart_latency(time, clk, rst, out, level, n):
-    """Ring cycles after N from a restart to the divider's first rising edge."""
+def restart_latency(time, clk, rst, out, level, n, ratio=True):
+    """Ring cycles after N from a restart to the divider's first rising edge.
+
+    With ratio True the run must also hold the next output edge, N ring
+    cycles later.
+    """
     restart = edges(time, rst, level, "rise")
     if len(restart) != 1:
         raise MeasureError(f"{len(restart)} restart edges")
     outputs = edges(time, out, level, "rise")
     outputs = outputs[outputs > restart[0]]
-    if len(outputs) < 2:
-        raise MeasureError("fewer than two divider edges after the restart")
+    if len(outputs) < (2 if ratio else 1):
+        raise MeasureError(f"{len(outputs)} divider edges after the restart")
     clocks = edges(time, clk, level, "rise")
     counted = int(np.count_nonzero((clocks > restart[0]) & (clocks < outputs[0])))
     period = np.mean(np.diff(clocks))
-    ratio = (outputs[1] - outputs[0]) / period
-    if abs(ratio - n) > 0.05:
-        raise MeasureError(f"divider ratio {ratio:.3f}, not {n}")
+    if ratio and abs((outputs[1] - outputs[0]) / period - n) > 0.05:
+        raise MeasureError(f"divider ratio {(outputs[1] - outputs[0]) / period:.3f}, not {n}")
     latency = counted - n
     if latency < 0:
         raise MeasureError(f"divider edge {counted} clock edges after the restart, under N")
@@ -889,12 +895,15 @@ def search_code(band, n, f_ref=F_REF):
 # ------------------------------------------------------------------------------
 
 def ring_plan(currents, guess):
+    # The ring runs at 0.85 to 1.19 times the guess at tt, ss and ff, so
+    # RING_GUESS still gives 50 steps a cycle and two spare cycles.
     plans = []
+    slow, fast = RING_GUESS
     for index, current in enumerate(currents):
         frequency = guess(current)
         plans.append({"index": index, "current": current,
-                      "tmax": 1.0 / (STEPS_PER_CYCLE * 1.6 * frequency),
-                      "tstop": (RING_SKIPPED + RING_COUNTED + 3) / (0.6 * frequency),
+                      "tmax": 1.0 / (STEPS_PER_CYCLE * fast * frequency),
+                      "tstop": (RING_SKIPPED + RING_COUNTED + 2) / (slow * frequency),
                       "file": f"ring_{index:02d}.txt", "guess": frequency})
     return plans
 
@@ -980,7 +989,8 @@ def characterise(header, netlist, folder, vdd, corner, noise=True):
         Job(folder, "filter", filter_deck(header, netlist, vdd, bias), ["y_p.txt", "y_i.txt"]),
         Job(folder, "pfd", pfd_deck(header, netlist, vdd, bias["vrefp"], bias["vrefi"]),
             ["pfd.txt"]),
-        *[Job(folder, f"divider_{int(phase * 100):02d}", divider_deck(header, netlist, vdd, phase),
+        *[Job(folder, f"divider_{int(phase * 100):02d}",
+              divider_deck(header, netlist, vdd, phase, 2 if phase == DIVIDER_RATIOED else 1),
               [f"divider_{int(phase * 100):02d}.txt"]) for phase in DIVIDER_PHASES],
     ])
 
@@ -1115,7 +1125,8 @@ def characterise(header, netlist, folder, vdd, corner, noise=True):
         wave = read_wrdata(folder / f"divider_{int(phase * 100):02d}.txt",
                            ["v(clk)", "v(rst)", "v(out)"])
         latencies.append(restart_latency(wave["time"], wave["v(clk)"], wave["v(rst)"],
-                                         wave["v(out)"], vdd / 2, DIVIDER_N))
+                                         wave["v(out)"], vdd / 2, DIVIDER_N,
+                                         ratio=phase == DIVIDER_RATIOED))
     if max(latencies) - min(latencies) > 1:
         raise MeasureError(f"divider latency moves with the restart phase: {latencies}")
 
@@ -1168,9 +1179,10 @@ def with_noise(parameters, header, netlist, folder, vdd, corner):
     """The parameters with the noise sources at the code the search picks for 800 MHz."""
     from noise import noise_sources
 
-    code = search_code(parameters.band_table(), int(TARGET / F_REF), parameters.f_ref)
+    band = parameters.band_table()
+    code = search_code(band, int(TARGET / F_REF), parameters.f_ref)
     result = noise_sources(str(header), str(netlist), str(folder), vdd, corner, code,
-                           parameters.pfd_reset_width)
+                           parameters.pfd_reset_width, frequency_hint=band[code])
     fields = {field.name: getattr(parameters, field.name)
               for field in dataclasses.fields(LoopParameters)}
     fields.update(ring_noise_1mhz=result.ring_noise_1mhz,

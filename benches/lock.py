@@ -8,6 +8,7 @@ import math
 import os
 import pathlib
 import resource
+import signal
 import subprocess
 import sys
 import time as clock
@@ -37,15 +38,24 @@ LOCK_CYCLES     = 10
 STEPS_PER_CYCLE = 50
 RING_KICK       = "v(xcore.xico.n0)=0"
 
-PROBE_STOP      = 90e-9             # pre-run with the detector held off, past a divider edge after 40 ns
-PROBE_FROM      = 30e-9             # ring counted from here to the end
+SEARCH_BOUNDS   = (400.0, 1500.0)    # MHz, first window of a searched code; osc.measure widens a miss
+PROBE_STOP      = 60e-9             # pre-run with the detector held off
+PROBE_FROM      = 16e-9             # ring counted from here to the end, one divider cycle at least
 PROBE_PASSES    = 3                 # at most two corrections
 PROBE_PPM       = 150.0             # preset good enough to stop correcting
-IN_LOCK_WHOLE   = 4                 # cycles in lock before the step where the whole loop runs
+FIRST_EDGE      = 40e-9             # first compared divider edge after the ring's start-up
 CHUNK_CYCLES    = 2                 # lock judged after each chunk of the whole loop
 LOOP_MAX        = 3.0e-6            # whole loop, bounded
-STEP_MARGIN     = 2                 # reference cycles run past the model's window
+
+# The step moves vint by about 12 mV over the compared cycles, while a 150 ps
+# error held as long moves it by about 0.7 mV (0.45 uV/ps a cycle at tt), so
+# the 1 mV floor keeps a static error or a dead integral pump from passing.
+STEP_IN_LOCK    = 0                 # divider cycles in lock before the one that switches the pins
+STEP_CYCLES     = 10                # reference cycles compared after the step in CI
+STEP_TAIL       = 0.15              # reference cycles run past the last compared cycle
+STEP_MARGIN     = 2                 # reference cycles run past the model's window with --step
 STEP_BAND       = 2.5e6             # model's settling band around the new frequency
+STEP_VINT_FALL  = 1e-3              # least vint fall over the compared cycles
 
 # Whole loop where its recorded length costs under 30 minutes at the CI rate.
 # Lengths run to the lock judgement: tt on transistors, ss and ff from the
@@ -197,6 +207,14 @@ def finish_batch(job, deck, log):
         tail = "\n".join(text.splitlines()[-20:])
         raise LockError(f"ngspice failed on {deck.name}\n{tail}")
     return cpu_of(usage)
+
+
+def stop_batch(job):
+    process, handle = job
+    if process.poll() is None:
+        process.terminate()
+        process.wait()
+    handle.close()
 
 
 def run_batch(deck, log):
@@ -457,7 +475,7 @@ def search_code(work, env):
 
     def frequency_of(code, fine="mid"):
         if (code, fine) not in results:
-            bounds = {(code, fine): (250.0, 1800.0)}
+            bounds = {(code, fine): SEARCH_BOUNDS}
             osc.measure([(code, fine)], bounds, str(folder), env["vdd"], body, results,
                         f"c{code:02d}_{fine}")
         return results[(code, fine)]["f"]
@@ -560,10 +578,16 @@ def preset(work, env):
 
 def loop_timing(probe, lead):
     """First compared divider edge, reference delay and detector release."""
-    later = probe["div_edges"][probe["div_edges"] > 40e-9]
-    if len(later) == 0:
-        raise LockError("the pre-run gave no divider edge after 40 ns")
-    target = float(later[0])
+    edges = np.asarray(probe["div_edges"], dtype=float)
+    if len(edges) == 0:
+        raise LockError("the pre-run gave no divider edge")
+    later = edges[edges > FIRST_EDGE]
+    if len(later):
+        target = float(later[0])
+    else:
+        # The pre-run ends before that edge, so it is placed at the ring's measured period
+        period = N_LOCK / probe["f_ring"]
+        target = float(edges[-1] + (math.floor((FIRST_EDGE - edges[-1]) / period) + 1) * period)
     ref_delay = target - lead - probe["refbuf_delay"] - 100e-12
     ref_delay -= math.floor(ref_delay * F_REF) / F_REF
     return {"target": target, "ref_delay": ref_delay, "release": target - 0.5 / F_REF,
@@ -611,7 +635,7 @@ def whole_loop(work, env, code, probe):
 
 
 # ------------------------------------------------------------------------------
-# Run in lock, with or without the N step
+# Run on transistors carrying the N step
 # ------------------------------------------------------------------------------
 
 def in_lock_plan(probe, cycles):
@@ -623,93 +647,110 @@ def in_lock_plan(probe, cycles):
     return timing
 
 
-def step_plan(probe, in_lock, window):
-    """Timing of the run in lock: ratio pins switched in the divider cycle after in_lock cycles."""
+def step_plan(probe, in_lock, window, tail):
+    """Ratio pins switched in the divider cycle after in_lock cycles, run to window + tail after the step."""
     timing = in_lock_plan(probe, in_lock)
     period = N_LOCK / probe["f_ring"]
     timing["n_switch"] = timing["in_lock_end"]
     # Latched at the next divider edge, so the first cycle counted with 31 ends one cycle later
     timing["step_guess"] = timing["target"] + (in_lock + 1) * period + N_STEP / probe["f_ring"]
-    timing["tstop"] = timing["step_guess"] + window + STEP_MARGIN / F_REF
+    timing["tstop"] = timing["step_guess"] + window + tail
     return timing
 
 
-def start_in_lock_run(work, env, code, probe, timing, name):
-    """Run in lock as a batch job; it carries on into the N step when timing has a switch."""
-    switch = timing.get("n_switch")
-    what = f"started in lock at N = {N_LOCK}, {OFFSET * 1e12:g} ps lag"
-    if switch is not None:
-        what += f", N set to {N_STEP}"
-    deck = work / f"{name}.spice"
+def start_step_run(work, env, code, probe, timing):
+    """Run started in lock at N = 32 with the ratio pins set to 31, as a batch job."""
+    what = f"started in lock at N = {N_LOCK}, {OFFSET * 1e12:g} ps lag, N set to {N_STEP}"
+    deck = work / "step.spice"
     deck.write_text(loop_deck(env, what, code, probe["vint"], timing["ref_delay"],
-                              timing["release"], batch_run(timing["tstop"], f"{name}.dat"),
-                              switch))
-    return deck, start_batch(deck, work / f"{name}.log")
+                              timing["release"], batch_run(timing["tstop"], "step.dat"),
+                              timing["n_switch"]))
+    return deck, start_batch(deck, work / "step.log")
 
 
-def in_lock_run_figures(wave, vdd, timing, cycles):
-    data = measure.read_wrdata(wave)
-    ref, div, ring = (measure.edges(data["time"], data[name], vdd / 2)
-                      for name in ("v(ref_clk)", "v(div_clk)", "v(xcore.clk_ring)"))
-    return in_lock_figures(data, ref, div, ring, timing, cycles, vdd)
-
-
-def in_lock_figures(data, ref, div, ring, timing, cycles, vdd):
-    """Count and correction over the first cycles of the run in lock."""
-    paired = div[(div >= timing["target"] - 1e-9) & (div < timing["in_lock_end"])][:cycles + 1]
-    if len(paired) < cycles + 1:
-        raise measure.MeasureError(f"{len(paired)} divider edges in lock, {cycles + 1} needed")
-
-    # Each divider edge takes its nearest reference edge. The divider may have no
-    # edge before the target, so pairing from the reference side would lose the
-    # first cycle when the divider lags.
+def nearest(ref, edges):
+    """Nearest reference edge to each divider edge."""
+    # Paired from the divider side, since a lagging divider has no edge before
+    # the first compared reference edge
     ref = np.asarray(ref, dtype=float)
     if len(ref) < 2:
-        raise measure.MeasureError(f"{len(ref)} reference edges in the run in lock")
-    index = np.clip(np.searchsorted(ref, paired), 1, len(ref) - 1)
+        raise measure.MeasureError(f"{len(ref)} reference edges in the run")
+    index = np.clip(np.searchsorted(ref, edges), 1, len(ref) - 1)
     before, after = ref[index - 1], ref[index]
-    ref_used = np.where(paired - before < after - paired, before, after)
-    errors = paired - ref_used
-    counts = divider_counts(ring, paired)
-    vint = np.interp(ref_used, data["time"], data["v(xcore.vint)"])
-    moved = vint[-1] - vint[0]
-    right_sign = int(np.sign(moved) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0]))
-    counted = int(len(counts) == cycles and np.all(counts == N_LOCK))
-    power = mean_power(data["time"], data["i(vdd)"], vdd, ref_used[0], ref_used[-1])
+    return np.where(edges - before < after - edges, before, after)
+
+
+def step_judgement(data, ref, div, ring, timing, vdd, cycles=STEP_CYCLES):
+    """Counts around the step, vint's fall after it and power in lock before it.
+
+    Returns the figures and the step edge, the divider edge that ends the first
+    cycle counted with 31.
+    """
+    time = data["time"]
+    period = 1.0 / F_REF
+    edges = np.asarray(div, dtype=float)
+    edges = edges[edges >= timing["target"] - 1e-9]
+    counts = divider_counts(ring, edges)
+    edge = step_edge(counts, edges)
+    first = int(np.nonzero(counts == N_STEP)[0][0])
+    if first < 1:
+        raise measure.MeasureError("no divider cycle in lock before the step")
+    end = edge + cycles * period
+    if len(ring) == 0 or min(ring[-1], time[-1]) < end:
+        raise measure.MeasureError(f"the run ends before {cycles} reference cycles after the "
+                                   f"step at {edge * 1e6:.4f} us")
+
+    # Cycles counted before the step, and from the step to the end of the compared cycles
+    before = counts[:first]
+    after = counts[first:][edges[first + 1:] <= end + period / 4]
+    counted = int(len(after) >= cycles and bool(np.all(before == N_LOCK))
+                  and bool(np.all(after == N_STEP)))
+
+    # Phase errors, a lagging divider positive
+    paired = edges[:first + 1 + len(after)]
+    errors = paired - nearest(ref, paired)
+
+    # vint read mid-cycle, before the step's first compared edge and after the tenth
+    vint = data["v(xcore.vint)"]
+    moved = np.interp(end - period / 2, time, vint) - np.interp(edge - period / 2, time, vint)
+    power = mean_power(time, data["i(vdd)"], vdd, edges[0], edges[first])
     return {
-        "inlock_count_min": int(np.min(counts)),
-        "inlock_count_max": int(np.max(counts)),
-        "inlock_counted": counted,
-        "inlock_error_first_ps": errors[0] * 1e12,
-        "inlock_error_last_ps": errors[-1] * 1e12,
-        "inlock_vint_moved_mv": moved * 1e3,
-        "inlock_right_sign": right_sign,
-        "inlock_power_mw": power * 1e3,
-    }
+        "step_count_before_min": int(np.min(before)),
+        "step_count_before_max": int(np.max(before)),
+        "step_count_after_min": int(np.min(after)),
+        "step_count_after_max": int(np.max(after)),
+        "step_counted": counted,
+        "step_phase_first_ps": errors[0] * 1e12,
+        "step_phase_at_step_ps": errors[first + 1] * 1e12,
+        "step_phase_peak_ps": measure.worst(errors[first + 1:]) * 1e12,
+        "step_vint_moved_mv": moved * 1e3,
+        "step_right_sign": int(moved <= -STEP_VINT_FALL),
+        "step_power_mw": power * 1e3,
+        "step_power_cycles": first,
+    }, edge
 
 
-def step_figures(wave, vdd, timing, model, cycles):
-    """Transistor step against the model: error, step edge and window."""
+def step_figures(wave, vdd, timing, model, cycles=STEP_CYCLES):
+    """Transistor step against the model over cycles reference cycles, or the model's window when None."""
     data = measure.read_wrdata(wave)
     time = data["time"]
     ref, div, ring = (measure.edges(time, data[name], vdd / 2)
                       for name in ("v(ref_clk)", "v(div_clk)", "v(xcore.clk_ring)"))
-    figures = in_lock_figures(data, ref, div, ring, timing, cycles, vdd)
-
-    # Step edge on the transistors
-    later = div[div > timing["n_switch"] - 0.5 / F_REF]
-    edge = step_edge(divider_counts(ring, later), later)
+    figures, edge = step_judgement(data, ref, div, ring, timing, vdd)
 
     # Model shifted onto the transistors' step edge
     shift = edge - model.step_time
     model_end = np.asarray(model.time) + shift
-    window_end = model.window_end + shift
+    if cycles is None:
+        window_end = model.window_end + shift
+        if window_end > ring[-1]:
+            raise measure.MeasureError(f"the run ends at {ring[-1] * 1e6:.3f} us, before the "
+                                       f"window at {window_end * 1e6:.3f} us")
+    else:
+        window_end = edge + (cycles + 0.5) / F_REF
     chosen = (model_end > edge + 0.5 / F_REF) & (model_end <= window_end + 1e-12)
-    if np.count_nonzero(chosen) < 3:
-        raise measure.MeasureError("fewer than three reference cycles in the step window")
-    if window_end > ring[-1]:
-        raise measure.MeasureError(f"the run ends at {ring[-1] * 1e6:.3f} us, before the window "
-                                   f"at {window_end * 1e6:.3f} us")
+    if np.count_nonzero(chosen) < 3 or (cycles is not None and np.count_nonzero(chosen) != cycles):
+        raise measure.MeasureError(f"{np.count_nonzero(chosen)} reference cycles in the step window")
     ends = model_end[chosen]
     f_transistor = cycle_frequency(ring, np.concatenate([[ends[0] - 1 / F_REF], ends]))
     f_model = np.asarray(model.frequency)[chosen]
@@ -717,11 +758,14 @@ def step_figures(wave, vdd, timing, model, cycles):
     figures.update({
         "step_error_pct": step_error(f_model, f_transistor, f_final),
         "step_edge_us": edge * 1e6,
-        "step_window_us": (window_end - edge) * 1e6,
-        "step_cycles": int(np.count_nonzero(chosen)),
+        "step_window_us": (ends[-1] - edge) * 1e6,
+        "step_cycles": len(ends),
         "step_peak_mhz": float(np.min(f_transistor)) / 1e6,
         "model_peak_mhz": float(np.min(f_model)) / 1e6,
     })
+    if cycles is None:
+        figures["step_error_ten_pct"] = step_error(f_model[:STEP_CYCLES], f_transistor[:STEP_CYCLES],
+                                                   f_final)
     table = np.column_stack([ends - edge, f_transistor, f_model])
     return figures, table
 
@@ -839,6 +883,52 @@ def behavioural_loop(work, env, code, probe, fit, tstop):
 
 MODEL_LEAD = 0.4e-6
 
+CHARACTERISE = """\
+import sys
+sys.path[:0] = [{root!r}, {benches!r}]
+from characterise import characterise
+characterise({header!r}, {netlist!r}, {folder!r}, {vdd!r}, {corner!r},
+             noise=False).to_json({output!r})
+"""
+
+
+def start_characterise(work, env):
+    """Block characterisation of the corner without noise, in a process of its own."""
+    output = work / "parameters.json"
+    if output.exists():
+        output.unlink()
+    script = CHARACTERISE.format(root=str(ROOT), benches=str(ROOT / "benches"),
+                                 header=str(env["header"]), netlist=str(env["netlist"]),
+                                 folder=str(work / "characterise"), vdd=float(env["vdd"]),
+                                 corner=env.get("corner", "tt"), output=str(output))
+    handle = open(work / "characterise.log", "w")
+    # A session of its own, so a failed bench can end it with its ngspice runs
+    process = subprocess.Popen([sys.executable, "-c", script], cwd=work, stdout=handle,
+                               stderr=subprocess.STDOUT, start_new_session=True)
+    return process, handle
+
+
+def finish_characterise(job, work):
+    """Parameters and CPU time of the characterisation."""
+    from calring.model import LoopParameters
+    process, handle = job
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    handle.close()
+    if process.returncode != 0:
+        tail = "\n".join((work / "characterise.log").read_text(errors="replace").splitlines()[-10:])
+        raise LockError(f"characterisation failed\n{tail}")
+    return LoopParameters.from_json(work / "parameters.json"), cpu_of(usage)
+
+
+def stop_characterise(job):
+    process, handle = job
+    if process.returncode is None:
+        os.killpg(process.pid, signal.SIGTERM)
+        os.waitpid(process.pid, 0)
+        process.returncode = -signal.SIGTERM
+    handle.close()
+
 
 def model_step(params, code):
     """The model's response to N = 32 to 31 at the same corner, on the searched code."""
@@ -861,73 +951,82 @@ def whole_loop_fits(corner):
 # ------------------------------------------------------------------------------
 
 def run_lock(work, env, params=None, step=False):
-    """Preset, lock (whole loop or substitute) and power, and the N step against the model on request."""
+    """Preset, lock (whole loop or substitute), power and the N step against the model.
+
+    The model's parameters are characterised beside the preset when params is
+    None. The step is compared over STEP_CYCLES reference cycles, or with step
+    over the model's whole settling window.
+    """
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
     corner = env.get("corner", "tt")
-    if step and params is None:
-        raise LockError("the N step needs the model parameters of the corner")
+    for name in ("header", "netlist"):
+        if not (env.get(name) and pathlib.Path(env[name]).is_file()):
+            raise LockError(f"no {name} file {env.get(name, '')}")
     figures = {}
-
-    # Preset
-    band, probes = preset(work, env)
-    probe = probes[-1]
-    code = band["code"]
-    figures.update({
-        "code": code,
-        "preset_band_error_ppm": probes[0]["error_ppm"],
-        "preset_error_ppm": probe["error_ppm"],
-        "preset_corrections": len(probes) - 1,
-        "preset_vint_v": probe["vint"],
-        "prerun_cpu_s": sum(item["cpu"] for item in probes),
-        "prerun_us": len(probes) * PROBE_STOP * 1e6,
-    })
-
-    whole = whole_loop_fits(corner)
-    in_lock = IN_LOCK_WHOLE if whole else LOCK_CYCLES
-
-    # Model's step and its window; the parameters may still be on their way
-    if step:
-        if hasattr(params, "result"):
-            params = params.result()
-        response = model_step(params, code)
-        window = response.window_end - response.step_time
-        timing = step_plan(probe, in_lock, window)
-        run_name = "step"
-    elif not whole:
-        timing = in_lock_plan(probe, in_lock)
-        run_name = "inlock"
-    else:
-        timing = None
-
-    fit = None
-    if not whole:
-        # A second point FIT_SPAN away, since the preset's own passes lie too close
-        slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"], probe["vint"] - band["vrefi"])
-        extra = pre_run(work, env, code, probe["vint"] + FIT_SPAN / slope, len(probes))
-        figures["prerun_cpu_s"] += extra["cpu"]
-        figures["prerun_us"] += PROBE_STOP * 1e6
-        fit = fit_oscillator(work, env, band, [probe, extra])
-
-    # Run in lock beside the whole loop or the behavioural settling run
+    model_job = start_characterise(work, env) if params is None else None
     job = None
-    if timing is not None:
-        (work / f"{run_name}_timing.json").write_text(json.dumps({**timing, "code": code}, indent=1))
-        deck, job = start_in_lock_run(work, env, code, probe, timing, run_name)
+    try:
+        # Preset
+        band, probes = preset(work, env)
+        probe = probes[-1]
+        code = band["code"]
+        figures.update({
+            "code": code,
+            "preset_band_error_ppm": probes[0]["error_ppm"],
+            "preset_error_ppm": probe["error_ppm"],
+            "preset_corrections": len(probes) - 1,
+            "preset_vint_v": probe["vint"],
+            "prerun_cpu_s": sum(item["cpu"] for item in probes),
+            "prerun_us": len(probes) * PROBE_STOP * 1e6,
+        })
+
+        whole = whole_loop_fits(corner)
+
+        # The ten-cycle window needs no model, so that run starts at once and
+        # the fit pre-run and the characterisation finish beside it
+        if not step:
+            timing = step_plan(probe, STEP_IN_LOCK, STEP_CYCLES / F_REF, STEP_TAIL / F_REF)
+            deck, job = start_step_run(work, env, code, probe, timing)
+
+        fit = None
+        if not whole:
+            # A second point FIT_SPAN away, since the preset's own passes lie too close
+            slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"],
+                               probe["vint"] - band["vrefi"])
+            extra = pre_run(work, env, code, probe["vint"] + FIT_SPAN / slope, len(probes))
+            figures["prerun_cpu_s"] += extra["cpu"]
+            figures["prerun_us"] += PROBE_STOP * 1e6
+            fit = fit_oscillator(work, env, band, [probe, extra])
+
+        if model_job is not None:
+            params, figures["model_cpu_s"] = finish_characterise(model_job, work)
+        response = model_step(params, code)
+        model_window = response.window_end - response.step_time
+        if step:
+            timing = step_plan(probe, STEP_IN_LOCK, model_window, STEP_MARGIN / F_REF)
+            deck, job = start_step_run(work, env, code, probe, timing)
+    except BaseException:
+        if job is not None:
+            stop_batch(job)
+        raise
+    finally:
+        if model_job is not None:
+            stop_characterise(model_job)
+    (work / "step_timing.json").write_text(json.dumps({**timing, "code": code}, indent=1))
+
+    # Behavioural settling run or whole loop beside the run carrying the step
     try:
         if whole:
             loop = whole_loop(work, env, code, probe)
         else:
             loop = behavioural_loop(work, env, code, probe, fit, LOOP_MAX)
     finally:
-        if job is not None:
-            run_cpu = finish_batch(job, deck, work / f"{run_name}.log")
-    if step:
-        in_lock_run, table = step_figures(work / "step.dat", env["vdd"], timing, response, in_lock)
-        np.savetxt(work / "step_response.csv", table, delimiter=",",
-                   header="time_from_step_s,f_transistor_hz,f_model_hz", comments="")
-    elif not whole:
-        in_lock_run = in_lock_run_figures(work / "inlock.dat", env["vdd"], timing, in_lock)
+        run_cpu = finish_batch(job, deck, work / "step.log")
+    step_run, table = step_figures(work / "step.dat", env["vdd"], timing, response,
+                                   None if step else STEP_CYCLES)
+    np.savetxt(work / "step_response.csv", table, delimiter=",",
+               header="time_from_step_s,f_transistor_hz,f_model_hz", comments="")
 
     # Figures, each named by its run
     prefix = "loop" if whole else "behav"
@@ -935,23 +1034,21 @@ def run_lock(work, env, params=None, step=False):
                  "cpu_s", "cpu_s_per_us"):
         figures[f"{prefix}_{name}"] = loop[name]
     figures[f"{prefix}_locked"] = loop["locked"]
-    if timing is not None:
-        figures.update(in_lock_run)
-        figures[f"{run_name}_run_us"] = timing["tstop"] * 1e6
-        figures[f"{run_name}_cpu_s"] = run_cpu
-        figures[f"{run_name}_cpu_s_per_us"] = run_cpu / (timing["tstop"] * 1e6)
-    if step:
-        figures["model_window_us"] = window * 1e6
+    figures.update(step_run)
+    figures["step_run_us"] = timing["tstop"] * 1e6
+    figures["step_cpu_s"] = run_cpu
+    figures["step_cpu_s_per_us"] = run_cpu / (timing["tstop"] * 1e6)
+    figures["model_window_us"] = model_window * 1e6
     if whole:
         figures["locked"] = loop["locked"]
         figures["locked_run"] = 1
         figures["power_mw"] = loop["power_mw"]
         figures["power_run"] = 1
     else:
-        figures["locked"] = int(loop["locked"] and in_lock_run["inlock_counted"]
-                                and in_lock_run["inlock_right_sign"])
+        figures["locked"] = int(loop["locked"] and step_run["step_counted"]
+                                and step_run["step_right_sign"])
         figures["locked_run"] = 2
-        figures["power_mw"] = in_lock_run["inlock_power_mw"]
+        figures["power_mw"] = step_run["step_power_mw"]
         figures["power_run"] = 2
         for name, value in fit.items():
             figures[f"fit_{name}"] = value
@@ -974,23 +1071,14 @@ def environment():
 
 def main(argv=None):
     import argparse
-    from concurrent.futures import ThreadPoolExecutor
-    from characterise import characterise
 
     parser = argparse.ArgumentParser(description="Transistor loop at one corner")
     parser.add_argument("--step", action="store_true",
-                        help=f"carry the run in lock on into the N step from {N_LOCK} to {N_STEP}")
+                        help="compare the N step over the model's whole settling window")
     args = parser.parse_args(argv)
     env, work = environment()
     before = cpu_of(resource.getrusage(resource.RUSAGE_CHILDREN))
-    if args.step:
-        # Characterisation runs beside the band search and pre-runs, which do not need it
-        with ThreadPoolExecutor(max_workers=1) as pool:
-            params = pool.submit(characterise, env["header"], env["netlist"],
-                                 str(work / "characterise"), env["vdd"], env["corner"], noise=False)
-            figures = run_lock(work, env, params, step=True)
-    else:
-        figures = run_lock(work, env)
+    figures = run_lock(work, env, step=args.step)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     total = cpu_of(resource.getrusage(resource.RUSAGE_CHILDREN)) - before
@@ -998,9 +1086,9 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    from characterise import CharacteriseError
+    from calring.model import ModelError, ParameterError
     try:
         main()
-    except (LockError, measure.MeasureError, search.SearchError, osc.BenchError,
-            CharacteriseError) as error:
+    except (LockError, measure.MeasureError, search.SearchError, osc.BenchError, ModelError,
+            ParameterError) as error:
         raise SystemExit(f"lock: {error}")

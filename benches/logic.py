@@ -63,7 +63,7 @@ class BenchError(Exception):
 # Loop parameters from the block simulations
 # ------------------------------------------------------------------------------
 
-def characterise_corners(folder, at_once=2):
+def characterise_corners(folder, at_once=3):
     """Characterise the blocks at every corner; return the parameter files.
 
     at_once corners run side by side, each with the two ngspice processes of
@@ -205,7 +205,7 @@ def main(argv=None):
                                                            os.path.join(ROOT, "build", "logic")))
     parser.add_argument("--rtl", nargs="+", default=RTL,
                         help="control logic sources (a patched copy for a fault run)")
-    parser.add_argument("--at-once", type=int, default=2,
+    parser.add_argument("--at-once", type=int, default=3,
                         help="corners characterised side by side")
     args = parser.parse_args(argv)
     folder = os.path.abspath(args.folder)

@@ -153,6 +153,7 @@ def main(argv=None):
                                                work / "characterise", env["vdd"], env["corner"],
                                                noise=False)
         parameters.to_json(work / "parameters.json")
+    characterised = cpu_seconds()
 
     if args.loop:
         figures = lock.run_lock(work / "lock", env, parameters, step=args.step)
@@ -167,13 +168,17 @@ def main(argv=None):
     # Noise runs last, so a failure there still leaves the other figures
     failure = None
     try:
+        before = cpu_seconds()
         noisy = characterise.with_noise(parameters, env["header"], env["netlist"],
                                         work / "characterise" / "noise", env["vdd"], env["corner"])
+        noise_cpu = cpu_seconds() - before
         noisy.to_json(work / "parameters.json")
         jitter_figures(noisy, args.plot)
+        show("noise_cpu_s", noise_cpu, 4)
     except Exception as error:      # noqa: BLE001 - any failure of the noise runs
         failure = f"{type(error).__name__}: {error}"
 
+    show("characterise_cpu_s", characterised - start, 4)
     show("cpu_s", cpu_seconds() - start, 4)
     if failure:
         print(f"model: no jitter estimate ({failure})", file=sys.stderr)

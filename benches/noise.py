@@ -25,13 +25,17 @@ from calring.model import NoiseSource                          # noqa: E402
 F_REF         = 25e6
 CARRIER       = 800e6        # Hz, carrier of ring_noise_1mhz
 SWEEP         = "dec 10 1e4 1e8"
+NODE_SWEEP    = "dec 1 1e4 1e8"   # the node runs are read at the sweep's ends only
 STAGES        = 5            # equal ring nodes, each with the same ISF shifted
 KICKS         = 20
-KICK_SPACING  = 3            # ring cycles from one kick to the next
+KICK_SPACING  = 2            # ring cycles from one kick to the next
 KICK_CHARGE   = 2e-15        # C, under 1 % of a ring node's charge swing
 KICK_WIDTH    = 2e-12        # s, triangular pulse
-WARM_CYCLES   = 8
+WARM_CYCLES   = 5
 STEPS         = 200          # time steps a cycle
+CYCLE_SETTLE  = 6            # ring cycles before the free-running cycle is read
+CYCLE_READ    = 7            # ring cycles read after that
+HINT_SPREAD   = (0.80, 1.25) # ring frequency over the hint, lowest and highest
 
 # Devices of each source at the ring node, by instance path. The ring stages
 # and restorer front ends are the ring's own noise and are left out there.
@@ -150,6 +154,39 @@ def group_psd(vectors, groups):
     return result
 
 
+def sweep_frequencies(sweep):
+    """Frequencies of an ngspice 'dec POINTS START STOP' sweep."""
+    fields = sweep.split()
+    if len(fields) != 4 or fields[0] != "dec":
+        raise NoiseError(f"'{sweep}' is not a decade sweep")
+    points, start, stop = int(fields[1]), float(fields[2]), float(fields[3])
+    count = int(round(points * math.log10(stop / start)))
+    return start * 10.0 ** (np.arange(count + 1) / points)
+
+
+def node_noise(path):
+    """White density (A^2/Hz) and flicker coefficient (A^2) of a node noise run.
+
+    The file holds frequency and the noise current's density (A/sqrt(Hz))
+    from 10 kHz to 100 MHz. The density at 100 MHz is taken as the white
+    floor and the excess at 10 kHz as flicker noise.
+    """
+    try:
+        with open(path) as handle:
+            table = np.loadtxt(handle, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{path}: cannot read ({error})") from None
+    if table.shape[0] < 2 or table.shape[1] < 2 or not np.all(np.isfinite(table)):
+        raise NoiseError(f"{path}: short noise spectrum")
+    frequency, density = table[:, 0], table[:, 1] ** 2
+    if not (math.isclose(frequency[0], 1e4, rel_tol=1e-6)
+            and math.isclose(frequency[-1], 1e8, rel_tol=1e-6)):
+        raise NoiseError(f"{path}: spectrum runs from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz,"
+                         f" not 10 kHz to 100 MHz")
+    floor = density[-1]
+    return float(floor), float(max(density[0] - floor, 0.0) * frequency[0])
+
+
 # ------------------------------------------------------------------------------
 # Ring phase noise
 # ------------------------------------------------------------------------------
@@ -158,8 +195,11 @@ def kick_shifts(time, quiet, kicked, level, kick_times, period):
     """Phase shift (rad, a lead positive) caused by each kick.
 
     quiet and kicked are one ring node of two equal rings, only the second
-    kicked. The shift of a kick is the change of the kicked ring's mean delay
-    over the cycle before it to the cycle before the next kick (or the end).
+    kicked. The shift of a kick is the change of the kicked ring's delay at
+    the quiet ring's last edge before the kick to that at its last edge
+    before the next kick (or the end). Kicks must lie more than two cycles
+    apart, so that this is the second edge after a kick and the kicked
+    ring's amplitude has settled again.
     """
     first = edges(time, quiet, level, "rise")
     second = edges(time, kicked, level, "rise")
@@ -170,13 +210,13 @@ def kick_shifts(time, quiet, kicked, level, kick_times, period):
         raise MeasureError("kicks closer than two ring cycles")
 
     def delay(stop):
-        chosen = first[(first > stop - 1.5 * period) & (first < stop)]
+        chosen = first[(first > stop - 1.5 * period) & (first < stop)][-1:]
         if len(chosen) == 0:
             raise MeasureError(f"no ring edge in the cycle before {stop:.4g} s")
         nearest = second[np.clip(np.searchsorted(second, chosen), 1, len(second) - 1)]
         before = second[np.clip(np.searchsorted(second, chosen) - 1, 0, len(second) - 1)]
         pick = np.where(np.abs(nearest - chosen) < np.abs(before - chosen), nearest, before)
-        return float(np.mean(pick - chosen))
+        return float(pick[0] - chosen[0])
 
     stops = list(kick_times[1:]) + [time[-1]]
     shifts = [-2 * math.pi * (delay(stop) - delay(kick)) / period
@@ -356,7 +396,7 @@ def node_noise_deck(header, netlist, vdd, code, bias_points, files):
     for number, (point, file) in enumerate(zip(bias_points, files)):
         control += [f"alter Vh{index} dc={point[index]:.5f}" for index in range(STAGES)]
         control += [f"alter Vring dc={point[STAGES]:.5f}",
-                    f"noise v(nnode) Vh0 {SWEEP} 1",
+                    f"noise v(nnode) Vh0 {NODE_SWEEP} 1",
                     f"setplot noise{2 * number + 1}",
                     f"wrdata {file} onoise_spectrum"]
     return f"""noise bench: ring node noise current at {len(files)} bias points of the cycle, code {code}
@@ -375,13 +415,14 @@ set wr_vecnames
 """
 
 
+# The idle and switched-on copies of the blocks share no node but the
+# supply and logic inputs, so each has its own deck and matrix.
+
 def sources_deck(header, netlist, vdd, code, vring, files):
-    return f"""noise bench: DAC, bias, converters, R_P and pumps at the loop's bias point, code {code}
+    return f"""noise bench: DAC, bias, converters and R_P at the loop's bias point, code {code}
 {common(header, netlist, vdd, code)}
 * Between detector pulses, ring supply node held at its mean
 {blocks("", vdd, vring=vring, pumps="off")}
-* Both pumps on, as during the detector's reset pulse
-{blocks("on", vdd, vring=vring, pumps="on")}
 
 .control
 set num_threads=1
@@ -390,10 +431,24 @@ noise v(nring) Vring {SWEEP} 1
 write {files["ring_node"]} noise1.all
 noise v(vprop,vrefp) Vring {SWEEP} 1
 write {files["vprop"]} noise3.all
+.endc
+.end
+"""
+
+
+def pumps_deck(header, netlist, vdd, code, vring, files):
+    return f"""noise bench: both pumps switched on at the loop's bias point, code {code}
+{common(header, netlist, vdd, code)}
+* Both pumps on, as during the detector's reset pulse
+{blocks("on", vdd, vring=vring, pumps="on")}
+
+.control
+set num_threads=1
+set filetype=ascii
 noise v(npumpon) Vringon {SWEEP} 1
-write {files["pump_p"]} noise5.all
+write {files["pump_p"]} noise1.all
 noise v(ninton) Vringon {SWEEP} 1
-write {files["pump_i"]} noise7.all
+write {files["pump_i"]} noise3.all
 .endc
 .end
 """
@@ -431,14 +486,18 @@ def cpu_time():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-12):
+def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-12,
+                  frequency_hint=None):
     """Noise sources of the loop and the ring's own phase noise at one corner.
 
     header and netlist are the corner's model header and the cells (as given
     to a bench by signoff); folder takes the decks; vdd is the supply; corner
     only labels the result; code is the centre code the loop runs on;
     reset_width is the detector's up and down pulse width in lock (both
-    pumps on), which sets the pumps' duty.
+    pumps on), which sets the pumps' duty. frequency_hint, when given, is the
+    expected ring frequency at the code (within -20 and +25 %); it sets the
+    time step and length of the free-running run, which otherwise allows
+    for any ring up to 1.6 GHz.
 
     Writes noise.json (the result with the sensitivity and node noise at
     each bias point) in folder and returns a NoiseResult whose sources are
@@ -469,18 +528,25 @@ def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-1
     path = lambda name: os.path.join(folder, name)
 
     # Free-running cycle at the code
-    tmax = 1.0 / (STEPS * 1.6e9)
+    if frequency_hint:
+        slow, fast = HINT_SPREAD
+        tmax = 1.0 / (STEPS * fast * frequency_hint)
+        settle = CYCLE_SETTLE / frequency_hint
+        tstop = settle + CYCLE_READ / (slow * frequency_hint)
+    else:
+        tmax, settle, tstop = 1.0 / (STEPS * 1.6e9), 12e-9, 25e-9
     file = path("cycle.txt")
-    simulate(folder, "noise_cycle", cycle_deck(header, netlist, vdd, code, 25e-9, tmax, file), [file])
+    simulate(folder, "noise_cycle", cycle_deck(header, netlist, vdd, code, tstop, tmax, file),
+             [file])
     names = [f"v(xico.n{index})" for index in range(STAGES)] + ["v(vring)"]
     wave = read_wrdata(file, names)
     time, node = wave["time"], wave["v(xico.n0)"]
-    settled = time > 12e-9
+    settled = time > settle
     level = 0.5 * (np.max(node[settled]) + np.min(node[settled]))
     rising = edges(time, node, level, "rise")
-    rising = rising[rising > 12e-9]
+    rising = rising[rising > settle]
     if len(rising) < 6:
-        raise NoiseError(f"{len(rising)} ring edges after 12 ns at code {code}")
+        raise NoiseError(f"{len(rising)} ring edges after {settle * 1e9:.3g} ns at code {code}")
     period = float(np.mean(np.diff(rising[-5:])))
     if np.ptp(np.diff(rising[-5:])) > 0.02 * period:
         raise NoiseError(f"ring period not settled at code {code}")
@@ -516,15 +582,10 @@ def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-1
              files)
     white, flicker = [], []
     for file in files:
-        with open(file) as handle:
-            table = np.loadtxt(handle, skiprows=1, ndmin=2)
-        if table.shape[0] < 41 or table.shape[1] < 2:
-            raise NoiseError(f"{file}: short noise spectrum")
-        frequency, density = table[:, 0], table[:, 1] ** 2
-        floor = density[-1]
+        floor, coefficient = node_noise(file)
         white.append(floor)
-        flicker.append(max(density[0] - floor, 0.0) * frequency[0])
-    offsets = frequency
+        flicker.append(coefficient)
+    offsets = sweep_frequencies(SWEEP)
     ring_level, corner_hz = ring_phase_noise(sensitivity, white, flicker, offsets,
                                              cycle_weights(phases))
     ring_level = ring_level + 20 * math.log10(CARRIER / (1 / period))
@@ -533,7 +594,9 @@ def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-1
     # DAC, bias, converters and pumps
     files = {point: path(f"sources_{point}.raw") for point in ("ring_node", "vprop", "pump_p", "pump_i")}
     simulate(folder, "noise_sources", sources_deck(header, netlist, vdd, code, vring, files),
-             list(files.values()))
+             [files["ring_node"], files["vprop"]])
+    simulate(folder, "noise_pumps", pumps_deck(header, netlist, vdd, code, vring, files),
+             [files["pump_p"], files["pump_i"]])
     node_plot = spectrum(files["ring_node"])
     sources = []
     frequency = node_plot["frequency"]

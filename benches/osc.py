@@ -24,7 +24,7 @@ from search import SearchError, run_searches  # noqa: E402
 CODES = range(64)
 FINE = {"lo": -0.35, "mid": 0.0, "hi": 0.35}    # vint - vrefi, V
 SKELETON = (16, 32, 48)
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 50                            # single points for the loop bench
 SKIPPED_EDGES = 1                               # start-up cycle left out
 COUNTED_EDGES = 5
 SPREAD = 0.10                                   # allowed period spread in a window
@@ -34,6 +34,13 @@ ATTEMPTS = 3                                    # per operating point
 # First guesses of the end codes, MHz. A guess that misses costs one more pass.
 PROBE = {(0, "lo"): (60, 350), (0, "mid"): (120, 500), (0, "hi"): (200, 700),
          (63, "lo"): (600, 1500), (63, "mid"): (650, 1600), (63, "hi"): (700, 1700)}
+
+# Steps a cycle of the band table by the upper bound of a run, MHz. The clk
+# edges take 100 to 150 ps at any band, so the edge times of a slow clock need
+# more steps a cycle for the same error. At 30 steps a cycle single periods
+# near 800 MHz scattered by 0.3 % and bands under 700 MHz moved by up to 0.5 %.
+BAND_STEPS = ((400, 40),
+              (0,   50))
 
 GAIN_STEP = 0.005                               # V, converter sweep
 
@@ -186,13 +193,104 @@ def simulate(folder, name, text, outputs):
 
 
 # ------------------------------------------------------------------------------
+# Operating point guess
+# ------------------------------------------------------------------------------
+# Without a guess the operating point of every transient needs dynamic gmin
+# stepping of about 500 iterations, a fifth of the run. The balanced point of
+# code 32 (op ignores .ic) is given to every later run as .nodeset. Each run
+# still starts from the ring stalled by its .ic, and its initial solution and
+# frequency are unchanged, but Newton then needs about 50 iterations.
+
+NODES_BEGIN = "osc nodes begin"
+NODES_END = "osc nodes end"
+
+
+def op_deck(body, vdd):
+    code = 32
+    lines = ["osc bench: operating point of the middle band", body, ".option klu", "",
+             ".control", "set num_threads=1"]
+    lines += [f"alter Vd{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
+    lines += ["alter Vfine dc=0", "op", f"echo {NODES_BEGIN}", "print all", f"echo {NODES_END}",
+              ".endc", "", ".end", ""]
+    return "\n".join(lines)
+
+
+def driven_nodes(body):
+    """Nodes on a terminal of a voltage source of the deck, which need no guess."""
+    nodes = set()
+    for line in body.splitlines():
+        fields = line.split()
+        if len(fields) >= 3 and fields[0][0].upper() in "VE":
+            nodes.update(field.lower() for field in fields[1:3])
+    nodes.discard("0")
+    return nodes
+
+
+def node_guesses(log, skipped=()):
+    """Node voltages printed between the markers of op_deck, as .nodeset lines.
+
+    Branch currents and the nodes in skipped are left out. KLU cannot add the
+    matrix entry that a guess on a source-driven node needs, and the run aborts.
+    """
+    try:
+        with open(log, errors="replace") as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"{log}: cannot read ({error})") from None
+    begin, end = text.find(NODES_BEGIN), text.find(NODES_END)
+    if begin < 0 or end < begin:
+        raise BenchError(f"{log}: no node listing")
+
+    guesses = {}
+    for line in text[begin + len(NODES_BEGIN):end].splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*([\w.#:]+)\s*=\s*(\S+)\s*", line)
+        if not found:
+            raise BenchError(f"{log}: unparsed node line '{line.strip()}'")
+        name, value = found.group(1).lower(), found.group(2)
+        try:
+            voltage = float(value)
+        except ValueError:
+            raise BenchError(f"{log}: '{value}' of {name} is not a number") from None
+        if not math.isfinite(voltage):
+            raise BenchError(f"{log}: {name} is not finite")
+        if "#" in name or name in skipped:
+            continue
+        guesses[name] = voltage
+    if "vring" not in guesses or "xico.n1" not in guesses:
+        raise BenchError(f"{log}: node listing lacks the ring")
+    return "".join(f".nodeset v({name})={voltage:.6g}\n" for name, voltage in sorted(guesses.items()))
+
+
+def with_guesses(folder, body, vdd):
+    """The deck body with the operating point of the middle band as a guess."""
+    simulate(folder, "osc_op", op_deck(body, vdd), [])
+    skipped = driven_nodes(body) | {"xico.n0"}
+    guesses = node_guesses(os.path.join(folder, "osc_op.log"), skipped)
+    path = os.path.join(folder, "nodeset.spice")
+    with open(path, "w") as handle:
+        handle.write("* Operating point of the middle band, written by osc.py\n" + guesses)
+    return body + f"\n* Operating point guess\n.include {path}\n"
+
+
+# ------------------------------------------------------------------------------
 # Operating points
 # ------------------------------------------------------------------------------
 
-def plan(point, lower, upper, skip, folder):
+def band_steps(upper):
+    """Steps a cycle of a band-table run whose clock stays below upper, MHz."""
+    if not upper > 0:
+        raise BenchError(f"upper bound {upper} MHz is not positive")
+    return next(steps for bound, steps in BAND_STEPS if upper >= bound)
+
+
+def plan(point, lower, upper, skip, folder, steps=STEPS_PER_CYCLE):
     code, fine = point
+    if callable(steps):
+        steps = steps(upper)
     return {"code": code, "fine": fine, "lower": lower, "upper": upper, "skip": skip,
-            "tmax": 1.0 / (STEPS_PER_CYCLE * upper * 1e6),
+            "tmax": 1.0 / (steps * upper * 1e6),
             "tstop": (skip + COUNTED_EDGES + 0.5) / (lower * 1e6),
             "file": os.path.join(folder, f"wave_{code:02d}_{fine}.txt")}
 
@@ -235,12 +333,12 @@ def evaluate(run, vdd):
             "power": -vdd * mean["i(vico)"]}, None
 
 
-def measure(points, bounds, folder, vdd, body, results, label):
+def measure(points, bounds, folder, vdd, body, results, label, steps=STEPS_PER_CYCLE):
     pending = {point: (*bounds[point], SKIPPED_EDGES) for point in points}
     for attempt in range(1, ATTEMPTS + 1):
         if not pending:
             return
-        runs = [plan(point, *pending[point], folder) for point in sorted(pending)]
+        runs = [plan(point, *pending[point], folder, steps) for point in sorted(pending)]
         name = f"osc_{label}_{attempt}"
         simulate(folder, name,
                  tran_deck(f"osc bench: ico bands, {label} pass {attempt}", body, runs, vdd),
@@ -260,10 +358,14 @@ def measure(points, bounds, folder, vdd, body, results, label):
 
 
 def interpolated(results, fine, codes, known):
-    """Frequencies expected at codes from the measured codes of one fine setting."""
+    """Frequencies expected at codes from the measured codes of one fine setting.
+
+    f is close to linear in the code. A fit of log f put the low codes of the
+    lowest fine setting 8 to 14 % low, and every such run was repeated.
+    """
     known = sorted(known)
-    curve = PchipInterpolator(known, np.log([results[(code, fine)]["f"] for code in known]))
-    return np.exp(curve(codes))
+    curve = PchipInterpolator(known, [results[(code, fine)]["f"] for code in known])
+    return curve(codes)
 
 
 # ------------------------------------------------------------------------------
@@ -290,18 +392,18 @@ def converter_gain(folder, header, netlist, vdd, vring):
 
 def band_table(header, netlist, folder, vdd):
     """Frequencies of every code at its three fine settings, in MHz."""
-    body = circuit(header, netlist, vdd)
+    body = with_guesses(folder, circuit(header, netlist, vdd), vdd)
     results = {}
 
     # End codes from wide first guesses
-    measure(list(PROBE), PROBE, folder, vdd, body, results, "ends")
+    measure(list(PROBE), PROBE, folder, vdd, body, results, "ends", band_steps)
 
     # A few codes between, bounded loosely from the end codes
     bounds = {}
     for fine in FINE:
         for code, guess in zip(SKELETON, interpolated(results, fine, list(SKELETON), [0, 63])):
             bounds[(code, fine)] = ((1 - 4 * MARGIN) * guess, (1 + 4 * MARGIN) * guess)
-    measure(list(bounds), bounds, folder, vdd, body, results, "skeleton")
+    measure(list(bounds), bounds, folder, vdd, body, results, "skeleton", band_steps)
 
     # The remaining codes, bounded tightly
     known = [0, *SKELETON, 63]
@@ -310,7 +412,7 @@ def band_table(header, netlist, folder, vdd):
     for fine in FINE:
         for code, guess in zip(rest, interpolated(results, fine, rest, known)):
             bounds[(code, fine)] = ((1 - MARGIN) * guess, (1 + MARGIN) * guess)
-    measure(list(bounds), bounds, folder, vdd, body, results, "bands")
+    measure(list(bounds), bounds, folder, vdd, body, results, "bands", band_steps)
 
     table = np.array([[results[(code, fine)]["f"] for fine in FINE] for code in CODES])
     with open(os.path.join(folder, "bands.csv"), "w") as handle:
@@ -349,6 +451,9 @@ def main():
 
     for name, value in calibration(folder, middle).items():
         print(f"{name} = {value}")
+
+    spent = os.times()
+    print(f"cpu_s = {spent.children_user + spent.children_system:.1f}")
 
 
 # ------------------------------------------------------------------------------

@@ -31,10 +31,13 @@ PROBE           = {0: (250e6, 450e6), 40: (700e6, 1300e6)}   # code: Hz either s
 UNITS           = 15                                         # DAC minimum current, LSBs
 ATTEMPTS        = 3                                          # reruns of a ring point
 BRACKETS        = 6                                          # bracket runs
+FIRST_GUESS     = {"tt": {16: 3, 32: 28},                    # nominal band codes
+                   "ss": {16: 4, 32: 33},
+                   "ff": {16: 2, 32: 23}}
 
-RING_STEPS      = 50                                         # per ring cycle
+RING_STEPS      = 40                                         # per ring cycle
 RING_SKIP       = 2                                          # start-up cycles
-RING_COUNTED    = 6
+RING_COUNTED    = 4
 RING_SPREAD     = 0.10                                       # period spread allowed
 RING_MARGIN     = 0.15                                       # either side of a guess
 K_ICO_STEP      = 40e-6                                      # A, either side
@@ -43,19 +46,31 @@ SIDE            = 150e-12                                    # div after ref, se
 REPEATS         = 2                                          # cycles per offset
 SIDE_TOLERANCE  = 2e-18                                      # C, aligned charge
 EXTRAPOLATION   = 4                                          # spans, zero crossing
+WIDENINGS       = 2                                          # reruns of a far zero
+WIDE_MARGIN     = 1.25                                       # side beyond the far zero
+WIDEST          = 4e-9                                       # s, largest side
 FIRST_EDGE      = 10e-9
 EDGE_TIME       = 200e-12
-PUMP_TMAX       = 1e-9
+PUMP_TMAX       = 2e-9
 BREAK_STEP      = 40e-12                                     # after each rising edge
 BREAK_COUNT     = 35
 HOLD_OHMS       = 100                                        # vint hold, charge run
 FLOAT_OHMS      = 10e6                                       # vint hold, spur run
-SPUR_CYCLES     = 4
+SPUR_CYCLES     = 4                                          # first spur run
+SPUR_ATTEMPTS   = 3                                          # cycles double each time
 SPUR_AGREEMENT  = 0.15                                       # last two cycles
 
 
 class BenchError(Exception):
     pass
+
+
+class FarZero(MeasureError):
+    """A zero of the net charge too far outside the offsets run to trust."""
+
+    def __init__(self, zero, message):
+        super().__init__(message)
+        self.zero = zero
 
 
 # ------------------------------------------------------------------------------
@@ -153,8 +168,8 @@ def zero_crossing(offsets, charges):
     zero = offsets[low] - charges[low] * (offsets[high] - offsets[low]) / (charges[high] - charges[low])
     span = offsets[-1] - offsets[0]
     if zero < offsets[0] - EXTRAPOLATION * span or zero > offsets[-1] + EXTRAPOLATION * span:
-        raise MeasureError(f"zero at {zero * 1e12:.0f} ps lies over {EXTRAPOLATION} spans "
-                           "outside the offsets run")
+        raise FarZero(float(zero), f"zero at {zero * 1e12:.0f} ps lies over {EXTRAPOLATION} spans "
+                      "outside the offsets run")
     return float(zero)
 
 
@@ -219,7 +234,7 @@ def environment():
     switch = re.search(r"^\s*\.param\s+mc_mm_switch\s*=\s*([0-9.]+)", header.read_text(), re.I | re.M)
     sample = bool(os.environ.get("SIGNOFF_SEED")) and switch is not None and float(switch.group(1)) == 1
     return {"header": header, "netlist": netlist, "folder": folder, "vdd": float(vdd), "cpu": 0.0,
-            "sample": sample}
+            "sample": sample, "corner": os.environ.get("SIGNOFF_CORNER", "")}
 
 
 def simulate(env, name, text, outputs):
@@ -387,13 +402,34 @@ def pick_code(frequency_of, target):
     return max(below) if below else 0
 
 
-def search_codes(env, known, ends=True):
-    """Codes for N = 16 and 32, from probe codes and a bracket check at mid fine.
+def search_codes(env, known, ends=True, corner=None):
+    """Codes for N = 16 and 32, confirmed by a bracket run at mid fine.
 
-    The lowest and highest fine settings of the N = 32 code are run with the
-    bracket when ends is set, because the 800 MHz setting needs them.
+    The first bracket is run at the nominal codes of the corner, and the
+    probe codes are run only when the corner has none or that bracket fails.
+    Each later bracket is placed from the centres measured so far. A stale
+    nominal code costs one more bracket, never a wrong code, because a code
+    is kept only when it and the code above it have been run. The lowest
+    and highest fine settings of the N = 32 code are run with the bracket
+    when ends is set, because the 800 MHz setting needs them.
     """
-    ring_runs(env, "probe", {(code, 0.0, 0.0): bounds for code, bounds in PROBE.items()}, known)
+    guess = FIRST_GUESS.get(corner)
+    if guess is not None:
+        requests = {}
+        for n, target in TARGETS.items():
+            for code in (guess[n], guess[n] + 1):
+                requests[(code, 0.0, 0.0)] = ((1 - RING_MARGIN) * target, (1 + RING_MARGIN) * target)
+        if ends:
+            requests[(guess[32], FINE["lo"], 0.0)] = (0.6 * TARGETS[32], 1.0 * TARGETS[32])
+            requests[(guess[32], FINE["hi"], 0.0)] = (1.0 * TARGETS[32], 1.4 * TARGETS[32])
+        try:
+            ring_runs(env, "first", requests, known)
+        except MeasureError as error:
+            print(f"First bracket at the {corner} codes failed ({error}), probe codes run")
+            guess = None
+    if guess is None:
+        ring_runs(env, "probe", {(code, 0.0, 0.0): bounds for code, bounds in PROBE.items()}, known)
+
     for attempt in range(BRACKETS):
         centres = {code: value["f"] for (code, fine, extra), value in known.items()
                    if fine == 0.0 and extra == 0.0}
@@ -584,14 +620,14 @@ def cycle_edges(wave, vdd, count):
     return found
 
 
-def charge_run(env, code, fine, vring, tag):
+def charge_run(env, code, fine, vring, tag, side=SIDE):
     """Aligned pair, then a pair on the side that the aligned charge picks.
 
     div holds the late side and early the early side. The second cycle of
     each pair is measured, and the first settles the pumps after the change.
     """
     ref = [FIRST_EDGE + k * PERIOD for k in range(2 * REPEATS)]
-    late = [0.0] * REPEATS + [SIDE] * REPEATS
+    late = [0.0] * REPEATS + [side] * REPEATS
     measured = tuple(range(REPEATS - 1, len(ref), REPEATS))
     start = ref[REPEATS - 1] - PERIOD / 4
     return {"code": code, "fine": fine, "vring": vring, "ref": ref,
@@ -624,30 +660,103 @@ def phase_error(run, vdd):
     zero = zero_crossing(offsets, charges)
     settling = max(abs(a - b) for a, b in zip(charges, first))
     slope = np.polyfit(offsets, charges, 1)[0]
-    return zero, {"offsets": offsets, "charges": charges, "settling": settling, "slope": slope}
+
+    # Zero in the sources' own offsets, which a spur run needs. Each measured
+    # edge picks the nearer of the two variants, so the deck's choice of
+    # side is read back from the waveform.
+    planned = []
+    for index in range(REPEATS - 1, len(ref), REPEATS):
+        lag = div[index] - ref[index]
+        choices = [run[key][index] - run["ref"][index] for key in ("div", "early") if key in run]
+        planned.append(min(choices, key=lambda choice: abs(choice - lag)))
+    source = zero_crossing(planned, charges)
+    return zero, {"offsets": offsets, "charges": charges, "settling": settling, "slope": slope,
+                  "source": source}
 
 
-def spur_run(env, point, offset, tag):
-    ref = [FIRST_EDGE + k * PERIOD for k in range(SPUR_CYCLES)]
+def static_errors(env, runs, names):
+    """Static phase error of each charge run, with far zeros run again.
+
+    A zero far outside the offsets of its run is run again with the side
+    placed WIDE_MARGIN beyond it, so that the zero is bracketed, at most
+    WIDENINGS times.
+    """
+    found, pending = {}, list(zip(names, runs))
+    for attempt in range(WIDENINGS + 1):
+        far = []
+        for name, run in pending:
+            try:
+                found[name] = phase_error(run, env["vdd"])
+            except FarZero as error:
+                if attempt == WIDENINGS:
+                    raise
+                far.append((name, run, error.zero))
+        if not far:
+            break
+
+        pending = []
+        for name, run, zero in far:
+            side = max(WIDE_MARGIN * abs(zero), SIDE)
+            if side > WIDEST:
+                raise MeasureError(f"{name}: zero at {zero * 1e12:.0f} ps needs a side beyond "
+                                   f"{WIDEST * 1e12:.0f} ps")
+            tag = f"{name}_wide{attempt + 1}"
+            wide = charge_run(env, run["code"], run["fine"], run["vring"], tag, side)
+            print(f"Charge run {name} repeated with the divider {side * 1e12:.0f} ps to one side")
+            simulate(env, f"charge_{tag}", pump_deck(env, f"static phase error, {name} with a "
+                                                     f"{side * 1e12:.0f} ps side", [wide], HOLD_OHMS),
+                     [wide["file"]])
+            pending.append((name, wide))
+    return {name: found[name] for name in names}
+
+
+def spur_run(env, point, offset, cycles, tag):
+    ref = [FIRST_EDGE + k * PERIOD for k in range(cycles)]
     div = [edge + offset for edge in ref]
     return {"code": point["code"], "fine": point["fine"], "vring": point["vring"], "ref": ref,
-            "div": div, "measured": (SPUR_CYCLES - 2, SPUR_CYCLES - 1),
+            "div": div, "measured": tuple(range(cycles)),
             "tstop": ref[-1] + 0.8 * PERIOD, "file": env["folder"] / f"spur_{tag}.txt"}
 
 
 def spur_current(run, vdd):
-    """Reference-rate component of the converters' current, last two cycles."""
+    """Reference-rate component of the converters' current in the last two cycles."""
     wave = read_table(run["file"], ["v(ref_clk)", "v(div_clk)", "i(vconv)", "i(vfine)"])
     ref, div = cycle_edges(wave, vdd, len(run["ref"]))
     values = []
     for index in (-2, -1):
         start = ref[index] - PERIOD / 4
         values.append(fourier_component(wave["time"], wave["i(vconv)"], F_REF, start, start + PERIOD))
-    if abs(values[1] - values[0]) > SPUR_AGREEMENT * values[1]:
-        raise MeasureError(f"I_1 not settled: {values[0]:.4g} then {values[1]:.4g} A")
     start = ref[-1] - PERIOD / 4
     net = charge(wave["time"], wave["i(vfine)"], start, start + PERIOD)
-    return values[1], float(np.mean(div - ref)), net
+    return values, float(np.mean(div - ref)), net
+
+
+def spur_settled(values):
+    """True when I_1 of the last two cycles agrees within SPUR_AGREEMENT of the last."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (2,) or not np.all(np.isfinite(values)):
+        raise MeasureError("I_1 of exactly two cycles is needed")
+    if np.any(values <= 0):
+        raise MeasureError("I_1 is not positive")
+    return bool(abs(values[1] - values[0]) <= SPUR_AGREEMENT * values[1])
+
+
+def spur(env, point, offset):
+    """I_1 at the operating point, run longer until the last two cycles agree."""
+    cycles = SPUR_CYCLES
+    for attempt in range(1, SPUR_ATTEMPTS + 1):
+        run = spur_run(env, point, offset, cycles, f"n32_{attempt}")
+        simulate(env, f"spur_{attempt}", pump_deck(env, "converter current at the reference rate "
+                                                   f"in lock, 800 MHz, {cycles} cycles", [run],
+                                                   FLOAT_OHMS), [run["file"]])
+        values, applied, net = spur_current(run, env["vdd"])
+        if spur_settled(values):
+            return {"current": values[1], "offset": applied, "net": net, "cycles": cycles}
+        print(f"Spur run of {cycles} cycles not settled: I_1 {values[0] * 1e9:.4g} "
+              f"then {values[1] * 1e9:.4g} nA")
+        cycles *= 2
+    raise MeasureError(f"I_1 not settled after {cycles // 2} cycles: "
+                       f"{values[0]:.4g} then {values[1]:.4g} A")
 
 
 # ------------------------------------------------------------------------------
@@ -656,33 +765,33 @@ def spur_current(run, vdd):
 
 def main():
     env = environment()
-    vdd = env["vdd"]
 
     # Band codes, and the 800 MHz setting outside mismatch samples
     known = {}
-    codes = search_codes(env, known, ends=not env["sample"])
+    codes = search_codes(env, known, ends=not env["sample"], corner=env["corner"])
     point = None if env["sample"] else operating_point(env, codes[32], known)
 
-    # Static phase error at both codes over the fine range
-    runs = []
+    # Static phase error at both codes over the fine range, and at the 800 MHz
+    # setting outside mismatch samples
+    runs, names = [], []
     for n in sorted(codes):
         for name, fine in FINE.items():
             vring = known[(codes[n], 0.0, 0.0)]["vring"]
             runs.append(charge_run(env, codes[n], fine, vring, f"n{n}_{name}"))
+            names.append(f"n{n}_{name}")
+    if point is not None:
+        runs.append(charge_run(env, point["code"], point["fine"], point["vring"], "n32_op"))
+        names.append("n32_op")
     simulate(env, "charge", pump_deck(env, "static phase error, net integral charge per cycle "
                                       "against edge offset", runs, HOLD_OHMS),
              [run["file"] for run in runs])
-    errors, at_800 = {}, {}
-    for run, (n, name) in zip(runs, [(n, name) for n in sorted(codes) for name in FINE]):
-        zero, detail = phase_error(run, vdd)
-        errors[(n, name)] = zero
-        if n == 32:
-            at_800[FINE[name]] = zero
-        print(f"phase_error_n{n}_{name}_ps = {zero * 1e12:.2f}")
-        print(f"settling_n{n}_{name}_fc = {detail['settling'] * 1e15:.4f}")
-        print(f"slope_n{n}_{name}_ua = {detail['slope'] * 1e6:.4f}")
+    errors = static_errors(env, runs, names)
+    for name, (zero, detail) in errors.items():
+        print(f"phase_error_{name}_ps = {zero * 1e12:.2f}")
+        print(f"settling_{name}_fc = {detail['settling'] * 1e15:.4f}")
+        print(f"slope_{name}_ua = {detail['slope'] * 1e6:.4f}")
 
-    worst = largest(list(errors.values()))
+    worst = largest([zero for zero, detail in errors.values()])
     print(f"code_n16 = {codes[16]}")
     print(f"code_n32 = {codes[32]}")
     print(f"phase_error_ps = {worst * 1e12:.6g}")
@@ -693,22 +802,19 @@ def main():
         print(f"cpu_s = {env['cpu']:.6g}")
         return
 
-    # Spur at 800 MHz, at the static phase error of that setting
-    offset = float(np.interp(point["fine"], sorted(at_800), [at_800[key] for key in sorted(at_800)]))
-    run = spur_run(env, point, offset, "n32")
-    simulate(env, "spur", pump_deck(env, "converter current at the reference rate in lock, "
-                                    "800 MHz", [run], FLOAT_OHMS), [run["file"]])
-    current, applied, net = spur_current(run, vdd)
-    spur = spur_dbc(point["k_ico"], current)
+    # Spur at 800 MHz, with the sources offset to the zero of that setting
+    found = spur(env, point, errors["n32_op"][1]["source"])
+    level = spur_dbc(point["k_ico"], found["current"])
 
     figures = {
         "f_op_mhz": point["f"] / 1e6,
         "vint_fine_mv": point["fine"] * 1e3,
         "k_ico_hz_per_a": point["k_ico"],
-        "i1_na": current * 1e9,
-        "spur_offset_ps": applied * 1e12,
-        "spur_net_fc": net * 1e15,
-        "spur_dbc": spur,
+        "i1_na": found["current"] * 1e9,
+        "spur_cycles": found["cycles"],
+        "spur_offset_ps": found["offset"] * 1e12,
+        "spur_net_fc": found["net"] * 1e15,
+        "spur_dbc": level,
         "cpu_s": env["cpu"],
     }
     for name, value in figures.items():

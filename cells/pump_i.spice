@@ -41,31 +41,39 @@ XMNQ  gp    vref   nrep  vss  sky130_fd_pr__nfet_01v8_lvt  w=4.0   l=0.15  ad=1.
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-* Minimum switches, because their injected charge sets the static phase error
-* at the lowest code
+* Minimum PMOS switches, because their injected charge sets the static phase
+* error at the lowest code
 XMSU  vint  upb    psw   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSV  dump  up     psw   vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSD  vint  dn     nsw   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSE  dump  dnb    nsw   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The NMOS pair runs as a cascode over most of the fine range, so a threshold
+* offset between its halves moves nsw at every switch event and the node's
+* charge lands on vint. At 0.42/0.15 the kit spreads that offset by about
+* 78 mV (one sigma), worth up to 0.4 fC a cycle or 170 ps at the lowest code.
+* 1.0/0.3 cuts the spread five times and costs about 20 ps of nominal error
+* at the bottom of the fine range at ff through its larger channel charge.
+XMSD  vint  dn     nsw   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.3   ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSE  dump  dnb    nsw   vss  sky130_fd_pr__nfet_01v8  w=1.0   l=0.3   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
 * Dump follower
 * ------------------------------------------------------------------------------
 * The idle current goes to a node that follows vint, so the switched nodes
 * share no charge with C_I and the open switches see no drain-source voltage.
-* The tail carries 2 I_I so the follower can hold the node while only one
-* side is switched out.
+* The tail carries 4 I_I. 2 I_I lets the follower hold the node while only
+* one side is switched out, and two units a device at that bias cut the
+* random offset by 1.4, because the offset reaches vint as charge on psw and
+* nsw at every switch event.
 * The tail gate is fed through 100 kohm because the tail drops into triode
 * at the bottom of the range and would otherwise kick the mirror gate line.
 XRT   gn    gt     vss   sky130_fd_pr__res_high_po_0p35  l=110.0
-XMOT  tail  gt     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2 mult=2
-XMO1  omir  vint   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMO2  dump  dump   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMOT  tail  gt     vss   vss  sky130_fd_pr__nfet_01v8  w=4.0   l=2.0   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=4 mult=4
+XMO1  omir  vint   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2 mult=2
+XMO2  dump  dump   tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=10.0  l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6  m=2 mult=2
 * LVT loads hold omir near 1.3 V at tt, so the input pair stays saturated and
 * dump follows vint to the top of the fine range. Standard-threshold loads
 * left dump 85 mV below vint there.
-XMO3  omir  omir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMO4  dump  omir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMO3  omir  omir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2 mult=2
+XMO4  dump  omir   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt  w=4.0   l=0.5   ad=1.16 as=1.16 pd=8.58 ps=8.58  m=2 mult=2
 * 0.25 pF holds the node through the switching edges
 XCD   dump  vss          sky130_fd_pr__cap_mim_m3_1  w=11.0  l=11.0
 

@@ -435,9 +435,9 @@ Three changes followed the review of the first loop: the gate-line filter of
 the centre DAC with its self-timed bypass, the two-run substitute at every
 corner with tt included, and the N step outside CI. They were read once more,
 against the specification and the plan alone, by a reader who had no part in
-them, and each case below was recomputed by hand. None has been checked by a
-run yet, and none is fixed, so every row stands open in signoff/pending
-(review-open).
+them, and each case below was recomputed by hand. R1 and R2 are fixed by the
+lock bench's run with the N step. R3 to R8 are not fixed and stand open in
+signoff/pending (review-open).
 
 .. list-table::
    :header-rows: 1
@@ -455,20 +455,31 @@ run yet, and none is fixed, so every row stands open in signoff/pending
        vint moves the wrong way on a sound loop, while a small pump fault can
        pass.
      - high
-     - Start at the pump bench's signed static error plus 250 to 400 ps and
-       judge vint against that equilibrium; the pump bench prints the sign.
-     - Not built. Ten-cycle run with a 120 ps up/down mismatch patch, which
-       must pass, and with up and dn swapped, which must fail.
+     - The run on transistors carries the N step from 32 to 31 and judges
+       vint over the ten reference cycles after it. The divider then leads by
+       1.25 ns a cycle at first and by about 6.3 ns after ten cycles, and vint
+       must fall by at least 1 mV (11.6 mV at tt), while a 150 ps error held
+       for ten cycles moves vint by about 0.7 mV.
+     - tests/test_lock.py (counts 32 then 31, vint falling, rising and
+       falling too little, a static error of 140 ps either way). Lock bench at
+       tt, ss and ff (vint moved -11.58, -11.21 and -12.09 mV). The run on
+       transistors at tt with the integral pump's up and down swapped on a
+       copy of the core (vint +12.82 mV, step_right_sign 0). The run with a
+       120 ps up/down mismatch, which must pass, was not made.
    * - R2
      - With the N step outside CI and the settling run on a fitted ring, CI
        never compares the model with the transistors on a step, which the
        specification asks of CI, and model_agreement cannot leave the pending
        list although its recorded figures are far inside 20 %.
      - high
-     - Compare the model with the transistors in CI over the ten cycles on
-       transistors at every corner, or end the N step 0.5 us after the step
-       (about 19 minutes), and keep `make step` recorded on the present cells.
-     - Not built.
+     - The run on transistors carries the N step at every corner in CI, and
+       lock.step_error_pct compares the model's step with it over the ten
+       reference cycles after the step edge. `make step` keeps the comparison
+       over the model's whole settling window.
+     - Lock bench at tt, ss and ff (step_error_pct, step_edge_us,
+       step_window_us). tests/test_lock.py (model off by 0, 10 and 50 % of
+       the transistors' deviation, a model one cycle late, a short or missing
+       wave).
    * - R3
      - A code change of bit 5 switches about 2000 units, not 1024, and kicks
        the gate line by about 9 mV, a 19 to 42 % current error in these
@@ -520,3 +531,63 @@ run yet, and none is fixed, so every row stands open in signoff/pending
      - low
      - A make target that records its result with a hash of cells/.
      - Not built.
+
+7 Faults found while closing the corners
+========================================
+
+The following faults were found by runs made while the mismatch row and the
+CPU time of CI were worked on. Each was shown by a run named in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covering test or run
+   * - DR29
+     - The NMOS steering switches of pump_i were of minimum size (0.42/0.15).
+       They work as a cascode from the middle to the top of the fine range,
+       and the kit spreads their threshold by about 55 mV (one sigma) at that
+       size, so an offset between the two halves moved nsw at every pulse.
+       Over the 20 ss samples the aligned charge followed 2.3 to 2.8 fF times
+       that offset, which gave 170.9 ps in ss sample 3 at the N = 16 code.
+     - high
+     - NMOS switches 1.0/0.3 and the dump follower doubled at the same bias.
+       The worst of the 20 ss samples fell to 101.2 ps, and the nominal error
+       rose by 1.9 to 3.1 ps through the larger channel charge.
+     - Pump bench mismatch samples (static_phase_error_mismatch).
+   * - DR30
+     - The linear model takes the ring gain from the slope of the
+       interpolated ring table, so resampling the same table onto 9 to 14
+       currents moves bw_min and bw_max by up to 1.6 %.
+     - low
+     - 11 currents, whose grid moves no bandwidth figure by more than 1.06 %
+       at tt, ss and ff. The bandwidth rows keep a margin of more than 100 %
+       to both limits, so no check of the spread is built.
+     - Not built. A resampling of the ring table at each corner would bound
+       the spread.
+   * - DR31
+     - Each code step kicks the DAC gate line through the gate charge of the
+       switched units (+1.3 mV on ib_ico for code 31 to 32, about 1.2 % of f
+       per mV). In one transient that steps codes 24 to 40 with 10 to 20 ns a
+       code, the kicks added up to +1.95 % going up and -2.5 % going down at
+       tt, -40 °C, 1.71 V. How much is left in a search window 80 ns after a
+       step was not measured.
+     - medium
+     - None yet. It joins R3, which sizes the bypass for the settling of a
+       bit-5 step.
+     - Not built. One search step on transistors at ss and tt, -40 °C, whose
+       count must match the settled band table within one.
+   * - DR32
+     - Each osc bench window starts one rising edge after a stalled start,
+       so the top codes still read the ring settling. Long runs at tt,
+       -40 °C settle 1.5 % below the table at code 60 hi and 0.7 % below at
+       code 63 hi.
+     - low
+     - None. The bias reads the top band high, which makes the N = 48
+       refusal harder to meet, never easier, and the fmax margin is over
+       50 %. Removing it costs about 8 more cycles a top-code point.
+     - osc bench (osc_fmax, n48_refused).

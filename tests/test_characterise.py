@@ -193,6 +193,23 @@ def test_restart_latency_refuses_a_wrong_ratio():
         ch.restart_latency(time, clk, rst, out, VDD / 2, 32)
 
 
+@pytest.mark.parametrize("latency", [1, 3])
+def test_restart_latency_from_one_output_edge(latency):
+    time, clk, rst, out = divider_wave(16, latency)
+    keep = time < 10.3e-9 + (16 + latency + 1) * 1.25e-9
+    args = (time[keep], clk[keep], rst[keep], out[keep], VDD / 2, 16)
+    assert ch.restart_latency(*args, ratio=False) == latency
+    with pytest.raises(MeasureError):
+        ch.restart_latency(*args)
+
+
+def test_restart_latency_refuses_no_output_edge():
+    time, clk, rst, out = divider_wave(16, 2)
+    keep = time < 10.3e-9 + 17 * 1.25e-9
+    with pytest.raises(MeasureError):
+        ch.restart_latency(time[keep], clk[keep], rst[keep], out[keep], VDD / 2, 16, ratio=False)
+
+
 def ring_file(path, period, vring=1.05, cycles=20, jump=None):
     time = np.arange(0, cycles * period, period / 100)
     starts = period * np.arange(cycles)
@@ -220,6 +237,37 @@ def test_ring_point_asks_again_when_short_or_uneven(tmp_path):
     assert ch.ring_point(path, VDD, 6, 8, 0.1) is None
     ring_file(path, 1e-9, jump=15)
     assert ch.ring_point(path, VDD, 6, 8, 0.1) is None
+
+
+def test_ring_plan_step_and_length():
+    plans = ch.ring_plan([1.5e-3, 3e-3], lambda current: 1e9 * current / 1.5e-3)
+    assert plans[0]["tmax"] == pytest.approx(1 / (50 * 1.25e9), rel=1e-12)
+    assert plans[0]["tstop"] == pytest.approx(16 / 0.8e9, rel=1e-12)
+    assert plans[1]["tstop"] == pytest.approx(plans[0]["tstop"] / 2, rel=1e-12)
+    assert [plan["file"] for plan in plans] == ["ring_00.txt", "ring_01.txt"]
+
+
+@pytest.mark.parametrize("ratio", [0.85, 1.19])
+def test_ring_plan_reads_a_ring_off_its_guess(tmp_path, ratio):
+    # Rings at the ends of the spread seen over the corners
+    plan = ch.ring_plan([1.5e-3], lambda current: 1e9)[0]
+    frequency = ratio * 1e9
+    assert 1 / (frequency * plan["tmax"]) >= ch.STEPS_PER_CYCLE
+    path = tmp_path / "ring.txt"
+    ring_file(path, 1 / frequency, cycles=int(plan["tstop"] * frequency))
+    found, _ = ch.ring_point(path, VDD, ch.RING_SKIPPED, ch.RING_COUNTED, ch.RING_SPREAD)
+    assert found == pytest.approx(frequency, rel=1e-4)
+
+
+@pytest.mark.parametrize("outputs", [1, 2])
+def test_divider_run_holds_its_outputs_after_the_restart(outputs):
+    # Latency up to 3 cycles still leaves the last output edge inside the run
+    for phase in ch.DIVIDER_PHASES:
+        deck = ch.divider_deck("header.spice", "cells.spice", VDD, phase, outputs)
+        stop = float(deck.split("\ntran ")[1].split()[1])
+        restart = float(deck.split("Vrst    rsrc 0 pwl(0 0 ")[1].split()[0])
+        assert stop - restart >= (outputs * ch.DIVIDER_N + 3.5) / ch.TARGET
+    assert ch.DIVIDER_RATIOED in ch.DIVIDER_PHASES
 
 
 def test_ring_point_refuses_a_garbled_file():

@@ -6,6 +6,7 @@ import math
 import pathlib
 import shutil
 import sys
+import types
 
 import numpy as np
 import pytest
@@ -275,88 +276,251 @@ def test_step_error_on_bad_input_fails():
 
 
 # ------------------------------------------------------------------------------
-# Run in lock: count and correction
+# Run carrying the N step
 # ------------------------------------------------------------------------------
 
-def in_lock_case(error, vint_slope, counts=None, cycles=10):
-    ref = 45e-9 + PERIOD * np.arange(cycles + 3)
-    div = ref + np.array([error(k) for k in range(len(ref))])
-    # The divider edge before the first compared one
-    div = np.concatenate([[div[0] - PERIOD], div])
-    counts = counts or [32] * (len(div) - 1)
-    ring = ring_for(div, counts)
-    time = np.arange(0, ref[-1] + PERIOD, 0.1e-9)
-    data = {"time": time, "v(xcore.vint)": 1.1 + vint_slope * time, "i(vdd)": np.full_like(time, -3e-3)}
-    timing = {"start": 40e-9, "target": div[1], "in_lock_end": ref[cycles] + PERIOD / 2}
-    return lock.in_lock_figures(data, ref, div, ring, timing, cycles, VDD)
+def ring_through_step(switch_cycle, settle, cycles=16, lag=100e-12, counts=None):
+    """Ring, divider and reference edges of a loop in lock at 800 MHz that steps to N = 31.
+
+    The divider counts counts[k] ring cycles in cycle k (32 up to switch_cycle,
+    then 31). After the step the ring runs at settle(t) Hz, t from the step
+    edge. Reference edges lead the divider by lag in lock and keep their period.
+    """
+    counts = counts or [32] * switch_cycle + [31] * (cycles - switch_cycle)
+    start = 60e-9
+    ring = [start]
+    div = [start]
+    step = None
+    for count in counts:
+        for _ in range(count):
+            t = ring[-1]
+            f = 800e6 if step is None or t < step else settle(t - step)
+            ring.append(t + 1 / f)
+        div.append(ring[-1])
+        if step is None and count == 31:
+            step = div[-1]
+    ring = np.array(ring)
+    div = np.array(div)
+    ref = div[0] - lag + PERIOD * np.arange(-1, cycles + 2)
+    return ring, div, ref, step
 
 
-def test_lagging_divider_pulled_back_with_rising_vint():
-    figures = in_lock_case(lambda k: 100e-12 * 0.8 ** k, 1e3)
-    assert figures["inlock_counted"] == 1
-    assert figures["inlock_right_sign"] == 1
-    assert figures["inlock_error_first_ps"] == pytest.approx(100)
-    assert figures["inlock_vint_moved_mv"] == pytest.approx(0.4, rel=1e-3)
-    assert figures["inlock_power_mw"] == pytest.approx(5.4, rel=1e-6)
+def slowing(t):
+    return 775e6 + 25e6 * np.exp(-t / 150e-9)
 
 
-def test_falling_vint_is_the_wrong_sign():
-    assert in_lock_case(lambda k: 100e-12 * 0.8 ** k, -1e3)["inlock_right_sign"] == 0
-    # A leading divider needs vint to fall
-    assert in_lock_case(lambda k: -100e-12 * 0.8 ** k, -1e3)["inlock_right_sign"] == 1
-    # An error that grows is no correction, whatever vint does
-    assert in_lock_case(lambda k: 100e-12 * 1.1 ** k, 1e3)["inlock_right_sign"] == 0
+def step_case(vint_slope, counts=None, cycles=16, lag=100e-12, raw=False):
+    ring, div, ref, step = ring_through_step(2, slowing, cycles=cycles, counts=counts, lag=lag)
+    time = np.arange(0, ring[-1] + 1e-9, 0.1e-9)
+    # vint still before the step, then a ramp
+    vint = 1.1 + vint_slope * np.clip(time - (step if step else time[-1]), 0, None)
+    data = {"time": time, "v(xcore.vint)": vint, "i(vdd)": np.full_like(time, -3e-3)}
+    arguments = (data, ref, div, ring, {"target": div[0]}, VDD)
+    if raw:
+        return arguments
+    return lock.step_judgement(*arguments)[0], div, step
 
 
-def test_four_cycles_in_lock_are_enough():
-    figures = in_lock_case(lambda k: 100e-12 * 0.8 ** k, 1e3, cycles=4)
-    assert figures["inlock_counted"] == 1
-    assert figures["inlock_error_last_ps"] == pytest.approx(100 * 0.8 ** 4)
+def test_counts_32_then_31():
+    figures, div, step = step_case(-3e4)
+    assert figures["step_counted"] == 1
+    assert (figures["step_count_before_min"], figures["step_count_before_max"]) == (32, 32)
+    assert (figures["step_count_after_min"], figures["step_count_after_max"]) == (31, 31)
+    assert figures["step_power_cycles"] == 2
+    # The divider leads by the ring cycle that it dropped, 1.25 ns at 800 MHz
+    assert figures["step_phase_at_step_ps"] == pytest.approx(100 - 1250, abs=1)
+    assert figures["step_phase_first_ps"] == pytest.approx(100, abs=0.5)
+    assert figures["step_power_mw"] == pytest.approx(5.4, rel=1e-6)
 
 
-def test_lagging_divider_without_an_earlier_edge():
-    ref = 45e-9 + PERIOD * np.arange(13)
-    div = ref + 100e-12 * 0.8 ** np.arange(13)
-    ring = ring_for(np.concatenate([[div[0] - PERIOD], div]), [32] * 13)
-    time = np.arange(0, ref[-1] + PERIOD, 0.1e-9)
-    data = {"time": time, "v(xcore.vint)": 1.1 + 1e3 * time, "i(vdd)": np.full_like(time, -3e-3)}
-    timing = {"start": div[0] - 5e-9, "target": div[0], "in_lock_end": div[10] + PERIOD / 2}
-    figures = lock.in_lock_figures(data, ref, div, ring, timing, 10, VDD)
-    assert figures["inlock_error_first_ps"] == pytest.approx(100)
-    assert figures["inlock_counted"] == 1
-    assert figures["inlock_right_sign"] == 1
+def test_step_edge_ends_the_first_cycle_counted_31():
+    _, div, step = step_case(-3e4)
+    _, edge = lock.step_judgement(*step_case(-3e4, raw=True))
+    assert edge == pytest.approx(div[3])
+    assert edge == pytest.approx(step)
 
 
-def test_wrong_count_is_found():
-    counts = [32] * 6 + [33] + [32] * 6
-    figures = in_lock_case(lambda k: 100e-12 * 0.8 ** k, 1e3, counts=counts)
-    assert figures["inlock_counted"] == 0
-    assert figures["inlock_count_max"] == 33
+@pytest.mark.parametrize("counts", [
+    [32, 33] + [31] * 14,           # a cycle in lock miscounted
+    [32, 32] + [31] * 6 + [32] * 8,  # the step undone
+    [32, 32, 30] + [31] * 13,       # first cycle after the switch counted short
+])
+def test_wrong_counts_are_found(counts):
+    figures, _, _ = step_case(-3e4, counts=counts)
+    assert figures["step_counted"] == 0
 
 
-def probe_at(f_ring):
-    return {"f_ring": f_ring, "div_edges": np.array([20e-9, 20e-9 + 32 / f_ring]),
-            "refbuf_delay": 150e-12}
+def test_vint_must_fall_after_the_step():
+    # vint is read half a cycle before the step edge and half a cycle after the
+    # tenth compared edge, so a ramp of 30 mV/us from the step edge falls 11.4 mV
+    figures, _, _ = step_case(-3e4)
+    assert figures["step_vint_moved_mv"] == pytest.approx(-11.4, rel=1e-6)
+    assert figures["step_right_sign"] == 1
+    # Rising, or falling less than a static phase error could move it
+    assert step_case(3e4)[0]["step_right_sign"] == 0
+    assert step_case(-2e3)[0]["step_vint_moved_mv"] == pytest.approx(-0.76, rel=1e-6)
+    assert step_case(-2e3)[0]["step_right_sign"] == 0
+
+
+def test_a_static_error_either_way_leaves_the_sign():
+    for lag in (-140e-12, 140e-12):
+        figures, _, _ = step_case(-3e4, lag=lag)
+        assert figures["step_right_sign"] == 1
+        assert figures["step_phase_first_ps"] == pytest.approx(lag * 1e12, abs=0.5)
+
+
+def test_run_short_of_ten_cycles_after_the_step_fails():
+    with pytest.raises(MeasureError):
+        step_case(-3e4, cycles=10)
+
+
+def test_run_without_a_cycle_in_lock_fails():
+    with pytest.raises(MeasureError):
+        step_case(-3e4, counts=[31] * 16)
+
+
+def test_run_without_the_step_fails():
+    with pytest.raises(MeasureError):
+        step_case(-3e4, counts=[32] * 16)
+
+
+# ------------------------------------------------------------------------------
+# Step against the model over ten reference cycles
+# ------------------------------------------------------------------------------
+
+def pulses(edges, widths):
+    """Corner points of a 0 to VDD clock with 20 ps ramps."""
+    times, values = [0.0], [0.0]
+    for edge, width in zip(edges, widths):
+        times += [edge - 10e-12, edge + 10e-12, edge + width - 10e-12, edge + width + 10e-12]
+        values += [0.0, VDD, VDD, 0.0]
+    return np.array(times), np.array(values)
+
+
+def write_step_wave(path, ring, div, ref, step, vint_slope=-3e4, stop=None):
+    stop = stop or ring[-1]
+    signals = {
+        "v(ref_clk)": pulses(ref, [PERIOD / 2] * len(ref)),
+        "v(div_clk)": pulses(div, [1.25e-9] * len(div)),
+        "v(xcore.clk_ring)": pulses(ring[:-1], np.diff(ring) / 2),
+    }
+    time = np.unique(np.concatenate([corner for corner, _ in signals.values()]))
+    time = time[(time >= 0) & (time <= stop)]
+    columns = {name: np.interp(time, *corners) for name, corners in signals.items()}
+    columns["v(xcore.vint)"] = 1.1 + vint_slope * np.clip(time - step, 0, None)
+    columns["i(vdd)"] = np.full_like(time, -3e-3)
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([time] + [columns[name] for name in names]), fmt="%.12e")
+
+
+def model_on(ring, ref, step, scale, late=0):
+    """A model whose deviation from 775 MHz is scale times the transistors', late cycles behind."""
+    ends = ref[(ref > step + PERIOD / 2) & (ref <= ring[-1])]
+    f_transistor = lock.cycle_frequency(ring, np.concatenate([[ends[0] - PERIOD], ends]))
+    f_transistor = np.concatenate([[800e6] * late, f_transistor])[:len(ends)]
+    # The model's own time, with its step edge 0.4 us in
+    shift = step - 0.4e-6
+    return types.SimpleNamespace(time=ends - shift, frequency=775e6 + scale * (f_transistor - 775e6),
+                                 step_time=0.4e-6, window_end=ends[-1] - shift)
+
+
+def test_ten_cycle_error_known_answers(tmp_path):
+    ring, div, ref, step = ring_through_step(2, slowing, cycles=16)
+    wave = tmp_path / "step.dat"
+    write_step_wave(wave, ring, div, ref, step)
+    timing = {"target": div[0]}
+    figures, table = lock.step_figures(wave, VDD, timing, model_on(ring, ref, step, 1.0))
+    assert figures["step_error_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["step_cycles"] == 10
+    assert figures["step_edge_us"] == pytest.approx(step * 1e6, abs=2e-6)
+    # Ten reference cycles, the last ending where the reference leads the step edge's by 1.15 ns
+    assert figures["step_window_us"] == pytest.approx((10 * PERIOD + 1.15e-9) * 1e6, abs=2e-5)
+    assert table.shape == (10, 3)
+    assert table[0, 1] == pytest.approx(775e6 + 25e6 * np.exp(-20e-9 / 150e-9), rel=2e-3)
+
+    figures, _ = lock.step_figures(wave, VDD, timing, model_on(ring, ref, step, 1.1))
+    assert figures["step_error_pct"] == pytest.approx(10.0, abs=0.05)
+    figures, _ = lock.step_figures(wave, VDD, timing, model_on(ring, ref, step, 0.5))
+    assert figures["step_error_pct"] == pytest.approx(50.0, abs=0.1)
+    # A model one reference cycle late is far out
+    figures, _ = lock.step_figures(wave, VDD, timing, model_on(ring, ref, step, 1.0, late=1))
+    assert figures["step_error_pct"] > 20
+
+
+def test_whole_window_error_and_its_first_ten_cycles(tmp_path):
+    ring, div, ref, step = ring_through_step(2, slowing, cycles=16)
+    wave = tmp_path / "step.dat"
+    write_step_wave(wave, ring, div, ref, step)
+    model = model_on(ring, ref, step, 1.2)
+    figures, table = lock.step_figures(wave, VDD, {"target": div[0]}, model, cycles=None)
+    assert figures["step_cycles"] == len(model.time) > 10
+    assert figures["step_error_pct"] == pytest.approx(20.0, abs=0.05)
+    assert figures["step_error_ten_pct"] == pytest.approx(20.0, abs=0.05)
+    # A window that reaches past the run fails
+    model.window_end += PERIOD
+    with pytest.raises(MeasureError):
+        lock.step_figures(wave, VDD, {"target": div[0]}, model, cycles=None)
+
+
+def test_ten_cycle_error_on_a_short_wave_fails(tmp_path):
+    ring, div, ref, step = ring_through_step(2, slowing, cycles=16)
+    wave = tmp_path / "step.dat"
+    write_step_wave(wave, ring, div, ref, step, stop=step + 8 * PERIOD)
+    with pytest.raises(MeasureError):
+        lock.step_figures(wave, VDD, {"target": div[0]}, model_on(ring, ref, step, 1.0))
+    with pytest.raises(MeasureError):
+        lock.step_figures(tmp_path / "absent.dat", VDD, {"target": div[0]},
+                          model_on(ring, ref, step, 1.0))
+    wave.write_text("time v(ref_clk)\n0 0\n1e-9 zz\n")
+    with pytest.raises(MeasureError):
+        lock.step_figures(wave, VDD, {"target": div[0]}, model_on(ring, ref, step, 1.0))
+
+
+# ------------------------------------------------------------------------------
+# Timing of the runs
+# ------------------------------------------------------------------------------
+
+def probe_at(f_ring, edges=(20e-9, 60e-9)):
+    edges = np.array(edges)
+    return {"f_ring": f_ring, "div_edges": edges, "refbuf_delay": 150e-12}
 
 
 def test_in_lock_plan_ends_half_a_cycle_after_its_cycles():
-    timing = lock.in_lock_plan(probe_at(800e6), 10)
+    timing = lock.in_lock_plan(probe_at(800e6, (20e-9, 20e-9 + 32 / 800e6)), 10)
     assert timing["target"] == pytest.approx(60e-9)
     assert timing["in_lock_end"] == pytest.approx(60e-9 + 10.5 * PERIOD)
     assert timing["tstop"] == timing["in_lock_end"]
     assert "n_switch" not in timing
 
 
-def test_step_plan_switches_where_the_cycles_in_lock_end():
-    timing = lock.step_plan(probe_at(800e6), 4, 1e-6)
+def test_first_edge_placed_past_a_short_pre_run():
+    # A 60 ns pre-run with its last divider edge at 22.6 ns
+    timing = lock.loop_timing(probe_at(800e6, (22.6e-9,)), 100e-12)
+    assert timing["target"] == pytest.approx(62.6e-9)
+    timing = lock.loop_timing(probe_at(790e6, (5e-9,)), 100e-12)
+    assert timing["target"] == pytest.approx(5e-9 + 32 / 790e6)
+    with pytest.raises(lock.LockError):
+        lock.loop_timing(probe_at(800e6, ()), 100e-12)
+
+
+def test_step_plan_ends_ten_cycles_after_the_step():
+    timing = lock.step_plan(probe_at(800e6), 1, 10 * PERIOD, 0.15 * PERIOD)
     assert timing["n_switch"] == pytest.approx(timing["in_lock_end"])
-    assert timing["n_switch"] == pytest.approx(60e-9 + 4.5 * PERIOD)
-    assert timing["tstop"] > timing["step_guess"] + 1e-6
+    assert timing["n_switch"] == pytest.approx(60e-9 + 1.5 * PERIOD)
+    assert timing["step_guess"] == pytest.approx(60e-9 + 2 * PERIOD + 31 / 800e6)
+    assert timing["tstop"] == pytest.approx(timing["step_guess"] + 10.15 * PERIOD)
 
 
-def test_step_without_parameters_fails(tmp_path):
+def test_bench_without_its_netlist_fails(tmp_path):
     with pytest.raises(lock.LockError):
         lock.run_lock(tmp_path, {"corner": "tt"}, None, step=True)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(lock.LockError):
+        lock.run_lock(tmp_path, {"corner": "tt", "header": str(header),
+                                 "netlist": str(tmp_path / "absent.spice"), "vdd": 1.8})
 
 
 # ------------------------------------------------------------------------------

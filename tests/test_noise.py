@@ -15,7 +15,8 @@ sys.path.insert(0, ROOT)
 
 from calring.measure import MeasureError                      # noqa: E402
 from noise import (NoiseError, cycle_weights, group_psd, kick_phases,  # noqa: E402
-                   kick_shifts, read_raw, ring_phase_noise, spectrum)
+                   kick_shifts, node_noise, read_raw, ring_phase_noise, spectrum,
+                   sweep_frequencies)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 
@@ -46,6 +47,41 @@ def test_raw_file_without_spectrum(tmp_path):
     path.write_text(text.replace("Noise Spectral Density Curves", "Noise Curves"))
     with pytest.raises(NoiseError):
         spectrum(str(path))
+
+
+# ------------------------------------------------------------------------------
+# Node noise runs
+# ------------------------------------------------------------------------------
+
+def test_node_noise_floor_and_flicker():
+    # Density W + F / f with W = 1e-22 A^2/Hz and F = 2.4e-17 A^2
+    white, flicker = node_noise(os.path.join(CASES, "noise_node.txt"))
+    assert white == pytest.approx(1e-22 + 2.4e-17 / 1e8, rel=1e-6)
+    assert flicker == pytest.approx((2.4e-21 + 1e-22 - white) * 1e4, rel=1e-6)
+
+
+@pytest.mark.parametrize("name", ["noise_node_range.txt", "noise_node_garbled.txt",
+                                  "noise_spectrum_short.txt", "missing.txt"])
+def test_node_noise_refused(name):
+    with pytest.raises(NoiseError):
+        node_noise(os.path.join(CASES, name))
+
+
+def test_node_noise_refuses_a_reversed_sweep(tmp_path):
+    lines = open(os.path.join(CASES, "noise_node.txt")).read().splitlines()
+    path = tmp_path / "reversed.txt"
+    path.write_text("\n".join([lines[0]] + lines[:0:-1]) + "\n")
+    with pytest.raises(NoiseError):
+        node_noise(str(path))
+
+
+def test_sweep_frequencies():
+    frequency = sweep_frequencies("dec 10 1e4 1e8")
+    assert len(frequency) == 41
+    assert frequency[[0, 20, 40]] == pytest.approx([1e4, 1e6, 1e8], rel=1e-12)
+    assert sweep_frequencies("dec 1 1e4 1e8").tolist() == pytest.approx([1e4, 1e5, 1e6, 1e7, 1e8])
+    with pytest.raises(NoiseError):
+        sweep_frequencies("lin 10 1e4 1e8")
 
 
 # ------------------------------------------------------------------------------
@@ -164,6 +200,23 @@ def test_kick_shifts(steps):
     kicks = [moment for moment, _ in steps]
     shifts = kick_shifts(time, quiet, kicked, 0.0, kicks, period)
     assert shifts == pytest.approx([step for _, step in steps], abs=2e-4)
+
+
+def test_kick_shifts_read_the_settled_edge():
+    # The first cycle after a kick shows only 70 % of its shift, as the kicked
+    # ring's amplitude recovers; kicks come 2.05 cycles apart.
+    period = 1e-9
+    time = np.arange(0, 16e-9, period / 400)
+    kicks = [5.3e-9, 7.35e-9, 9.4e-9]
+    steps = [0.02, -0.01, 0.015]
+    phase = np.zeros_like(time)
+    for moment, step in zip(kicks, steps):
+        phase += np.where(time >= moment, step, 0.0)
+        phase -= np.where((time >= moment) & (time < moment + period), 0.3 * step, 0.0)
+    quiet = np.sin(2 * math.pi * time / period)
+    kicked = np.sin(2 * math.pi * time / period + phase)
+    shifts = kick_shifts(time, quiet, kicked, 0.0, kicks, period)
+    assert shifts == pytest.approx(steps, abs=2e-4)
 
 
 def test_kick_phases():

@@ -221,13 +221,18 @@ def test_power_law_interpolation_is_exact_for_a_power_law():
 # A whole charge run from a waveform file
 # ------------------------------------------------------------------------------
 
-def charge_wave(path, zero, vdd=1.8, offsets=(0.0, 0.0, 150e-12, 150e-12)):
-    """Clocks and pump current of a charge run whose net charge is zero at zero."""
+def charge_wave(path, zero, vdd=1.8, offsets=(0.0, 0.0, 150e-12, 150e-12), skew=0.0):
+    """Clocks and pump current of a charge run whose net charge is zero at zero.
+
+    skew delays the divider clock at the detector against its source, as a
+    mismatched input buffer does.
+    """
     ref = [10e-9 + k * PERIOD for k in range(len(offsets))]
     div = [edge + offset for edge, offset in zip(ref, offsets)]
+    seen = [edge + skew for edge in div]
     time = np.arange(0, ref[-1] + 0.8 * PERIOD, 5e-12)
     clock = {}
-    for name, rises in (("ref", ref), ("div", div)):
+    for name, rises in (("ref", ref), ("div", seen)):
         wave = np.zeros_like(time)
         for rise in rises:
             wave += vdd * np.clip((time - rise) / 50e-12, 0, 1)
@@ -235,7 +240,7 @@ def charge_wave(path, zero, vdd=1.8, offsets=(0.0, 0.0, 150e-12, 150e-12)):
         clock[name] = wave
     current = np.zeros_like(time)
     for rise, offset in zip(ref, offsets):
-        net = piecewise([offset], zero)[0]
+        net = piecewise([offset + skew], zero)[0]
         current[(time >= rise + 1e-9) & (time < rise + 2e-9)] += net / 1e-9
     with open(path, "w") as handle:
         handle.write("time v(ref_clk) v(div_clk) i(vfine)\n")
@@ -270,6 +275,26 @@ def test_phase_error_with_a_missing_edge_fails(tmp_path):
     run["ref"] = run["ref"] + [run["ref"][-1] + PERIOD]
     with pytest.raises(MeasureError):
         phase_error(run, 1.8)
+
+
+@pytest.mark.parametrize("zero, side, skew", [(45e-12, 150e-12, 12e-12), (-70e-12, -150e-12, -9e-12),
+                                              (-130e-12, -150e-12, -20e-12)])
+def test_phase_error_source_zero_takes_out_the_buffer_skew(tmp_path, zero, side, skew):
+    # Detector offset = source offset + skew, so the sources must sit at zero - skew
+    run = charge_wave(tmp_path / "charge.txt", zero, offsets=(0.0, 0.0, side, side), skew=skew)
+    found, detail = phase_error(run, 1.8)
+    assert found == pytest.approx(zero, abs=0.5e-12)
+    assert detail["source"] == pytest.approx(zero - skew, abs=0.5e-12)
+
+
+def test_phase_error_source_zero_reads_the_side_from_the_waveform(tmp_path):
+    # The deck picked the early variant; the run lists both
+    run = charge_wave(tmp_path / "charge.txt", -60e-12, offsets=(0.0, 0.0, -150e-12, -150e-12), skew=-7e-12)
+    run["early"] = list(run["div"])
+    run["div"] = [edge + offset for edge, offset in zip(run["ref"], (0.0, 0.0, 150e-12, 150e-12))]
+    found, detail = phase_error(run, 1.8)
+    assert found == pytest.approx(-60e-12, abs=0.5e-12)
+    assert detail["source"] == pytest.approx(-53e-12, abs=0.5e-12)
 
 
 def test_read_table_rejects_missing_and_garbled_files(tmp_path):
@@ -321,3 +346,246 @@ def test_charge_run_schedules_both_sides(tmp_path):
     deck = pump_deck(env, "test", [run], 100)
     assert deck.count("stop when time") == 1 and "if aligned0 < 0" in deck
     assert deck.index("resume") < deck.index("wrdata")
+
+
+# ------------------------------------------------------------------------------
+# Spur settling
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values, settled", [
+    ((31.3e-9, 32.3e-9), True),
+    ((32.3e-9, 31.3e-9), True),
+    ((11.66e-9, 7.475e-9), False),
+    ((7.475e-9, 11.66e-9), False),
+    ((20e-9, 40e-9), False),
+    ((40e-9, 20e-9), False),
+    ((22.5e-9, 20.0e-9), True),
+    ((20.0e-9, 23.4e-9), True),
+    ((24.0e-9, 20.0e-9), False),
+])
+def test_spur_settled_judges_the_last_two_cycles(values, settled):
+    from pump import spur_settled
+    assert spur_settled(values) is settled
+
+
+@pytest.mark.parametrize("values", [(), (30e-9,), (30e-9, 31e-9, 32e-9), (30e-9, float("nan")),
+                                    (0.0, 30e-9), (-30e-9, -30e-9)])
+def test_spur_settled_garbled_input_fails(values):
+    from pump import spur_settled
+    with pytest.raises(MeasureError):
+        spur_settled(values)
+
+
+def test_spur_runs_longer_until_settled(tmp_path, monkeypatch):
+    import pump
+    readings = iter([([11.66e-9, 7.475e-9], -1e-12, 0.0), ([7.5e-9, 7.6e-9], -1e-12, 0.0)])
+    lengths = []
+    monkeypatch.setattr(pump, "simulate", lambda env, name, text, outputs: None)
+    monkeypatch.setattr(pump, "spur_current", lambda run, vdd: (lengths.append(len(run["ref"])), next(readings))[1])
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.8}
+    point = {"code": 28, "fine": 0.02, "vring": 1.0}
+    found = pump.spur(env, point, -1e-12)
+    assert lengths == [4, 8] and found["cycles"] == 8
+    assert found["current"] == pytest.approx(7.6e-9)
+
+
+def test_spur_that_never_settles_fails(tmp_path, monkeypatch):
+    import pump
+    lengths = []
+    monkeypatch.setattr(pump, "simulate", lambda env, name, text, outputs: None)
+    monkeypatch.setattr(pump, "spur_current",
+                        lambda run, vdd: (lengths.append(len(run["ref"])), ([10e-9, 20e-9], 0.0, 0.0))[1])
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.8}
+    with pytest.raises(MeasureError):
+        pump.spur(env, {"code": 28, "fine": 0.02, "vring": 1.0}, 0.0)
+    assert lengths == [4, 8, 16]
+
+
+# ------------------------------------------------------------------------------
+# Band search from the corner's codes
+# ------------------------------------------------------------------------------
+
+def ring_law(scale):
+    """Centre frequency of a code and fine offset, as a ring with power-law DAC."""
+    return lambda code, fine: scale * 38.8e6 * (15 + code) ** 0.8 * (1 + 0.6 * fine)
+
+
+def fake_rings(monkeypatch, law, fail=()):
+    import pump
+    labels = []
+
+    def ring_runs(env, label, requests, known):
+        labels.append(label)
+        if label in fail:
+            raise MeasureError(f"no steady ring clock in {label}")
+        for code, fine, extra in requests:
+            known[(code, fine, extra)] = {"f": law(code, fine), "vring": 1.0}
+
+    monkeypatch.setattr(pump, "ring_runs", ring_runs)
+    return labels
+
+
+def true_codes(law):
+    from pump import TARGETS
+    return {n: pick_code(lambda code: law(code, 0.0), target) for n, target in TARGETS.items()}
+
+
+def test_search_confirms_the_corner_codes_without_the_probe(monkeypatch):
+    import pump
+    law = ring_law(1.0)
+    codes = true_codes(law)
+    monkeypatch.setitem(pump.FIRST_GUESS, "tt", dict(codes))
+    labels = fake_rings(monkeypatch, law)
+    known = {}
+    assert pump.search_codes({}, known, ends=False, corner="tt") == codes
+    assert labels == ["first"]
+    assert sorted(code for code, fine, extra in known) == sorted([codes[16], codes[16] + 1,
+                                                                  codes[32], codes[32] + 1])
+
+
+@pytest.mark.parametrize("scale", [0.93, 1.08])
+def test_search_moves_off_a_wrong_corner_code(monkeypatch, scale):
+    import pump
+    law = ring_law(scale)
+    codes = true_codes(law)
+    assert codes != true_codes(ring_law(1.0))
+    monkeypatch.setitem(pump.FIRST_GUESS, "tt", true_codes(ring_law(1.0)))
+    labels = fake_rings(monkeypatch, law)
+    assert pump.search_codes({}, {}, ends=False, corner="tt") == codes
+    assert labels[0] == "first" and "probe" not in labels
+
+
+def test_search_runs_the_probe_for_an_unknown_corner(monkeypatch):
+    import pump
+    law = ring_law(1.0)
+    labels = fake_rings(monkeypatch, law)
+    assert pump.search_codes({}, {}, ends=False, corner="nokit") == true_codes(law)
+    assert labels[0] == "probe"
+
+
+def test_search_falls_back_to_the_probe_when_the_first_bracket_fails(monkeypatch):
+    import pump
+    law = ring_law(1.0)
+    monkeypatch.setitem(pump.FIRST_GUESS, "tt", true_codes(law))
+    labels = fake_rings(monkeypatch, law, fail=("first",))
+    assert pump.search_codes({}, {}, ends=False, corner="tt") == true_codes(law)
+    assert labels[:2] == ["first", "probe"]
+
+
+def test_search_runs_the_fine_ends_with_the_first_bracket(monkeypatch):
+    import pump
+    law = ring_law(1.0)
+    codes = true_codes(law)
+    monkeypatch.setitem(pump.FIRST_GUESS, "tt", dict(codes))
+    labels = fake_rings(monkeypatch, law)
+    known = {}
+    pump.search_codes({}, known, ends=True, corner="tt")
+    assert labels == ["first"]
+    assert (codes[32], pump.FINE["lo"], 0.0) in known and (codes[32], pump.FINE["hi"], 0.0) in known
+
+
+def spur_wave(path, amplitude, offset=-8e-12, cycles=4, vdd=1.8, columns=None):
+    """Clocks and a converter current with a known 25 MHz component."""
+    ref = [10e-9 + k * PERIOD for k in range(cycles)]
+    time = np.arange(0, ref[-1] + 0.8 * PERIOD, 20e-12)
+    data = {"time": time}
+    for name, rises in (("v(ref_clk)", ref), ("v(div_clk)", [edge + offset for edge in ref])):
+        wave = np.zeros_like(time)
+        for rise in rises:
+            wave += vdd * np.clip((time - rise) / 50e-12, 0, 1)
+            wave -= vdd * np.clip((time - rise - PERIOD / 2) / 50e-12, 0, 1)
+        data[name] = wave
+    data["i(vconv)"] = 18e-6 + amplitude * np.cos(2 * np.pi * F_REF * time + 0.4)
+    data["i(vfine)"] = np.zeros_like(time)
+    names = columns or list(data)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([data[name] for name in names]))
+    return {"file": path, "ref": ref}
+
+
+def test_spur_current_known_answer(tmp_path):
+    from pump import spur_current
+    run = spur_wave(tmp_path / "spur.txt", 30e-9)
+    values, applied, net = spur_current(run, 1.8)
+    assert values == pytest.approx([30e-9, 30e-9], rel=2e-3)
+    assert applied == pytest.approx(-8e-12, abs=0.2e-12)
+    assert net == pytest.approx(0.0, abs=1e-21)
+
+
+def test_spur_current_with_a_missing_edge_fails(tmp_path):
+    from pump import spur_current
+    run = spur_wave(tmp_path / "spur.txt", 30e-9)
+    run["ref"] = run["ref"] + [run["ref"][-1] + PERIOD]
+    with pytest.raises(MeasureError):
+        spur_current(run, 1.8)
+
+
+def test_spur_current_missing_column_fails(tmp_path):
+    from pump import spur_current
+    run = spur_wave(tmp_path / "spur.txt", 30e-9, columns=["time", "v(ref_clk)", "v(div_clk)", "i(vfine)"])
+    with pytest.raises(MeasureError):
+        spur_current(run, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# Far zeros run again with a wider side
+# ------------------------------------------------------------------------------
+
+def test_far_zero_carries_its_estimate():
+    from pump import FarZero
+    offsets = [-150e-12, 0.0, 150e-12]
+    with pytest.raises(FarZero) as caught:
+        zero_crossing(offsets, piecewise(offsets, 1.4e-9))
+    assert caught.value.zero == pytest.approx(1.4e-9, rel=1e-6)
+    with pytest.raises(FarZero) as caught:
+        zero_crossing(offsets, piecewise(offsets, -1.4e-9))
+    assert caught.value.zero == pytest.approx(-1.4e-9, rel=1e-6)
+
+
+def widening(monkeypatch, zeros):
+    """Fake phase_error that reads the zero of each run from its side."""
+    import pump
+    sides, decks = [], []
+
+    def phase_error(run, vdd):
+        side = run["div"][-1] - run["ref"][-1]
+        sides.append(side)
+        zero = zeros(side) if run["fine"] > 0.3 else -20e-12
+        if abs(zero) > 5 * side:
+            raise pump.FarZero(zero, "far")
+        return zero, {"source": zero}
+
+    monkeypatch.setattr(pump, "phase_error", phase_error)
+    monkeypatch.setattr(pump, "simulate", lambda env, name, text, outputs: decks.append(name))
+    return sides, decks
+
+
+def test_far_zero_is_run_again_beyond_its_estimate(tmp_path, monkeypatch):
+    import pump
+    sides, decks = widening(monkeypatch, lambda side: 1011e-12 if side < 1e-9 else 1020e-12)
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.89}
+    runs = [pump.charge_run(env, 2, 0.35, 1.0, "n16_hi"), pump.charge_run(env, 2, 0.0, 1.0, "n16_mid")]
+    found = pump.static_errors(env, runs, ["n16_hi", "n16_mid"])
+    assert list(found) == ["n16_hi", "n16_mid"]
+    assert found["n16_hi"][0] == pytest.approx(1020e-12)
+    assert decks == ["charge_n16_hi_wide1"]
+    assert sides[-1] == pytest.approx(1.25 * 1011e-12, rel=1e-9)
+
+
+def test_far_zero_that_stays_far_fails(tmp_path, monkeypatch):
+    import pump
+    sides, decks = widening(monkeypatch, lambda side: 40 * side)
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.89}
+    with pytest.raises(MeasureError):
+        pump.static_errors(env, [pump.charge_run(env, 2, 0.35, 1.0, "n16_hi")], ["n16_hi"])
+    assert len(decks) <= pump.WIDENINGS
+
+
+def test_far_zero_beyond_the_widest_side_fails(tmp_path, monkeypatch):
+    import pump
+    sides, decks = widening(monkeypatch, lambda side: 5e-9)
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.89}
+    with pytest.raises(MeasureError):
+        pump.static_errors(env, [pump.charge_run(env, 2, 0.35, 1.0, "n16_hi")], ["n16_hi"])
+    assert decks == []

@@ -312,8 +312,12 @@ and would otherwise disturb the mirror.
 
 pump_p mirrors I(irp) 1:1 into the sink and, through a quarter-current PMOS
 diode, into the source. R_P and C_r sit between vprop and vref. pump_i mirrors
-I(iri) 3:1 and drives C_I from vint to vss. Its switches are of minimum size,
-because their channel charge sets the static phase error at the lowest code. A
+I(iri) 3:1 and drives C_I from vint to vss. Its PMOS switches are of minimum
+size, because their channel charge sets the static phase error at the lowest
+code. Its NMOS switches are 1.0/0.3, because that pair works as a cascode over
+most of the fine range, and at minimum size the threshold offset between its
+halves moved nsw at every pulse, up to 0.4 fC a cycle in the mismatch samples
+(DR29). A
 transmission gate ties vint to vref while preset is high. When it is open both
 of its devices are held at least 0.5 V beyond cut-off, so only junction
 leakage remains (about 10 pA at ss, 125 °C, equal to 0.2 ps of phase error at
@@ -355,8 +359,8 @@ The sizes are listed below (W/L in um, m is the number of parallel units).
 | pump_p | C_r | MIM 24.35 x 24.35 | 1.2 pF |
 | pump_i | NMOS mirror | 4/2, m = 3 (diode), m = 1 (sink, replica) | I_I = I(iri)/3 |
 | pump_i | PMOS mirror | 10/2, m = 2 | 0.25 V overdrive at 13 uA |
-| pump_i | Switches | 0.42/0.15 (N and P) | least channel charge |
-| pump_i | Follower | lvt pair 10/0.5, PMOS mirror 4/0.5, tail 2 I_I | holds the dump node during one-sided pulses |
+| pump_i | Switches | P 0.42/0.15, N 1.0/0.3 | least channel charge (P), threshold spread of the cascoding NMOS pair (N) |
+| pump_i | Follower | lvt pair 10/0.5 m = 2, PMOS mirror 4/0.5 m = 2, tail 4 I_I | holds the dump node during one-sided pulses, with 1/1.4 of the random offset of one unit |
 | pump_i | Preset gate | N 1/0.5, P 2/0.5 | settles 20 pF in about 0.1 us with small leakage |
 | pump_i | C_I | MIM 24.85 x 24.85, m = 16 | 20 pF |
 
@@ -365,6 +369,11 @@ C_r to 1.06, 1.20 and 1.35 pF and C_I to 17.7, 20.0 and 22.5 pF at ff, tt and
 ss.
 
 ### 5.3 Measured figures
+
+The tables of this section come from the block testbenches of the cell before
+the change of pump_i's NMOS switches and follower (DR29), and have not been
+run again. The follower now draws 4 I_I instead of 2 I_I, which adds about
+28 uW to pump_i at I(iri) = 23 uA and 1.8 V (computed, not simulated).
 
 The pump currents are given below from benches/blocks/pump_tb.spice, run as in
 section 1.3. Each current comes from a 10 ns up or down pulse made by the
@@ -417,20 +426,25 @@ v2i_p, v2i_i and ico with the core's estimated wire loads.
 The pump currents are mirrored from the DAC, so the bench first finds the
 codes that the band search picks for N = 16 and N = 32 at its corner. The
 ring (ico with bias, both converters and both pumps at rest, 40 fF clock
-load) is run at codes 0 and 40 with vint at vrefi. The centre frequency of
-any other code is interpolated as a power law of the DAC current
-(log f linear in log(15 + code), 15 being the minimum current in LSBs). The
-guessed code and the code above it are then run for each N, and the code is
-taken as the highest whose centre lies below N x 25 MHz, as the search does.
-A guess that the bracket does not confirm is run again (at most six
-times). The lowest and highest fine settings (vrefi -/+ 0.35 V) of the
-N = 32 code run with the bracket, and the fine setting that puts that band
-on 800 MHz is interpolated from the three settings.
+load) is run first at the corner's nominal codes (3 and 28 at tt, 4 and 33 at
+ss, 2 and 23 at ff), each with the code above it, within 15 % either side of
+N x 25 MHz. Further brackets are placed from a power law through the centres
+measured so far (log f linear in log(15 + code), 15 being the minimum current
+in LSBs), and a code is taken as the highest whose centre lies below
+N x 25 MHz, as the search does, only when it and the code above it have been
+run. Codes 0 and 40 are run as probes only when the corner has no nominal
+codes or the first bracket fails. A mismatch sample therefore finds its own
+codes, confirmed by its own runs. The lowest and highest fine settings
+(vrefi -/+ 0.35 V) of the N = 32 code run with the first bracket at a nominal
+corner, and the fine setting that puts that band on 800 MHz is interpolated
+from the three settings.
 
 K_ico is the slope of the ring's frequency against its supply current at
 that setting: two short ring runs with a bench current source of -40 uA and
-+40 uA into vring. Ring runs use trap with 50 steps a cycle and count six
-cycles after two start-up cycles.
++40 uA into vring. Ring runs use trap with 40 steps a cycle of their upper
+bound and count four cycles after two start-up cycles. Against six counted
+cycles at 50 steps, this moves a ring frequency by up to 0.1 %, far inside
+the 3 % count step of the search's own 32-cycle window.
 
 #### Static phase error
 
@@ -450,18 +464,18 @@ Each run holds the divider edge aligned for two reference cycles, then 150 ps
 to one side for two more, the side picked by the sign of the aligned charge
 (early for a positive charge, late for a negative one). The second cycle of
 each pair is used, because the first still carries charge from the previous
-offset. Breakpoints every 40 ps after the reference edge are placed in the
-measured cycles only, and the settling cycles run on a 1 ns maximum step.
-Note that ngspice keeps a PWL source's next breakpoint across an alter, so
-both divider waveforms are written on one list of times. Each window runs
-from a quarter period before the reference edge to three quarters after it,
-so it holds the pulse, its decay and the falling edges. The static phase
-error is the offset at which the net charge is zero, interpolated between
-the two offsets that bracket it (the charge against offset has a kink at
-zero, where the slope changes from the down to the up current, so the
-aligned point is always one of the pair). The figure pump.phase_error_ps is
-the largest magnitude over both codes and the three vint levels. A positive
-value means the divider edge lags the reference edge.
+offset. Breakpoints every 40 ps for 1.4 ns after the reference edge are
+placed in the measured cycles, and the settling cycles run on a 2 ns maximum
+step. Note that ngspice keeps a PWL source's next breakpoint across an alter,
+so both divider waveforms are written on one list of times. Each window runs
+from a quarter period before the reference edge to three quarters after it.
+The static phase error is the offset at which the net charge is zero,
+interpolated between the two offsets that bracket it. A zero that lies more
+than four spans (600 ps) outside the offsets is run again with a side of
+1.25 times the estimate, at most twice and never beyond 4 ns. The figure
+pump.phase_error_ps is the largest magnitude over both codes and the three
+vint levels, and at a nominal corner also the 800 MHz setting of the N = 32
+code. A positive value means the divider edge lags the reference edge.
 
 The proportional pump's net charge does not set the phase error: it returns
 through R_P, which shifts the mean of vprop by Q_P x f_ref x R_P, and the
@@ -469,49 +483,57 @@ integral path absorbs the resulting current offset with a small shift of
 vint. The bench keeps vprop free, so this shift appears in the converters'
 current of the spur run, and the vint range run covers it.
 
-Time steps: trap, 1 ns at most, with breakpoints every 40 ps for 1.4 ns after
-each rising edge. Against a run with a 10 ps maximum step, the charges agree
-within 0.005 fC and the edge offsets within 1.5 ps (tt, codes 3 and 28).
+The static error rests on net charges of 0.1 to 1 fC a cycle, so 0.01 fC
+moves it by about 4 ps at the N = 16 code. Fewer breakpoints moved it by 4 to
+16 ps and a finer pattern by 2 to 4 ps, which is the accuracy of the measure.
 
 #### Reference spur
 
-At the N = 32 code and the 800 MHz fine setting, the detector is run for four
-reference cycles with the divider edge at the static phase error of that
-setting (interpolated between the vint levels), vint floating on C_I (the
-hold resistor raised to 10 Mohm) and vprop free. Both converters drive a
-source held at the running vring of that setting. I_1 is the peak amplitude
-of the 25 MHz component of that source's current over the last reference
-period, after the line between the window's two ends is removed as drift
-(the converters' outputs are still settling slowly from the operating
-point). It must agree with the period before within 15 % (1.2 dB). The spur
-is
+At the N = 32 code and the 800 MHz fine setting, the detector is run with the
+divider edge at the zero of the charge run at that same setting, taken in the
+sources' own offsets so that the skew of the two refbuf cells is included.
+vint floats on C_I (the hold resistor raised to 10 Mohm) and vprop is free.
+Both converters drive a source held at the running vring of that setting.
+Every cycle has the breakpoints of a measured cycle. I_1 is the peak
+amplitude of the 25 MHz component of that source's current over the last
+reference period, after the line between the window's two ends is removed as
+drift. It must agree with the period before within 15 % (1.2 dB). A run that
+does not is repeated with 8 and then 16 cycles, and the bench fails after the
+third. The spur is
 
     spur = 20 log10(K_ico |I_1| / (2 f_ref))
 
-the sideband of a narrow-band FM whose peak deviation is K_ico |I_1|.
+the sideband of a narrow-band FM whose peak deviation is K_ico |I_1|. The
+figure depends on the step pattern by about 1.5 dB (a 20 ps pattern gave
+0.5 to 1.2 dB less), which the margin to the stretch row covers.
 
 #### Results
 
-The following table gives the figures of the three corners, from the
-schematic, by `signoff sim -j 1 signoff/calring.toml pump --corner C
---samples 0` on a machine shared with other simulations.
+The following table gives the figures of the three corners on the present
+cells, from the schematic, by `signoff sim -j 3 signoff/calring.toml pump
+--corner tt,ss,ff --samples 0` on a machine shared with other simulations.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Code for N = 16 / N = 32 | 3 / 28 | 4 / 33 | 2 / 23 |
-| pump.phase_error_ps (limit 150) | 24.3 | 38.3 | 22.9 |
-| pump.spur_dbc (limit -30, stretch -35) | -68.0 | -65.4 | -68.9 |
-| CPU time (s) | 160 | 168 | 235 |
+| pump.phase_error_ps (limit 150) | 26.2 | 41.3 | 25.5 |
+| pump.spur_dbc (limit -30, stretch -35) | -67.5 | -66.1 | -64.9 |
+| Spur cycles used | 4 | 4 | 8 |
+| CPU time (s) | 146 | 141 | 193 |
 
 The worst static phase error of each corner is at the N = 16 code, where the
 integral pump current is lowest (2.6 to 2.9 uA of effective current against
 5.6 to 6.7 uA at the N = 32 code). A mismatch sample skips the fine ends of
 the N = 32 code, K_ico and the spur run, because only the static phase error
-is judged on samples, and prints a line that says so. Two mismatch samples
-at tt gave 56.9 and 117.0 ps (N = 16 code, vint high), each in about 145 s
-of CPU. The spur depends on the time step by a few dB (a 20 ps maximum step
-gave -69.1 dBc at tt, one 50 ps run -63.7 dBc), which the margin to the
-stretch row covers.
+is judged on samples, and prints a line that says so.
+
+Before the change of pump_i's NMOS switches (DR29), 4 of the 60 samples of
+the last CI run exceeded 150 ps (170.9 ps worst, ss sample 3). On the present
+cell, run through the bench with signoff's own ngspice start-up file, every
+one of the 20 ss samples gave 101.2 ps or less (sample 6, set by a 2.4-sigma
+offset of the PMOS switches), and samples 3 and 14 gave 52.1 and 61.1 ps at
+tt and 54.4 and 57.5 ps at ff. The nominal error rose by 1.9 to 3.1 ps
+through the larger channel charge of the NMOS switches.
 
 ## 6 Converters (v2i_p, v2i_i)
 
@@ -737,7 +759,19 @@ and the fine range columns are the smallest at either temperature end.
 A band searched at one temperature end therefore stays inside the fine range
 at the other, with 2 to 11 points left. Each frequency is the mean over four
 periods after one start-up cycle. At the top codes those periods still spread
-by up to 3.4 %, so the top-band frequencies can read about 1 % high.
+by up to 3.4 %, so the top-band frequencies can read about 1 % high (0.7 %
+at code 63 hi and 1.5 % at code 60 hi against long runs at tt, -40 °C, DR32).
+
+Every one of the 192 points is a transient of its own. Each starts from an
+operating point guess, the operating point of code 32 given as `.nodeset`,
+which cuts its Newton iterations from about 500 to 50, and runs at 40 steps a
+cycle of its upper bound above 400 MHz and 50 below. Against the earlier
+bench, which found every operating point by gmin stepping and ran at 50
+steps a cycle, no band moved by more than 0.17 % at tt, -40 °C, 1.71 V,
+ss, 125 °C, 1.71 V and ff, -40 °C, 1.89 V, and every printed figure and
+calibration result stayed the same, for about 23 % less CPU time. Stepping
+the codes inside one transient was tried and dropped, because each code step
+kicks the DAC gate line and the kicks add up (DR31).
 
 ### 7.4 Gate-line filter
 
@@ -1041,49 +1075,73 @@ substitute stands in at every corner in CI. Its settling run keeps bias,
 reference buffer, detector, pumps and converters as transistors
 (benches/behav/core.spice) and replaces the ring and divider by a
 phase-domain stand-in (benches/behav/osc_divider.spice) fitted at the corner
-to two pre-runs, 8 MHz apart. The second run holds ten reference cycles on
-transistors alone, started in lock with the divider 100 ps behind the
-reference. lock.locked is 1 when the settling run passes the lock check and
-the transistor run counts 32 ring cycles in every divider cycle and moves
-vint the right way. locked_run and power_run print 1 for the whole loop and 2
-for the substitute.
+to two pre-runs, 8 MHz apart. The second run is on transistors alone. It
+starts in lock at N = 32 with the divider 100 ps behind the reference, the
+ratio pins are set to 31 half a divider cycle after the first compared edge,
+and it ends ten reference cycles after the step edge (the divider edge that
+ends the first cycle counted with 31). After that edge the divider leads by
+1.25 ns a cycle at first, far beyond any static phase error, so the loop
+must pull vint down. lock.locked is 1 when the settling run passes the lock
+check, the transistor run counts 32 ring cycles before the step and 31 in
+every cycle after it, and vint falls by at least 1 mV over the ten cycles.
+A static error of 150 ps held for ten cycles moves vint by about 0.7 mV.
+lock.power_mw is averaged over the divider cycle in lock before the step, at
+800 MHz with both outputs at /1 into 200 fF and 100 fF. locked_run and
+power_run print 1 for the whole loop and 2 for the substitute.
 
-The following table gives the preset of each corner (schematic).
+The same run gives lock.step_error_pct. The model of the same corner,
+fitted to the block simulations of that bench run, steps from 32 to 31 on
+the searched code. Its step is placed on the transistors' step edge, and the
+ring frequency of each of the ten reference cycles after the edge is
+compared. The figure is the RMS difference as a percentage of the RMS of the
+transistors' deviation from 775 MHz over the same cycles. The run on
+transistors needs no model, so it starts as soon as the preset is known, and
+the fit pre-run, the characterisation and the settling run finish beside it.
 
-| Corner | Code | Error of the band preset | Corrections | Preset error | vint |
-|---|---|---|---|---|---|
-| tt | 28 | -423 ppm | 1 | -9.4 ppm | 1.0998 V |
-| ss | 33 | -1600 ppm | 1 | +19.5 ppm | 1.0378 V |
-| ff | 23 | -760 ppm | 1 | -3.0 ppm | 1.1577 V |
+The pre-runs last 60 ns and count the ring over the whole divider cycle that
+ends there. Read on the 90 ns pre-runs of an earlier run, that cycle gives
+the frequency within 68 ppm of the cycle ending at 90 ns at every corner,
+inside the 150 ppm at which the preset stops correcting.
 
-The following table gives the lock runs. The ss run is the CI form of the
-bench (`signoff sim -j 3 signoff/calring.toml lock`). The ff figures were
-judged again from that run's saved waveforms after a fix of the lock check,
-which had dropped the first cycle when the first divider edge came within
-0.1 ns after its reference edge. The tt row is the whole loop, run before the
-substitute took over at tt.
+The following table gives the lock runs, each made with `signoff sim -j 1
+signoff/calring.toml lock --corner C` one corner at a time on a shared
+machine, on the cells before the change of pump_i's NMOS switches (DR29).
+The settling run is behavioural, the rest is schematic.
 
-| Corner | Run | Settled under 300 ps | Last ten errors within | Frequency error | Ten cycles on transistors | Power | Locked |
-|---|---|---|---|---|---|---|---|
-| tt | 1, whole loop, 1.513 us | 1.043 us | -288 ps | -176 ppm | | 5.65 mW | 1 |
-| ss | 2, behavioural settling, 3.06 us | 1.123 us | -127 ps | -0.2 ppm | count 32, +100.6 to -17.5 ps, vint +0.21 mV | 5.21 mW | 1 |
-| ff | 2, behavioural settling, 3.04 us | 1.043 us | -46 ps | +0.3 ppm | count 32, +95.7 to -22.2 ps, vint +0.17 mV | 6.21 mW | 1 |
-
-The whole loop at tt took 2024 CPU s (1338 s/us). At ss the pre-runs took
-510 s (0.27 us), the settling run 198 s (3.06 us) and the ten cycles on
-transistors 707 s (0.485 us, 1458 s/us), 1544 s for the bench.
-
-The N step from 32 to 31 (`make step`) runs on transistors started in lock
-and is compared with the model of the same corner, whose step is placed on
-the transistors' first divider edge counted with 31. The window ends when
-the model last leaves 775 ± 2.5 MHz. On cells before the last changes to
-ico, v2i_i and pump_i it gave the following (schematic against the model).
-
-| Corner | Step edge | Window | Cycles compared | Lowest frequency, transistors | Lowest frequency, model | step_error_pct |
+| Corner | Preset code, error | Settling run: settled, last ten errors, frequency error | Counts before, after the step | vint moved in ten cycles | Power | Locked |
 |---|---|---|---|---|---|---|
-| tt | 0.5439 us | 1.441 us | 36 | 771.31 MHz | 771.21 MHz | 1.57 % |
-| ss | 0.5441 us | 1.481 us | 37 | 771.87 MHz | 771.77 MHz | 2.07 % |
-| ff | | | | | | 4.03 % |
+| tt | 28, -124.6 ppm | 1.203 us, -75.4 ps, -47.5 ppm | 32, 31 | -11.58 mV | 5.65 mW | 1 |
+| ss | 33, +21.1 ppm | 1.123 us, -127.2 ps, +0.2 ppm | 32, 31 | -11.21 mV | 5.21 mW | 1 |
+| ff | 23, -29.5 ppm | 1.043 us, -45.5 ps, -2.3 ppm | 32, 31 | -12.09 mV | 6.20 mW | 1 |
+
+The following table gives the N step on transistors against the model over
+the ten reference cycles after the step edge, from the same runs (schematic
+against the model).
+
+| Corner | Step edge | Window | Lowest frequency, transistors | Lowest frequency, model | step_error_pct |
+|---|---|---|---|---|---|
+| tt | 0.1413 us | 0.401 us | 776.15 MHz | 776.09 MHz | 2.83 % |
+| ss | 0.1290 us | 0.401 us | 777.43 MHz | 777.46 MHz | 3.02 % |
+| ff | 0.1199 us | 0.401 us | 774.67 MHz | 774.65 MHz | 6.20 % |
+
+At every corner the model's frequency falls 0.5 to 1.4 MHz ahead of the
+transistors' in the first cycles after the step and meets it within about
+0.3 MHz from the seventh cycle on. The bench took 1289 to 1919 CPU s a corner
+in those runs (pre-runs 266 to 378 s for 0.18 us, characterisation 134 to
+200 s, settling run 161 to 252 s, run on transistors 594 to 978 s for 0.53 to
+0.55 us).
+
+The N step over the model's whole settling window (`make step`) runs until
+the model last leaves 775 ± 2.5 MHz, about 1.4 to 1.5 us after the step, and
+prints the figure over the whole window beside the figure over its first ten
+cycles. It gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff) on cells before the
+last changes to ico, v2i_i and pump_i, and has not been repeated on the
+present cells. The first ten cycles of those runs gave 1.44, 1.95 and
+4.28 %.
+
+The whole loop was run once at tt outside CI on earlier cells (code 28,
+settled under 300 ps at 1.043 us, last ten errors within -288 ps, -176 ppm,
+5.65 mW, 2024 CPU s).
 
 ## 12 Control logic (calring_ctrl)
 
@@ -1524,7 +1582,7 @@ The blocks are characterised as follows.
 | Quantity | Deck | Method |
 |---|---|---|
 | vrefp, vrefi, bias currents | bias | operating point of the bias cell loaded by the ico and both converters |
-| Ring f and running vring against its supply current | ring | 16 transients of the ico with its DAC off (diode node at vdd), fed by a bench current source at vring, 40 fF clock load, logarithmic currents from 0.85 times the lowest to 1.15 times the highest current of codes 0 to 63 with the converters' swing; frequency over 8 cycles after at least 6, period spread under 10 %, else rerun longer (3 passes at most) |
+| Ring f and running vring against its supply current | ring | 11 transients of the ico with its DAC off (diode node at vdd), fed by a bench current source at vring, 40 fF clock load, logarithmic currents from 0.85 times the lowest to 1.15 times the highest current of codes 0 to 63 with the converters' swing; each run lasts 20 periods of a guessed frequency at 62.5 steps a guessed period (16 cycles at 50 steps a cycle or more for a ring within 0.85 to 1.19 of the guess); frequency over the last 8 cycles after at least 6, period spread under 10 %, else rerun twice as long (3 passes at most) |
 | Ring DC current at a held vring | ring_dc | DC sweep of vring, ico with its DAC off |
 | DAC minimum and bit currents | dac | DC sweep of the held vring from 0.5 to 1.6 V at code 0 and at each one-bit code, the ring's own DC current taken off |
 | Pump replica currents | dac | DC sweep of the held replica outputs, code 0 and each bit |
@@ -1533,9 +1591,27 @@ The blocks are characterised as follows.
 | Converter tables | converter | DC sweeps of the input offset (v2i_i over the whole vint range, v2i_p over +-0.45 V) at held outputs of 0.5 to 1.6 V |
 | Converter gain and output pole | converter | .ac of the output current at held outputs of 0.8 to 1.4 V, read at the vring where the ring runs at 800 MHz |
 | R_P, C_r, C_I | filter | .ac admittance of vprop and vint with both pumps idle and both converter inputs attached; R_P from the real part at 1 kHz, C_r from the imaginary part at 1 MHz, C_I at 100 kHz |
-| Detector reset width and wide threshold | pfd | transient of the pfd loaded by both pumps, clocks through 200 ohm with 100 ps edges: 3 cycles with coincident edges, then the divider lagging by 0.40 to 1.60 ns in 50 ps steps |
-| Divider restart latency | divider_30, divider_70 | N = 16 at 800 MHz, restart at 0.3 and 0.7 of a ring period |
+| Detector reset width and wide threshold | pfd | transient of the pfd loaded by both pumps, clocks through 200 ohm with 100 ps edges at a 5 ns period: 3 cycles with coincident edges, then the divider lagging by 0.40 to 1.60 ns in 50 ps steps; wide read 1 ns before each next reference edge |
+| Divider restart latency | divider_30, divider_70 | N = 16 at 800 MHz, restart at 0.3 and 0.7 of a ring period, 3 ring periods after the start; the 0.3 run also checks the ratio on the second output edge |
 | Noise sources, ring L(1 MHz) | noise | benches/noise.py at the code the search picks for N = 32 |
+
+The noise runs of benches/noise.py are described by the following table.
+
+| Quantity | Deck | Method |
+|---|---|---|
+| Free-running cycle, period and mean vring | noise_cycle | ico with its bias cell at the code the search picks for N = 32, read after 6 cycles of the band table's frequency, 200 steps a cycle at 1.25 times that frequency |
+| Ring impulse sensitivity | noise_kicks | two equal rings, 20 triangular kicks of 2 fC into one node of the second, 2.05 cycles apart after 5 warm cycles, so that each kick falls 1/20 of a cycle later than the one before; the shift is read on the second rising edge after each kick, because the first carries up to 12 % less |
+| Ring node noise | noise_node | .noise of the current into the held ring nodes at the 20 kick phases, read at 10 kHz (flicker) and 100 MHz (white) |
+| DAC, bias, converters and R_P | noise_sources | .noise from 10 kHz to 100 MHz, 10 points a decade, with vring held at its mean and both pumps idle |
+| Pumps | noise_pumps | .noise of both pumps switched on with their outputs held at the references, times the duty of the detector's reset width |
+
+Against the earlier, longer characterisation (16 ring currents, 8 ns pfd
+period, 41 node frequencies, one joined noise deck, kicks 3 cycles apart),
+the model bench's figures moved by at most 1.06 % at tt and ss (bw_min at
+ss, 0.904 to 0.894 MHz), and the CPU time of characterise(noise=False) fell
+by 42 % and that of the noise runs by 34 % (tt, runs of both forms one after
+the other on a shared machine). The bandwidth figures move with the ring
+table's grid alone by up to 1.6 % (DR30).
 
 The band of each code is the point where the DAC's current at vring, plus
 both converters' output at vring, meets the running ring's current and
@@ -1571,8 +1647,8 @@ ends on the same code with either table for N = 16, 20, 24, 28 and 32
 from the target, against 0.35 % of preset error that led to the slow
 settling at ss (DR17).
 
-The fast table costs about 250 CPU seconds a corner with every other
-quantity of the parameters, against about 270 s for the 192 transients of
+The fast table cost about 250 CPU seconds a corner with every other
+quantity of the parameters before the characterisation was shortened, against about 270 s for the 192 transients of
 the oscillator bench at one temperature and supply on this machine (7 minutes
 a corner in CI).
 

@@ -438,8 +438,17 @@ the loop's damping belongs to the pumps and the filter.
 cycles in lock), which is 57 to 74 minutes at 1900 s/us, so the lock bench
 alone exceeded the 60 minutes allowed for the whole CI at every corner. The
 step cannot be shortened without leaving part of the window out, so it was
-moved out of CI into `make step`, and model_agreement stands in
-signoff/pending with its recorded figures.
+moved out of CI into `make step`. The run on transistors of the two-run
+substitute now carries the step instead, and CI compares the model with it
+over the ten reference cycles after the step edge at every corner.
+
+**Run on transistors longer than the ten cycles it replaced.** The first tt
+run with the step switched the ratio pins after one and a half cycles in
+lock, so it lasted 0.587 us against 0.485 us for the ten cycles in lock that
+it replaced. The pins are now switched half a cycle after the first compared
+edge, so one cycle counts 32 and the run lasts about 0.55 us. Power is
+averaged over that one divider cycle, a whole period of the loop at
+800 MHz.
 
 ## 13 Logic bench
 
@@ -453,3 +462,58 @@ converters are held at their preset currents instead.
 fell on one side of the reference only, because an event is known only once
 the model has advanced to the reference edge. The reference now carries the
 jitter, which the loop cannot follow from cycle to cycle.
+
+## 14 CPU time of CI and the mismatch row
+
+**Spur run refused under a slow follower.** With the planted follower fault
+in pump_i the pump bench printed 400 ps at tt and then stopped on `I_1 not
+settled: 2.07e-08 then 2.437e-08 A`, so the static_phase_error row got no
+value and the fault stage failed. The spur run had fine breakpoints in its
+last two cycles only, and a finely stepped cycle after coarse ones does not
+start from the state that its own step pattern gives (coarse cycles read 37
+to 43 nA, the two fine ones 6.8 and 7.6 nA). Its offset was also
+interpolated between the lo, mid and hi zeros, while the fault bends the
+error curve only near the top of the range. Every cycle of the spur run now
+has the fine pattern, the offset comes from a charge run at the 800 MHz
+setting itself, and an unsettled run is repeated with 8 and then 16 cycles
+before the bench fails. Under the same fault at ff the zero of one point lay
+near 1 ns, beyond the four spans that zero_crossing accepts, so such a point
+is now run again with a wider side.
+
+**Static phase error of 171 ps in mismatch samples.** Four of the 60 samples
+exceeded 150 ps, always at the N = 16 code. The charge at aligned edges was
+fitted against each sample's mismatch draws (delvto of every pump_i device)
+and followed the threshold offset between the NMOS steering switches, which
+run as a cascode over most of the fine range. Giving XMSD the threshold of
+XMSE cut the aligned charge of ss sample 3 from 0.379 fC to 0.123 fC.
+Up/down current mismatch times the reset overlap gave under 0.02 fC. The
+NMOS switches are now 1.0/0.3 and the follower is doubled (DR29).
+
+**Mismatch draws differ outside signoff.** A direct run of benches/pump.py
+with a sample's header gave 48.6 ps for ss sample 3 instead of 170.9 ps,
+with other band codes. signoff starts ngspice with its own .spiceinit
+(ngbehavior=hsa), which changes the draws for the same seed and moves the ff
+bands by 0.27 %. A direct run matches signoff only with that file in HOME.
+
+**Codes stepped inside one oscillator run.** One transient per fine setting
+that stepped through the codes read the bands wrong by up to +1.95 % going
+up and -2.5 % going down after 16 steps, because each step kicks the DAC
+gate line and the kicks add up (DR31). Every point of the band table keeps
+its own transient. Each now starts from an operating point guess
+(`.nodeset` of code 32), which cuts its Newton iterations from about 500 to
+50, and runs at 40 steps a cycle above 400 MHz. At 30 steps a cycle bands
+under 700 MHz moved by up to 0.5 %.
+
+**Fewer time points in the charge runs.** Fewer breakpoints after the
+measured edges moved the static phase error by 4 to 16 ps, and a finer
+pattern by 2 to 4 ps, which is the accuracy of the measure. Only the maximum
+step of the settling cycles was raised (1 ns to 2 ns, within 0.02 ps).
+
+**Shorter characterisation.** A pfd run with a 60 or 100 ps step limit moved
+the reset width at tt from 221.2 ps to 230.9 and 227.7 ps, so the step limit
+stayed at 20 ps and the reference period was cut from 8 to 5 ns instead. A
+ring table of 10 currents moved bw_min at tt by 0.88 %, because the ring
+gain follows the slope of the interpolated table (DR30), so 11 are used. The
+kick shift read over the 1.5 cycles after a kick took the first edge, which
+holds up to 12 % less than the settled shift, so the shift is read on the
+second edge.
