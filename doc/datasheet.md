@@ -91,7 +91,9 @@ its own folder with the bench copied as deck.spice and the header written by
 The oscillator figures come from
 `signoff sim signoff/calring.toml osc --corner tt|ss|ff`, which runs bias,
 ico, v2i_p and v2i_i at both temperature ends and both supply ends of the
-corner.
+corner. The tables of sections 5.4, 7.3, 11, 11.1 and 14.9 come from the
+fresh-clone CI run of commit ef1788e, which ran every bench of
+signoff/calring.toml at every corner.
 
 ## 2 Bias (bias)
 
@@ -509,9 +511,8 @@ figure depends on the step pattern by about 1.5 dB (a 20 ps pattern gave
 
 #### Results
 
-The following table gives the figures of the three corners on the present
-cells, from the schematic, by `signoff sim -j 3 signoff/calring.toml pump
---corner tt,ss,ff --samples 0` on a machine shared with other simulations.
+The following table gives the figures of the three corners from the
+fresh-clone CI run of commit ef1788e (schematic).
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -519,7 +520,7 @@ cells, from the schematic, by `signoff sim -j 3 signoff/calring.toml pump
 | pump.phase_error_ps (limit 150) | 26.2 | 41.3 | 25.5 |
 | pump.spur_dbc (limit -30, stretch -35) | -67.5 | -66.1 | -64.9 |
 | Spur cycles used | 4 | 4 | 8 |
-| CPU time (s) | 146 | 141 | 193 |
+| CPU time (s) | 169 | 182 | 241 |
 
 The worst static phase error of each corner is at the N = 16 code, where the
 integral pump current is lowest (2.6 to 2.9 uA of effective current against
@@ -528,12 +529,11 @@ the N = 32 code, K_ico and the spur run, because only the static phase error
 is judged on samples, and prints a line that says so.
 
 Before the change of pump_i's NMOS switches (DR29), 4 of the 60 samples of
-the last CI run exceeded 150 ps (170.9 ps worst, ss sample 3). On the present
-cell, run through the bench with signoff's own ngspice start-up file, every
-one of the 20 ss samples gave 101.2 ps or less (sample 6, set by a 2.4-sigma
-offset of the PMOS switches), and samples 3 and 14 gave 52.1 and 61.1 ps at
-tt and 54.4 and 57.5 ps at ff. The nominal error rose by 1.9 to 3.1 ps
-through the larger channel charge of the NMOS switches.
+an earlier CI run exceeded 150 ps (170.9 ps worst, ss sample 3). In the CI
+run of commit ef1788e the worst of the 20 samples was 79.9 ps at tt, 101.2 ps
+at ss (sample 6, set by a 2.4-sigma offset of the PMOS switches) and 75.0 ps
+at ff, and a sample took 73 to 143 CPU s. The nominal error rose by 1.9 to
+3.1 ps through the larger channel charge of the NMOS switches.
 
 ## 6 Converters (v2i_p, v2i_i)
 
@@ -723,26 +723,27 @@ band.
 
 ### 7.3 Measured figures
 
-The oscillator figures are given below from
-`signoff sim signoff/calring.toml osc --corner tt|ss|ff`. fmin is code 0 at its
-lowest fine setting and fmax code 63 at its highest. The fine range is the
-smallest over all codes, which falls at or near code 63. I_c(63)/I_c(0) is
-measured at irp, and the power is that of the ring and DAC at code 63.
+The oscillator figures are given below from the fresh-clone CI run of
+commit ef1788e (osc bench, schematic). fmin is code 0 at its lowest fine
+setting and fmax code 63 at its highest. The fine range is the smallest over
+all codes, which falls at or near code 63. I_c(63)/I_c(0) is measured at irp,
+and the power is that of the ring and DAC at code 63. Every N of 16 to 32
+calibrated in Icarus at all twelve conditions (cal_misses 0).
 
 | Corner | Temp (°C) | vdd (V) | fmin (MHz) | fmax (MHz) | Overlap (%) | I_c(63)/I_c(0) | G_i (mS) | G_i deviation (%) | Fine below (%) | Fine above (%) | Ring and DAC (mW) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | -40 | 1.71 | 90 | 1328 | 95.0 | 4.92 | 0.723 | 5.6 | 11.7 | 11.5 | 3.35 |
-| tt | -40 | 1.89 | 103 | 1383 | 94.8 | 4.93 | 0.743 | 5.3 | 11.4 | 11.2 | 3.93 |
-| tt | 125 | 1.71 | 149 | 1332 | 94.4 | 4.92 | 0.665 | 3.6 | 10.1 | 9.8 | 3.28 |
-| tt | 125 | 1.89 | 163 | 1375 | 94.3 | 4.91 | 0.680 | 3.3 | 9.9 | 9.5 | 3.84 |
-| ss | -40 | 1.71 | 100 | 1217 | 94.0 | 4.92 | 0.631 | 6.1 | 10.5 | 8.9 | 3.26 |
-| ss | -40 | 1.89 | 112 | 1273 | 94.3 | 4.94 | 0.650 | 5.9 | 10.2 | 10.0 | 3.83 |
-| ss | 125 | 1.71 | 154 | 1235 | 94.0 | 4.95 | 0.583 | 3.7 | 9.1 | 8.9 | 3.18 |
-| ss | 125 | 1.89 | 166 | 1273 | 94.0 | 4.96 | 0.596 | 3.5 | 8.9 | 8.7 | 3.70 |
-| ff | -40 | 1.71 | 84 | 1508 | 95.4 | 4.92 | 0.852 | 4.9 | 13.0 | 12.5 | 3.58 |
-| ff | -40 | 1.89 | 99 | 1571 | 95.2 | 4.93 | 0.874 | 4.6 | 12.5 | 12.1 | 4.22 |
-| ff | 125 | 1.71 | 161 | 1488 | 94.5 | 4.78 | 0.782 | 4.0 | 10.7 | 10.3 | 3.59 |
-| ff | 125 | 1.89 | 179 | 1540 | 94.3 | 4.74 | 0.798 | 3.1 | 10.4 | 10.0 | 4.24 |
+| tt | -40 | 1.71 | 92 | 1335 | 94.8 | 4.96 | 0.710 | 3.9 | 11.5 | 11.3 | 3.38 |
+| tt | -40 | 1.89 | 106 | 1388 | 94.7 | 4.97 | 0.729 | 4.8 | 11.2 | 10.8 | 3.96 |
+| tt | 125 | 1.71 | 152 | 1348 | 94.4 | 5.00 | 0.654 | 4.0 | 9.9 | 9.6 | 3.33 |
+| tt | 125 | 1.89 | 166 | 1391 | 94.3 | 4.99 | 0.668 | 3.5 | 9.6 | 9.3 | 3.89 |
+| ss | -40 | 1.71 | 102 | 1222 | 93.9 | 4.95 | 0.617 | 3.9 | 10.3 | 8.6 | 3.28 |
+| ss | -40 | 1.89 | 115 | 1277 | 93.7 | 4.97 | 0.634 | 5.3 | 10.0 | 9.8 | 3.85 |
+| ss | 125 | 1.71 | 155 | 1247 | 93.5 | 5.03 | 0.571 | 3.4 | 8.9 | 8.7 | 3.23 |
+| ss | 125 | 1.89 | 167 | 1284 | 93.7 | 5.02 | 0.583 | 3.6 | 8.7 | 8.5 | 3.75 |
+| ff | -40 | 1.71 | 88 | 1519 | 95.4 | 4.96 | 0.841 | 3.7 | 12.7 | 12.3 | 3.61 |
+| ff | -40 | 1.89 | 104 | 1581 | 95.3 | 4.97 | 0.861 | 4.3 | 12.3 | 11.9 | 4.25 |
+| ff | 125 | 1.71 | 167 | 1510 | 94.8 | 4.87 | 0.772 | 5.6 | 10.4 | 10.1 | 3.65 |
+| ff | 125 | 1.89 | 184 | 1562 | 94.7 | 4.83 | 0.789 | 3.7 | 10.1 | 9.8 | 4.32 |
 
 The drift of the band centre at a fixed code from -40 to 125 °C is given below,
 computed from the bands.csv files of the same runs at equal process and
@@ -751,13 +752,13 @@ and the fine range columns are the smallest at either temperature end.
 
 | Code | Largest drift (%) | Fine below (%) | Fine above (%) |
 |---:|---:|---:|---:|
-| 16 | +11.3 | 24.0 | 22.6 |
-| 32 | +7.2 | 15.4 | 14.8 |
-| 48 | +4.3 | 11.3 | 10.9 |
-| 63 | +2.3 | 8.9 | 8.7 |
+| 16 | +11.6 | 23.6 | 22.2 |
+| 32 | +7.4 | 15.2 | 14.5 |
+| 48 | +4.6 | 11.1 | 10.7 |
+| 63 | +2.9 | 8.7 | 8.5 |
 
 A band searched at one temperature end therefore stays inside the fine range
-at the other, with 2 to 11 points left. Each frequency is the mean over four
+at the other, with about 6 to 11 points left. Each frequency is the mean over four
 periods after one start-up cycle. At the top codes those periods still spread
 by up to 3.4 %, so the top-band frequencies can read about 1 % high (0.7 %
 at code 63 hi and 1.5 % at code 60 hi against long runs at tt, -40 °C, DR32).
@@ -1024,23 +1025,23 @@ corners column says otherwise.
 
 | Row | Limit | Corners | Source (bench, figure) | Status |
 |---|---|---|---|---|
-| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 165.5 MHz worst at tt and 166.8 MHz at ss on the present cells; ff last run before the converter change (178.7 MHz) |
+| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 183.7 MHz worst (ff, 125 °C, 1.89 V) |
 | osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1222 MHz worst (ss, -40 °C, 1.71 V) |
-| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.46 % worst (ss, -40 °C, 1.71 V) |
-| static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | met, 38.3 ps worst (ss) |
-| static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | not met, 4 of 56 samples over (170.9 ps worst, ss), pending |
-| reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | met, -65.4 dBc worst (ss) |
+| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.5 % worst (ss, 125 °C, 1.71 V) |
+| static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | met, 41.3 ps worst (ss) |
+| static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | met, 101.2 ps worst (ss sample 6) |
+| reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | met, -64.9 dBc worst (ff) |
 | reference_spur_stretch | ≤ -35 dBc at 800 MHz (stretch) | every corner | pump, pump.spur_dbc | met |
-| bandwidth_min | ≥ 0.4 MHz over N = 16 to 32 | every corner | model, model.bw_min_mhz | met, 0.904 MHz (ss) |
-| bandwidth_max | ≤ 1.6 MHz over N = 16 to 32 | every corner | model, model.bw_max_mhz | met, 1.162 MHz (ff) |
+| bandwidth_min | ≥ 0.4 MHz over N = 16 to 32 | every corner | model, model.bw_min_mhz | met, 0.894 MHz (ss) |
+| bandwidth_max | ≤ 1.6 MHz over N = 16 to 32 | every corner | model, model.bw_max_mhz | met, 1.168 MHz (ff) |
 | phase_margin | ≥ 50° over N = 16 to 32 | every corner | model, model.pm_min_deg | met, 62.8° (ff) |
-| jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | met, 10.67 ps (ff), an estimate |
+| jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | met, 10.70 ps (ff), an estimate |
 | jitter_stretch | ≤ 12 ps rms (stretch) | every corner | model, model.jitter_ps | met |
-| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.84 us (ss) |
-| lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met by the whole loop outside CI; CI runs the two-run substitute |
-| lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met, whole loop at tt, substitute at ss and ff |
-| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | 1.57, 2.07 and 4.03 % by `make step` on earlier cells, not run in CI, pending |
-| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.65 mW (whole loop) |
+| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.88 us (ss) |
+| lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met by the two-run substitute |
+| lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met by the two-run substitute at tt, ss and ff |
+| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | met, 6.19 % worst (ff), over the ten reference cycles after the step |
+| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.67 mW |
 | logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 26 cases |
 | logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 26 |
 | logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | met, 0 |
@@ -1050,13 +1051,12 @@ corners column says otherwise.
 | slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
-Each figure comes from one bench run at one corner with `signoff sim
-signoff/calring.toml BENCH --corner C`, as the README's results table names
-it. The transistor figures are from the schematic, and the model's from the
-loop model fitted to schematic block simulations at the same corner. The
+Each figure comes from the fresh-clone CI run of commit ef1788e. The
+transistor figures are from the schematic, and the model's from the loop
+model fitted to schematic block simulations at the same corner. The
 sign-off configuration adds project rows on the drift bench
-(hold_cold_to_hot and hold_hot_to_cold, 7.92 % and 7.10 % at ss) and on the
-osc bench (cal_misses, 0 at every condition run, and n48_refused, 1 at ss,
+(hold_cold_to_hot and hold_hot_to_cold, 7.95 % and 7.12 % at ss) and on the
+osc bench (cal_misses, 0 at every condition, and n48_refused, 1 at ss,
 125 °C, 1.71 V). They are not rows of the specification and are not listed
 above.
 
@@ -1103,16 +1103,14 @@ ends there. Read on the 90 ns pre-runs of an earlier run, that cycle gives
 the frequency within 68 ppm of the cycle ending at 90 ns at every corner,
 inside the 150 ppm at which the preset stops correcting.
 
-The following table gives the lock runs, each made with `signoff sim -j 1
-signoff/calring.toml lock --corner C` one corner at a time on a shared
-machine, on the cells before the change of pump_i's NMOS switches (DR29).
-The settling run is behavioural, the rest is schematic.
+The following table gives the lock runs of the fresh-clone CI run of commit
+ef1788e. The settling run is behavioural, the rest is schematic.
 
 | Corner | Preset code, error | Settling run: settled, last ten errors, frequency error | Counts before, after the step | vint moved in ten cycles | Power | Locked |
 |---|---|---|---|---|---|---|
-| tt | 28, -124.6 ppm | 1.203 us, -75.4 ps, -47.5 ppm | 32, 31 | -11.58 mV | 5.65 mW | 1 |
-| ss | 33, +21.1 ppm | 1.123 us, -127.2 ps, +0.2 ppm | 32, 31 | -11.21 mV | 5.21 mW | 1 |
-| ff | 23, -29.5 ppm | 1.043 us, -45.5 ps, -2.3 ppm | 32, 31 | -12.09 mV | 6.20 mW | 1 |
+| tt | 28, +108.4 ppm | 1.283 us, -72.6 ps, -43.7 ppm | 32, 31 | -11.69 mV | 5.67 mW | 1 |
+| ss | 33, +17.1 ppm | 1.123 us, -128.1 ps, -5.2 ppm | 32, 31 | -11.25 mV | 5.23 mW | 1 |
+| ff | 23, -42.6 ppm | 1.043 us, -45.4 ps, -8.9 ppm | 32, 31 | -12.14 mV | 6.22 mW | 1 |
 
 The following table gives the N step on transistors against the model over
 the ten reference cycles after the step edge, from the same runs (schematic
@@ -1120,16 +1118,16 @@ against the model).
 
 | Corner | Step edge | Window | Lowest frequency, transistors | Lowest frequency, model | step_error_pct |
 |---|---|---|---|---|---|
-| tt | 0.1413 us | 0.401 us | 776.15 MHz | 776.09 MHz | 2.83 % |
-| ss | 0.1290 us | 0.401 us | 777.43 MHz | 777.46 MHz | 3.02 % |
-| ff | 0.1199 us | 0.401 us | 774.67 MHz | 774.65 MHz | 6.20 % |
+| tt | 0.1238 us | 0.401 us | 776.16 MHz | 776.10 MHz | 3.48 % |
+| ss | 0.1215 us | 0.401 us | 777.42 MHz | 777.54 MHz | 2.72 % |
+| ff | 0.1199 us | 0.401 us | 774.63 MHz | 774.65 MHz | 6.19 % |
 
 At every corner the model's frequency falls 0.5 to 1.4 MHz ahead of the
 transistors' in the first cycles after the step and meets it within about
-0.3 MHz from the seventh cycle on. The bench took 1289 to 1919 CPU s a corner
-in those runs (pre-runs 266 to 378 s for 0.18 us, characterisation 134 to
-200 s, settling run 161 to 252 s, run on transistors 594 to 978 s for 0.53 to
-0.55 us).
+0.3 MHz from the seventh cycle on (single runs before CI, on the cells
+before DR29). The bench took 1439 to 1789 CPU s a corner in CI (pre-runs 327
+to 427 s, characterisation 137 to 197 s, settling run 167 to 216 s, run on
+transistors 731 to 880 s for 0.53 us), and 19 to 23 minutes of wall time.
 
 The N step over the model's whole settling window (`make step`) runs until
 the model last leaves 775 ± 2.5 MHz, about 1.4 to 1.5 us after the step, and
@@ -1663,9 +1661,8 @@ has not been found.
 ### 14.9 Figures at the corners
 
 
-The model bench was run at each corner with `signoff sim
-signoff/calring.toml model --corner CORNER`. Every figure is from the
-model.
+The model bench figures below are from the fresh-clone CI run of commit
+ef1788e. Every figure is from the model.
 
 The following table gives the model's figures. Bandwidth and phase margin
 are the worst over N = 16 to 32, each N on the code that the model's search
@@ -1677,31 +1674,30 @@ holds both pumps and R_P.
 
 | Figure | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| bw_min_mhz | at least 0.4 | 0.978 (N = 28) | 0.904 (N = 29) | 1.078 (N = 32) |
-| bw_max_mhz | at most 1.6 | 1.057 (N = 19) | 0.978 (N = 16) | 1.162 (N = 16) |
-| pm_min_deg | at least 50 | 64.7 (N = 19) | 65.7 (N = 16) | 62.8 (N = 32) |
-| Crossover, MHz | | 0.643 to 0.687 | 0.593 to 0.633 | 0.705 to 0.752 |
-| jitter_ps | at most 15 (12 stretch) | 10.34 | 10.41 | 10.67 |
-| lock_time_us | at most 30 | 17.64 (N = 16) | 17.84 (N = 19) | 17.12 (N = 18) |
-| Ring L(1 MHz) at 800 MHz, dBc/Hz | | -101.5 | -101.3 | -101.1 |
-| Jitter share, ring, ps | | 4.32 | 4.54 | 4.48 |
-| Jitter share, centre DAC, ps | | 5.18 | 5.18 | 5.18 |
-| Jitter share, bias, ps | | 1.19 | 1.28 | 1.22 |
-| Jitter share, v2i_p, ps | | 4.25 | 4.17 | 4.52 |
-| Jitter share, v2i_i, ps | | 6.00 | 5.96 | 6.24 |
-| Jitter share, pumps and R_P, ps | | 2.44 | 2.50 | 2.47 |
-| CPU time of the bench, s | | 505 | 564 | 581 |
+| bw_min_mhz | at least 0.4 | 0.973 (N = 28) | 0.894 (N = 32) | 1.072 (N = 32) |
+| bw_max_mhz | at most 1.6 | 1.060 (N = 21) | 0.972 (N = 16) | 1.168 (N = 16) |
+| pm_min_deg | at least 50 | 64.7 (N = 21) | 65.7 (N = 16) | 62.8 (N = 32) |
+| Crossover, MHz | | 0.641 to 0.689 | 0.588 to 0.630 | 0.701 to 0.756 |
+| jitter_ps | at most 15 (12 stretch) | 10.34 | 10.36 | 10.70 |
+| lock_time_us | at most 30 | 17.68 (N = 16) | 17.88 (N = 19) | 17.08 (N = 18) |
+| Ring L(1 MHz) at 800 MHz, dBc/Hz | | -101.4 | -101.3 | -101.0 |
+| Jitter share, ring, ps | | 4.36 | 4.55 | 4.59 |
+| Jitter share, centre DAC, ps | | 5.17 | 5.16 | 5.17 |
+| Jitter share, bias, ps | | 1.18 | 1.28 | 1.22 |
+| Jitter share, v2i_p, ps | | 4.24 | 4.14 | 4.51 |
+| Jitter share, v2i_i, ps | | 5.98 | 5.91 | 6.23 |
+| Jitter share, pumps and R_P, ps | | 2.44 | 2.48 | 2.46 |
+| CPU time of the bench, s | | 344 | 302 | 379 |
 
-The runs were made on the present cells, before mult was added beside m on
-the arrayed devices, which changes only mismatch runs. The CPU time includes
-the noise runs of benches/noise.py and the model's lock-time runs over
-N = 16 to 32. The ss and ff runs were made with one
-ngspice process at a time, which changes the wall time, not the figures.
+The CPU time includes the noise runs of benches/noise.py (148 to 164 s) and
+the characterisation (152 to 212 s), on 8 cores loaded by the other runs of
+CI.
 
 Every row is met at every corner, including the jitter stretch row of 12 ps.
 The largest jitter shares are the integral converter and the centre DAC.
 
-The tt run measured R_P = 20.0 kohm, C_r = 1.59 pF (the 1.2 pF MIM with both
+A tt run before the characterisation was shortened measured R_P = 20.0 kohm,
+C_r = 1.59 pF (the 1.2 pF MIM with both
 converter and pump parasitics at vprop), C_I = 20.3 pF, G_p = 0.301 mS,
 G_i = 0.703 mS, output poles of 93 MHz (v2i_p) and 32 MHz (v2i_i), a detector
 reset width of 221 ps, a wide threshold of 0.95 ns, a divider restart latency
@@ -1728,11 +1724,11 @@ The following figures of the first cut are missed or marginal.
 - The DAC span I_c(63)/I_c(0) is 4.74 to 4.96, under the 5 to 7 aimed for and
   lowest at ff, 125 °C. It still meets the architecture's minimum of 4, and
   the 94 % band overlap shows the span is ample for the search.
-- The lowest fmax is 1217 MHz (ss, -40 °C, 1.71 V), so osc_fmax holds down to
+- The lowest fmax is 1222 MHz (ss, -40 °C, 1.71 V), so osc_fmax holds down to
   an extraction factor of 0.66. An extracted ring runs at 0.45 to 0.8 of the
   schematic, so the layout, which is not drawn, must keep the ring's wiring
   short.
-- The highest top band is 1571 MHz (ff, -40 °C, 1.89 V), within 2 % of the
+- The highest top band is 1581 MHz (ff, -40 °C, 1.89 V), within 2 % of the
   1.6 GHz that the divider is sized for, so fmax margin cannot be raised by
   the DAC alone.
 - The ring runs at L = 0.15 um rather than the 2 x Lmin of the architecture.
@@ -1741,9 +1737,8 @@ The following figures of the first cut are missed or marginal.
 - The net charge of pump_i at the lowest code is worth up to 77 ps of static
   phase error (ff, -40 °C, vint at vref - 0.35 V), more than the 50 ps that
   the architecture gives to pump mismatch and charge injection together.
-  static_phase_error stays within 150 ps only if the detector asymmetry,
-  device mismatch and leakage keep to their shares. Device mismatch has not
-  been simulated.
+  With device mismatch the pump bench's 60 fixed-seed samples give up to
+  101.2 ps (ss), after the change of pump_i's NMOS switches (DR29).
 - The up/down mismatch of pump_i reaches 4.4 % at ss, 125 °C, 1.71 V with vint
   at vref + 0.35 V at the highest code, against a 5 % target, because the PMOS
   source and its cascode have only 0.46 V there.
