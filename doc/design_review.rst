@@ -307,10 +307,12 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
      - The whole loop's recorded length of 1.44 to 1.51 µs costs 45 to 48
        minutes at 1900 s/µs at every corner, tt included, so the two-run
        substitute stands in at every corner in CI. The whole loop at tt was
-       run once outside CI on the present cells and locked. The N step on
-       transistors costs 57 to 74 minutes a corner and runs as `make step`,
-       outside CI, so model_agreement stands in signoff/pending with its
-       recorded figures. Every bench prints its CPU time.
+       run once outside CI on earlier cells and locked. The substitute's run
+       on transistors carries the N step, so CI compares the model over ten
+       cycles, and the full-window step runs as `make step`. The osc, pump,
+       model and logic benches were shortened. Every bench prints its CPU
+       time. The last fresh-clone run still took 64.7 minutes, so the fault
+       is not closed (ci-time in signoff/pending).
      - .ci/run time and each bench's CPU time in the README.
    * - DR17
      - The lock run at ss missed because the vint preset from the oscillator
@@ -338,10 +340,15 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        the 0.155 MHz zero, so a comparison window fixed in advance holds
        different shares of the response at different corners.
      - medium
-     - The N step's run lasts until the model of the same corner last leaves
-       775 ± 2.5 MHz, and the window is printed.
+     - The N step's run of `make step` lasts until the model of the same
+       corner last leaves 775 ± 2.5 MHz, and the window is printed. CI
+       compares over the ten reference cycles after the step only (R2), a
+       window fixed in advance, which this fault warns of. On earlier cells
+       the first ten cycles gave 1.44, 1.95 and 4.28 % against 1.57, 2.07 and
+       4.03 % over the whole window.
      - lock bench prints the step edge and the window beside
-       lock.step_error_pct.
+       lock.step_error_pct. The whole-window run has not been repeated on the
+       present cells (step-window in signoff/pending).
    * - DR20
      - Loss of reference on one empty div_clk read reports false losses when
        div_clk runs faster than the reference (one read in 18 at 26.5 MHz),
