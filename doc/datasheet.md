@@ -444,9 +444,12 @@ from the three settings.
 K_ico is the slope of the ring's frequency against its supply current at
 that setting: two short ring runs with a bench current source of -40 uA and
 +40 uA into vring. Ring runs use trap with 40 steps a cycle of their upper
-bound and count four cycles after two start-up cycles. Against six counted
-cycles at 50 steps, this moves a ring frequency by up to 0.1 %, far inside
-the 3 % count step of the search's own 32-cycle window.
+bound and count four cycles after two start-up cycles. Four counted cycles
+in place of six moved the frequencies of the 412 ring runs of an earlier CI
+run by up to 0.1 %, far inside the 3 % count step of the search's own
+32-cycle window. The change from 50 to 40 steps a cycle was checked on tt and
+on ss sample 3 only, which kept their codes and static phase errors (within
+0.01 ps) and moved the tt spur by 0.17 dB.
 
 #### Static phase error
 
