@@ -43,7 +43,7 @@ $(VENV)/.done: requirements.txt
 test: setup rtl synth sw unit signoff pending
 
 unit: setup
-	python3 -m pytest -q tests
+	python3 -m pytest -q -n auto tests
 
 # Any compiler warning fails, as does a failed case of the RTL testbench
 rtl:

@@ -6,11 +6,14 @@
 import copy
 import dataclasses
 import math
+import os
 import pathlib
+import queue
 import re
 import resource
 import subprocess
 import sys
+import threading
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
@@ -57,6 +60,7 @@ PFD_ALIGNED     = 3                           # cycles with coincident edges
 PFD_OFFSETS     = np.arange(0.40e-9, 1.60e-9 + 1e-15, 0.05e-9)
 EDGE            = 100e-12
 JOBS            = 2                           # ngspice processes side by side
+MAX_JOBS        = 500                         # jobs of one schedule
 DIVIDER         = ROOT / "cells" / "divider.spice"
 
 
@@ -86,14 +90,23 @@ class Job:
             if path.exists():
                 path.unlink()
         self.process = None
+        self.cpu = 0.0
 
     def start(self):
-        self.process = subprocess.Popen(["ngspice", "-b", "-o", self.log.name, self.deck.name],
-                                        cwd=self.folder, stdout=subprocess.DEVNULL,
-                                        stderr=subprocess.PIPE, text=True)
+        try:
+            self.process = subprocess.Popen(["ngspice", "-b", "-o", self.log.name, self.deck.name],
+                                            cwd=self.folder, stdout=subprocess.DEVNULL,
+                                            stderr=subprocess.PIPE, text=True)
+        except OSError as error:
+            raise CharacteriseError(f"cannot start ngspice on {self.deck.name}: {error}") from None
 
     def finish(self):
-        _, stderr = self.process.communicate()
+        # Reaped by wait4, so that each run's own CPU time is known
+        stderr = self.process.stderr.read()
+        self.process.stderr.close()
+        _, status, usage = os.wait4(self.process.pid, 0)
+        self.process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu = usage.ru_utime + usage.ru_stime
         text = self.log.read_text(errors="replace") if self.log.exists() else ""
         trouble = TROUBLE.search(text)
         if self.process.returncode != 0 or trouble:
@@ -101,22 +114,165 @@ class Job:
             raise CharacteriseError(f"ngspice failed on {self.deck.name}: "
                                     f"{detail or 'exit ' + str(self.process.returncode)}")
         for path in self.outputs:
-            if not path.is_file():
+            if not path.is_file() or path.stat().st_size == 0:
                 raise CharacteriseError(f"{self.deck.name} wrote no {path.name}")
         return text
 
+    def stop(self):
+        if self.process is not None and self.process.returncode is None:
+            self.process.kill()
 
-def run_jobs(jobs):
-    """Run jobs at most JOBS at a time; return each log's text by name."""
-    logs = {}
-    queue = list(jobs)
-    while queue:
-        batch, queue = queue[:JOBS], queue[JOBS:]
-        for job in batch:
-            job.start()
-        for job in batch:
-            logs[job.name] = job.finish()
-    return logs
+
+# ------------------------------------------------------------------------------
+# Steps
+# ------------------------------------------------------------------------------
+# A step's decks are written only once the steps it needs have their results,
+# so a deck can take a code or a level found by an earlier run.
+
+@dataclasses.dataclass
+class Step:
+    """A named part of a characterisation: ngspice jobs, then Python.
+
+    jobs(results) gives the step's Job list once every step in needs has
+    its result, and then(results, logs) makes the step's own result from
+    their logs by job name. A step without jobs runs its then at once. A
+    spare step holds at most one slot while any other step is still to
+    start. A failed optional step leaves a StepFailure as its result, and so
+    does every step that needs it.
+    """
+    name:     str
+    needs:    tuple = ()
+    jobs:     object = None
+    then:     object = None
+    spare:    bool = False
+    optional: bool = False
+
+
+@dataclasses.dataclass
+class StepFailure:
+    error: Exception
+
+
+def watch(job, events):
+    try:
+        events.put((job, job.finish(), None))
+    except Exception as error:          # noqa: BLE001 - handed to the scheduler
+        events.put((job, None, error))
+
+
+def run_steps(steps, slots=JOBS, spent=None):
+    """Results of the steps by name, at most slots ngspice jobs at a time.
+
+    Ready jobs start in the order of their steps in the list. A failed step
+    that is not optional stops every running job and raises its error.
+    spent, when given, takes the ngspice CPU time of each step's jobs.
+    """
+    names = [step.name for step in steps]
+    if len(set(names)) != len(names):
+        raise CharacteriseError("two steps share a name")
+    unknown = sorted({need for step in steps for need in step.needs} - set(names))
+    if unknown:
+        raise CharacteriseError(f"steps need unknown steps: {', '.join(unknown)}")
+    if slots < 1:
+        raise CharacteriseError(f"{slots} slots for ngspice jobs")
+    rank = {name: index for index, name in enumerate(names)}
+    spent = {} if spent is None else spent
+    results, waiting, ready, running, logs = {}, list(steps), [], {}, {}
+    events = queue.Queue()
+    workers = []
+
+    def fail(step, error):
+        if not step.optional:
+            raise error
+        results[step.name] = StepFailure(error)
+        for item in [item for item in ready if item[0] is step]:
+            ready.remove(item)
+        for job, owner in running.items():
+            if owner is step:
+                job.stop()
+
+    def close(step):
+        try:
+            results[step.name] = step.then(results, logs.pop(step.name, {})) if step.then \
+                else logs.pop(step.name, {})
+        except Exception as error:      # noqa: BLE001 - kept by an optional step
+            fail(step, error)
+
+    def others_to_start():
+        return any(not step.spare and step.jobs for step in waiting) or \
+            any(not step.spare for step, _ in ready)
+
+    try:
+        for _ in range(MAX_JOBS):
+            # Steps whose needs are met
+            moved = True
+            while moved:
+                moved = False
+                for step in list(waiting):
+                    if not all(need in results for need in step.needs):
+                        continue
+                    waiting.remove(step)
+                    moved = True
+                    failed = [results[need] for need in step.needs
+                              if isinstance(results[need], StepFailure)]
+                    if failed:
+                        if not step.optional:
+                            raise failed[0].error
+                        results[step.name] = failed[0]
+                        continue
+                    try:
+                        jobs = list(step.jobs(results)) if step.jobs else []
+                    except Exception as error:      # noqa: BLE001 - kept by an optional step
+                        fail(step, error)
+                        continue
+                    if jobs:
+                        logs[step.name] = {}
+                        ready += [(step, job) for job in jobs]
+                    else:
+                        close(step)
+
+            # Free slots, in step order
+            ready.sort(key=lambda item: rank[item[0].name])
+            for item in list(ready):
+                if len(running) >= slots:
+                    break
+                step, job = item
+                spares = sum(owner.spare for owner in running.values())
+                if step.spare and spares >= 1 and others_to_start():
+                    continue
+                ready.remove(item)
+                job.start()
+                running[job] = step
+                worker = threading.Thread(target=watch, args=(job, events), daemon=True)
+                worker.start()
+                workers.append(worker)
+
+            if not running:
+                if waiting or ready:
+                    raise CharacteriseError("steps left that can never start: " +
+                                            ", ".join(step.name for step in waiting))
+                return results
+
+            job, log, error = events.get()
+            step = running.pop(job)
+            spent[step.name] = spent.get(step.name, 0.0) + job.cpu
+            if step.name in results:
+                continue
+            if error is not None:
+                fail(step, error)
+                continue
+            logs[step.name][job.name] = log
+            if not any(owner is step for owner in running.values()) and \
+                    not any(owner is step for owner, _ in ready):
+                close(step)
+        raise CharacteriseError(f"more than {MAX_JOBS} jobs")
+    finally:
+        for job in running:
+            job.stop()
+        for _ in range(len(running)):
+            events.get()
+        for worker in workers:
+            worker.join()
 
 
 def cpu_seconds():
@@ -282,21 +438,30 @@ def switch_state(vdd, up, down):
                      (("up", up), ("upb", 1 - up), ("dn", down), ("dnb", 1 - down)))
 
 
-def pump_deck(header, netlist, vdd, bias):
+# The compliance sweeps run in a deck of their own beside the current sweeps.
+# Both decks give the joined deck's files exactly.
+
+def pump_deck(header, netlist, vdd, bias, part):
     ilo, ihi, istep = PUMP_INPUT
     sweeps = []
     for label, up, down in (("up", 1, 0), ("dn", 0, 1)):
-        sweeps.append(f"""\
-{switch_state(vdd, up, down)}
+        if part == "pump":
+            runs = f"""\
 dc Iirp {ilo:g} {ihi:g} {istep:g}
 wrdata pump_p_{label}.txt i(vxp) v(irp)
 dc Iiri {ilo / 2:g} {ihi / 2:g} {istep / 2:g}
 wrdata pump_i_{label}.txt i(vxi) v(iri)
+"""
+        else:
+            runs = f"""\
 dc Vxi $vlo $vhi {VINT_STEP:g}
 wrdata comply_{label}.txt i(vxi)
-""")
+"""
+        sweeps.append(f"{switch_state(vdd, up, down)}\n{runs}")
+    title = ("pump currents against their input current" if part == "pump"
+             else "integral pump current against vint")
     return f"""\
-characterise: pump currents against their input current and vint
+characterise: {title}
 {header_lines(header, netlist)}
 
 Vdd     vdd  0  {vdd:g}
@@ -334,7 +499,10 @@ echo "pump done"
 # Converter deck: large-signal tables, gain and output pole
 # ------------------------------------------------------------------------------
 
-def converter_deck(header, netlist, vdd, bias):
+# The v2i_i sweep alone is the longest DC deck, so it runs beside the v2i_p
+# sweep and the .ac runs. Both decks give the joined deck's files exactly.
+
+def converter_deck(header, netlist, vdd, bias, path):
     ac_runs = "".join(f"""
 alter Vop dc={ring:g}
 alter Voi dc={ring:g}
@@ -351,8 +519,21 @@ let gre = real(i(voi))
 let gim = imag(i(voi))
 wrdata ac_i_{index}.txt gre gim
 """ for index, ring in enumerate(AC_RING))
+    if path == "i":
+        title = "v2i_i output against input offset and vring"
+        runs = f"""let vlo = {VINT_MARGIN:g} - v(vrefi)
+let vhi = {vdd - VINT_MARGIN:g} - v(vrefi)
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+dc Vxi $vlo $vhi {VINT_STEP:g} Voi {RING_TABLE[0]:g} {RING_TABLE[1]:g} {RING_TABLE[2]:g}
+wrdata conv_i.txt i(voi)"""
+    else:
+        title = "v2i_p output against input offset and vring, gain and pole of both"
+        runs = f"""dc Vxp {-VPROP_SPAN:g} {VPROP_SPAN:g} {VINT_STEP:g} Vop {RING_TABLE[0]:g} {RING_TABLE[1]:g} {RING_TABLE[2]:g}
+wrdata conv_p.txt i(vop)
+{ac_runs}"""
     return f"""\
-characterise: converter output against input offset and vring, gain and pole
+characterise: {title}
 {header_lines(header, netlist)}
 
 Vdd     vdd  0  {vdd:g}
@@ -373,15 +554,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let vlo = {VINT_MARGIN:g} - v(vrefi)
-let vhi = {vdd - VINT_MARGIN:g} - v(vrefi)
-set vlo = "$&vlo"
-set vhi = "$&vhi"
-dc Vxi $vlo $vhi {VINT_STEP:g} Voi {RING_TABLE[0]:g} {RING_TABLE[1]:g} {RING_TABLE[2]:g}
-wrdata conv_i.txt i(voi)
-dc Vxp {-VPROP_SPAN:g} {VPROP_SPAN:g} {VINT_STEP:g} Vop {RING_TABLE[0]:g} {RING_TABLE[1]:g} {RING_TABLE[2]:g}
-wrdata conv_p.txt i(vop)
-{ac_runs}
+{runs}
 echo "converter done"
 .endc
 
@@ -908,38 +1081,56 @@ def ring_plan(currents, guess):
     return plans
 
 
-def measure_ring(header, netlist, folder, vdd, currents):
-    """Frequency and running vring of the ring fed by the bench at each current."""
+def ring_steps(header, netlist, folder, vdd, needs, currents_of, parts=JOBS):
+    """Steps of the ring runs, ending in step 'ring': currents, frequency and running vring.
+
+    currents_of(results) gives the bench currents once the steps in needs are
+    done. Each pass runs the points left in parts decks side by side, and a
+    point with too few or uneven cycles is run again twice as long. Every
+    point's run gives the same file in any deck, because each starts from
+    its own .ic.
+    """
     guess = lambda current: 1.0e9 * (current / 1.5e-3) ** 0.8
-    pending = ring_plan(currents, guess)
-    results = {}
-    for attempt in range(1, RING_ATTEMPTS + 1):
-        if not pending:
-            break
-        halves = [pending[0::2], pending[1::2]]
-        jobs = [Job(folder, f"ring_{attempt}_{part}", ring_deck(header, netlist, vdd, plans,
-                                                                 f"pass {attempt}"),
-                    [plan["file"] for plan in plans])
-                for part, plans in enumerate(halves) if plans]
-        run_jobs(jobs)
+    state = {"pending": [], "points": {}}
+
+    def jobs(attempt):
+        def make(results):
+            if attempt == 1:
+                state["currents"] = np.asarray(currents_of(results))
+                state["pending"] = ring_plan(state["currents"], guess)
+            shares = [state["pending"][part::parts] for part in range(parts)]
+            return [Job(folder, f"ring_{attempt}_{part}",
+                        ring_deck(header, netlist, vdd, plans, f"pass {attempt}"),
+                        [plan["file"] for plan in plans])
+                    for part, plans in enumerate(shares) if plans]
+        return make
+
+    def read(results, logs):
         retry = []
-        for plan in pending:
+        for plan in state["pending"]:
             point = ring_point(folder / plan["file"], vdd, RING_SKIPPED, RING_COUNTED, RING_SPREAD)
             if point is None:
                 slower = dict(plan, guess=plan["guess"] / 2)
                 slower["tstop"] = 2 * plan["tstop"]
                 retry.append(slower)
             else:
-                results[plan["index"]] = point
-        pending = retry
-    if pending:
-        missing = ", ".join(f"{plan['current'] * 1e3:.3f} mA" for plan in pending)
-        raise MeasureError(f"no steady ring after {RING_ATTEMPTS} attempts at {missing}")
-    frequency = np.array([results[index][0] for index in range(len(currents))])
-    vring = np.array([results[index][1] for index in range(len(currents))])
-    if np.any(np.diff(frequency) <= 0):
-        raise MeasureError("ring frequency does not rise with its current")
-    return frequency, vring
+                state["points"][plan["index"]] = point
+        state["pending"] = retry
+
+    def table(results, logs):
+        if state["pending"]:
+            missing = ", ".join(f"{plan['current'] * 1e3:.3f} mA" for plan in state["pending"])
+            raise MeasureError(f"no steady ring after {RING_ATTEMPTS} attempts at {missing}")
+        count = len(state["currents"])
+        frequency = np.array([state["points"][index][0] for index in range(count)])
+        vring = np.array([state["points"][index][1] for index in range(count)])
+        if np.any(np.diff(frequency) <= 0):
+            raise MeasureError("ring frequency does not rise with its current")
+        return state["currents"], frequency, vring
+
+    steps = [Step(f"ring_{attempt}", tuple(needs) if attempt == 1 else (f"ring_{attempt - 1}",),
+                  jobs=jobs(attempt), then=read) for attempt in range(1, RING_ATTEMPTS + 1)]
+    return steps + [Step("ring", (f"ring_{RING_ATTEMPTS}",), then=table)]
 
 
 def temperature_of(header):
@@ -949,13 +1140,288 @@ def temperature_of(header):
     return float(found.group(1))
 
 
-def characterise(header, netlist, folder, vdd, corner, noise=True):
-    """LoopParameters of one corner from short block simulations.
+def deck_step(folder, name, text, outputs, needs=(), spare=False):
+    """A step of one deck, written by text(results)."""
+    return Step(name, tuple(needs), jobs=lambda results: [Job(folder, name, text(results), outputs)],
+                spare=spare)
 
-    header and netlist are the corner's model header and the cells; folder
-    takes the decks and their outputs. With noise False the noise runs are
-    left out, for benches that need no jitter estimate. The block tables of
-    the last call stay in characterise.last.
+
+def converter_steps(header, netlist, folder, vdd):
+    return [deck_step(folder, "converter_i",
+                      lambda results: converter_deck(header, netlist, vdd, results["bias"], "i"),
+                      ["conv_i.txt"], ("bias",)),
+            deck_step(folder, "converter_p",
+                      lambda results: converter_deck(header, netlist, vdd, results["bias"], "p"),
+                      ["conv_p.txt"] + [f"ac_{path}_{index}.txt" for path in "pi"
+                                        for index in range(len(AC_RING))], ("bias",))]
+
+
+def block_steps(header, netlist, folder, vdd, corner, slots=JOBS):
+    """Steps of the block decks, in two lists.
+
+    The first ends in step 'band', whose result holds the fields that the
+    band table needs; the block decks that the bands do not need are the
+    spare steps of the second list, which ends in step 'blocks' with the
+    NoiselessParameters.
+    """
+
+    def bias_of(results, logs):
+        bias = echoed(logs["bias"], ("vrefp", "vrefi", "ib_ico", "ib_vp", "ib_vi"))
+        for name in ("ib_ico", "ib_vp", "ib_vi"):
+            if not bias[name] > 0:
+                raise MeasureError(f"bias current {name} is {bias[name]:.3g} A")
+        return bias
+
+    # DAC, replicas and converters, and the currents the ring runs at
+    def tables(results, logs):
+        ring_dc = read_table(folder / "ring_dc.txt", ["i(vring)"], "v-sweep")
+        vring_grid = ring_dc["v-sweep"]
+        basis = {}
+        for code in BASIS:
+            data = read_table(folder / f"dac_{code:02d}.txt", ["i(vring)"], "v-sweep")
+            if len(data["v-sweep"]) != len(vring_grid):
+                raise MeasureError(f"dac_{code:02d}.txt: sweep differs from the ring's")
+            basis[code] = data["i(vring)"] - ring_dc["i(vring)"]
+        dac = basis[0]
+        bits = [basis[1 << bit] - basis[0] for bit in range(6)]
+        if np.any(dac <= 0) or any(np.any(bit <= 0) for bit in bits):
+            raise MeasureError("a DAC bit or the minimum current is not positive")
+
+        replica_p, replica_i = {}, {}
+        for code in BASIS:
+            data = read_table(folder / f"replica_{code:02d}.txt", ["i(virp)", "i(viri)"], "v-sweep")
+            replica_p[code] = data["i(virp)"] - data["i(viri)"]
+            replica_i[code] = data["i(viri)"]
+            replica_grid = data["v-sweep"]
+
+        ring_table = sweep_values(*RING_TABLE)
+        int_offset, _, int_grid = grid(folder / "conv_i.txt", "i(voi)", "v-sweep", ring_table)
+        prop_offset, _, prop_grid = grid(folder / "conv_p.txt", "i(vop)", "v-sweep", ring_table)
+
+        low = min(np.interp(vring_grid, vring_grid, dac)) + np.min(int_grid) + np.min(prop_grid)
+        high = (np.max(dac + sum(bits)) + np.max(int_grid) + np.max(prop_grid))
+        if not low > 0:
+            low = 0.5 * float(np.min(dac))
+        currents = np.geomspace(0.85 * low, 1.15 * high, RING_POINTS)
+        return dict(vring_grid=vring_grid, dac=dac, bits=bits, replica_p=replica_p,
+                    replica_i=replica_i, replica_grid=replica_grid, ring_table=ring_table,
+                    int_offset=int_offset, int_grid=int_grid, prop_offset=prop_offset,
+                    prop_grid=prop_grid, currents=currents)
+
+    # Pumps, operating points of the bands and the converters at 800 MHz
+    def band(results, logs):
+        table = results["tables"]
+        replica_grid = table["replica_grid"]
+
+        def replica(currents, code, voltage):
+            total = np.interp(voltage, replica_grid, currents[0])
+            for bit in range(6):
+                if code >> bit & 1:
+                    total += np.interp(voltage, replica_grid, currents[1 << bit] - currents[0])
+            return float(total)
+
+        def pump_currents(name, currents):
+            up = read_table(folder / f"{name}_up.txt", [f"i(vx{name[-1]})", f"v(ir{name[-1]})"],
+                            "i-sweep")
+            dn = read_table(folder / f"{name}_dn.txt", [f"i(vx{name[-1]})"], "i-sweep")
+            inputs = up["i-sweep"]
+            if np.any(up[f"i(vx{name[-1]})"] <= 0) or np.any(dn[f"i(vx{name[-1]})"] >= 0):
+                raise MeasureError(f"{name}: up current not into or dn current not out of its node")
+            result = []
+            for code in range(CODES):
+                current = replica(currents, code, 0.65)
+                for _ in range(20):
+                    voltage = float(np.interp(current, inputs, up[f"v(ir{name[-1]})"]))
+                    current = replica(currents, code, voltage)
+                if not inputs[0] <= current <= inputs[-1]:
+                    raise MeasureError(f"{name}: replica current {current * 1e6:.2f} uA at code "
+                                       f"{code} outside the swept input")
+                source = float(np.interp(current, inputs, up[f"i(vx{name[-1]})"]))
+                sink = -float(np.interp(current, inputs, dn[f"i(vx{name[-1]})"]))
+                result.append((source, sink))
+            return np.array(result)
+
+        pump_p = pump_currents("pump_p", table["replica_p"])
+        pump_i = pump_currents("pump_i", table["replica_i"])
+
+        # vint limits from the integral pump's compliance
+        comply_up = read_table(folder / "comply_up.txt", ["i(vxi)"], "v-sweep")
+        comply_dn = read_table(folder / "comply_dn.txt", ["i(vxi)"], "v-sweep")
+        vint_high = limits_of(comply_up["v-sweep"], comply_up["i(vxi)"], COMPLIANCE)[1]
+        vint_low = limits_of(comply_dn["v-sweep"], comply_dn["i(vxi)"], COMPLIANCE)[0]
+
+        currents, ring_frequency, ring_vring = results["ring"]
+        ring_table = table["ring_table"]
+        int_offset, int_grid = table["int_offset"], table["int_grid"]
+        prop_offset, prop_grid = table["prop_offset"], table["prop_grid"]
+        blocks = Blocks(table["vring_grid"], table["dac"], table["bits"], currents, ring_frequency,
+                        ring_vring, int_offset, prop_offset, ring_table, int_grid, prop_grid)
+
+        # Centre currents where each code runs with vint and vprop at their references
+        points = [blocks.operating_point(code) for code in range(CODES)]
+        centre = [point[2] for point in points]
+        band_mid = np.array([blocks.frequency(point[0]) for point in points])
+
+        # Band table at the osc bench's fine settings, for the search and the preset
+        bands = np.array([[blocks.frequency(blocks.operating_point(code, offset)[0])
+                           for offset in (-FINE, 0.0, FINE)] for code in range(CODES)])
+        with open(folder / "bands.csv", "w") as handle:
+            handle.write("code,f_lo_mhz,f_mid_mhz,f_hi_mhz\n")
+            for code, row in enumerate(bands / 1e6):
+                handle.write(f"{code},{row[0]:.3f},{row[1]:.3f},{row[2]:.3f}\n")
+
+        # Converter tables and small signal at the vring where the ring runs at 800 MHz
+        if not ring_frequency[0] < TARGET < ring_frequency[-1]:
+            raise MeasureError(f"{TARGET / 1e6:.0f} MHz outside the ring's measured range")
+        target_current = math.exp(np.interp(math.log(TARGET), np.log(ring_frequency),
+                                            np.log(currents)))
+        target_vring = float(blocks.run_vring(math.log(target_current)))
+        int_current = np.array([np.interp(target_vring, ring_table, int_grid[:, index])
+                                for index in range(len(int_offset))])
+        prop_current = np.array([np.interp(target_vring, ring_table, prop_grid[:, index])
+                                 for index in range(len(prop_offset))])
+        keep = (int_offset >= vint_low - VINT_STEP / 2) & (int_offset <= vint_high + VINT_STEP / 2)
+        int_offset_kept, int_current_kept = int_offset[keep], int_current[keep]
+        for name, values in (("int_current", int_current_kept), ("prop_current", prop_current)):
+            if not values[-1] > values[0] or np.any(np.diff(values) < -1e-6 * np.ptp(values)):
+                raise MeasureError(f"{name} falls with its input offset")
+
+        gains = {}
+        for path in "pi":
+            values = []
+            for index in range(len(AC_RING)):
+                data = read_table(folder / f"ac_{path}_{index}.txt", ["gre", "gim"], "frequency")
+                values.append(pole_of(data["frequency"], data["gre"] + 1j * data["gim"]))
+            gains[path] = (float(np.interp(target_vring, AC_RING, [value[0] for value in values])),
+                           float(np.interp(target_vring, AC_RING, [value[1] for value in values])))
+
+        bias = results["bias"]
+        fields = dict(
+            label=f"{corner} {temperature_of(header):g}C {vdd:.2f}V model run",
+            f_ref=F_REF,
+            ring_current=list(currents), ring_frequency=list(ring_frequency),
+            centre_current=centre,
+            pump_p_current=list(pump_p.mean(axis=1)), pump_i_current=list(pump_i.mean(axis=1)),
+            prop_offset=list(prop_offset), prop_current=list(prop_current),
+            int_offset=list(int_offset_kept), int_current=list(int_current_kept),
+            g_p=gains["p"][0], g_i=gains["i"][0], pole_p=gains["p"][1], pole_i=gains["i"][1],
+            vrefp=bias["vrefp"], vrefi=bias["vrefi"], vint_preset=bias["vrefi"],
+            vint_min=bias["vrefi"] + vint_low, vint_max=bias["vrefi"] + vint_high,
+        )
+        extra = {"band_mid": band_mid, "bands": bands, "blocks": blocks, "pump_p": pump_p,
+                 "pump_i": pump_i, "vring_800": target_vring, "bias": bias}
+        return fields, extra
+
+    # Loop filter, detector and divider
+    def finish(results, logs):
+        fields, extra = results["band"]
+        fields, extra = dict(fields), dict(extra)
+        admittance_p = read_table(folder / "y_p.txt", ["yre", "yim"], "frequency")
+        admittance_i = read_table(folder / "y_i.txt", ["yre", "yim"], "frequency")
+        # i(vxp) flows out of vprop into the source, so the node's admittance is its negative
+        r_p = -1.0 / float(np.interp(3, np.log10(admittance_p["frequency"]), admittance_p["yre"]))
+        omega = 2 * math.pi * 1e6
+        c_r = -float(np.interp(6, np.log10(admittance_p["frequency"]), admittance_p["yim"])) / omega
+        omega = 2 * math.pi * 1e5
+        c_i = -float(np.interp(5, np.log10(admittance_i["frequency"]), admittance_i["yim"])) / omega
+
+        wave = read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(wide)"])
+        ref, _, offsets = pfd_schedule()
+        reset, threshold = reset_and_threshold(wave["time"], wave["v(up)"], wave["v(dn)"],
+                                               wave["v(wide)"], vdd / 2, ref, offsets)
+        latencies = []
+        for phase in DIVIDER_PHASES:
+            wave = read_wrdata(folder / f"divider_{int(phase * 100):02d}.txt",
+                               ["v(clk)", "v(rst)", "v(out)"])
+            latencies.append(restart_latency(wave["time"], wave["v(clk)"], wave["v(rst)"],
+                                             wave["v(out)"], vdd / 2, DIVIDER_N,
+                                             ratio=phase == DIVIDER_RATIOED))
+        if max(latencies) - min(latencies) > 1:
+            raise MeasureError(f"divider latency moves with the restart phase: {latencies}")
+
+        fields.update(r_p=r_p, c_r=c_r, c_i=c_i, pfd_reset_width=reset, wide_threshold=threshold,
+                      divider_latency=int(max(latencies)))
+        extra.update(latencies=latencies, fields=fields)
+        characterise.last = extra
+        fields = dict(fields, ring_noise_1mhz=None, ring_flicker_corner=None, noise=[])
+        return NoiselessParameters(**fields)
+
+    basis_files = [f"dac_{code:02d}.txt" for code in BASIS] + \
+                  [f"replica_{code:02d}.txt" for code in BASIS]
+    chain = [
+        Step("bias", jobs=lambda results: [Job(folder, "bias", bias_deck(header, netlist, vdd), [])],
+             then=bias_of),
+        deck_step(folder, "ring_dc", lambda results: ring_dc_deck(header, netlist, vdd),
+                  ["ring_dc.txt"]),
+        *converter_steps(header, netlist, folder, vdd),
+        deck_step(folder, "dac", lambda results: dac_deck(header, netlist, vdd, results["bias"]),
+                  basis_files, ("bias",)),
+        *[deck_step(folder, part, lambda results, part=part: pump_deck(header, netlist, vdd,
+                                                                       results["bias"], part),
+                    [f"{name}_{label}.txt" for name in names for label in ("up", "dn")], ("bias",))
+          for part, names in (("pump", ("pump_p", "pump_i")), ("comply", ("comply",)))],
+        Step("tables", ("ring_dc", "dac", "converter_i", "converter_p"), then=tables),
+        *ring_steps(header, netlist, folder, vdd, ("tables",),
+                    lambda results: results["tables"]["currents"], slots),
+        Step("band", ("bias", "tables", "pump", "comply", "ring"), then=band),
+    ]
+
+    # Longest spare decks first, so that the last ones are short
+    dividers = [deck_step(folder, f"divider_{int(phase * 100):02d}",
+                          lambda results, phase=phase: divider_deck(
+                              header, netlist, vdd, phase, 2 if phase == DIVIDER_RATIOED else 1),
+                          [f"divider_{int(phase * 100):02d}.txt"], spare=True)
+                for phase in DIVIDER_PHASES]
+    rest = [
+        deck_step(folder, "pfd", lambda results: pfd_deck(header, netlist, vdd,
+                                                          results["bias"]["vrefp"],
+                                                          results["bias"]["vrefi"]),
+                  ["pfd.txt"], ("bias",), spare=True),
+        *dividers,
+        deck_step(folder, "filter", lambda results: filter_deck(header, netlist, vdd, results["bias"]),
+                  ["y_p.txt", "y_i.txt"], ("bias",), spare=True),
+        Step("blocks", ("band", "filter", "pfd") + tuple(step.name for step in dividers),
+             then=finish),
+    ]
+    return chain, rest
+
+
+class BandView(LoopParameters):
+    """The ring, DAC and converter fields of LoopParameters alone.
+
+    band_table() needs no more, so the code for the noise runs is found by
+    the same arithmetic before the detector, divider and filter decks end.
+    """
+
+    BAND_FIELDS = ("f_ref", "ring_current", "ring_frequency", "centre_current",
+                   "prop_offset", "prop_current", "int_offset", "int_current")
+
+    def __init__(self, fields):
+        for name in self.BAND_FIELDS:
+            setattr(self, name, fields[name])
+
+
+def noise_code(band):
+    """Code that the search picks for N = 32 and its band frequency, from LoopParameters.band_table()."""
+    code = search_code(band, int(TARGET / F_REF), F_REF)
+    return code, float(band[code])
+
+
+@dataclasses.dataclass
+class Characterisation:
+    parameters:  object   # NoiselessParameters
+    noisy:       object   # LoopParameters with the noise sources, or None
+    noise_error: object   # error that ended the noise runs, or None
+    block_cpu:   float    # ngspice CPU time of the block decks, s
+    noise_cpu:   float    # ngspice CPU time of the noise decks, s
+
+
+def characterisation(header, netlist, folder, vdd, corner, noise=True, slots=JOBS):
+    """Block decks and, with noise, the noise runs of benches/noise.py, in one schedule.
+
+    The noise runs start as soon as the band table gives their code, beside
+    the detector, divider and filter decks. A failed noise run leaves the
+    noiseless parameters and its error in the result.
     """
     header, netlist = (str(pathlib.Path(path).resolve()) for path in (header, netlist))
     for path in (header, netlist, DIVIDER):
@@ -964,199 +1430,70 @@ def characterise(header, netlist, folder, vdd, corner, noise=True):
     folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
-    temperature = temperature_of(header)
     start = cpu_seconds()
 
-    # Bias and the ring's DC current
-    logs = run_jobs([Job(folder, "bias", bias_deck(header, netlist, vdd), []),
-                     Job(folder, "ring_dc", ring_dc_deck(header, netlist, vdd), ["ring_dc.txt"])])
-    bias = echoed(logs["bias"], ("vrefp", "vrefi", "ib_ico", "ib_vp", "ib_vi"))
-    for name in ("ib_ico", "ib_vp", "ib_vi"):
-        if not bias[name] > 0:
-            raise MeasureError(f"bias current {name} is {bias[name]:.3g} A")
-
-    # Block decks
-    basis_files = [f"dac_{code:02d}.txt" for code in BASIS] + \
-                  [f"replica_{code:02d}.txt" for code in BASIS]
-    run_jobs([
-        Job(folder, "dac", dac_deck(header, netlist, vdd, bias), basis_files),
-        Job(folder, "pump", pump_deck(header, netlist, vdd, bias),
-            [f"{name}_{label}.txt" for name in ("pump_p", "pump_i", "comply")
-             for label in ("up", "dn")]),
-        Job(folder, "converter", converter_deck(header, netlist, vdd, bias),
-            ["conv_i.txt", "conv_p.txt"] + [f"ac_{path}_{index}.txt" for path in "pi"
-                                            for index in range(len(AC_RING))]),
-        Job(folder, "filter", filter_deck(header, netlist, vdd, bias), ["y_p.txt", "y_i.txt"]),
-        Job(folder, "pfd", pfd_deck(header, netlist, vdd, bias["vrefp"], bias["vrefi"]),
-            ["pfd.txt"]),
-        *[Job(folder, f"divider_{int(phase * 100):02d}",
-              divider_deck(header, netlist, vdd, phase, 2 if phase == DIVIDER_RATIOED else 1),
-              [f"divider_{int(phase * 100):02d}.txt"]) for phase in DIVIDER_PHASES],
-    ])
-
-    # DAC: code 0 and the bits against vring
-    ring_dc = read_table(folder / "ring_dc.txt", ["i(vring)"], "v-sweep")
-    vring_grid = ring_dc["v-sweep"]
-    basis = {}
-    for code in BASIS:
-        data = read_table(folder / f"dac_{code:02d}.txt", ["i(vring)"], "v-sweep")
-        if len(data["v-sweep"]) != len(vring_grid):
-            raise MeasureError(f"dac_{code:02d}.txt: sweep differs from the ring's")
-        basis[code] = data["i(vring)"] - ring_dc["i(vring)"]
-    dac = basis[0]
-    bits = [basis[1 << bit] - basis[0] for bit in range(6)]
-    if np.any(dac <= 0) or any(np.any(bit <= 0) for bit in bits):
-        raise MeasureError("a DAC bit or the minimum current is not positive")
-
-    # Replicas: currents of code 0 and each bit against the pump input voltage
-    replica_p, replica_i = {}, {}
-    for code in BASIS:
-        data = read_table(folder / f"replica_{code:02d}.txt", ["i(virp)", "i(viri)"], "v-sweep")
-        replica_p[code] = data["i(virp)"] - data["i(viri)"]
-        replica_i[code] = data["i(viri)"]
-        replica_grid = data["v-sweep"]
-
-    def replica(table, code, voltage):
-        total = np.interp(voltage, replica_grid, table[0])
-        for bit in range(6):
-            if code >> bit & 1:
-                total += np.interp(voltage, replica_grid, table[1 << bit] - table[0])
-        return float(total)
-
-    def pump_currents(name, table):
-        up = read_table(folder / f"{name}_up.txt", [f"i(vx{name[-1]})", f"v(ir{name[-1]})"], "i-sweep")
-        dn = read_table(folder / f"{name}_dn.txt", [f"i(vx{name[-1]})"], "i-sweep")
-        inputs = up["i-sweep"]
-        if np.any(up[f"i(vx{name[-1]})"] <= 0) or np.any(dn[f"i(vx{name[-1]})"] >= 0):
-            raise MeasureError(f"{name}: up current not into or dn current not out of its node")
-        result = []
-        for code in range(CODES):
-            current = replica(table, code, 0.65)
-            for _ in range(20):
-                voltage = float(np.interp(current, inputs, up[f"v(ir{name[-1]})"]))
-                current = replica(table, code, voltage)
-            if not inputs[0] <= current <= inputs[-1]:
-                raise MeasureError(f"{name}: replica current {current * 1e6:.2f} uA at code "
-                                   f"{code} outside the swept input")
-            source = float(np.interp(current, inputs, up[f"i(vx{name[-1]})"]))
-            sink = -float(np.interp(current, inputs, dn[f"i(vx{name[-1]})"]))
-            result.append((source, sink))
-        return np.array(result)
-
-    pump_p = pump_currents("pump_p", replica_p)
-    pump_i = pump_currents("pump_i", replica_i)
-
-    # vint limits from the integral pump's compliance
-    comply_up = read_table(folder / "comply_up.txt", ["i(vxi)"], "v-sweep")
-    comply_dn = read_table(folder / "comply_dn.txt", ["i(vxi)"], "v-sweep")
-    vint_high = limits_of(comply_up["v-sweep"], comply_up["i(vxi)"], COMPLIANCE)[1]
-    vint_low = limits_of(comply_dn["v-sweep"], comply_dn["i(vxi)"], COMPLIANCE)[0]
-
-    # Converters against offset and vring
-    ring_table = sweep_values(*RING_TABLE)
-    int_offset, _, int_grid = grid(folder / "conv_i.txt", "i(voi)", "v-sweep", ring_table)
-    prop_offset, _, prop_grid = grid(folder / "conv_p.txt", "i(vop)", "v-sweep", ring_table)
-
-    # Ring fed by the bench over the whole current range
-    low = min(np.interp(vring_grid, vring_grid, dac)) + np.min(int_grid) + np.min(prop_grid)
-    high = (np.max(dac + sum(bits)) + np.max(int_grid) + np.max(prop_grid))
-    if not low > 0:
-        low = 0.5 * float(np.min(dac))
-    currents = np.geomspace(0.85 * low, 1.15 * high, RING_POINTS)
-    ring_frequency, ring_vring = measure_ring(header, netlist, folder, vdd, currents)
-
-    blocks = Blocks(vring_grid, dac, bits, currents, ring_frequency, ring_vring,
-                    int_offset, prop_offset, ring_table, int_grid, prop_grid)
-
-    # Centre currents where each code runs with vint and vprop at their references
-    points = [blocks.operating_point(code) for code in range(CODES)]
-    centre = [point[2] for point in points]
-    band = np.array([blocks.frequency(point[0]) for point in points])
-
-    # Band table at the osc bench's fine settings, for the search and the preset
-    bands = np.array([[blocks.frequency(blocks.operating_point(code, offset)[0])
-                       for offset in (-FINE, 0.0, FINE)] for code in range(CODES)])
-    with open(folder / "bands.csv", "w") as handle:
-        handle.write("code,f_lo_mhz,f_mid_mhz,f_hi_mhz\n")
-        for code, row in enumerate(bands / 1e6):
-            handle.write(f"{code},{row[0]:.3f},{row[1]:.3f},{row[2]:.3f}\n")
-
-    # Converter tables and small signal at the vring where the ring runs at 800 MHz
-    if not ring_frequency[0] < TARGET < ring_frequency[-1]:
-        raise MeasureError(f"{TARGET / 1e6:.0f} MHz outside the ring's measured range")
-    target_current = math.exp(np.interp(math.log(TARGET), np.log(ring_frequency), np.log(currents)))
-    target_vring = float(blocks.run_vring(math.log(target_current)))
-    int_current = np.array([np.interp(target_vring, ring_table, int_grid[:, index])
-                            for index in range(len(int_offset))])
-    prop_current = np.array([np.interp(target_vring, ring_table, prop_grid[:, index])
-                             for index in range(len(prop_offset))])
-    keep = (int_offset >= vint_low - VINT_STEP / 2) & (int_offset <= vint_high + VINT_STEP / 2)
-    int_offset_kept, int_current_kept = int_offset[keep], int_current[keep]
-    for name, values in (("int_current", int_current_kept), ("prop_current", prop_current)):
-        if not values[-1] > values[0] or np.any(np.diff(values) < -1e-6 * np.ptp(values)):
-            raise MeasureError(f"{name} falls with its input offset")
-
-    gains = {}
-    for path in "pi":
-        values = []
-        for index in range(len(AC_RING)):
-            data = read_table(folder / f"ac_{path}_{index}.txt", ["gre", "gim"], "frequency")
-            values.append(pole_of(data["frequency"], data["gre"] + 1j * data["gim"]))
-        gains[path] = (float(np.interp(target_vring, AC_RING, [value[0] for value in values])),
-                       float(np.interp(target_vring, AC_RING, [value[1] for value in values])))
-
-    # Loop filter as the core joins it
-    admittance_p = read_table(folder / "y_p.txt", ["yre", "yim"], "frequency")
-    admittance_i = read_table(folder / "y_i.txt", ["yre", "yim"], "frequency")
-    # i(vxp) flows out of vprop into the source, so the node's admittance is its negative
-    r_p = -1.0 / float(np.interp(3, np.log10(admittance_p["frequency"]), admittance_p["yre"]))
-    omega = 2 * math.pi * 1e6
-    c_r = -float(np.interp(6, np.log10(admittance_p["frequency"]), admittance_p["yim"])) / omega
-    omega = 2 * math.pi * 1e5
-    c_i = -float(np.interp(5, np.log10(admittance_i["frequency"]), admittance_i["yim"])) / omega
-
-    # Detector and divider
-    wave = read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(wide)"])
-    ref, _, offsets = pfd_schedule()
-    reset, threshold = reset_and_threshold(wave["time"], wave["v(up)"], wave["v(dn)"],
-                                           wave["v(wide)"], vdd / 2, ref, offsets)
-    latencies = []
-    for phase in DIVIDER_PHASES:
-        wave = read_wrdata(folder / f"divider_{int(phase * 100):02d}.txt",
-                           ["v(clk)", "v(rst)", "v(out)"])
-        latencies.append(restart_latency(wave["time"], wave["v(clk)"], wave["v(rst)"],
-                                         wave["v(out)"], vdd / 2, DIVIDER_N,
-                                         ratio=phase == DIVIDER_RATIOED))
-    if max(latencies) - min(latencies) > 1:
-        raise MeasureError(f"divider latency moves with the restart phase: {latencies}")
-
-    fields = dict(
-        label=f"{corner} {temperature:g}C {vdd:.2f}V model run",
-        f_ref=F_REF,
-        ring_current=list(currents), ring_frequency=list(ring_frequency),
-        centre_current=centre,
-        pump_p_current=list(pump_p.mean(axis=1)), pump_i_current=list(pump_i.mean(axis=1)),
-        prop_offset=list(prop_offset), prop_current=list(prop_current),
-        int_offset=list(int_offset_kept), int_current=list(int_current_kept),
-        g_p=gains["p"][0], g_i=gains["i"][0], pole_p=gains["p"][1], pole_i=gains["i"][1],
-        r_p=r_p, c_r=c_r, c_i=c_i,
-        vrefp=bias["vrefp"], vrefi=bias["vrefi"], vint_preset=bias["vrefi"],
-        vint_min=bias["vrefi"] + vint_low, vint_max=bias["vrefi"] + vint_high,
-        pfd_reset_width=reset, wide_threshold=threshold,
-        divider_latency=int(max(latencies)),
-    )
-    extra = {"band_mid": band, "bands": bands, "blocks": blocks, "pump_p": pump_p, "pump_i": pump_i,
-             "vring_800": target_vring, "latencies": latencies, "bias": bias}
-
-    characterise.last = extra
-    extra["fields"] = fields
-
-    fields.update(ring_noise_1mhz=None, ring_flicker_corner=None, noise=[])
-    parameters = NoiselessParameters(**fields)
+    temperature_of(header)
+    chain, rest = block_steps(header, netlist, folder, vdd, corner, slots)
+    extra = []
     if noise:
-        parameters = with_noise(parameters, header, netlist, folder / "noise", vdd, corner)
-    extra["cpu_s"] = cpu_seconds() - start
-    return parameters
+        from noise import noise_steps
+        extra = [Step("noise_code", ("band",),
+                      then=lambda results, logs: noise_code(BandView(results["band"][0]).band_table())),
+                 *noise_steps(header, netlist, folder / "noise", vdd, corner, "noise_code",
+                              "noise_reset"),
+                 Step("noise_reset", ("blocks",),
+                      then=lambda results, logs: results["blocks"].pfd_reset_width)]
+        for step in extra:
+            step.optional = True
+
+        # The spare decks wait for the band table, so that every slot is
+        # free for the ring runs, which the noise runs wait for. The pump
+        # decks start beside converter_i, because the band table needs them
+        # and under load they ran as long as converter_i.
+        for step in rest:
+            if step.spare:
+                step.needs += ("band",)
+        pumps = [step for step in chain if step.name in ("comply", "pump")]
+        for step in pumps:
+            chain.remove(step)
+        place = [step.name for step in chain].index("converter_i") + 1
+        chain[place:place] = sorted(pumps, key=lambda step: step.name)
+    spent = {}
+    results = run_steps(chain + extra + rest, slots, spent)
+
+    parameters = results["blocks"]
+    noisy = error = None
+    if noise:
+        found = results["noise"]
+        if isinstance(found, StepFailure):
+            error = found.error
+        else:
+            fields = {field.name: getattr(parameters, field.name)
+                      for field in dataclasses.fields(LoopParameters)}
+            fields.update(ring_noise_1mhz=found.ring_noise_1mhz,
+                          ring_flicker_corner=found.ring_flicker_corner, noise=found.sources)
+            noisy = LoopParameters(**fields)
+            if noise_code(parameters.band_table()) != results["noise_code"]:
+                raise CharacteriseError("the noise runs' code differs from the parameters' search")
+    noise_names = {step.name for step in extra}
+    characterise.last["cpu_s"] = cpu_seconds() - start
+    return Characterisation(parameters, noisy, error,
+                            sum(value for name, value in spent.items() if name not in noise_names),
+                            sum(value for name, value in spent.items() if name in noise_names))
+
+
+def characterise(header, netlist, folder, vdd, corner, noise=True, slots=JOBS):
+    """LoopParameters of one corner from short block simulations.
+
+    header and netlist are the corner's model header and the cells; folder
+    takes the decks and their outputs. With noise False the noise runs are
+    left out, for benches that need no jitter estimate. The block tables of
+    the last call stay in characterise.last.
+    """
+    run = characterisation(header, netlist, folder, vdd, corner, noise, slots)
+    if run.noise_error is not None:
+        raise run.noise_error
+    return run.noisy if noise else run.parameters
 
 
 class NoiselessParameters(LoopParameters):
@@ -1179,10 +1516,9 @@ def with_noise(parameters, header, netlist, folder, vdd, corner):
     """The parameters with the noise sources at the code the search picks for 800 MHz."""
     from noise import noise_sources
 
-    band = parameters.band_table()
-    code = search_code(band, int(TARGET / F_REF), parameters.f_ref)
+    code, hint = noise_code(parameters.band_table())
     result = noise_sources(str(header), str(netlist), str(folder), vdd, corner, code,
-                           parameters.pfd_reset_width, frequency_hint=band[code])
+                           parameters.pfd_reset_width, frequency_hint=hint)
     fields = {field.name: getattr(parameters, field.name)
               for field in dataclasses.fields(LoopParameters)}
     fields.update(ring_noise_1mhz=result.ring_noise_1mhz,
@@ -1206,7 +1542,7 @@ def fine_bands(blocks):
                       for offset in (-FINE, 0.0, FINE)] for code in range(CODES)]) / 1e6
 
 
-def band_table(header, netlist, folder, vdd):
+def band_table(header, netlist, folder, vdd, slots=JOBS):
     """Band table in MHz from the block decks the bands need; writes bands.csv."""
     header, netlist = (str(pathlib.Path(path).resolve()) for path in (header, netlist))
     for path in (header, netlist):
@@ -1216,50 +1552,17 @@ def band_table(header, netlist, folder, vdd):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
 
-    # Bias and the ring's DC current
-    logs = run_jobs([Job(folder, "bias", bias_deck(header, netlist, vdd), []),
-                     Job(folder, "ring_dc", ring_dc_deck(header, netlist, vdd), ["ring_dc.txt"])])
-    bias = echoed(logs["bias"], ("vrefp", "vrefi", "ib_ico", "ib_vp", "ib_vi"))
-    for name in ("ib_ico", "ib_vp", "ib_vi"):
-        if not bias[name] > 0:
-            raise MeasureError(f"bias current {name} is {bias[name]:.3g} A")
+    def bands(results, logs):
+        tables = results["tables"]
+        currents, ring_frequency, ring_vring = results["ring"]
+        return fine_bands(Blocks(tables["vring_grid"], tables["dac"], tables["bits"], currents,
+                                 ring_frequency, ring_vring, tables["int_offset"],
+                                 tables["prop_offset"], tables["ring_table"], tables["int_grid"],
+                                 tables["prop_grid"]))
 
-    # DAC and converters
-    basis_files = [f"dac_{code:02d}.txt" for code in BASIS] + \
-                  [f"replica_{code:02d}.txt" for code in BASIS]
-    run_jobs([
-        Job(folder, "dac", dac_deck(header, netlist, vdd, bias), basis_files),
-        Job(folder, "converter", converter_deck(header, netlist, vdd, bias),
-            ["conv_i.txt", "conv_p.txt"] + [f"ac_{path}_{index}.txt" for path in "pi"
-                                            for index in range(len(AC_RING))]),
-    ])
-    ring_dc = read_table(folder / "ring_dc.txt", ["i(vring)"], "v-sweep")
-    vring_grid = ring_dc["v-sweep"]
-    basis = {}
-    for code in BASIS:
-        data = read_table(folder / f"dac_{code:02d}.txt", ["i(vring)"], "v-sweep")
-        if len(data["v-sweep"]) != len(vring_grid):
-            raise MeasureError(f"dac_{code:02d}.txt: sweep differs from the ring's")
-        basis[code] = data["i(vring)"] - ring_dc["i(vring)"]
-    dac = basis[0]
-    bits = [basis[1 << bit] - basis[0] for bit in range(6)]
-    if np.any(dac <= 0) or any(np.any(bit <= 0) for bit in bits):
-        raise MeasureError("a DAC bit or the minimum current is not positive")
-    ring_table = sweep_values(*RING_TABLE)
-    int_offset, _, int_grid = grid(folder / "conv_i.txt", "i(voi)", "v-sweep", ring_table)
-    prop_offset, _, prop_grid = grid(folder / "conv_p.txt", "i(vop)", "v-sweep", ring_table)
-
-    # Ring over the whole current range
-    low = min(np.interp(vring_grid, vring_grid, dac)) + np.min(int_grid) + np.min(prop_grid)
-    high = (np.max(dac + sum(bits)) + np.max(int_grid) + np.max(prop_grid))
-    if not low > 0:
-        low = 0.5 * float(np.min(dac))
-    currents = np.geomspace(0.85 * low, 1.15 * high, RING_POINTS)
-    ring_frequency, ring_vring = measure_ring(header, netlist, folder, vdd, currents)
-    blocks = Blocks(vring_grid, dac, bits, currents, ring_frequency, ring_vring,
-                    int_offset, prop_offset, ring_table, int_grid, prop_grid)
-
-    table = fine_bands(blocks)
+    chain, _ = block_steps(header, netlist, folder, vdd, "", slots)
+    steps = [step for step in chain if step.name not in ("pump", "comply", "band")]
+    table = run_steps(steps + [Step("bands", ("tables", "ring"), then=bands)], slots)["bands"]
     with open(folder / "bands.csv", "w") as handle:
         handle.write("code,f_lo_mhz,f_mid_mhz,f_hi_mhz\n")
         for code, row in enumerate(table):

@@ -53,6 +53,8 @@ def hold_margins(calibrated, held):
 
 
 def main():
+    # Yields to the lock bench's transistor runs, the longest chain in CI
+    os.nice(10)
     header, netlist, folder, vdd = osc.environment()
     work = pathlib.Path(folder)
     tables = {}

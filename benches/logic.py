@@ -209,6 +209,9 @@ def main(argv=None):
                         help="corners characterised side by side")
     args = parser.parse_args(argv)
     folder = os.path.abspath(args.folder)
+
+    # Yields to the lock bench's transistor runs, the longest chain in CI
+    os.nice(10)
     os.makedirs(folder, exist_ok=True)
 
     try:

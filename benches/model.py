@@ -23,6 +23,7 @@ import osc                                                    # noqa: E402
 import search                                                 # noqa: E402
 
 JITTER_N = 32
+JOBS     = 3                 # ngspice processes side by side
 PLOT     = ROOT / "doc" / "plots" / "phase_noise.png"
 
 # Jitter shares printed, each the root sum of squares of its model sources
@@ -143,42 +144,45 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if args.step and not args.loop:
         parser.error("--step goes with --loop")
+    if not args.loop:
+        # Below the lock bench's transistor runs, which set the length of CI
+        os.nice(10)
     start = cpu_seconds()
     env, work = environment()
 
     # The loop without the N step needs no model, so it skips the characterisation
-    parameters = None
-    if args.step or not args.loop:
-        parameters = characterise.characterise(env["header"], env["netlist"],
-                                               work / "characterise", env["vdd"], env["corner"],
-                                               noise=False)
-        parameters.to_json(work / "parameters.json")
-    characterised = cpu_seconds()
-
     if args.loop:
+        parameters = None
+        if args.step:
+            parameters = characterise.characterise(env["header"], env["netlist"],
+                                                   work / "characterise", env["vdd"],
+                                                   env["corner"], noise=False)
+            parameters.to_json(work / "parameters.json")
         figures = lock.run_lock(work / "lock", env, parameters, step=args.step)
         for name, value in figures.items():
             show(name, value, 6)
         show("cpu_s", cpu_seconds() - start, 4)
         return 0
 
-    loop_figures(parameters)
-    lock_figures(parameters)
+    # Noise runs start as soon as the band table gives their code
+    run = characterise.characterisation(env["header"], env["netlist"], work / "characterise",
+                                        env["vdd"], env["corner"], noise=True, slots=JOBS)
+    run.parameters.to_json(work / "parameters.json")
+    loop_figures(run.parameters)
+    lock_figures(run.parameters)
 
-    # Noise runs last, so a failure there still leaves the other figures
+    # A failure of the noise runs still leaves the other figures
     failure = None
     try:
-        before = cpu_seconds()
-        noisy = characterise.with_noise(parameters, env["header"], env["netlist"],
-                                        work / "characterise" / "noise", env["vdd"], env["corner"])
-        noise_cpu = cpu_seconds() - before
-        noisy.to_json(work / "parameters.json")
-        jitter_figures(noisy, args.plot)
-        show("noise_cpu_s", noise_cpu, 4)
+        if run.noise_error is not None:
+            raise run.noise_error
+        run.noisy.to_json(work / "parameters.json")
+        jitter_figures(run.noisy, args.plot)
+        show("noise_cpu_s", run.noise_cpu, 4)
     except Exception as error:      # noqa: BLE001 - any failure of the noise runs
         failure = f"{type(error).__name__}: {error}"
 
-    show("characterise_cpu_s", characterised - start, 4)
+    show("characterise_cpu_s", run.block_cpu, 4)
     show("cpu_s", cpu_seconds() - start, 4)
     if failure:
         print(f"model: no jitter estimate ({failure})", file=sys.stderr)

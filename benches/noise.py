@@ -8,15 +8,15 @@ import json
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from calring.measure import MeasureError, edges, read_wrdata   # noqa: E402
 from calring.model import NoiseSource                          # noqa: E402
+from characterise import JOBS, CharacteriseError, Job, Step, run_steps  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -28,6 +28,7 @@ SWEEP         = "dec 10 1e4 1e8"
 NODE_SWEEP    = "dec 1 1e4 1e8"   # the node runs are read at the sweep's ends only
 STAGES        = 5            # equal ring nodes, each with the same ISF shifted
 KICKS         = 20
+NODE_RUNS     = 2            # node noise decks side by side
 KICK_SPACING  = 2            # ring cycles from one kick to the next
 KICK_CHARGE   = 2e-15        # C, under 1 % of a ring node's charge swing
 KICK_WIDTH    = 2e-12        # s, triangular pulse
@@ -58,7 +59,7 @@ class NoiseResult:
     ring_flicker_corner: float   # 1/f^3 corner of the ring's own phase noise, Hz
     ring_frequency:      float   # ring frequency at the code, Hz
     vring:               float   # mean ring supply node voltage, V
-    cpu_seconds:         float   # ngspice and Python time of this call
+    cpu_seconds:         float   # ngspice CPU time of the noise decks
 
 
 # ------------------------------------------------------------------------------
@@ -141,10 +142,11 @@ def group_psd(vectors, groups):
         found = re.match(r"^onoise[._][a-z]+\.(.+)$", name)
         if found:
             paths[name] = found.group(1)
-    names = list(paths)
-    totals = [name for name in names
-              if not any(name.startswith(other + ".") or name.startswith(other + "_")
-                         for other in names if other != name)]
+    # A name extends another when that one ends where the name has a '.' or '_'
+    known = set(paths)
+    totals = [name for name in paths
+              if not any(name[:index] in known for index, letter in enumerate(name)
+                         if letter in "._")]
     result = {}
     for group, pattern in groups.items():
         found = [name for name in totals if re.search(pattern, paths[name])]
@@ -458,36 +460,195 @@ write {files["pump_i"]} noise3.all
 # Runs
 # ------------------------------------------------------------------------------
 
-def simulate(folder, name, text, outputs):
-    deck = os.path.join(folder, name + ".sp")
-    log = os.path.join(folder, name + ".log")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    for path in outputs:
-        if os.path.exists(path):
-            os.remove(path)
-    result = subprocess.run(["ngspice", "-b", "-o", log, deck], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
-    with open(log, errors="replace") as handle:
-        text = handle.read()
-    trouble = re.search(r"^.*(error|timestep too small|singular matrix|aborted).*$", text,
-                        re.I | re.M)
-    if result.returncode != 0 or trouble:
-        detail = trouble.group(0).strip() if trouble else result.stderr.strip()[-300:]
-        raise NoiseError(f"ngspice failed on {name}.sp: {detail or 'exit ' + str(result.returncode)}")
-    for path in outputs:
-        if not os.path.isfile(path) or os.path.getsize(path) == 0:
-            raise NoiseError(f"{name}.sp wrote no {os.path.basename(path)}")
+def cycle_plan(frequency_hint):
+    """Time step, settling time and length of the free-running run."""
+    if frequency_hint:
+        slow, fast = HINT_SPREAD
+        tmax = 1.0 / (STEPS * fast * frequency_hint)
+        settle = CYCLE_SETTLE / frequency_hint
+        tstop = settle + CYCLE_READ / (slow * frequency_hint)
+        return tmax, settle, tstop
+    return 1.0 / (STEPS * 1.6e9), 12e-9, 25e-9
 
 
-def cpu_time():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+def kick_schedule(period):
+    """Start times of the kicks, each 1/KICKS of a cycle later in its slot than the one before."""
+    return WARM_CYCLES * period + period * (KICK_SPACING * np.arange(KICKS) + np.arange(KICKS) / KICKS)
+
+
+def noise_steps(header, netlist, folder, vdd, corner, code_step, reset_step):
+    """Steps of the noise runs for characterise.run_steps, ending in step 'noise'.
+
+    The result of step code_step is the centre code and the expected ring
+    frequency there (or None), that of reset_step the detector's reset
+    width. Step 'noise' gives the NoiseResult of noise_sources() and writes
+    noise.json.
+    """
+    folder = os.path.abspath(folder)
+    path = lambda name: os.path.join(folder, name)
+    names = [f"v(xico.n{index})" for index in range(STAGES)] + ["v(vring)"]
+    made = []
+
+    def job(name, text, outputs):
+        made.append(Job(folder, name, text, outputs))
+        return [made[-1]]
+
+    # Free-running cycle at the code
+    def cycle_jobs(results):
+        os.makedirs(folder, exist_ok=True)
+        code, hint = results[code_step]
+        tmax, _, tstop = cycle_plan(hint)
+        return job("noise_cycle", cycle_deck(header, netlist, vdd, code, tstop, tmax, path("cycle.txt")),
+                   ["cycle.txt"])
+
+    def cycle_then(results, logs):
+        code, hint = results[code_step]
+        settle = cycle_plan(hint)[1]
+        wave = read_wrdata(path("cycle.txt"), names)
+        time, node = wave["time"], wave["v(xico.n0)"]
+        settled = time > settle
+        level = 0.5 * (np.max(node[settled]) + np.min(node[settled]))
+        rising = edges(time, node, level, "rise")
+        rising = rising[rising > settle]
+        if len(rising) < 6:
+            raise NoiseError(f"{len(rising)} ring edges after {settle * 1e9:.3g} ns at code {code}")
+        period = float(np.mean(np.diff(rising[-5:])))
+        if np.ptp(np.diff(rising[-5:])) > 0.02 * period:
+            raise NoiseError(f"ring period not settled at code {code}")
+        span = (time >= rising[-5]) & (time <= rising[-1])
+        vring = float(np.mean(wave["v(vring)"][span]))
+        return dict(code=code, wave=wave, level=level, rising=rising, period=period, vring=vring)
+
+    # Impulse sensitivity from charge kicks in one transient. ngspice devices
+    # are silent in transient, so the ring's noise is an estimate from these
+    # simulated sensitivities and the .noise device noise below. The kicks
+    # stay in one run, because two runs side by side put the second run's
+    # kicks 0.001 cycle earlier, on a steep part of the sensitivity, and
+    # moved ring_l1mhz by 0.76 dB at tt.
+    def kick_jobs(results):
+        cycle = results["noise_cycle"]
+        period = cycle["period"]
+        kick_times = kick_schedule(period)
+        tstop = kick_times[-1] + KICK_SPACING * period
+        return job("noise_kicks", kick_deck(header, netlist, vdd, cycle["code"], kick_times, tstop,
+                                            period / STEPS, path("kicks.txt")), ["kicks.txt"])
+
+    def kick_then(results, logs):
+        cycle = results["noise_cycle"]
+        period, level = cycle["period"], cycle["level"]
+        kick_times = kick_schedule(period)
+        first = WARM_CYCLES * period
+        wave = read_wrdata(path("kicks.txt"), ["v(xicoa.n0)", "v(xicob.n0)"])
+        quiet, kicked = wave["v(xicoa.n0)"], wave["v(xicob.n0)"]
+        own = edges(wave["time"], quiet, level, "rise")
+        own = float(np.mean(np.diff(own[own > first - period])))
+        centre = kick_times + KICK_WIDTH / 2
+        shifts = kick_shifts(wave["time"], quiet, kicked, level, centre, own)
+        phases = kick_phases(wave["time"], quiet, level, centre, own)
+        return shifts / KICK_CHARGE, phases
+
+    # Node noise current at the kicks' points of the free-running cycle, in
+    # NODE_RUNS decks side by side. Each .noise run starts from its own
+    # operating point, so a point gives the same file in any deck.
+    def node_numbers(part):
+        return range(part, KICKS, NODE_RUNS)
+
+    def node_jobs(part):
+        def make(results):
+            cycle = results["noise_cycle"]
+            _, phases = results["noise_kicks"]
+            times = cycle["rising"][-2] + cycle["period"] * phases
+            bias_points = [[float(np.interp(times[number], cycle["wave"]["time"], cycle["wave"][name]))
+                            for name in names] for number in node_numbers(part)]
+            files = [f"node_{number:02d}.txt" for number in node_numbers(part)]
+            return job(f"noise_node_{part}",
+                       node_noise_deck(header, netlist, vdd, cycle["code"], bias_points,
+                                       [path(file) for file in files]), files)
+        return make
+
+    def node_then(results, logs):
+        white, flicker = [], []
+        for number in range(KICKS):
+            floor, coefficient = node_noise(path(f"node_{number:02d}.txt"))
+            white.append(floor)
+            flicker.append(coefficient)
+        return white, flicker
+
+    # DAC, bias, converters and pumps
+    files = {point: path(f"sources_{point}.raw") for point in ("ring_node", "vprop", "pump_p", "pump_i")}
+
+    def sources_jobs(results):
+        cycle = results["noise_cycle"]
+        return job("noise_sources", sources_deck(header, netlist, vdd, cycle["code"], cycle["vring"],
+                                                 files),
+                   [os.path.basename(files["ring_node"]), os.path.basename(files["vprop"])])
+
+    def sources_then(results, logs):
+        node_plot = spectrum(files["ring_node"])
+        sources = []
+        frequency = node_plot["frequency"]
+        for name, psd in group_psd(node_plot, RING_NODE_GROUPS).items():
+            sources.append(NoiseSource(name, "ring_node", "A^2/Hz", list(frequency), list(psd)))
+        vprop = spectrum(files["vprop"])
+        sources.append(NoiseSource("r_p", "vprop", "V^2/Hz", list(vprop["frequency"]),
+                                   list(group_psd(vprop, {"r_p": r"^xpp\."})["r_p"])))
+        return sources
+
+    def pumps_jobs(results):
+        cycle = results["noise_cycle"]
+        return job("noise_pumps", pumps_deck(header, netlist, vdd, cycle["code"], cycle["vring"], files),
+                   [os.path.basename(files["pump_p"]), os.path.basename(files["pump_i"])])
+
+    def pumps_then(results, logs):
+        return {name: spectrum(files[name]) for name in ("pump_p", "pump_i")}
+
+    def result(results, logs):
+        cycle = results["noise_cycle"]
+        period = cycle["period"]
+        sensitivity, phases = results["noise_kicks"]
+        white, flicker = results["noise_node"]
+        offsets = sweep_frequencies(SWEEP)
+        ring_level, corner_hz = ring_phase_noise(sensitivity, white, flicker, offsets,
+                                                 cycle_weights(phases))
+        ring_level = ring_level + 20 * math.log10(CARRIER / (1 / period))
+        ring_1mhz = float(np.interp(6.0, np.log10(offsets), ring_level))
+
+        sources = list(results["noise_sources"])
+        reset_width = results[reset_step]
+        duty = reset_width * F_REF
+        if not 0 < duty < 0.5:
+            raise NoiseError(f"reset width {reset_width:.3g} s gives a pump duty of {duty:.3g}")
+        for name, plot in results["noise_pumps"].items():
+            sources.append(NoiseSource(name, name, "A^2/Hz", list(plot["frequency"]),
+                                       list(duty * plot["onoise_spectrum"] ** 2)))
+        sources.append(NoiseSource("ring", "ring", "dBc/Hz", list(offsets), list(ring_level)))
+        for source in sources:
+            source.validate()
+
+        found = NoiseResult(sources=sources, ring_noise_1mhz=ring_1mhz,
+                            ring_flicker_corner=corner_hz, ring_frequency=1 / period,
+                            vring=cycle["vring"], cpu_seconds=sum(run.cpu for run in made))
+        record = dataclasses.asdict(found)
+        record.update(corner=corner, code=cycle["code"], phases=list(phases),
+                      sensitivity=list(sensitivity), white=white, flicker=flicker)
+        with open(path("noise.json"), "w") as handle:
+            json.dump(record, handle, indent=1)
+        return found
+
+    return [Step("noise_cycle", (code_step,), jobs=cycle_jobs, then=cycle_then),
+            Step("noise_kicks", ("noise_cycle",), jobs=kick_jobs, then=kick_then),
+            Step("noise_sources", ("noise_cycle",), jobs=sources_jobs, then=sources_then),
+            Step("noise_pumps", ("noise_cycle",), jobs=pumps_jobs, then=pumps_then),
+            *[Step(f"noise_node_{part}", ("noise_cycle", "noise_kicks"), jobs=node_jobs(part))
+              for part in range(NODE_RUNS)],
+            Step("noise_node", tuple(f"noise_node_{part}" for part in range(NODE_RUNS)),
+                 then=node_then),
+            Step("noise", ("noise_cycle", "noise_kicks", "noise_node", "noise_sources",
+                           "noise_pumps", reset_step), then=result)]
 
 
 def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-12,
-                  frequency_hint=None):
+                  frequency_hint=None, slots=JOBS):
     """Noise sources of the loop and the ring's own phase noise at one corner.
 
     header and netlist are the corner's model header and the cells (as given
@@ -523,108 +684,10 @@ def noise_sources(header, netlist, folder, vdd, corner, code, reset_width=200e-1
     their on-state PSD times the duty reset_width * f_ref, which holds for
     noise wider than f_ref.
     """
-    start = cpu_time()
-    os.makedirs(folder, exist_ok=True)
-    path = lambda name: os.path.join(folder, name)
-
-    # Free-running cycle at the code
-    if frequency_hint:
-        slow, fast = HINT_SPREAD
-        tmax = 1.0 / (STEPS * fast * frequency_hint)
-        settle = CYCLE_SETTLE / frequency_hint
-        tstop = settle + CYCLE_READ / (slow * frequency_hint)
-    else:
-        tmax, settle, tstop = 1.0 / (STEPS * 1.6e9), 12e-9, 25e-9
-    file = path("cycle.txt")
-    simulate(folder, "noise_cycle", cycle_deck(header, netlist, vdd, code, tstop, tmax, file),
-             [file])
-    names = [f"v(xico.n{index})" for index in range(STAGES)] + ["v(vring)"]
-    wave = read_wrdata(file, names)
-    time, node = wave["time"], wave["v(xico.n0)"]
-    settled = time > settle
-    level = 0.5 * (np.max(node[settled]) + np.min(node[settled]))
-    rising = edges(time, node, level, "rise")
-    rising = rising[rising > settle]
-    if len(rising) < 6:
-        raise NoiseError(f"{len(rising)} ring edges after {settle * 1e9:.3g} ns at code {code}")
-    period = float(np.mean(np.diff(rising[-5:])))
-    if np.ptp(np.diff(rising[-5:])) > 0.02 * period:
-        raise NoiseError(f"ring period not settled at code {code}")
-    span = (time >= rising[-5]) & (time <= rising[-1])
-    vring = float(np.mean(wave["v(vring)"][span]))
-    cycle = wave
-
-    # Impulse sensitivity from charge kicks in one transient. ngspice devices
-    # are silent in transient, so the ring's noise is an estimate from these
-    # simulated sensitivities and the .noise device noise below.
-    tmax = period / STEPS
-    first = WARM_CYCLES * period
-    kick_times = first + period * (KICK_SPACING * np.arange(KICKS) + np.arange(KICKS) / KICKS)
-    tstop = kick_times[-1] + KICK_SPACING * period
-    file = path("kicks.txt")
-    simulate(folder, "noise_kicks",
-             kick_deck(header, netlist, vdd, code, kick_times, tstop, tmax, file), [file])
-    wave = read_wrdata(file, ["v(xicoa.n0)", "v(xicob.n0)"])
-    quiet, kicked = wave["v(xicoa.n0)"], wave["v(xicob.n0)"]
-    own = edges(wave["time"], quiet, level, "rise")
-    own = float(np.mean(np.diff(own[own > first - period])))
-    centre = kick_times + KICK_WIDTH / 2
-    shifts = kick_shifts(wave["time"], quiet, kicked, level, centre, own)
-    phases = kick_phases(wave["time"], quiet, level, centre, own)
-    sensitivity = shifts / KICK_CHARGE
-
-    # Node noise current at the kicks' points of the free-running cycle
-    times = rising[-2] + period * phases
-    bias_points = [[float(np.interp(moment, time, cycle[name])) for name in names]
-                   for moment in times]
-    files = [path(f"node_{number:02d}.txt") for number in range(KICKS)]
-    simulate(folder, "noise_node", node_noise_deck(header, netlist, vdd, code, bias_points, files),
-             files)
-    white, flicker = [], []
-    for file in files:
-        floor, coefficient = node_noise(file)
-        white.append(floor)
-        flicker.append(coefficient)
-    offsets = sweep_frequencies(SWEEP)
-    ring_level, corner_hz = ring_phase_noise(sensitivity, white, flicker, offsets,
-                                             cycle_weights(phases))
-    ring_level = ring_level + 20 * math.log10(CARRIER / (1 / period))
-    ring_1mhz = float(np.interp(6.0, np.log10(offsets), ring_level))
-
-    # DAC, bias, converters and pumps
-    files = {point: path(f"sources_{point}.raw") for point in ("ring_node", "vprop", "pump_p", "pump_i")}
-    simulate(folder, "noise_sources", sources_deck(header, netlist, vdd, code, vring, files),
-             [files["ring_node"], files["vprop"]])
-    simulate(folder, "noise_pumps", pumps_deck(header, netlist, vdd, code, vring, files),
-             [files["pump_p"], files["pump_i"]])
-    node_plot = spectrum(files["ring_node"])
-    sources = []
-    frequency = node_plot["frequency"]
-    for name, psd in group_psd(node_plot, RING_NODE_GROUPS).items():
-        sources.append(NoiseSource(name, "ring_node", "A^2/Hz", list(frequency), list(psd)))
-    vprop = spectrum(files["vprop"])
-    sources.append(NoiseSource("r_p", "vprop", "V^2/Hz", list(vprop["frequency"]),
-                               list(group_psd(vprop, {"r_p": r"^xpp\."})["r_p"])))
-    duty = reset_width * F_REF
-    if not 0 < duty < 0.5:
-        raise NoiseError(f"reset width {reset_width:.3g} s gives a pump duty of {duty:.3g}")
-    for name in ("pump_p", "pump_i"):
-        plot = spectrum(files[name])
-        sources.append(NoiseSource(name, name, "A^2/Hz", list(plot["frequency"]),
-                                   list(duty * plot["onoise_spectrum"] ** 2)))
-    sources.append(NoiseSource("ring", "ring", "dBc/Hz", list(offsets), list(ring_level)))
-    for source in sources:
-        source.validate()
-
-    result = NoiseResult(sources=sources, ring_noise_1mhz=ring_1mhz,
-                         ring_flicker_corner=corner_hz, ring_frequency=1 / period, vring=vring,
-                         cpu_seconds=cpu_time() - start)
-    record = dataclasses.asdict(result)
-    record.update(corner=corner, code=code, phases=list(phases), sensitivity=list(sensitivity),
-                  white=white, flicker=flicker)
-    with open(path("noise.json"), "w") as handle:
-        json.dump(record, handle, indent=1)
-    return result
+    steps = [Step("code", then=lambda results, logs: (code, frequency_hint)),
+             Step("reset", then=lambda results, logs: reset_width),
+             *noise_steps(header, netlist, folder, vdd, corner, "code", "reset")]
+    return run_steps(steps, slots)["noise"]
 
 
 # ------------------------------------------------------------------------------
@@ -669,6 +732,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (NoiseError, MeasureError, OSError, ValueError) as error:
+    except (NoiseError, MeasureError, CharacteriseError, OSError, ValueError) as error:
         print(f"noise.py: {error}", file=sys.stderr)
         sys.exit(1)

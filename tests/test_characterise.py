@@ -5,6 +5,7 @@
 import math
 import pathlib
 import sys
+import threading
 
 import numpy as np
 import pytest
@@ -289,3 +290,226 @@ def test_search_code_ends_below_the_target():
 def test_search_code_pins_at_the_ends(n, lowest, code):
     band = lowest * 1.01 ** np.arange(64)
     assert ch.search_code(band, n) == code
+
+
+# ------------------------------------------------------------------------------
+# Fake jobs for the step scheduler
+# ------------------------------------------------------------------------------
+
+class Trace:
+    """Starts and ends of fake jobs, in the order the scheduler saw them."""
+
+    def __init__(self):
+        self.lock = threading.Lock()
+        self.events = []
+        self.running = set()
+        self.widest = 0
+        self.spares_before = 0      # most spare jobs at once while step main_2 waited
+
+    def start(self, name):
+        with self.lock:
+            self.events.append(("start", name))
+            self.running.add(name)
+            self.widest = max(self.widest, len(self.running))
+            if ("start", "main_2") not in self.events:
+                spares = sum(job.startswith("spare") for job in self.running)
+                self.spares_before = max(self.spares_before, spares)
+
+    def end(self, name):
+        with self.lock:
+            self.events.append(("end", name))
+            self.running.discard(name)
+
+    def started(self):
+        return [name for kind, name in self.events if kind == "start"]
+
+
+class FakeJob:
+    def __init__(self, name, trace, fails=False):
+        self.name, self.trace, self.fails = name, trace, fails
+        self.cpu = 0.5
+        self.stopped = False
+
+    def start(self):
+        self.trace.start(self.name)
+
+    def finish(self):
+        self.trace.end(self.name)
+        if self.fails:
+            raise ch.CharacteriseError(f"{self.name} failed")
+        return f"log of {self.name}"
+
+    def stop(self):
+        self.stopped = True
+
+
+def step(trace, name, needs=(), jobs=1, fails=(), **options):
+    names = [name] if jobs == 1 else [f"{name}_{index}" for index in range(jobs)]
+    return ch.Step(name, tuple(needs),
+                   jobs=lambda results: [FakeJob(job, trace, job in fails) for job in names],
+                   then=lambda results, logs: sorted(logs), **options)
+
+
+# ------------------------------------------------------------------------------
+# Scheduler order
+# ------------------------------------------------------------------------------
+
+def test_one_slot_runs_ready_steps_in_list_order():
+    trace = Trace()
+    steps = [step(trace, "ring", ["tables"], jobs=2),
+             step(trace, "bias"),
+             step(trace, "tables", ["bias", "dac"]),
+             step(trace, "dac", ["bias"]),
+             step(trace, "pfd", spare=True)]
+    spent = {}
+    results = ch.run_steps(steps, 1, spent)
+    assert trace.started() == ["bias", "dac", "tables", "ring_0", "ring_1", "pfd"]
+    assert results["ring"] == ["ring_0", "ring_1"]
+    assert spent["ring"] == pytest.approx(1.0)
+
+
+def test_jobs_start_only_after_their_needs_end():
+    trace = Trace()
+    steps = [step(trace, "bias"), step(trace, "ring_dc"),
+             step(trace, "converter", ["bias"]), step(trace, "dac", ["bias"]),
+             step(trace, "ring", ["converter", "dac", "ring_dc"], jobs=2),
+             step(trace, "divider", spare=True), step(trace, "pfd", ["bias"], spare=True)]
+    needs = {"converter": ["bias"], "dac": ["bias"],
+             "ring_0": ["converter", "dac", "ring_dc"], "ring_1": ["converter", "dac", "ring_dc"]}
+    for _ in range(20):
+        trace.events.clear()
+        ch.run_steps(steps, 3)
+        for job, wanted in needs.items():
+            begun = trace.events.index(("start", job))
+            assert all(trace.events.index(("end", need)) < begun for need in wanted)
+    assert trace.widest <= 3
+
+
+def test_python_step_runs_once_its_needs_have_results():
+    trace = Trace()
+    steps = [step(trace, "bias"),
+             ch.Step("band", ("bias",), then=lambda results, logs: results["bias"] + ["band"])]
+    assert ch.run_steps(steps, 2)["band"] == ["bias", "band"]
+
+
+def test_spare_steps_hold_one_slot_while_others_wait():
+    for _ in range(20):
+        trace = Trace()
+        steps = [step(trace, "main_1"), step(trace, "main_2", ["main_1"]),
+                 step(trace, "spare_1", spare=True), step(trace, "spare_2", spare=True),
+                 step(trace, "spare_3", spare=True)]
+        ch.run_steps(steps, 3)
+        assert trace.started()[:2] == ["main_1", "spare_1"]
+        assert trace.spares_before == 1
+
+
+# ------------------------------------------------------------------------------
+# Scheduler failures
+# ------------------------------------------------------------------------------
+
+def test_a_failed_job_fails_the_run():
+    trace = Trace()
+    steps = [step(trace, "bias"), step(trace, "dac", ["bias"], fails=("dac",)),
+             step(trace, "band", ["dac"])]
+    with pytest.raises(ch.CharacteriseError, match="dac failed"):
+        ch.run_steps(steps, 2)
+    assert "band" not in trace.started()
+
+
+def test_a_failed_python_step_fails_the_run():
+    def broken(results, logs):
+        raise MeasureError("no value of vrefp in the log")
+    trace = Trace()
+    steps = [step(trace, "bias"), ch.Step("band", ("bias",), then=broken),
+             step(trace, "noise", ["band"])]
+    with pytest.raises(MeasureError, match="vrefp"):
+        ch.run_steps(steps, 2)
+    assert trace.started() == ["bias"]
+
+
+def test_a_failed_optional_step_fails_only_what_needs_it():
+    trace = Trace()
+    steps = [step(trace, "bias"),
+             step(trace, "kicks", ["bias"], jobs=2, fails=("kicks_0",), optional=True),
+             step(trace, "node", ["kicks"], optional=True),
+             step(trace, "pfd", ["bias"])]
+    results = ch.run_steps(steps, 3)
+    assert isinstance(results["kicks"], ch.StepFailure)
+    assert results["node"] is results["kicks"]
+    assert "kicks_0 failed" in str(results["node"].error)
+    assert results["pfd"] == ["pfd"]
+    assert "node" not in trace.started()
+
+
+def test_a_required_step_after_a_failed_optional_one_fails_the_run():
+    trace = Trace()
+    steps = [step(trace, "kicks", fails=("kicks",), optional=True),
+             step(trace, "parameters", ["kicks"])]
+    with pytest.raises(ch.CharacteriseError, match="kicks failed"):
+        ch.run_steps(steps, 2)
+
+
+@pytest.mark.parametrize("needs, message", [
+    ({"a": ["b"], "b": ["a"]}, "never start"),
+    ({"a": ["absent"], "b": []}, "unknown"),
+])
+def test_steps_that_can_never_run_fail(needs, message):
+    trace = Trace()
+    steps = [step(trace, name, wanted) for name, wanted in needs.items()]
+    with pytest.raises(ch.CharacteriseError, match=message):
+        ch.run_steps(steps, 2)
+
+
+def test_two_steps_of_one_name_fail():
+    trace = Trace()
+    with pytest.raises(ch.CharacteriseError, match="share a name"):
+        ch.run_steps([step(trace, "bias"), step(trace, "bias")], 2)
+
+
+def test_ngspice_failure_fails_the_run(tmp_path):
+    deck = "schedule test: a deck that ngspice refuses\nR1 a 0\n.end\n"
+    steps = [ch.Step("broken", jobs=lambda results: [ch.Job(tmp_path, "broken", deck, ["out.txt"])])]
+    with pytest.raises(ch.CharacteriseError, match="broken"):
+        ch.run_steps(steps, 1)
+
+
+# ------------------------------------------------------------------------------
+# Steps of the characterisation
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("parts", [1, 2, 3])
+def test_ring_passes_share_every_point_once(tmp_path, parts):
+    currents = [1e-4 * 1.3 ** index for index in range(11)]
+    steps = ch.ring_steps("header.spice", "cells.spice", tmp_path, 1.8, (),
+                          lambda results: currents, parts)
+    assert [step.name for step in steps] == ["ring_1", "ring_2", "ring_3", "ring"]
+    jobs = steps[0].jobs({})
+    assert len(jobs) == parts
+    files = sorted(path.name for job in jobs for path in job.outputs)
+    assert files == [f"ring_{index:02d}.txt" for index in range(11)]
+
+
+def test_converter_decks_split_the_analyses():
+    bias = {"vrefp": 0.55, "vrefi": 1.08, "ib_ico": 1e-5, "ib_vp": 1e-5, "ib_vi": 1e-5}
+    integral = ch.converter_deck("header.spice", "cells.spice", 1.8, bias, "i")
+    proportional = ch.converter_deck("header.spice", "cells.spice", 1.8, bias, "p")
+    assert "dc Vxi" in integral and "dc Vxp" not in integral and "\nac " not in integral
+    assert "dc Vxi" not in proportional and "dc Vxp" in proportional
+    assert proportional.count("\nac dec") == 2 * len(ch.AC_RING)
+
+
+def test_pump_decks_split_the_sweeps():
+    bias = {"vrefp": 0.55, "vrefi": 1.08, "ib_ico": 1e-5, "ib_vp": 1e-5, "ib_vi": 1e-5}
+    currents = ch.pump_deck("header.spice", "cells.spice", 1.8, bias, "pump")
+    compliance = ch.pump_deck("header.spice", "cells.spice", 1.8, bias, "comply")
+    assert currents.count("\ndc Iirp") == currents.count("\ndc Iiri") == 2
+    assert "dc Vxi" not in currents and "comply_" not in currents
+    assert compliance.count("\ndc Vxi") == 2 and "dc Iir" not in compliance
+
+
+def test_band_view_gives_the_parameters_band_table():
+    from calring.model import LoopParameters
+    parameters = LoopParameters.from_json(CASES / "model_typical.json")
+    fields = {name: getattr(parameters, name) for name in ch.BandView.BAND_FIELDS}
+    assert list(ch.BandView(fields).band_table()) == list(parameters.band_table())
+    assert ch.noise_code(parameters.band_table()) == ch.noise_code(ch.BandView(fields).band_table())
