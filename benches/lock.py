@@ -38,12 +38,17 @@ LOCK_CYCLES     = 10
 STEPS_PER_CYCLE = 50
 RING_KICK       = "v(xcore.xico.n0)=0"
 
-SEARCH_BOUNDS   = (400.0, 1500.0)    # MHz, first window of a searched code; osc.measure widens a miss
+SEARCH_FIRST    = (650.0, 1150.0)    # MHz, code 32 window; 731 to 992 MHz over the osc conditions
+SEARCH_STEP     = (1.15, 1.55)      # ratio of f over 16 codes, bounding the second code
+SEARCH_MARGIN   = 0.08              # on a code placed from two or more measured codes
+FINE_WINDOW     = {"lo": (0.68, 0.92), "hi": (1.08, 1.32)}     # of the code's middle setting
 PROBE_STOP      = 60e-9             # pre-run with the detector held off
 PROBE_FROM      = 16e-9             # ring counted from here to the end, one divider cycle at least
 PROBE_PASSES    = 3                 # at most two corrections
 PROBE_PPM       = 150.0             # preset good enough to stop correcting
 FIRST_EDGE      = 40e-9             # first compared divider edge after the ring's start-up
+PREDICT_PS      = 20.0              # kept error of a predicted first compared divider edge
+SIDE_NICE       = 10                # priority of runs beside the critical path
 CHUNK_CYCLES    = 2                 # lock judged after each chunk of the whole loop
 LOOP_MAX        = 3.0e-6            # whole loop, bounded
 
@@ -189,10 +194,17 @@ def cpu_of(usage):
     return usage.ru_utime + usage.ru_stime
 
 
-def start_batch(deck, log):
+def lowered(nice):
+    """Child set-up that lowers its scheduling priority by nice."""
+    if not nice:
+        return None
+    return lambda: os.nice(nice)
+
+
+def start_batch(deck, log, nice=0):
     handle = open(log, "w")
     process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                               stderr=subprocess.STDOUT)
+                               stderr=subprocess.STDOUT, preexec_fn=lowered(nice))
     return process, handle
 
 
@@ -217,8 +229,8 @@ def stop_batch(job):
     handle.close()
 
 
-def run_batch(deck, log):
-    return finish_batch(start_batch(deck, log), deck, log)
+def run_batch(deck, log, nice=0):
+    return finish_batch(start_batch(deck, log, nice), deck, log)
 
 
 class Session:
@@ -465,6 +477,81 @@ def filled_table(known):
     return np.exp(table)
 
 
+def search_window(known, code):
+    """Window in MHz of a code's middle setting, from the codes measured so far.
+
+    The first code gets SEARCH_FIRST and the second the spread of SEARCH_STEP
+    about the first. Later codes are placed log-linear in the code, as in
+    filled_table, with SEARCH_MARGIN, doubled outside the measured codes.
+    """
+    if not 0 <= code <= 63:
+        raise measure.MeasureError(f"code {code} is outside 0 to 63")
+    values = list(known.values())
+    if not all(isinstance(f, (int, float)) and math.isfinite(f) and f > 0 for f in values):
+        raise measure.MeasureError(f"measured frequencies {values} are not all positive numbers")
+    if code in known:
+        raise measure.MeasureError(f"code {code} is measured already")
+    if not known:
+        return SEARCH_FIRST
+    if len(known) == 1:
+        ((only, f),) = known.items()
+        span = (code - only) / 16
+        low, high = sorted(f * ratio ** span for ratio in SEARCH_STEP)
+        return low, high
+    guess = filled_table(known)[code]
+    margin = SEARCH_MARGIN if min(known) < code < max(known) else 2 * SEARCH_MARGIN
+    return (1 - margin) * guess, (1 + margin) * guess
+
+
+def fine_window(f_mid, fine):
+    """Window in MHz of a code's lo or hi setting from its middle setting."""
+    if fine not in FINE_WINDOW:
+        raise measure.MeasureError(f"no window for the fine setting '{fine}'")
+    if not (math.isfinite(f_mid) and f_mid > 0):
+        raise measure.MeasureError(f"middle setting {f_mid} MHz is not a positive number")
+    return tuple(ratio * f_mid for ratio in FINE_WINDOW[fine])
+
+
+def span_mean(time, value, start, stop):
+    """Time average of value from start to stop, both ends interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise measure.MeasureError(f"mean window {start:.4g} to {stop:.4g} s is empty or outside "
+                                   f"the wave")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
+def band_means(file, vdd):
+    """vrefi, vring and replica current of a band run over its steady whole ring cycles.
+
+    osc.evaluate divides the samples' integral by the edge-to-edge window, so
+    on the search's short windows and coarse steps it read up to 0.5 % low,
+    6 mV of vrefi or 3600 ppm of the preset. The means are taken here again
+    with both ends of the window interpolated.
+    """
+    names = ["v(clk)", "v(vring)", "v(vrefi)", "i(virp)"]
+    wave = measure.read_wrdata(file, names)
+    time = wave["time"]
+    rising = measure.edges(time, wave["v(clk)"], vdd / 2, "rise")
+
+    # The steady window as osc.evaluate finds it
+    skip = osc.SKIPPED_EDGES
+    for _ in range(osc.ATTEMPTS):
+        cycles = np.diff(rising[skip:])
+        if len(cycles) < osc.COUNTED_EDGES - 1:
+            raise measure.MeasureError(f"{file}: {len(rising)} ring edges, too few for a mean")
+        if np.ptp(cycles) <= osc.SPREAD * np.mean(cycles):
+            break
+        skip = 2 * skip + 2
+    else:
+        raise measure.MeasureError(f"{file}: no steady window of ring cycles")
+    start, stop = rising[skip], rising[-1]
+    return {name: span_mean(time, wave[name], start, stop) for name in names[1:]}
+
+
 def search_code(work, env):
     """Oscillator bench at the codes the search visits, then the RTL's search on them."""
     folder = work / "bands"
@@ -473,22 +560,32 @@ def search_code(work, env):
     target = N_LOCK * F_REF / 1e6
     results = {}
 
-    def frequency_of(code, fine="mid"):
-        if (code, fine) not in results:
-            bounds = {(code, fine): SEARCH_BOUNDS}
-            osc.measure([(code, fine)], bounds, str(folder), env["vdd"], body, results,
-                        f"c{code:02d}_{fine}")
-        return results[(code, fine)]["f"]
+    def measured():
+        return {point[0]: value["f"] for point, value in results.items() if point[1] == "mid"}
+
+    def frequency_of(code):
+        if (code, "mid") not in results:
+            point = (code, "mid")
+            osc.measure([point], {point: search_window(measured(), code)}, str(folder),
+                        env["vdd"], body, results, f"c{code:02d}_mid")
+        return results[(code, "mid")]["f"]
+
+    # Both ends of the fine range in one deck
+    def fine_settings(code):
+        points = [(code, fine) for fine in ("lo", "hi") if (code, fine) not in results]
+        if points:
+            f_mid = frequency_of(code)
+            osc.measure(points, {point: fine_window(f_mid, point[1]) for point in points},
+                        str(folder), env["vdd"], body, results, f"c{code:02d}_fine")
 
     tried, code = sar_path(frequency_of, target)
-    for fine in ("lo", "hi"):
-        frequency_of(code, fine)
+    fine_settings(code)
     if code == 0:
         frequency_of(0)
 
     # The RTL's search against a table holding the measured codes
     for attempt in range(3):
-        known = {point[0]: value["f"] for point, value in results.items() if point[1] == "mid"}
+        known = measured()
         table = filled_table(known)
         bands_file = work / "bands.txt"
         bands_file.write_text("# code f_mhz, measured codes: "
@@ -500,19 +597,17 @@ def search_code(work, env):
         frequency_of(found)
     else:
         raise LockError(f"the RTL's search ended on code {found}, which was never measured")
-    if found != code:
-        for fine in ("lo", "hi"):
-            frequency_of(found, fine)
-    mid = results[(found, "mid")]
+    fine_settings(found)
+    mid = band_means(folder / f"wave_{found:02d}_mid.txt", env["vdd"])
     return {
         "code": found,
         "visited": tried,
         "f_lo": results[(found, "lo")]["f"],
-        "f_mid": mid["f"],
+        "f_mid": results[(found, "mid")]["f"],
         "f_hi": results[(found, "hi")]["f"],
-        "vrefi": mid["vrefi"],
-        "vring": mid["vring"],
-        "irp": mid["irp"],
+        "vrefi": mid["v(vrefi)"],
+        "vring": mid["v(vring)"],
+        "irp": mid["i(virp)"],
     }
 
 
@@ -520,19 +615,40 @@ def search_code(work, env):
 # Preset from the joined loop's own pre-run
 # ------------------------------------------------------------------------------
 
-def pre_run(work, env, code, vint, index):
-    """Joined loop with the detector held off: ring frequency, divider edges, refbuf delay."""
+PROBE_REF_DELAY = 5e-9
+
+
+def start_pre_run(work, env, code, vint, index, nice=0):
+    """Joined loop with the detector held off, as a batch job."""
     deck = work / f"probe_{index}.spice"
     wave = work / f"probe_{index}.dat"
-    ref_delay = 5e-9
+    if wave.exists():
+        wave.unlink()
     deck.write_text(loop_deck(env, f"pre-run {index}, detector held off, vint {vint:.4f} V",
-                              code, vint, ref_delay, None, batch_run(PROBE_STOP, wave.name)))
-    cpu = run_batch(deck, work / f"probe_{index}.log")
+                              code, vint, PROBE_REF_DELAY, None, batch_run(PROBE_STOP, wave.name)))
+    return deck, start_batch(deck, work / f"probe_{index}.log", nice)
 
-    vdd = env["vdd"]
+
+def finish_pre_run(work, env, vint, index, started):
+    deck, job = started
+    cpu = finish_batch(job, deck, work / f"probe_{index}.log")
+    probe = probe_figures(work / f"probe_{index}.dat", env["vdd"], vint, index)
+    probe["cpu"] = cpu
+    return probe
+
+
+def pre_run(work, env, code, vint, index, nice=0):
+    """Joined loop with the detector held off: ring frequency, divider edges, refbuf delay."""
+    return finish_pre_run(work, env, vint, index,
+                          start_pre_run(work, env, code, vint, index, nice))
+
+
+def probe_figures(wave, vdd, vint, index):
+    """Ring frequency, ring start, divider edges, refbuf delay and vring of a pre-run."""
     data = measure.read_wrdata(wave, SAVES)
     ring, div, ref = (measure.edges(data["time"], data[name], vdd / 2)
                       for name in ("v(xcore.clk_ring)", "v(div_clk)", "v(ref_clk)"))
+    ring_start = float(ring[0]) if len(ring) else math.nan
     ring = ring[ring >= PROBE_FROM]
     if len(ring) < 20 or len(ref) < 1:
         raise LockError(f"pre-run {index}: {len(ring)} ring, {len(div)} divider and {len(ref)} "
@@ -542,38 +658,133 @@ def pre_run(work, env, code, vint, index):
         raise LockError(f"pre-run {index}: {len(ring)} ring edges, over {N_LOCK} needed")
     counted = N_LOCK * ((len(ring) - 1) // N_LOCK)
     f_ring = counted / (ring[-1] - ring[-1 - counted])
-    pins = ref_delay + 100e-12 + np.round((ref - ref_delay) * F_REF) / F_REF
+    pins = PROBE_REF_DELAY + 100e-12 + np.round((ref - PROBE_REF_DELAY) * F_REF) / F_REF
     inside = (data["time"] >= ring[0]) & (data["time"] <= ring[-1])
     return {
+        "index": index,
         "vint": vint,
         "f_ring": f_ring,
+        "ring_start": ring_start,
         "div_edges": div,
         "refbuf_delay": float(np.median(ref - pins)),
         "vring": float(np.mean(data["v(xcore.vring)"][inside])),
-        "cpu": cpu,
     }
+
+
+def predicted_probe(probe, vint, f_ring):
+    """Pre-run expected at vint from an earlier one at another frequency.
+
+    The divider edges are scaled by the frequency ratio about the ring's
+    first edge. The divider's own starting state can move with vint, so the
+    prediction holds only once a pre-run at vint confirms it.
+    """
+    edges = np.asarray(probe["div_edges"], dtype=float)
+    origin = probe["ring_start"]
+    if not (f_ring > 0 and probe["f_ring"] > 0 and math.isfinite(origin)):
+        raise LockError(f"no prediction from pre-run {probe.get('index')}: ring start {origin}, "
+                        f"{probe['f_ring']:.6g} Hz to {f_ring:.6g} Hz")
+    if len(edges) == 0 or np.any(edges < origin):
+        raise LockError(f"no prediction from pre-run {probe.get('index')}: divider edges "
+                        f"missing or ahead of the ring's start")
+    return {
+        "index": probe.get("index"),
+        "predicted": True,
+        "vint": vint,
+        "f_ring": f_ring,
+        "ring_start": origin,
+        "div_edges": origin + (edges - origin) * probe["f_ring"] / f_ring,
+        "refbuf_delay": probe["refbuf_delay"],
+    }
+
+
+def prediction_error(predicted, confirmed):
+    """First compared divider edge and starting lag of the predicted timing against the confirmed, s."""
+    edge = loop_timing(predicted, OFFSET)["target"] - loop_timing(confirmed, OFFSET)["target"]
+    # The reference pin follows the predicted delay through the confirmed buffer
+    lag = -edge - (confirmed["refbuf_delay"] - predicted["refbuf_delay"])
+    return edge, lag
+
+
+def prediction_kept(predicted, confirmed, tolerance=PREDICT_PS):
+    """Whether a run started on the predicted timing may stand, with the edge difference in ps."""
+    edge, lag = prediction_error(predicted, confirmed)
+    worst = max(abs(edge), abs(lag)) * 1e12
+    return worst <= tolerance, edge * 1e12, lag * 1e12
 
 
 def preset(work, env):
     """Searched code, and vint corrected from the pre-run until the ring meets 800 MHz."""
+    band, probes, _ = preset_and_start(work, env, None)
+    return band, probes
+
+
+def preset_and_start(work, env, launch):
+    """The preset, with the run on transistors started by launch(code, probe) beside it.
+
+    The run starts as soon as a corrected vint is known, on timing predicted
+    from the last pre-run, and the pre-run at that vint confirms it beside
+    the run. A preset that still misses stops it and corrects again, and a
+    predicted first compared edge or starting lag off by more than
+    PREDICT_PS starts it again on the confirming pre-run's own timing.
+    Returns the band, the pre-runs and the run with how it was started.
+    """
     band = search_code(work, env)
     code = band["code"]
     f_target = N_LOCK * F_REF
     vint = vint_preset(band["f_lo"], band["f_mid"], band["f_hi"], f_target / 1e6, band["vrefi"])
 
     probes = []
-    for index in range(PROBE_PASSES):
-        probe = pre_run(work, env, code, vint, index)
-        probe["error_ppm"] = (probe["f_ring"] / f_target - 1) * 1e6
-        probes.append(probe)
-        if abs(probe["error_ppm"]) < PROBE_PPM or index == PROBE_PASSES - 1:
-            break
-        if len(probes) == 1:
-            slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"], vint - band["vrefi"]) * 1e6
-        else:
-            slope = (probes[-1]["f_ring"] - probes[-2]["f_ring"]) / (probes[-1]["vint"] - probes[-2]["vint"])
-        vint += vint_correction(probe["f_ring"], f_target, slope)
-    return band, probes
+    run = None
+    predicted = None
+    starts = 0
+    try:
+        for index in range(PROBE_PASSES):
+            started = start_pre_run(work, env, code, vint, index)
+            if launch is not None and predicted is not None:
+                run = launch(code, predicted)
+                run["predicted_from"] = predicted["index"]
+                starts += 1
+            probe = finish_pre_run(work, env, vint, index, started)
+            probe["error_ppm"] = (probe["f_ring"] / f_target - 1) * 1e6
+            probes.append(probe)
+            if abs(probe["error_ppm"]) < PROBE_PPM or index == PROBE_PASSES - 1:
+                break
+            if run is not None:
+                stop_batch(run["job"])
+                run = None
+            if len(probes) == 1:
+                slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"],
+                                   vint - band["vrefi"]) * 1e6
+            else:
+                slope = (probes[-1]["f_ring"] - probes[-2]["f_ring"]) / (probes[-1]["vint"]
+                                                                         - probes[-2]["vint"])
+            vint += vint_correction(probe["f_ring"], f_target, slope)
+            predicted = predicted_probe(probe, vint, f_target)
+
+        if launch is not None:
+            if run is not None:
+                kept, edge_ps, lag_ps = prediction_kept(predicted, probe)
+                run.update(edge_ps=edge_ps, lag_ps=lag_ps, kept=int(kept))
+                print(f"lock: step run started on pre-run {predicted['index']} scaled to "
+                      f"vint {vint:.5f} V; pre-run {probe['index']} puts its first compared "
+                      f"divider edge {edge_ps:+.1f} ps and its starting lag {lag_ps:+.1f} ps "
+                      f"off ({'kept' if kept else 'started again'}, {PREDICT_PS:g} ps allowed)",
+                      file=sys.stderr)
+                if not kept:
+                    stop_batch(run["job"])
+                    run = None
+            if run is None:
+                run = launch(code, probe)
+                run.update(predicted_from=probe["index"], edge_ps=0.0, lag_ps=0.0, kept=0)
+                starts += 1
+                print(f"lock: step run started on pre-run {probe['index']}'s own timing",
+                      file=sys.stderr)
+            run["starts"] = starts
+    except BaseException:
+        if run is not None:
+            stop_batch(run["job"])
+        raise
+    return band, probes, run
 
 
 def loop_timing(probe, lead):
@@ -662,6 +873,8 @@ def start_step_run(work, env, code, probe, timing):
     """Run started in lock at N = 32 with the ratio pins set to 31, as a batch job."""
     what = f"started in lock at N = {N_LOCK}, {OFFSET * 1e12:g} ps lag, N set to {N_STEP}"
     deck = work / "step.spice"
+    if (work / "step.dat").exists():
+        (work / "step.dat").unlink()
     deck.write_text(loop_deck(env, what, code, probe["vint"], timing["ref_delay"],
                               timing["release"], batch_run(timing["tstop"], "step.dat"),
                               timing["n_switch"]))
@@ -819,7 +1032,7 @@ def converter_current(work, env, vint, vring, irep, index):
                                    header=env["header"], netlist=env["netlist"],
                                    vdd=env["vdd"], irep=irep, irep_half=irep / 2, vring=vring,
                                    vint=vint))
-    run_batch(deck, work / f"fit_{index}.log")
+    run_batch(deck, work / f"fit_{index}.log", SIDE_NICE)
     text = (work / f"fit_{index}.log").read_text(errors="replace")
     found = [line.split("=")[1] for line in text.splitlines() if line.strip().startswith("i(vhold)")]
     if len(found) != 1:
@@ -868,7 +1081,7 @@ def behavioural_loop(work, env, code, probe, fit, tstop):
                         f".param {params} phase0={phase0:.6f}\n.option method=trap klu")
     deck = work / "behav.spice"
     deck.write_text(text)
-    cpu = run_batch(deck, work / "behav.log")
+    cpu = run_batch(deck, work / "behav.log", SIDE_NICE)
     figures, table = lock_figures(work / "behav.dat", env["vdd"], timing["start"])
     np.savetxt(work / "behav_transient.csv", table, delimiter=",",
                header="time_s,phase_error_s,vint_v,vprop_v", comments="")
@@ -904,7 +1117,8 @@ def start_characterise(work, env):
     handle = open(work / "characterise.log", "w")
     # A session of its own, so a failed bench can end it with its ngspice runs
     process = subprocess.Popen([sys.executable, "-c", script], cwd=work, stdout=handle,
-                               stderr=subprocess.STDOUT, start_new_session=True)
+                               stderr=subprocess.STDOUT, start_new_session=True,
+                               preexec_fn=lowered(SIDE_NICE))
     return process, handle
 
 
@@ -966,9 +1180,18 @@ def run_lock(work, env, params=None, step=False):
     figures = {}
     model_job = start_characterise(work, env) if params is None else None
     job = None
+
+    # The ten-cycle window needs no model, so that run starts with the first
+    # corrected preset, and the pre-runs, the fit and the characterisation
+    # finish beside it
+    def launch(code, probe):
+        timing = step_plan(probe, STEP_IN_LOCK, STEP_CYCLES / F_REF, STEP_TAIL / F_REF)
+        deck, job = start_step_run(work, env, code, probe, timing)
+        return {"timing": timing, "deck": deck, "job": job}
+
     try:
         # Preset
-        band, probes = preset(work, env)
+        band, probes, run = preset_and_start(work, env, None if step else launch)
         probe = probes[-1]
         code = band["code"]
         figures.update({
@@ -980,21 +1203,25 @@ def run_lock(work, env, params=None, step=False):
             "prerun_cpu_s": sum(item["cpu"] for item in probes),
             "prerun_us": len(probes) * PROBE_STOP * 1e6,
         })
+        if run is not None:
+            timing, deck, job = run["timing"], run["deck"], run["job"]
+            figures.update({
+                "step_timing_prerun": run["predicted_from"],
+                "step_timing_kept": run["kept"],
+                "step_timing_edge_ps": run["edge_ps"],
+                "step_timing_lag_ps": run["lag_ps"],
+                "step_starts": run["starts"],
+            })
 
         whole = whole_loop_fits(corner)
-
-        # The ten-cycle window needs no model, so that run starts at once and
-        # the fit pre-run and the characterisation finish beside it
-        if not step:
-            timing = step_plan(probe, STEP_IN_LOCK, STEP_CYCLES / F_REF, STEP_TAIL / F_REF)
-            deck, job = start_step_run(work, env, code, probe, timing)
 
         fit = None
         if not whole:
             # A second point FIT_SPAN away, since the preset's own passes lie too close
             slope = band_slope(band["f_lo"], band["f_mid"], band["f_hi"],
                                probe["vint"] - band["vrefi"])
-            extra = pre_run(work, env, code, probe["vint"] + FIT_SPAN / slope, len(probes))
+            extra = pre_run(work, env, code, probe["vint"] + FIT_SPAN / slope, len(probes),
+                            SIDE_NICE)
             figures["prerun_cpu_s"] += extra["cpu"]
             figures["prerun_us"] += PROBE_STOP * 1e6
             fit = fit_oscillator(work, env, band, [probe, extra])
@@ -1013,7 +1240,10 @@ def run_lock(work, env, params=None, step=False):
     finally:
         if model_job is not None:
             stop_characterise(model_job)
-    (work / "step_timing.json").write_text(json.dumps({**timing, "code": code}, indent=1))
+    started = {} if run is None else {key: run[key] for key in ("predicted_from", "kept", "edge_ps",
+                                                                "lag_ps", "starts")}
+    (work / "step_timing.json").write_text(json.dumps({**timing, "code": code, **started},
+                                                      indent=1))
 
     # Behavioural settling run or whole loop beside the run carrying the step
     try:

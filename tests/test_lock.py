@@ -197,6 +197,88 @@ def test_filled_table_from_one_code_fails():
         lock.filled_table({32: 800.0})
 
 
+def test_first_code_gets_the_fixed_window():
+    assert lock.search_window({}, 32) == lock.SEARCH_FIRST
+
+
+def test_second_code_spans_the_band_steps_either_way():
+    low, high = lock.search_window({32: 800.0}, 48)
+    assert (low, high) == pytest.approx((920.0, 1240.0))
+    low, high = lock.search_window({32: 800.0}, 16)
+    assert (low, high) == pytest.approx((800 / 1.55, 800 / 1.15))
+    low, high = lock.search_window({32: 800.0}, 24)
+    assert (low, high) == pytest.approx((800 / math.sqrt(1.55), 800 / math.sqrt(1.15)))
+
+
+def test_later_codes_are_placed_log_linear():
+    low, high = lock.search_window({16: 500.0, 32: 800.0}, 24)
+    guess = math.sqrt(500 * 800)
+    assert (low, high) == pytest.approx((0.92 * guess, 1.08 * guess))
+    # Past the measured codes the margin doubles
+    low, high = lock.search_window({32: 800.0, 48: 1000.0}, 56)
+    assert (low, high) == pytest.approx((0.84 * 1000 * 1.25 ** 0.5, 1.16 * 1000 * 1.25 ** 0.5))
+
+
+def test_search_window_on_bad_input_fails():
+    with pytest.raises(MeasureError):
+        lock.search_window({32: 800.0}, 64)
+    with pytest.raises(MeasureError):
+        lock.search_window({32: 800.0}, 32)
+    with pytest.raises(MeasureError):
+        lock.search_window({32: -800.0}, 16)
+    with pytest.raises(MeasureError):
+        lock.search_window({32: 800.0, 16: float("nan")}, 24)
+
+
+def test_span_mean_interpolates_its_ends():
+    time = np.arange(0, 10.01e-9, 25e-12)
+    assert lock.span_mean(time, np.full_like(time, 1.134), 1.01e-9, 7.99e-9) == pytest.approx(1.134,
+                                                                                          rel=1e-12)
+    ramp = 1e8 * time
+    assert lock.span_mean(time, ramp, 1.01e-9, 7.99e-9) == pytest.approx(0.45, rel=1e-9)
+    with pytest.raises(MeasureError):
+        lock.span_mean(time, ramp, 7e-9, 7e-9)
+    with pytest.raises(MeasureError):
+        lock.span_mean(time, ramp, 1e-9, 11e-9)
+
+
+def write_band(path, f=800e6, step=25e-12, stop=9e-9, vrefi=1.134):
+    time = np.arange(0, stop, step)
+    clk = square(time, 0.3e-9 + np.arange(int(stop * f)) / f, 0.5 / f)
+    with open(path, "w") as handle:
+        handle.write("time v(clk) v(vring) v(vrefi) i(virp) i(vico)\n")
+        columns = [time, clk, 1.0 + 0.01 * np.sin(2 * np.pi * f * time), np.full_like(time, vrefi),
+                   np.full_like(time, 31.3e-6), np.full_like(time, -1e-3)]
+        np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
+
+
+def test_band_means_exact_on_a_coarse_grid(tmp_path):
+    write_band(tmp_path / "wave.txt")
+    means = lock.band_means(tmp_path / "wave.txt", VDD)
+    assert means["v(vrefi)"] == pytest.approx(1.134, rel=1e-9)
+    assert means["i(virp)"] == pytest.approx(31.3e-6, rel=1e-9)
+    # Whole ring cycles, so the ripple averages out
+    assert means["v(vring)"] == pytest.approx(1.0, abs=2e-4)
+
+
+def test_band_means_of_a_short_or_garbled_run_fail(tmp_path):
+    write_band(tmp_path / "short.txt", stop=3e-9)
+    with pytest.raises(MeasureError):
+        lock.band_means(tmp_path / "short.txt", VDD)
+    (tmp_path / "garbled.txt").write_text("time v(clk)\n0 0\n1e-9 zz\n")
+    with pytest.raises(MeasureError):
+        lock.band_means(tmp_path / "garbled.txt", VDD)
+
+
+def test_fine_windows_of_a_code():
+    assert lock.fine_window(800.0, "lo") == pytest.approx((544.0, 736.0))
+    assert lock.fine_window(800.0, "hi") == pytest.approx((864.0, 1056.0))
+    with pytest.raises(MeasureError):
+        lock.fine_window(800.0, "mid2")
+    with pytest.raises(MeasureError):
+        lock.fine_window(0.0, "lo")
+
+
 # ------------------------------------------------------------------------------
 # Ring and divider counting
 # ------------------------------------------------------------------------------
@@ -543,3 +625,184 @@ def test_session_halts_and_resumes(tmp_path):
     second = np.loadtxt(tmp_path / "b.dat", skiprows=1)
     assert first[-1, 0] == pytest.approx(20e-9, abs=0.5e-9)
     assert second[-1, 0] == pytest.approx(50e-9, abs=0.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Pre-run figures and the step run started on a predicted timing
+# ------------------------------------------------------------------------------
+
+def write_probe(path, f_ring=790e6, start=1e-9, refbuf=150e-12, first_count=10):
+    """Pre-run wave of a ring from start, divided by 32, and a reference pin late by refbuf."""
+    time = np.arange(0, lock.PROBE_STOP, 5e-12)
+    ring = start + np.arange(int((lock.PROBE_STOP - start) * f_ring)) / f_ring
+    div = ring[first_count::lock.N_LOCK]
+    ref = lock.PROBE_REF_DELAY + 100e-12 + refbuf + np.arange(2) * PERIOD
+    columns = {
+        "v(ref_clk)": square(time, ref, 20e-9),
+        "v(div_clk)": square(time, div, 1.25e-9),
+        "v(xcore.clk_ring)": square(time, ring, 0.5 / f_ring),
+        "v(xcore.vint)": np.full_like(time, 1.1),
+        "v(xcore.vprop)": np.full_like(time, 1.0),
+        "v(xcore.vring)": np.full_like(time, 0.9),
+        "i(vdd)": np.full_like(time, -3e-3),
+    }
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(columns) + "\n")
+        np.savetxt(handle, np.column_stack([time, *columns.values()]), fmt="%.9e")
+    return ring, div
+
+
+def test_probe_figures_known_answers(tmp_path):
+    ring, div = write_probe(tmp_path / "probe.dat")
+    probe = lock.probe_figures(tmp_path / "probe.dat", VDD, 1.1, 0)
+    assert probe["f_ring"] == pytest.approx(790e6, rel=1e-4)
+    assert probe["ring_start"] == pytest.approx(1e-9 + 0.5 * 20e-12, abs=2e-12)
+    assert probe["refbuf_delay"] == pytest.approx(150e-12 + 10e-12, abs=2e-12)
+    assert probe["div_edges"] == pytest.approx(div + 10e-12, abs=2e-12)
+
+
+def test_probe_figures_of_a_garbled_wave_fail(tmp_path):
+    wave = tmp_path / "probe.dat"
+    wave.write_text("time v(ref_clk) v(div_clk)\n0 0 0\n1e-9 zz 0\n")
+    with pytest.raises(MeasureError):
+        lock.probe_figures(wave, VDD, 1.1, 0)
+    with pytest.raises(MeasureError):
+        lock.probe_figures(tmp_path / "absent.dat", VDD, 1.1, 0)
+
+
+def pre_run_at(f_ring, first_count=33, start=0.9e-9, refbuf=150e-12, index=0, vint=1.1):
+    edges = start + (first_count + lock.N_LOCK * np.arange(2)) / f_ring
+    return {"index": index, "vint": vint, "f_ring": f_ring, "ring_start": start,
+            "div_edges": edges, "refbuf_delay": refbuf}
+
+
+def test_prediction_scales_edges_about_the_ring_start():
+    predicted = lock.predicted_probe(pre_run_at(799e6), 1.12, 800e6)
+    assert predicted["div_edges"] == pytest.approx(pre_run_at(800e6)["div_edges"], abs=1e-15)
+    assert predicted["vint"] == 1.12
+    assert predicted["refbuf_delay"] == 150e-12
+    # Scaled about t = 0 instead, the first compared edge would move by 40 ns x 1250 ppm
+    edge = lock.loop_timing(predicted, lock.OFFSET)["target"]
+    assert edge == pytest.approx(0.9e-9 + 33 / 800e6, abs=1e-15)
+
+
+def test_prediction_from_a_bad_pre_run_fails():
+    with pytest.raises(lock.LockError):
+        lock.predicted_probe(dict(pre_run_at(799e6), div_edges=np.array([])), 1.1, 800e6)
+    with pytest.raises(lock.LockError):
+        lock.predicted_probe(dict(pre_run_at(799e6), ring_start=math.nan), 1.1, 800e6)
+    with pytest.raises(lock.LockError):
+        lock.predicted_probe(pre_run_at(799e6), 1.1, 0.0)
+    with pytest.raises(lock.LockError):
+        lock.predicted_probe(dict(pre_run_at(799e6), ring_start=50e-9), 1.1, 800e6)
+
+
+@pytest.mark.parametrize("confirmed_f, kept", [(800e6, True), (800.3e6, True), (799.7e6, True),
+                                               (800.8e6, False), (799.2e6, False)])
+def test_predicted_edge_within_20_ps_is_kept(confirmed_f, kept):
+    # 0.3 MHz moves the edge at 42 ns by 16 ps, 0.8 MHz by 42 ps, either way
+    predicted = lock.predicted_probe(pre_run_at(799e6), 1.1, 800e6)
+    result, edge_ps, lag_ps = lock.prediction_kept(predicted, pre_run_at(confirmed_f))
+    assert result is kept
+    expected = (0.9e-9 + 33 / 800e6 - (0.9e-9 + 33 / confirmed_f)) * 1e12
+    assert edge_ps == pytest.approx(expected, abs=0.01)
+    assert lag_ps == pytest.approx(-expected, abs=0.01)
+
+
+def test_divider_starting_elsewhere_is_started_again():
+    predicted = lock.predicted_probe(pre_run_at(799e6), 1.1, 800e6)
+    kept, edge_ps, _ = lock.prediction_kept(predicted, pre_run_at(800e6, first_count=18))
+    assert not kept
+    # Edges of a 22.6 ns divider edge and the next past 40 ns: 32 - 15 ring cycles late
+    assert edge_ps == pytest.approx(-17 / 800e6 * 1e12, abs=0.01)
+
+
+def test_slower_reference_buffer_counts_in_the_lag():
+    predicted = lock.predicted_probe(pre_run_at(800e6), 1.1, 800e6)
+    kept, edge_ps, lag_ps = lock.prediction_kept(predicted, pre_run_at(800e6, refbuf=175e-12))
+    assert edge_ps == pytest.approx(0, abs=1e-3)
+    assert lag_ps == pytest.approx(-25, abs=1e-3)
+    assert not kept
+
+
+class FakeRuns:
+    """Pre-runs at given frequencies and first divider counts, and a record of the step runs."""
+
+    def __init__(self, passes):
+        self.passes = passes
+        self.events = []
+
+    def install(self, monkeypatch):
+        band = {"code": 23, "f_lo": 650.0, "f_mid": 790.0, "f_hi": 930.0, "vrefi": 1.0}
+        monkeypatch.setattr(lock, "search_code", lambda work, env: band)
+        monkeypatch.setattr(lock, "start_pre_run",
+                            lambda work, env, code, vint, index, nice=0: ("deck", index))
+        monkeypatch.setattr(lock, "finish_pre_run", self.finish)
+        monkeypatch.setattr(lock, "stop_batch", lambda job: self.events.append(("stop", job)))
+
+    def finish(self, work, env, vint, index, started):
+        f_ring, first_count = self.passes[index]
+        self.events.append(("pre-run", index))
+        return dict(pre_run_at(f_ring, first_count, index=index, vint=vint), cpu=1.0)
+
+    def launch(self, code, probe):
+        job = len([event for event in self.events if event[0] == "start"])
+        self.events.append(("start", job))
+        return {"job": job, "timing": lock.loop_timing(probe, lock.OFFSET)}
+
+
+def test_preset_met_at_once_starts_on_its_own_timing(monkeypatch, tmp_path):
+    runs = FakeRuns([(800.05e6, 33)])
+    runs.install(monkeypatch)
+    _, probes, run = lock.preset_and_start(tmp_path, {}, runs.launch)
+    assert len(probes) == 1
+    assert runs.events == [("pre-run", 0), ("start", 0)]
+    assert (run["predicted_from"], run["kept"], run["starts"]) == (0, 0, 1)
+
+
+def test_confirmed_prediction_keeps_the_run(monkeypatch, tmp_path):
+    runs = FakeRuns([(799e6, 33), (800.05e6, 33)])
+    runs.install(monkeypatch)
+    _, probes, run = lock.preset_and_start(tmp_path, {}, runs.launch)
+    assert len(probes) == 2
+    assert runs.events == [("pre-run", 0), ("start", 0), ("pre-run", 1)]
+    assert (run["predicted_from"], run["kept"], run["starts"]) == (0, 1, 1)
+    assert abs(run["edge_ps"]) < 5
+
+
+def test_misplaced_prediction_starts_again(monkeypatch, tmp_path):
+    runs = FakeRuns([(799e6, 33), (800.05e6, 18)])
+    runs.install(monkeypatch)
+    _, _, run = lock.preset_and_start(tmp_path, {}, runs.launch)
+    assert runs.events == [("pre-run", 0), ("start", 0), ("pre-run", 1), ("stop", 0), ("start", 1)]
+    assert (run["predicted_from"], run["kept"], run["starts"]) == (1, 0, 2)
+
+
+def test_preset_missed_again_corrects_and_keeps_the_last_pass(monkeypatch, tmp_path):
+    # The second pass misses by 500 ppm, so its run stops; the third is the last and
+    # stands at 200 ppm, its first compared edge 8 ps from the prediction
+    runs = FakeRuns([(799e6, 33), (799.6e6, 33), (800.16e6, 33)])
+    runs.install(monkeypatch)
+    _, probes, run = lock.preset_and_start(tmp_path, {}, runs.launch)
+    assert len(probes) == 3
+    assert runs.events == [("pre-run", 0), ("start", 0), ("pre-run", 1), ("stop", 0),
+                           ("start", 1), ("pre-run", 2)]
+    assert (run["predicted_from"], run["kept"], run["starts"]) == (1, 1, 2)
+
+
+def test_preset_without_a_launch_starts_nothing(monkeypatch, tmp_path):
+    runs = FakeRuns([(799e6, 33), (800.05e6, 33)])
+    runs.install(monkeypatch)
+    _, probes = lock.preset(tmp_path, {})
+    assert len(probes) == 2
+    assert runs.events == [("pre-run", 0), ("pre-run", 1)]
+
+
+def test_side_work_runs_at_a_lower_priority():
+    import subprocess
+    code = "import os; print(os.nice(0))"
+    own = int(subprocess.run([sys.executable, "-c", code], capture_output=True, text=True).stdout)
+    lowered = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True,
+                             preexec_fn=lock.lowered(lock.SIDE_NICE)).stdout
+    assert int(lowered) == min(own + lock.SIDE_NICE, 19)
+    assert lock.lowered(0) is None
