@@ -210,8 +210,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
     folder = os.path.abspath(args.folder)
 
-    # Yields to the lock bench's transistor runs, the longest chain in CI
-    os.nice(10)
+    # Yields to the lock bench's transistor runs, the longest chain in CI, and
+    # to the model bench, whose three corners share two slots under a fault
+    os.nice(15)
     os.makedirs(folder, exist_ok=True)
 
     try:

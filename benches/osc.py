@@ -13,7 +13,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from calring.measure import MeasureError, edges, frequency, read_wrdata  # noqa: E402
+from calring.measure import MeasureError, edges, frequency, mean, read_wrdata  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from search import SearchError, run_searches  # noqa: E402
 
@@ -324,13 +324,10 @@ def evaluate(run, vdd):
         return None, (run["lower"], 1.2 * mhz, skip)
 
     stop = rising[-1]
-    span = (time >= start) & (time <= stop)
-    mean = {}
-    for name in ("v(vring)", "v(vrefi)", "i(virp)", "i(vico)"):
-        value = wave[name][span]
-        mean[name] = np.sum((value[1:] + value[:-1]) * np.diff(time[span])) / 2 / (stop - start)
-    return {"f": mhz, "vring": mean["v(vring)"], "vrefi": mean["v(vrefi)"], "irp": mean["i(virp)"],
-            "power": -vdd * mean["i(vico)"]}, None
+    means = {name: mean(time, wave[name], start, stop)
+             for name in ("v(vring)", "v(vrefi)", "i(virp)", "i(vico)")}
+    return {"f": mhz, "vring": means["v(vring)"], "vrefi": means["v(vrefi)"],
+            "irp": means["i(virp)"], "power": -vdd * means["i(vico)"]}, None
 
 
 def measure(points, bounds, folder, vdd, body, results, label, steps=STEPS_PER_CYCLE):

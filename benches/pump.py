@@ -17,7 +17,7 @@ from scipy.interpolate import PchipInterpolator
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from calring.measure import MeasureError, edges  # noqa: E402
+from calring.measure import MeasureError, edges, mean  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -344,9 +344,8 @@ def ring_frequency(path, vdd):
     cycles = np.diff(counted)
     if np.ptp(cycles) > RING_SPREAD * np.mean(cycles):
         return None
-    span = (time >= counted[0]) & (time <= counted[-1])
-    vring = np.trapezoid(wave["v(vring)"][span], time[span]) / (counted[-1] - counted[0])
-    return {"f": len(cycles) / (counted[-1] - counted[0]), "vring": float(vring)}
+    vring = mean(time, wave["v(vring)"], counted[0], counted[-1])
+    return {"f": len(cycles) / (counted[-1] - counted[0]), "vring": vring}
 
 
 def ring_runs(env, label, requests, known):

@@ -138,6 +138,16 @@ def periods(time, value, level, start=None, stop=None, edge="rise"):
     return np.diff(crossings)
 
 
+def mean(time, value, start, stop):
+    """Time average of value from start to stop, both ends interpolated."""
+    time, value = _waveform(time, value)
+    if not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"mean window {start:.4g} to {stop:.4g} s is empty or outside the wave")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate([[start], time[inside], [stop]])
+    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
+
+
 # ------------------------------------------------------------------------------
 # Phase error
 # ------------------------------------------------------------------------------

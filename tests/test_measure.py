@@ -9,7 +9,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from calring.measure import (MeasureError, edges, frequency, periods, phase_errors,
+from calring.measure import (MeasureError, edges, frequency, mean, periods, phase_errors,
                              read_wrdata, worst)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -101,6 +101,19 @@ def test_periods():
     time, value = square_wave()
     found = periods(time, value, LEVEL, edge="fall")
     assert np.allclose(found, PERIOD, rtol=0, atol=1e-17)
+
+
+def test_mean_interpolates_its_ends():
+    time = np.arange(0, 10.01e-9, 25e-12)
+    assert mean(time, np.full_like(time, 1.134), 1.01e-9, 7.99e-9) == pytest.approx(1.134, rel=1e-12)
+    assert mean(time, 1e8 * time, 1.01e-9, 7.99e-9) == pytest.approx(0.45, rel=1e-9)
+
+
+@pytest.mark.parametrize("start, stop", [(7e-9, 7e-9), (8e-9, 7e-9), (1e-9, 11e-9), (-1e-9, 5e-9)])
+def test_mean_outside_or_empty_window_raises(start, stop):
+    time = np.arange(0, 10.01e-9, 25e-12)
+    with pytest.raises(MeasureError):
+        mean(time, 1e8 * time, start, stop)
 
 
 def test_bad_waveforms_raise():

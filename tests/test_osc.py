@@ -72,6 +72,17 @@ def test_power_and_replica_current(tmp_path):
     assert value["vring"] == pytest.approx(1.234, rel=1e-3)
 
 
+def test_means_exact_on_a_coarse_grid(tmp_path):
+    # Window ends fall between samples, where a sum over the samples inside reads 0.2 % low
+    period = 1e-6 / FREQ_MHZ
+    run = osc.plan((20, "mid"), 560.0, 660.0, 1, str(tmp_path), osc.band_steps)
+    time, clk, _ = clock([period] * 7, step=25e-12)
+    write_run(run["file"], time, clk, vrefi=1.134, irp=31.3e-6)
+    value, _ = osc.evaluate(run, VDD)
+    assert value["vrefi"] == pytest.approx(1.134, rel=1e-9)
+    assert value["irp"] == pytest.approx(31.3e-6, rel=1e-9)
+
+
 def counted(starts, pulses, skip):
     """Mean frequency in MHz from rising edge skip to the last pulse."""
     crossing = starts[:pulses] + EDGE / 2

@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 
 from calring.measure import MeasureError  # noqa: E402
 from pump import (charge, environment, fourier_component, largest, phase_error,  # noqa: E402
-                  pick_code, power_law, read_table, spur_dbc, zero_crossing)
+                  pick_code, power_law, read_table, ring_frequency, spur_dbc, zero_crossing)
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 
@@ -26,6 +26,32 @@ def uneven_time(stop, seed=3, count=4000):
     steps = generator.uniform(0.2, 1.8, size=count)
     time = np.concatenate(([0.0], np.cumsum(steps)))
     return time * stop / time[-1]
+
+
+# ------------------------------------------------------------------------------
+# Ring runs
+# ------------------------------------------------------------------------------
+
+def write_ring(path, f, stop, step=25e-12, vring=0.9110, vdd=1.8):
+    time = np.arange(0.0, stop, step)
+    phase = (time - 0.3e-9) * f
+    clk = np.where((phase >= 0) & (phase % 1 < 0.5), vdd, 0.0)
+    with open(path, "w") as handle:
+        handle.write("time v(clk) v(vring)\n")
+        np.savetxt(handle, np.column_stack([time, clk, np.full_like(time, vring)]), fmt="%.9e")
+
+
+def test_ring_frequency_and_vring_on_a_coarse_grid(tmp_path):
+    # Window ends fall between samples, where a sum over the samples inside reads low
+    write_ring(tmp_path / "ring.txt", 812.3e6, 12e-9)
+    value = ring_frequency(tmp_path / "ring.txt", 1.8)
+    assert value["f"] == pytest.approx(812.3e6, rel=2e-3)
+    assert value["vring"] == pytest.approx(0.9110, rel=1e-9)
+
+
+def test_ring_run_too_short_asks_again(tmp_path):
+    write_ring(tmp_path / "short.txt", 812.3e6, 4e-9)
+    assert ring_frequency(tmp_path / "short.txt", 1.8) is None
 
 
 # ------------------------------------------------------------------------------

@@ -100,10 +100,13 @@ corner, so the lock check passes with little margin (doc/failures.md,
 section 12).
 
 The N step over the model's whole settling window (`make step`, about an
-hour a corner) gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff) of step error on
-cells before the last changes to ico, v2i_i and pump_i
-(doc/plots/step_response.png, tt), and has not been repeated on the present
-cells.
+hour a corner) gave 3.30 % of step error at tt on the present cells (commit
+7edc384, schematic against the model, a window of 1.441 µs or 36 reference
+cycles after the step edge, 3.48 % over its first ten cycles, 2802 CPU s for
+the 1.645 µs run on transistors). On cells before the last changes to ico,
+v2i_i and pump_i it gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff)
+(doc/plots/step_response.png, tt). It has not been repeated at ss and ff on
+the present cells.
 
 The model's jitter estimate is 10.3 to 10.7 ps at 800 MHz, with the shares
 of doc/plots/phase_noise.png (`make phase-noise`, tt). ngspice devices are

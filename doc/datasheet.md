@@ -1097,9 +1097,31 @@ fitted to the block simulations of that bench run, steps from 32 to 31 on
 the searched code. Its step is placed on the transistors' step edge, and the
 ring frequency of each of the ten reference cycles after the edge is
 compared. The figure is the RMS difference as a percentage of the RMS of the
-transistors' deviation from 775 MHz over the same cycles. The run on
-transistors needs no model, so it starts as soon as the preset is known, and
-the fit pre-run, the characterisation and the settling run finish beside it.
+transistors' deviation from 775 MHz over the same cycles.
+
+The run on transistors needs no model, so it starts as soon as a corrected
+vint is known, and the pre-run at that vint confirms the preset beside it.
+Its timing (first compared divider edge, reference delay and detector
+release) is predicted from the last pre-run, whose divider edges are scaled
+by its ring frequency over 800 MHz about the ring's first edge. The run is
+kept when the confirming pre-run is within 150 ppm (or is the third, which
+is accepted as before) and places the first compared divider edge and the
+starting lag within 20 ps of the prediction. A preset that still misses
+stops the run and corrects again, and a prediction off by more than 20 ps
+starts the run again on the confirming pre-run's own timing. The bench
+prints which pre-run the timing came from and the edge and lag differences
+(step_timing_prerun, step_timing_edge_ps, step_timing_lag_ps,
+step_timing_kept, step_starts). The fit pre-run, the characterisation and the
+settling run finish beside it at a lower scheduling priority (nice 10).
+
+The search measures each code it visits with a window of 650 to 1150 MHz for
+code 32, a ratio of 1.15 to 1.55 over 16 codes for the second code, and
+then the codes measured so far, log-linear in the code, with 8 % margin
+(16 % outside them). A miss is run again wider by the oscillator bench's own
+rule. The means of vrefi, vring and the replica current over a run's window
+interpolate both ends of the window. A sum over the samples inside read up
+to two time steps low, 6 mV of vrefi or about 3600 ppm of preset on the
+search's shorter windows.
 
 The pre-runs last 60 ns and count the ring over the whole divider cycle that
 ends there. Read on the 90 ns pre-runs of an earlier run, that cycle gives
@@ -1135,10 +1157,12 @@ transistors 731 to 880 s for 0.53 us), and 19 to 23 minutes of wall time.
 The N step over the model's whole settling window (`make step`) runs until
 the model last leaves 775 ± 2.5 MHz, about 1.4 to 1.5 us after the step, and
 prints the figure over the whole window beside the figure over its first ten
-cycles. It gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff) on cells before the
-last changes to ico, v2i_i and pump_i, and has not been repeated on the
-present cells. The first ten cycles of those runs gave 1.44, 1.95 and
-4.28 %.
+cycles. At tt on the present cells (commit 7edc384) it gave 3.30 % over a
+window of 1.441 us (36 reference cycles), against 3.48 % over the first ten
+cycles, schematic against the model. On cells before the last changes to
+ico, v2i_i and pump_i it gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff), with
+1.44, 1.95 and 4.28 % over the first ten cycles. ss and ff have not been
+repeated on the present cells.
 
 The whole loop was run once at tt outside CI on earlier cells (code 28,
 settled under 300 ps at 1.043 us, last ten errors within -288 ps, -176 ppm,
@@ -1571,7 +1595,13 @@ prints the model's figures. Every figure below is from the model, fitted to
 schematic block simulations (transistors with junction areas and estimated
 wire loads), not to an extracted layout.
 
-The decks run two ngspice processes side by side, one thread each. The bias
+The decks run through a scheduler that writes each deck once the decks it
+needs have ended, one ngspice thread a process. The model bench runs three
+processes side by side and the lock and logic benches two. In the model
+bench the noise runs start as soon as the band table gives their code, and
+the detector, divider and filter decks run beside them. The model bench runs
+at a lower scheduling priority (nice 10) than the lock bench, whose run on
+transistors is the longest chain in CI. The bias
 cell is simulated once under its loads, and its references and bias currents
 then feed the other DC decks from bench sources. With the bias, the pumps
 and the converters in one deck, every point of a DC sweep fell back to gmin
@@ -1583,14 +1613,14 @@ The blocks are characterised as follows.
 | Quantity | Deck | Method |
 |---|---|---|
 | vrefp, vrefi, bias currents | bias | operating point of the bias cell loaded by the ico and both converters |
-| Ring f and running vring against its supply current | ring | 11 transients of the ico with its DAC off (diode node at vdd), fed by a bench current source at vring, 40 fF clock load, logarithmic currents from 0.85 times the lowest to 1.15 times the highest current of codes 0 to 63 with the converters' swing; each run lasts 20 periods of a guessed frequency at 62.5 steps a guessed period (16 cycles at 50 steps a cycle or more for a ring within 0.85 to 1.19 of the guess); frequency over the last 8 cycles after at least 6, period spread under 10 %, else rerun twice as long (3 passes at most) |
+| Ring f and running vring against its supply current | ring | 11 transients of the ico with its DAC off (diode node at vdd), fed by a bench current source at vring, 40 fF clock load, logarithmic currents from 0.85 times the lowest to 1.15 times the highest current of codes 0 to 63 with the converters' swing; each run lasts 20 periods of a guessed frequency at 62.5 steps a guessed period (16 cycles at 50 steps a cycle or more for a ring within 0.85 to 1.19 of the guess); frequency over the last 8 cycles after at least 6, period spread under 10 %, else rerun twice as long (3 passes at most); each pass runs its points in one deck a process |
 | Ring DC current at a held vring | ring_dc | DC sweep of vring, ico with its DAC off |
 | DAC minimum and bit currents | dac | DC sweep of the held vring from 0.5 to 1.6 V at code 0 and at each one-bit code, the ring's own DC current taken off |
 | Pump replica currents | dac | DC sweep of the held replica outputs, code 0 and each bit |
 | Pump up and down currents for each code | pump | pumps fed by a bench current into their inputs, vprop and vint held at their references; each code's replica current is solved against the pump input voltage |
-| vint limits | pump | integral pump against vint (up, then down) at 15 uA input; the limit is where the current falls to half its value at vrefi |
-| Converter tables | converter | DC sweeps of the input offset (v2i_i over the whole vint range, v2i_p over +-0.45 V) at held outputs of 0.5 to 1.6 V |
-| Converter gain and output pole | converter | .ac of the output current at held outputs of 0.8 to 1.4 V, read at the vring where the ring runs at 800 MHz |
+| vint limits | comply | integral pump against vint (up, then down) at 15 uA input; the limit is where the current falls to half its value at vrefi |
+| Converter tables | converter_i, converter_p | DC sweeps of the input offset (v2i_i over the whole vint range in converter_i, v2i_p over +-0.45 V in converter_p) at held outputs of 0.5 to 1.6 V |
+| Converter gain and output pole | converter_p | .ac of the output current at held outputs of 0.8 to 1.4 V, read at the vring where the ring runs at 800 MHz |
 | R_P, C_r, C_I | filter | .ac admittance of vprop and vint with both pumps idle and both converter inputs attached; R_P from the real part at 1 kHz, C_r from the imaginary part at 1 MHz, C_I at 100 kHz |
 | Detector reset width and wide threshold | pfd | transient of the pfd loaded by both pumps, clocks through 200 ohm with 100 ps edges at a 5 ns period: 3 cycles with coincident edges, then the divider lagging by 0.40 to 1.60 ns in 50 ps steps; wide read 1 ns before each next reference edge |
 | Divider restart latency | divider_30, divider_70 | N = 16 at 800 MHz, restart at 0.3 and 0.7 of a ring period, 3 ring periods after the start; the 0.3 run also checks the ratio on the second output edge |
@@ -1602,7 +1632,7 @@ The noise runs of benches/noise.py are described by the following table.
 |---|---|---|
 | Free-running cycle, period and mean vring | noise_cycle | ico with its bias cell at the code the search picks for N = 32, read after 6 cycles of the band table's frequency, 200 steps a cycle at 1.25 times that frequency |
 | Ring impulse sensitivity | noise_kicks | two equal rings, 20 triangular kicks of 2 fC into one node of the second, 2.05 cycles apart after 5 warm cycles, so that each kick falls 1/20 of a cycle later than the one before; the shift is read on the second rising edge after each kick, because the first carries up to 12 % less |
-| Ring node noise | noise_node | .noise of the current into the held ring nodes at the 20 kick phases, read at 10 kHz (flicker) and 100 MHz (white) |
+| Ring node noise | noise_node_0, noise_node_1 | .noise of the current into the held ring nodes at the 20 kick phases (even and odd kicks in two decks), read at 10 kHz (flicker) and 100 MHz (white) |
 | DAC, bias, converters and R_P | noise_sources | .noise from 10 kHz to 100 MHz, 10 points a decade, with vring held at its mean and both pumps idle |
 | Pumps | noise_pumps | .noise of both pumps switched on with their outputs held at the references, times the duty of the detector's reset width |
 

@@ -517,3 +517,26 @@ gain follows the slope of the interpolated table (DR30), so 11 are used. The
 kick shift read over the 1.5 cycles after a kick took the first edge, which
 holds up to 12 % less than the settled shift, so the shift is read on the
 second edge.
+
+**Kick run split in two moved the ring noise.** Two kick transients side by
+side, each with 10 of the 20 kicks, halved the kick run's wall time, but the
+second run's kicks fell 0.001 cycle earlier on a steep part of the
+sensitivity, and ring_l1mhz moved from -101.43 to -102.19 dBc/Hz at tt
+(jitter_ps 10.338 to 10.164). The kicks stay in one run. The model bench's
+decks now run through a scheduler instead, with the noise runs beside the
+detector, divider and filter decks, which changes no file.
+
+**Converter table split by vring was not exact.** The v2i_i sweep split into
+its lower and upper six vring values gave 112 of 2052 values that differ in
+the 11th digit, because the upper half's first point starts from the
+operating point. The sweep stays in one deck.
+
+**Band means read low on short windows.** With narrower search windows and
+coarser steps the lock bench's band preset at ff read -4490 ppm against
+-1308 ppm and needed two corrections. The oscillator bench's mean of vrefi,
+vring and the replica current divided the integral over the samples inside
+the edge-to-edge window by the whole window, so it read low by up to two
+time steps (vrefi 1.1283 V against a flat 1.1342 V). calring.measure.mean
+now interpolates both ends of the window, and the band preset at ff came to
+-991 ppm. The same bias, 0.1 to 0.2 % at the oscillator bench's windows, had
+been in that bench's vring, replica current and ring power.
