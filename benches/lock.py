@@ -47,6 +47,7 @@ PROBE_FROM      = 16e-9             # ring counted from here to the end, one div
 PROBE_PASSES    = 3                 # at most two corrections
 PROBE_PPM       = 150.0             # preset good enough to stop correcting
 FIRST_EDGE      = 40e-9             # first compared divider edge after the ring's start-up
+DIV_RESTART     = 4e-9              # divider restart after the ring's kick
 PREDICT_PS      = 20.0              # kept error of a predicted first compared divider edge
 SIDE_NICE       = 10                # priority of runs beside the critical path
 CHUNK_CYCLES    = 2                 # lock judged after each chunk of the whole loop
@@ -136,16 +137,19 @@ def logic_sources(vdd, code, release, n_switch=None):
     """Bench drivers of the control pins, each through 1 kohm.
 
     vint is preset by an initial condition, so int_preset stays low. The
-    ratio pins move from 32 to 31 at n_switch when it is given.
+    ratio pins move from 32 to 31 at n_switch when it is given. div_rst rises
+    at DIV_RESTART, as the sequencer restarts the divider, because the state
+    in which the operating point leaves the divider's flops moved its first
+    edge by 5 to 10 ns from one pre-run to the next.
     """
-    pins = {"core_en": (1, 1), "div_rst": (0, 0), "s0": (0, 0), "s1": (0, 0), "out_en": (1, 1),
+    pins = {"core_en": (1, 1), "div_rst": (0, 1), "s0": (0, 0), "s1": (0, 0), "out_en": (1, 1),
             "int_preset": (0, 0)}
     for bit in range(6):
         pins[f"d{bit}"] = ((code >> bit) & 1,) * 2
         pins[f"n{bit}"] = ((N_LOCK >> bit) & 1, (N_STEP >> bit) & 1)
     lines = []
     for pin, value in pins.items():
-        switch = n_switch if pin.startswith("n") else None
+        switch = n_switch if pin.startswith("n") else DIV_RESTART if pin == "div_rst" else None
         lines.append(f"V{pin:<10s} {pin}_drv 0 {step_levels(value, vdd, switch)}")
         lines.append(f"R{pin:<10s} {pin}_drv {pin} 1k")
     if release is None:

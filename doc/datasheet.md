@@ -1099,6 +1099,12 @@ ring frequency of each of the ten reference cycles after the edge is
 compared. The figure is the RMS difference as a percentage of the RMS of the
 transistors' deviation from 775 MHz over the same cycles.
 
+Every run of the joined loop restarts the divider 4 ns after the ring's
+kick (div_rst rising, as the sequencer restarts it before each window). The
+state in which the operating point leaves the divider's flops otherwise
+moved its first edge by 5 to 10 ns from one pre-run to the next at tt and
+ss, and node guesses from an earlier operating point did not hold it.
+
 The run on transistors needs no model, so it starts as soon as a corrected
 vint is known, and the pre-run at that vint confirms the preset beside it.
 Its timing (first compared divider edge, reference delay and detector

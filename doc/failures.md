@@ -540,3 +540,19 @@ time steps (vrefi 1.1283 V against a flat 1.1342 V). calring.measure.mean
 now interpolates both ends of the window, and the band preset at ff came to
 -991 ppm. The same bias, 0.1 to 0.2 % at the oscillator bench's windows, had
 been in that bench's vring, replica current and ring power.
+
+**Divider's first edge moved between pre-runs.** The step run's timing,
+predicted from the last pre-run, was off by -10 ns at tt and -5 ns at ss,
+because the divider's flops came out of the operating point in another
+state at each vint. Node guesses from one earlier operating point of the
+joined loop (.nodeset of every node) moved the first edge as well (42.6 ns
+against 50.1 ns) and saved no Newton iterations, so they were left out. The
+joined loop's runs now restart the divider 4 ns after the ring's kick.
+
+**Lock bench ended with exit 1 and no message.** One run of the lock bench at
+tt under `signoff sim`, beside two other lock runs, ended with exit 1 right
+after its run on transistors had written its waveform and step_response.csv,
+with nothing on its standard output or error after the first line. The
+figures read again from its files, and a second run of the same commit, gave
+the same values (code 28, step_error_pct 2.747 %, 5.666 mW). The cause was
+not found.
