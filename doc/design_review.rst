@@ -311,8 +311,12 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        on transistors carries the N step, so CI compares the model over ten
        cycles, and the full-window step runs as `make step`. The osc, pump,
        model and logic benches were shortened. Every bench prints its CPU
-       time. The last fresh-clone run still took 64.7 minutes, so the fault
-       is not closed (ci-time in signoff/pending).
+       time. The lock bench starts its run on transistors from the first
+       corrected preset, and the model bench schedules its decks by their
+       needs. The last fresh-clone run still took 70.7 minutes, on a machine
+       that spent 12 to 29 % more CPU time on the same runs than the run
+       before (64.7 minutes), so the fault is not closed (ci-time in
+       signoff/pending).
      - .ci/run time and each bench's CPU time in the README.
    * - DR17
      - The lock run at ss missed because the vint preset from the oscillator

@@ -36,7 +36,7 @@ Each figure names the bench that made it and whether it is from the
 schematic (transistors with junction areas and estimated wire loads) or the
 model (fitted to schematic block simulations at the same corner). Nothing is
 from an extracted layout yet. Every figure comes from the fresh-clone CI run
-of section 5 (commit ef1788e, `make test` with an empty HOME), and the
+of section 5 (commit 317f6f9, `make test` with an empty HOME), and the
 oscillator figures are the worst of the four temperature and supply ends of
 each corner.
 
@@ -57,7 +57,7 @@ each corner.
 | lock_time | ≤ 30 µs | 17.68 | 17.88 | 17.08 | model | met |
 | lock_typical | 1 | 1 | | | lock, two-run substitute (behavioural settling run, ten cycles on the schematic) | met |
 | lock_corners | 1 | 1 | 1 | 1 | lock, as above | met |
-| model_agreement | ≤ 20 % | 3.48 | 2.72 | 6.19 | lock, schematic against the model over the ten cycles after the N step | met |
+| model_agreement | ≤ 20 % | 2.75 | 2.60 | 6.11 | lock, schematic against the model over the ten cycles after the N step | met |
 | power | ≤ 28 mW | 5.67 | | | lock, schematic, both outputs loaded | met |
 | logic_bench | 0 failures | 0 | | | logic, model around calring_ctrl in Icarus | met |
 | logic_cases | ≥ 6 cases | 26 | | | logic | met |
@@ -161,38 +161,41 @@ The repository is laid out as follows.
 ## 5 Status and CI time
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. Each
-bench prints its CPU time. The last fresh-clone `.ci/run` (commit ef1788e,
+bench prints its CPU time. The last fresh-clone `.ci/run` (commit 317f6f9,
 an empty HOME and a copy of shared/ beside the clone, 8 cores) passed with
-SIGNOFF OPEN in 3882 s (64.7 minutes): about 2 minutes of set-up, RTL,
-synthesis, C library and unit tests, 3130 s for the specification rows and
-644 s for the three faults, which all passed. Every binding row of the
-specification was met except the five flow rows, which are not built. The
-run took more than the 60 minutes that CI may take, and the 30 minutes it
-aims at, so ci-time stands in signoff/pending.
+SIGNOFF OPEN in 4240 s (70.7 minutes): 100 s of set-up, RTL, synthesis, C
+library and unit tests, 3609 s for the specification rows and 531 s for the
+three faults, which all passed. Every binding row of the specification was
+met except the five flow rows, which are not built. The run took more than
+the 60 minutes that CI may take, and the 30 minutes it aims at, so ci-time
+stands in signoff/pending.
 
 The following table gives the CPU time of one run of each bench in that CI
-run, on 8 cores loaded by the other runs (about 1.5 times the time on an
-idle core).
+run, on 8 cores loaded by the other runs.
 
 | Bench | Runs in CI | CPU a run |
 |---|---|---|
-| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 511 to 676 s |
-| pump | 3 corners and 60 mismatch samples | 169 to 241 s a corner, 73 to 143 s a sample |
-| model | 3 | 302 to 379 s |
-| lock (two-run substitute with the N step) | 3 | 1439 to 1789 s |
-| logic | 1 | 533 s |
-| drift | 3 | 176 to 190 s |
+| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 498 to 711 s |
+| pump | 3 corners and 60 mismatch samples | 150 to 215 s a corner, 92 to 175 s a sample |
+| model | 3 | 420 to 517 s |
+| lock (two-run substitute with the N step) | 3 | 1924 to 2305 s |
+| logic | 1 | 809 s |
+| drift | 3 | 260 to 278 s |
 | faults | pump 3, model 3, logic 1 | as their benches |
 
 signoff queues the runs in the order of the rows in the locked limits, so
-the osc and pump runs fill the first 29 minutes, and the three lock runs
-start after them and take 19 to 23 minutes, most of it the 0.53 µs run on
-transistors. The lock bench at ff, at the end of the queue, sets the length
-of the run. The CPU time of the osc bench (23 % less than before), the pump
-bench's samples (about 20 % less), the model bench (35 % less) and the logic
-bench (43 % less) was cut without changing their figures beyond the
-tolerances given in the datasheet, and the lock bench now carries the N step
-in the same run on transistors.
+the osc and pump runs fill the slots for the first 2115 s, and the three lock
+runs start after them and take 20 to 24 minutes, most of it the 0.53 µs run
+on transistors. The lock bench at ff, at the end of the queue, set the length
+of the run. The same work cost more CPU time than in the run before (commit
+ef1788e, 3882 s): 12 % more for the osc runs, 29 % more for the pump samples
+and 2122 against 1672 CPU s/µs for the run on transistors at ff. Against that
+run the changes since shortened the lock bench's path to its run on
+transistors (at ff it started 290 s after the bench against 491 s), through
+a run started from the first corrected preset, narrower search windows and
+the side work at a lower priority, and cut the faults stage from 644 to
+531 s, through the model bench's decks scheduled by their needs. The unit
+tests run on every core.
 
 The following parts of the specification are not built yet: the layout of
 the ring with its DAC, the OpenROAD flow, the layout fault, the area, the

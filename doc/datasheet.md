@@ -91,9 +91,10 @@ its own folder with the bench copied as deck.spice and the header written by
 The oscillator figures come from
 `signoff sim signoff/calring.toml osc --corner tt|ss|ff`, which runs bias,
 ico, v2i_p and v2i_i at both temperature ends and both supply ends of the
-corner. The tables of sections 5.4, 7.3, 11, 11.1 and 14.9 come from the
-fresh-clone CI run of commit ef1788e, which ran every bench of
-signoff/calring.toml at every corner.
+corner. The tables of sections 5.4, 7.3, 11 and 14.9 come from the
+fresh-clone CI run of commit ef1788e, and those of section 11.1 and the lock
+rows of section 11 from that of commit 317f6f9, whose other figures were the
+same. Both ran every bench of signoff/calring.toml at every corner.
 
 ## 2 Bias (bias)
 
@@ -1043,7 +1044,7 @@ corners column says otherwise.
 | lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.88 us (ss) |
 | lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met by the two-run substitute |
 | lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met by the two-run substitute at tt, ss and ff |
-| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | met, 6.19 % worst (ff), over the ten reference cycles after the step |
+| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | met, 6.11 % worst (ff), over the ten reference cycles after the step |
 | power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.67 mW |
 | logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 26 cases |
 | logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 26 |
@@ -1054,7 +1055,9 @@ corners column says otherwise.
 | slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
-Each figure comes from the fresh-clone CI run of commit ef1788e. The
+Each figure comes from the fresh-clone CI run of commit ef1788e, except
+the lock bench's rows (model_agreement, power), which come from that of
+commit 317f6f9. The other figures of that run were the same. The
 transistor figures are from the schematic, and the model's from the loop
 model fitted to schematic block simulations at the same corner. The
 sign-off configuration adds project rows on the drift bench
@@ -1135,13 +1138,18 @@ the frequency within 68 ppm of the cycle ending at 90 ns at every corner,
 inside the 150 ppm at which the preset stops correcting.
 
 The following table gives the lock runs of the fresh-clone CI run of commit
-ef1788e. The settling run is behavioural, the rest is schematic.
+317f6f9. The settling run is behavioural, the rest is schematic. At tt and ff
+the run on transistors was kept on its predicted timing (first compared
+divider edge -6.2 and +1.8 ps from the confirming pre-run). At ss the
+prediction was off by one ring period (-1251.5 ps), because the restart fell
+on another ring edge, and the run was started again on the confirming
+pre-run's timing.
 
 | Corner | Preset code, error | Settling run: settled, last ten errors, frequency error | Counts before, after the step | vint moved in ten cycles | Power | Locked |
 |---|---|---|---|---|---|---|
-| tt | 28, +108.4 ppm | 1.283 us, -72.6 ps, -43.7 ppm | 32, 31 | -11.69 mV | 5.67 mW | 1 |
-| ss | 33, +17.1 ppm | 1.123 us, -128.1 ps, -5.2 ppm | 32, 31 | -11.25 mV | 5.23 mW | 1 |
-| ff | 23, -42.6 ppm | 1.043 us, -45.4 ps, -8.9 ppm | 32, 31 | -12.14 mV | 6.22 mW | 1 |
+| tt | 28, -148.0 ppm | 1.123 us, -63.8 ps, -27.7 ppm | 32, 31 | -11.57 mV | 5.67 mW | 1 |
+| ss | 33, -43.9 ppm | 0.363 us, -126.9 ps, -9.1 ppm | 32, 31 | -11.23 mV | 5.23 mW | 1 |
+| ff | 23, +33.8 ppm | 1.043 us, -45.3 ps, -11.6 ppm | 32, 31 | -12.15 mV | 6.22 mW | 1 |
 
 The following table gives the N step on transistors against the model over
 the ten reference cycles after the step edge, from the same runs (schematic
@@ -1149,16 +1157,17 @@ against the model).
 
 | Corner | Step edge | Window | Lowest frequency, transistors | Lowest frequency, model | step_error_pct |
 |---|---|---|---|---|---|
-| tt | 0.1238 us | 0.401 us | 776.16 MHz | 776.10 MHz | 3.48 % |
-| ss | 0.1215 us | 0.401 us | 777.42 MHz | 777.54 MHz | 2.72 % |
-| ff | 0.1199 us | 0.401 us | 774.63 MHz | 774.65 MHz | 6.19 % |
+| tt | 0.1238 us | 0.401 us | 776.15 MHz | 776.10 MHz | 2.75 % |
+| ss | 0.1253 us | 0.401 us | 777.42 MHz | 777.54 MHz | 2.60 % |
+| ff | 0.1236 us | 0.401 us | 774.60 MHz | 774.65 MHz | 6.11 % |
 
 At every corner the model's frequency falls 0.5 to 1.4 MHz ahead of the
 transistors' in the first cycles after the step and meets it within about
 0.3 MHz from the seventh cycle on (single runs before CI, on the cells
-before DR29). The bench took 1439 to 1789 CPU s a corner in CI (pre-runs 327
-to 427 s, characterisation 137 to 197 s, settling run 167 to 216 s, run on
-transistors 731 to 880 s for 0.53 us), and 19 to 23 minutes of wall time.
+before DR29). The bench took 1924 to 2305 CPU s a corner in the CI run of
+commit 317f6f9 (pre-runs 375 to 499 s, characterisation 178 to 261 s,
+settling run 311 to 352 s, run on transistors 882 to 1124 s for 0.53 us),
+and 20 to 24 minutes of wall time.
 
 The N step over the model's whole settling window (`make step`) runs until
 the model last leaves 775 ± 2.5 MHz, about 1.4 to 1.5 us after the step, and
