@@ -516,25 +516,14 @@ def fine_window(f_mid, fine):
     return tuple(ratio * f_mid for ratio in FINE_WINDOW[fine])
 
 
-def span_mean(time, value, start, stop):
-    """Time average of value from start to stop, both ends interpolated."""
-    time = np.asarray(time, dtype=float)
-    value = np.asarray(value, dtype=float)
-    if not (time[0] <= start < stop <= time[-1]):
-        raise measure.MeasureError(f"mean window {start:.4g} to {stop:.4g} s is empty or outside "
-                                   f"the wave")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate([[start], time[inside], [stop]])
-    return float(np.trapezoid(np.interp(points, time, value), points) / (stop - start))
-
-
 def band_means(file, vdd):
     """vrefi, vring and replica current of a band run over its steady whole ring cycles.
 
-    osc.evaluate divides the samples' integral by the edge-to-edge window, so
-    on the search's short windows and coarse steps it read up to 0.5 % low,
-    6 mV of vrefi or 3600 ppm of the preset. The means are taken here again
-    with both ends of the window interpolated.
+    The window starts after the skipped edges of the run's first plan and
+    moves later while its cycles are uneven, as osc.evaluate's reruns do. A
+    sum over the samples inside the window read up to 0.5 % low on the
+    search's short windows and coarse steps (6 mV of vrefi, about 3600 ppm of
+    preset), so both ends are interpolated.
     """
     names = ["v(clk)", "v(vring)", "v(vrefi)", "i(virp)"]
     wave = measure.read_wrdata(file, names)
@@ -553,7 +542,7 @@ def band_means(file, vdd):
     else:
         raise measure.MeasureError(f"{file}: no steady window of ring cycles")
     start, stop = rising[skip], rising[-1]
-    return {name: span_mean(time, wave[name], start, stop) for name in names[1:]}
+    return {name: measure.mean(time, wave[name], start, stop) for name in names[1:]}
 
 
 def search_code(work, env):

@@ -230,18 +230,6 @@ def test_search_window_on_bad_input_fails():
         lock.search_window({32: 800.0, 16: float("nan")}, 24)
 
 
-def test_span_mean_interpolates_its_ends():
-    time = np.arange(0, 10.01e-9, 25e-12)
-    assert lock.span_mean(time, np.full_like(time, 1.134), 1.01e-9, 7.99e-9) == pytest.approx(1.134,
-                                                                                          rel=1e-12)
-    ramp = 1e8 * time
-    assert lock.span_mean(time, ramp, 1.01e-9, 7.99e-9) == pytest.approx(0.45, rel=1e-9)
-    with pytest.raises(MeasureError):
-        lock.span_mean(time, ramp, 7e-9, 7e-9)
-    with pytest.raises(MeasureError):
-        lock.span_mean(time, ramp, 1e-9, 11e-9)
-
-
 def write_band(path, f=800e6, step=25e-12, stop=9e-9, vrefi=1.134):
     time = np.arange(0, stop, step)
     clk = square(time, 0.3e-9 + np.arange(int(stop * f)) / f, 0.5 / f)
