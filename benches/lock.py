@@ -516,35 +516,6 @@ def fine_window(f_mid, fine):
     return tuple(ratio * f_mid for ratio in FINE_WINDOW[fine])
 
 
-def band_means(file, vdd):
-    """vrefi, vring and replica current of a band run over its steady whole ring cycles.
-
-    The window starts after the skipped edges of the run's first plan and
-    moves later while its cycles are uneven, as osc.evaluate's reruns do. A
-    sum over the samples inside the window read up to 0.5 % low on the
-    search's short windows and coarse steps (6 mV of vrefi, about 3600 ppm of
-    preset), so both ends are interpolated.
-    """
-    names = ["v(clk)", "v(vring)", "v(vrefi)", "i(virp)"]
-    wave = measure.read_wrdata(file, names)
-    time = wave["time"]
-    rising = measure.edges(time, wave["v(clk)"], vdd / 2, "rise")
-
-    # The steady window as osc.evaluate finds it
-    skip = osc.SKIPPED_EDGES
-    for _ in range(osc.ATTEMPTS):
-        cycles = np.diff(rising[skip:])
-        if len(cycles) < osc.COUNTED_EDGES - 1:
-            raise measure.MeasureError(f"{file}: {len(rising)} ring edges, too few for a mean")
-        if np.ptp(cycles) <= osc.SPREAD * np.mean(cycles):
-            break
-        skip = 2 * skip + 2
-    else:
-        raise measure.MeasureError(f"{file}: no steady window of ring cycles")
-    start, stop = rising[skip], rising[-1]
-    return {name: measure.mean(time, wave[name], start, stop) for name in names[1:]}
-
-
 def search_code(work, env):
     """Oscillator bench at the codes the search visits, then the RTL's search on them."""
     folder = work / "bands"
@@ -591,16 +562,16 @@ def search_code(work, env):
     else:
         raise LockError(f"the RTL's search ended on code {found}, which was never measured")
     fine_settings(found)
-    mid = band_means(folder / f"wave_{found:02d}_mid.txt", env["vdd"])
+    mid = results[(found, "mid")]
     return {
         "code": found,
         "visited": tried,
         "f_lo": results[(found, "lo")]["f"],
-        "f_mid": results[(found, "mid")]["f"],
+        "f_mid": mid["f"],
         "f_hi": results[(found, "hi")]["f"],
-        "vrefi": mid["v(vrefi)"],
-        "vring": mid["v(vring)"],
-        "irp": mid["i(virp)"],
+        "vrefi": mid["vrefi"],
+        "vring": mid["vring"],
+        "irp": mid["irp"],
     }
 
 

@@ -230,34 +230,6 @@ def test_search_window_on_bad_input_fails():
         lock.search_window({32: 800.0, 16: float("nan")}, 24)
 
 
-def write_band(path, f=800e6, step=25e-12, stop=9e-9, vrefi=1.134):
-    time = np.arange(0, stop, step)
-    clk = square(time, 0.3e-9 + np.arange(int(stop * f)) / f, 0.5 / f)
-    with open(path, "w") as handle:
-        handle.write("time v(clk) v(vring) v(vrefi) i(virp) i(vico)\n")
-        columns = [time, clk, 1.0 + 0.01 * np.sin(2 * np.pi * f * time), np.full_like(time, vrefi),
-                   np.full_like(time, 31.3e-6), np.full_like(time, -1e-3)]
-        np.savetxt(handle, np.column_stack(columns), fmt="%.9e")
-
-
-def test_band_means_exact_on_a_coarse_grid(tmp_path):
-    write_band(tmp_path / "wave.txt")
-    means = lock.band_means(tmp_path / "wave.txt", VDD)
-    assert means["v(vrefi)"] == pytest.approx(1.134, rel=1e-9)
-    assert means["i(virp)"] == pytest.approx(31.3e-6, rel=1e-9)
-    # Whole ring cycles, so the ripple averages out
-    assert means["v(vring)"] == pytest.approx(1.0, abs=2e-4)
-
-
-def test_band_means_of_a_short_or_garbled_run_fail(tmp_path):
-    write_band(tmp_path / "short.txt", stop=3e-9)
-    with pytest.raises(MeasureError):
-        lock.band_means(tmp_path / "short.txt", VDD)
-    (tmp_path / "garbled.txt").write_text("time v(clk)\n0 0\n1e-9 zz\n")
-    with pytest.raises(MeasureError):
-        lock.band_means(tmp_path / "garbled.txt", VDD)
-
-
 def test_fine_windows_of_a_code():
     assert lock.fine_window(800.0, "lo") == pytest.approx((544.0, 736.0))
     assert lock.fine_window(800.0, "hi") == pytest.approx((864.0, 1056.0))
