@@ -28,21 +28,39 @@ STEPS_PER_CYCLE = 50                            # single points for the loop ben
 SKIPPED_EDGES = 1                               # start-up cycle left out
 COUNTED_EDGES = 5
 SPREAD = 0.10                                   # allowed period spread in a window
-MARGIN = 0.06                                   # on interpolated frequencies
 ATTEMPTS = 3                                    # per operating point
 
 # First guesses of the end codes, MHz. A guess that misses costs one more pass.
-PROBE = {(0, "lo"): (60, 350), (0, "mid"): (120, 500), (0, "hi"): (200, 700),
+# Code 63 keeps its wide window of 10 to 14 periods, which reads the top band
+# closest to its settled frequency.
+PROBE = {(0, "lo"):  (70, 240),   (0, "mid"):  (200, 560),  (0, "hi"):  (320, 800),
          (63, "lo"): (600, 1500), (63, "mid"): (650, 1600), (63, "hi"): (700, 1700)}
 
-# Steps a cycle of the band table by the upper bound of a run, MHz. The clk
-# edges take 100 to 150 ps at any band, so the edge times of a slow clock need
-# more steps a cycle for the same error. At 30 steps a cycle single periods
-# near 800 MHz scattered by 0.3 % and bands under 700 MHz moved by up to 0.5 %.
-BAND_STEPS = ((400, 40),
+# Steps a cycle of the band table by the upper bound of a run, MHz. Below about
+# 900 MHz the ring's own integration error follows the step pattern. At 30 to
+# 32 steps a cycle single bands there moved by up to 0.6 %, against 0.25 % or
+# less above 900 MHz.
+BAND_STEPS = ((900, 32),
+              (400, 40),
               (0,   50))
 
-GAIN_STEP = 0.005                               # V, converter sweep
+# Periods counted by a band-table run after its skipped cycle, by lowest code.
+# The top codes still settle over the first periods (DR32), so they keep four.
+BAND_PERIODS = ((24, 4),
+                (0,  3))
+SKELETON_PERIODS = 6                            # as many as the wide windows held
+BAND_MARGIN = 0.03                              # on frequencies between measured codes
+LEAD_MARGIN = 0.1                               # periods, on the first edge
+GUARD = 0.05                                    # periods after the last counted edge
+
+# Band over the straight line between the end codes. Every condition of the
+# osc bench lies within 2.2 % of these.
+BOW = {(16, "lo"): 1.126, (16, "mid"): 1.066, (16, "hi"): 1.041,
+       (32, "lo"): 1.089, (32, "mid"): 1.056, (32, "hi"): 1.039,
+       (48, "lo"): 1.042, (48, "mid"): 1.030, (48, "hi"): 1.024}
+BOW_MARGIN = 0.05
+
+GAIN_STEP = 0.01                                # V, converter sweep
 
 CAL_RATIOS = range(16, 33)
 CAL_REFUSED = 48                                # above code 63 at the slow corner
@@ -285,13 +303,33 @@ def band_steps(upper):
     return next(steps for bound, steps in BAND_STEPS if upper >= bound)
 
 
-def plan(point, lower, upper, skip, folder, steps=STEPS_PER_CYCLE):
+def band_periods(code):
+    """Periods a band-table run of code counts after its skipped cycle."""
+    if not 0 <= code <= 63:
+        raise BenchError(f"code {code} is outside 0 to 63")
+    return next(periods for lowest, periods in BAND_PERIODS if code >= lowest)
+
+
+def plan(point, lower, upper, skip, folder, steps=STEPS_PER_CYCLE, shape=None):
+    """One run of a point whose frequency lies between lower and upper, MHz.
+
+    Without a shape the run holds COUNTED_EDGES edges after skip at the lower
+    bound, and every period in it is counted. A shape (periods, lead) counts
+    exactly that many periods, with the first edge lead periods in, and ends
+    GUARD periods after the last counted edge at the lower bound.
+    """
     code, fine = point
     if callable(steps):
         steps = steps(upper)
+    if shape is None:
+        periods, cycles = None, skip + COUNTED_EDGES + 0.5
+    else:
+        periods, lead = shape
+        cycles = lead + skip + periods + GUARD
     return {"code": code, "fine": fine, "lower": lower, "upper": upper, "skip": skip,
+            "periods": periods,
             "tmax": 1.0 / (steps * upper * 1e6),
-            "tstop": (skip + COUNTED_EDGES + 0.5) / (lower * 1e6),
+            "tstop": cycles / (lower * 1e6),
             "file": os.path.join(folder, f"wave_{code:02d}_{fine}.txt")}
 
 
@@ -303,39 +341,43 @@ def evaluate(run, vdd):
     wave = read_wrdata(run["file"], ["v(clk)", "v(vring)", "v(vrefi)", "i(virp)", "i(vico)"])
     time, clk = wave["time"], wave["v(clk)"]
     rising = edges(time, clk, vdd / 2, "rise")
-    skip = run["skip"]
-    if len(rising) < skip + COUNTED_EDGES:
+    skip, periods = run["skip"], run["periods"]
+    needed = skip + (COUNTED_EDGES if periods is None else periods + 1)
+    if len(rising) < needed:
         if len(rising) >= 2:
             guess = 1e-6 / np.max(np.diff(rising))
         else:
             guess = run["lower"] / 3
         return None, (min(run["lower"] / 1.5, 0.8 * guess), run["upper"], skip)
+    counted = rising[skip:] if periods is None else rising[skip:skip + periods + 1]
 
     # An uneven window is a ring still settling or a restorer adding edges, so
     # it is run again longer and never averaged into a frequency.
-    start = rising[skip]
-    cycles = np.diff(rising[skip:])
+    start, stop = counted[0], counted[-1]
+    cycles = np.diff(counted)
     if np.ptp(cycles) > SPREAD * np.mean(cycles):
         return None, (run["lower"] / 2, run["upper"], 2 * skip + 2)
 
-    hertz = frequency(time, clk, vdd / 2, start=start)
+    hertz = frequency(time, clk, vdd / 2, start=start, stop=stop)
     mhz = hertz / 1e6
     if mhz > run["upper"]:
         return None, (run["lower"], 1.2 * mhz, skip)
 
-    stop = rising[-1]
     means = {name: mean(time, wave[name], start, stop)
              for name in ("v(vring)", "v(vrefi)", "i(virp)", "i(vico)")}
     return {"f": mhz, "vring": means["v(vring)"], "vrefi": means["v(vrefi)"],
-            "irp": means["i(virp)"], "power": -vdd * means["i(vico)"]}, None
+            "irp": means["i(virp)"], "power": -vdd * means["i(vico)"],
+            "lead": float(rising[0] * hertz)}, None
 
 
-def measure(points, bounds, folder, vdd, body, results, label, steps=STEPS_PER_CYCLE):
+def measure(points, bounds, folder, vdd, body, results, label, steps=STEPS_PER_CYCLE,
+            shapes=None):
     pending = {point: (*bounds[point], SKIPPED_EDGES) for point in points}
     for attempt in range(1, ATTEMPTS + 1):
         if not pending:
             return
-        runs = [plan(point, *pending[point], folder, steps) for point in sorted(pending)]
+        runs = [plan(point, *pending[point], folder, steps, shapes[point] if shapes else None)
+                for point in sorted(pending)]
         name = f"osc_{label}_{attempt}"
         simulate(folder, name,
                  tran_deck(f"osc bench: ico bands, {label} pass {attempt}", body, runs, vdd),
@@ -395,21 +437,28 @@ def band_table(header, netlist, folder, vdd):
     # End codes from wide first guesses
     measure(list(PROBE), PROBE, folder, vdd, body, results, "ends", band_steps)
 
-    # A few codes between, bounded loosely from the end codes
-    bounds = {}
+    # Codes 16, 32 and 48 on the usual bow between the end codes
+    bounds, shapes = {}, {}
     for fine in FINE:
-        for code, guess in zip(SKELETON, interpolated(results, fine, list(SKELETON), [0, 63])):
-            bounds[(code, fine)] = ((1 - 4 * MARGIN) * guess, (1 + 4 * MARGIN) * guess)
-    measure(list(bounds), bounds, folder, vdd, body, results, "skeleton", band_steps)
+        low, high = results[(0, fine)], results[(63, fine)]
+        for code in SKELETON:
+            guess = BOW[(code, fine)] * (low["f"] + (high["f"] - low["f"]) * code / 63)
+            lead = low["lead"] + (high["lead"] - low["lead"]) * code / 63
+            bounds[(code, fine)] = ((1 - BOW_MARGIN) * guess, (1 + BOW_MARGIN) * guess)
+            shapes[(code, fine)] = (SKELETON_PERIODS, lead + LEAD_MARGIN)
+    measure(list(bounds), bounds, folder, vdd, body, results, "skeleton", band_steps, shapes)
 
     # The remaining codes, bounded tightly
     known = [0, *SKELETON, 63]
     rest = [code for code in CODES if code not in known]
-    bounds = {}
+    bounds, shapes = {}, {}
     for fine in FINE:
-        for code, guess in zip(rest, interpolated(results, fine, rest, known)):
-            bounds[(code, fine)] = ((1 - MARGIN) * guess, (1 + MARGIN) * guess)
-    measure(list(bounds), bounds, folder, vdd, body, results, "bands", band_steps)
+        leads = np.interp(rest, known, [results[(code, fine)]["lead"] for code in known])
+        guesses = interpolated(results, fine, rest, known)
+        for code, guess, lead in zip(rest, guesses, leads):
+            bounds[(code, fine)] = ((1 - BAND_MARGIN) * guess, (1 + BAND_MARGIN) * guess)
+            shapes[(code, fine)] = (band_periods(code), lead + LEAD_MARGIN)
+    measure(list(bounds), bounds, folder, vdd, body, results, "bands", band_steps, shapes)
 
     table = np.array([[results[(code, fine)]["f"] for fine in FINE] for code in CODES])
     with open(os.path.join(folder, "bands.csv"), "w") as handle:

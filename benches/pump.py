@@ -60,6 +60,11 @@ SPUR_CYCLES     = 4                                          # first spur run
 SPUR_ATTEMPTS   = 3                                          # cycles double each time
 SPUR_AGREEMENT  = 0.15                                       # last two cycles
 
+# Every deck skips the plain Newton attempt at the operating point (noopiter).
+# It failed on every run of the bench in CI, about 100 iterations each time,
+# and the gmin stepping that follows starts afresh either way. The ring and
+# charge waveforms compared with and without it were equal to the last digit.
+
 
 class BenchError(Exception):
     pass
@@ -315,7 +320,7 @@ Ven    en_s 0 {vdd}
 Ren    en_s en 1k
 {code_lines(vdd)}
 .ic v(xico.n0)=0
-.option method=trap klu
+.option method=trap klu noopiter
 
 .control
 set num_threads=1
@@ -574,7 +579,7 @@ Rpen   pen_s pen 1k
 Vpre   pre_s 0 0
 Rpre   pre_s preset 1k
 {code_lines(vdd)}
-.option method=trap klu
+.option method=trap klu noopiter
 
 .control
 set num_threads=1

@@ -109,6 +109,40 @@ def test_skip_follows_the_plan(tmp_path):
     assert value["f"] != pytest.approx(counted(starts, len(periods), 1), rel=1e-3)
 
 
+def band_run(tmp_path, periods, counted, lead=0.8, lower=560.0, upper=660.0):
+    run = osc.plan((20, "mid"), lower, upper, 1, str(tmp_path), osc.band_steps, (counted, lead))
+    time, clk, starts = clock(periods)
+    write_run(run["file"], time, clk)
+    return run, starts
+
+
+def test_band_run_counts_its_own_periods(tmp_path):
+    # Later periods run slower, so counting the whole window reads 1e-3 low
+    period = 1e-6 / FREQ_MHZ
+    periods = [1.5 * period, period, period, period, 1.02 * period, 1.04 * period, 1.06 * period]
+    run, starts = band_run(tmp_path, periods, 3)
+    value, again = osc.evaluate(run, VDD)
+    assert again is None
+    assert value["f"] == pytest.approx(counted(starts, 5, 1), rel=1e-5)
+    assert value["f"] != pytest.approx(counted(starts, len(periods), 1), rel=1e-3)
+
+
+def test_band_run_short_of_counted_edges_asks_again(tmp_path):
+    period = 1e-6 / FREQ_MHZ
+    run, _ = band_run(tmp_path, [period] * 3, 4)
+    value, again = osc.evaluate(run, VDD)
+    assert value is None
+    assert again[0] == pytest.approx(560.0 / 1.5, rel=1e-9)
+    assert again[1:] == (660.0, 1)
+
+
+def test_first_edge_in_periods(tmp_path):
+    period = 1e-6 / FREQ_MHZ
+    run, starts = band_run(tmp_path, [period] * 7, 4)
+    value, _ = osc.evaluate(run, VDD)
+    assert value["lead"] == pytest.approx((starts[0] + EDGE / 2) / period, rel=1e-4)
+
+
 def test_double_period_is_not_read_as_f(tmp_path):
     period = 2e-6 / FREQ_MHZ
     run, _ = run_of(tmp_path, [period] * 7, lower=250.0, upper=400.0)
@@ -193,7 +227,27 @@ def test_plan_step_and_length():
     assert band["tstop"] == pytest.approx((1 + osc.COUNTED_EDGES + 0.5) / 400e6)
 
 
-@pytest.mark.parametrize("upper, steps", [(1500.0, 40), (400.0, 40), (399.9, 50), (60.0, 50)])
+def test_band_plan_window():
+    run = osc.plan((40, "hi"), 970.0, 1030.0, 1, "/tmp", osc.band_steps, (4, 1.1))
+    assert run["periods"] == 4
+    assert run["tstop"] == pytest.approx((1.1 + 1 + 4 + osc.GUARD) / 970e6)
+    assert run["tmax"] == pytest.approx(1 / (32 * 1030e6))
+    assert osc.plan((40, "hi"), 970.0, 1030.0, 1, "/tmp")["periods"] is None
+
+
+@pytest.mark.parametrize("code, periods", [(0, 3), (23, 3), (24, 4), (63, 4)])
+def test_band_periods_by_code(code, periods):
+    assert osc.band_periods(code) == periods
+
+
+@pytest.mark.parametrize("code", [-1, 64])
+def test_band_periods_refuse_a_bad_code(code):
+    with pytest.raises(osc.BenchError):
+        osc.band_periods(code)
+
+
+@pytest.mark.parametrize("upper, steps", [(1500.0, 32), (900.0, 32), (899.9, 40), (400.0, 40),
+                                          (399.9, 50), (60.0, 50)])
 def test_band_steps_by_upper_bound(upper, steps):
     assert osc.band_steps(upper) == steps
 

@@ -469,6 +469,16 @@ def test_search_confirms_the_corner_codes_without_the_probe(monkeypatch):
                                                                   codes[32], codes[32] + 1])
 
 
+def test_decks_skip_the_plain_newton_attempt(tmp_path):
+    import pump
+    env = {"folder": tmp_path, "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.8}
+    ring = pump.ring_deck(env, "first pass 1", [{"code": 28, "fine": 0.0, "extra": 0.0, "fmin": 680e6,
+                                                 "fmax": 920e6, "file": tmp_path / "ring.txt"}])
+    charge = pump.pump_deck(env, "charge", [pump.charge_run(env, 28, 0.0, 1.0, "n32_mid")], pump.HOLD_OHMS)
+    for deck in (ring, charge):
+        assert ".option method=trap klu noopiter\n" in deck
+
+
 @pytest.mark.parametrize("scale", [0.93, 1.08])
 def test_search_moves_off_a_wrong_corner_code(monkeypatch, scale):
     import pump
