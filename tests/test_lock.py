@@ -36,7 +36,7 @@ def write_wave(path, error, ppm=0.0, current=2e-3, cycles=40):
     div_edges = ref_edges * (1 - ppm * 1e-6) + np.array([error(k) for k in range(cycles)])
     # The divider edge before the start, as the loop bench sees it
     div_edges = np.concatenate([[div_edges[0] - PERIOD], div_edges])
-    time = np.arange(0, ref_edges[-1] + PERIOD, 5e-12)
+    time = np.arange(0, ref_edges[-1] + PERIOD, 10e-12)
     columns = [time, square(time, ref_edges, 20e-9), square(time, div_edges, 1.25e-9),
                np.full_like(time, 1.08), np.full_like(time, 1.08), np.full_like(time, -current)]
     with open(path, "w") as handle:
