@@ -313,10 +313,11 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        model and logic benches were shortened. Every bench prints its CPU
        time. The lock bench starts its run on transistors from the first
        corrected preset, and the model bench schedules its decks by their
-       needs. The last fresh-clone run still took 70.7 minutes, on a machine
-       that spent 12 to 29 % more CPU time on the same runs than the run
-       before (64.7 minutes), so the fault is not closed (ci-time in
-       signoff/pending).
+       needs. The osc bench's band-table runs count a fixed number of
+       periods. The last fresh-clone run took 53.1 minutes, but the machine
+       ran the same work in about 20 % less CPU time than in the run before
+       (70.7 minutes), at whose speed it would take about 65 minutes, so the
+       fault is not closed (ci-time in signoff/pending).
      - .ci/run time and each bench's CPU time in the README.
    * - DR17
      - The lock run at ss missed because the vint preset from the oscillator
@@ -351,8 +352,9 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        the first ten cycles gave 1.44, 1.95 and 4.28 % against 1.57, 2.07 and
        4.03 % over the whole window.
      - lock bench prints the step edge and the window beside
-       lock.step_error_pct. The whole-window run has not been repeated on the
-       present cells (step-window in signoff/pending).
+       lock.step_error_pct. On the present cells the whole-window run gave
+       3.30 % at tt (3.48 % over ten cycles) and 2.87 % at ss (2.60 %), and
+       has not been repeated at ff (step-window in signoff/pending).
    * - DR20
      - Loss of reference on one empty div_clk read reports false losses when
        div_clk runs faster than the reference (one read in 18 at 26.5 MHz),
@@ -600,5 +602,8 @@ CPU time of CI were worked on. Each was shown by a run named in its row.
      - low
      - None. The bias reads the top band high, which makes the N = 48
        refusal harder to meet, never easier, and the fmax margin is over
-       50 %. Removing it costs about 8 more cycles a top-code point.
+       50 %. Removing it costs about 8 more cycles a top-code point. Codes
+       24 to 62 now count a fixed four periods where the windows often held
+       five, which adds at most 0.23 % to the bias, and code 63 keeps its
+       wide window.
      - osc bench (osc_fmax, n48_refused).

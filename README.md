@@ -36,15 +36,15 @@ Each figure names the bench that made it and whether it is from the
 schematic (transistors with junction areas and estimated wire loads) or the
 model (fitted to schematic block simulations at the same corner). Nothing is
 from an extracted layout yet. Every figure comes from the fresh-clone CI run
-of section 5 (commit 317f6f9, `make test` with an empty HOME), and the
+of section 5 (commit 259f5ee, `make test` with an empty HOME), and the
 oscillator figures are the worst of the four temperature and supply ends of
 each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
 |---|---|---|---|---|---|---|
-| osc_fmin | ≤ 400 MHz | 165.5 | 166.8 | 183.7 | osc, schematic | met |
-| osc_fmax | ≥ 800 MHz | 1335 | 1222 | 1510 | osc, schematic | met |
-| osc_overlap | ≥ 25 % | 94.3 | 93.5 | 94.7 | osc, schematic | met |
+| osc_fmin | ≤ 400 MHz | 165.5 | 166.9 | 183.7 | osc, schematic | met |
+| osc_fmax | ≥ 800 MHz | 1335 | 1220 | 1510 | osc, schematic | met |
+| osc_overlap | ≥ 25 % | 94.3 | 93.4 | 94.7 | osc, schematic | met |
 | static_phase_error | ≤ 150 ps | 26.2 | 41.3 | 25.5 | pump, schematic | met |
 | static_phase_error_mismatch | ≤ 150 ps, 20 samples a corner | 79.9 worst | 101.2 worst | 75.0 worst | pump, schematic, fixed seeds | met |
 | reference_spur | ≤ -30 dBc | -67.5 | -66.1 | -64.9 | pump, schematic | met |
@@ -103,10 +103,11 @@ The N step over the model's whole settling window (`make step`, about an
 hour a corner) gave 3.30 % of step error at tt on the present cells (commit
 7edc384, schematic against the model, a window of 1.441 µs or 36 reference
 cycles after the step edge, 3.48 % over its first ten cycles, 2802 CPU s for
-the 1.645 µs run on transistors). On cells before the last changes to ico,
-v2i_i and pump_i it gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff)
-(doc/plots/step_response.png, tt). It has not been repeated at ss and ff on
-the present cells.
+the 1.645 µs run on transistors) and 2.87 % at ss (commit a6cbf65, 1.521 µs
+or 38 cycles, 2.60 % over the first ten, 2281 CPU s for 1.727 µs). On cells
+before the last changes to ico, v2i_i and pump_i it gave 1.57 % (tt), 2.07 %
+(ss) and 4.03 % (ff) (doc/plots/step_response.png, tt). It has not been
+repeated at ff on the present cells.
 
 The model's jitter estimate is 10.3 to 10.7 ps at 800 MHz, with the shares
 of doc/plots/phase_noise.png (`make phase-noise`, tt). ngspice devices are
@@ -161,41 +162,49 @@ The repository is laid out as follows.
 ## 5 Status and CI time
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. Each
-bench prints its CPU time. The last fresh-clone `.ci/run` (commit 317f6f9,
+bench prints its CPU time. The last fresh-clone `.ci/run` (commit 259f5ee,
 an empty HOME and a copy of shared/ beside the clone, 8 cores) passed with
-SIGNOFF OPEN in 4240 s (70.7 minutes): 100 s of set-up, RTL, synthesis, C
-library and unit tests, 3609 s for the specification rows and 531 s for the
+SIGNOFF OPEN in 3185 s (53.1 minutes): 79 s of set-up, RTL, synthesis, C
+library and unit tests, 2761 s for the specification rows and 345 s for the
 three faults, which all passed. Every binding row of the specification was
-met except the five flow rows, which are not built. The run took more than
-the 60 minutes that CI may take, and the 30 minutes it aims at, so ci-time
-stands in signoff/pending.
+met except the five flow rows, which are not built. The run stayed under
+the 60 minutes that CI may take but not under the 30 it aims at.
 
 The following table gives the CPU time of one run of each bench in that CI
 run, on 8 cores loaded by the other runs.
 
 | Bench | Runs in CI | CPU a run |
 |---|---|---|
-| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 498 to 711 s |
-| pump | 3 corners and 60 mismatch samples | 150 to 215 s a corner, 92 to 175 s a sample |
-| model | 3 | 420 to 517 s |
-| lock (two-run substitute with the N step) | 3 | 1924 to 2305 s |
-| logic | 1 | 809 s |
-| drift | 3 | 260 to 278 s |
+| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 396 to 546 s |
+| pump | 3 corners and 60 mismatch samples | 148 to 211 s a corner, 81 to 136 s a sample |
+| model | 3 | 355 to 431 s |
+| lock (two-run substitute with the N step) | 3 | 1546 to 1813 s |
+| logic | 1 | 629 s |
+| drift | 3 | 183 to 232 s |
 | faults | pump 3, model 3, logic 1 | as their benches |
 
 signoff queues the runs in the order of the rows in the locked limits, so
-the osc and pump runs fill the slots for the first 2115 s, and the three lock
-runs start after them and take 20 to 24 minutes, most of it the 0.53 µs run
-on transistors. The lock bench at ff, at the end of the queue, set the length
-of the run. The same work cost more CPU time than in the run before (commit
-ef1788e, 3882 s): 12 % more for the osc runs, 29 % more for the pump samples
-and 2122 against 1672 CPU s/µs for the run on transistors at ff. Against that
-run the changes since shortened the lock bench's path to its run on
-transistors (at ff it started 290 s after the bench against 491 s), through
-a run started from the first corrected preset, narrower search windows and
-the side work at a lower priority, and cut the faults stage from 644 to
-531 s, through the model bench's decks scheduled by their needs. The unit
-tests run on every core.
+the osc and pump runs fill the slots for the first 1530 s, and the three lock
+runs start after them and take 16 to 19 minutes, most of it the 0.53 µs run
+on transistors. The lock bench at ff, at the end of the queue, set the end of
+the rows. The run before (commit 317f6f9) took 4240 s (70.7 minutes). Two
+things shortened this one. The osc bench's band-table runs now count a fixed
+number of periods after the first edge, within tighter bounds, which cut
+their Newton iterations by 25 % (19 to 22 % of CPU time in runs side by
+side). The machine also ran the same work faster: the pump samples, whose
+decks changed only by skipping a failing Newton attempt, took 107 s on
+average against 136 s, and the runs on transistors 1340 to 1705 against
+1660 to 2122 CPU s/µs. At the speed of the run before, this commit would
+take about 65 minutes, so the 60 minutes hold only on the faster machine,
+and ci-time stays in signoff/pending.
+
+The rows need about 19600 CPU s on loaded cores in this run, and the lock
+bench at ff cannot start before the osc and pump runs have left the slots.
+Shorter runs were tried and are recorded in doc/failures.md, section 14
+(coarser steps, device bypass, node guesses, a shorter band search in the
+pump bench, cheaper joined-loop runs). Each moved a figure by more than its
+tolerance, saved less than it cost, or saved under a tenth of its run and
+was left out.
 
 The following parts of the specification are not built yet: the layout of
 the ring with its DAC, the OpenROAD flow, the layout fault, the area, the

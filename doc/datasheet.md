@@ -91,10 +91,12 @@ its own folder with the bench copied as deck.spice and the header written by
 The oscillator figures come from
 `signoff sim signoff/calring.toml osc --corner tt|ss|ff`, which runs bias,
 ico, v2i_p and v2i_i at both temperature ends and both supply ends of the
-corner. The tables of sections 5.4, 7.3, 11 and 14.9 come from the
-fresh-clone CI run of commit ef1788e, and those of section 11.1 and the lock
-rows of section 11 from that of commit 317f6f9, whose other figures were the
-same. Both ran every bench of signoff/calring.toml at every corner.
+corner. The tables of sections 5.4 and 14.9 come from the fresh-clone CI
+run of commit ef1788e, those of section 11.1 from that of commit 317f6f9,
+and those of sections 7.3 and 11 from that of commit 259f5ee. Each later run
+repeated every figure of the earlier ones to the printed digits, except the
+oscillator figures, whose band-table windows changed in 259f5ee. Every run
+covered every bench of signoff/calring.toml at every corner.
 
 ## 2 Bias (bias)
 
@@ -728,7 +730,7 @@ band.
 ### 7.3 Measured figures
 
 The oscillator figures are given below from the fresh-clone CI run of
-commit ef1788e (osc bench, schematic). fmin is code 0 at its lowest fine
+commit 259f5ee (osc bench, schematic). fmin is code 0 at its lowest fine
 setting and fmax code 63 at its highest. The fine range is the smallest over
 all codes, which falls at or near code 63. I_c(63)/I_c(0) is measured at irp,
 and the power is that of the ring and DAC at code 63. Every N of 16 to 32
@@ -737,17 +739,17 @@ calibrated in Icarus at all twelve conditions (cal_misses 0).
 | Corner | Temp (°C) | vdd (V) | fmin (MHz) | fmax (MHz) | Overlap (%) | I_c(63)/I_c(0) | G_i (mS) | G_i deviation (%) | Fine below (%) | Fine above (%) | Ring and DAC (mW) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
 | tt | -40 | 1.71 | 92 | 1335 | 94.8 | 4.96 | 0.710 | 3.9 | 11.5 | 11.3 | 3.38 |
-| tt | -40 | 1.89 | 106 | 1388 | 94.7 | 4.97 | 0.729 | 4.8 | 11.2 | 10.8 | 3.96 |
+| tt | -40 | 1.89 | 106 | 1389 | 94.5 | 4.97 | 0.728 | 4.8 | 11.2 | 10.9 | 3.97 |
 | tt | 125 | 1.71 | 152 | 1348 | 94.4 | 5.00 | 0.654 | 4.0 | 9.9 | 9.6 | 3.33 |
-| tt | 125 | 1.89 | 166 | 1391 | 94.3 | 4.99 | 0.668 | 3.5 | 9.6 | 9.3 | 3.89 |
-| ss | -40 | 1.71 | 102 | 1222 | 93.9 | 4.95 | 0.617 | 3.9 | 10.3 | 8.6 | 3.28 |
-| ss | -40 | 1.89 | 115 | 1277 | 93.7 | 4.97 | 0.634 | 5.3 | 10.0 | 9.8 | 3.85 |
-| ss | 125 | 1.71 | 155 | 1247 | 93.5 | 5.03 | 0.571 | 3.4 | 8.9 | 8.7 | 3.23 |
-| ss | 125 | 1.89 | 167 | 1284 | 93.7 | 5.02 | 0.583 | 3.6 | 8.7 | 8.5 | 3.75 |
-| ff | -40 | 1.71 | 88 | 1519 | 95.4 | 4.96 | 0.841 | 3.7 | 12.7 | 12.3 | 3.61 |
-| ff | -40 | 1.89 | 104 | 1581 | 95.3 | 4.97 | 0.861 | 4.3 | 12.3 | 11.9 | 4.25 |
-| ff | 125 | 1.71 | 167 | 1510 | 94.8 | 4.87 | 0.772 | 5.6 | 10.4 | 10.1 | 3.65 |
-| ff | 125 | 1.89 | 184 | 1562 | 94.7 | 4.83 | 0.789 | 3.7 | 10.1 | 9.8 | 4.32 |
+| tt | 125 | 1.89 | 166 | 1390 | 94.3 | 5.00 | 0.668 | 3.5 | 9.6 | 9.3 | 3.90 |
+| ss | -40 | 1.71 | 102 | 1220 | 93.5 | 4.96 | 0.617 | 3.9 | 10.3 | 9.0 | 3.29 |
+| ss | -40 | 1.89 | 115 | 1277 | 93.4 | 4.97 | 0.634 | 5.3 | 9.9 | 9.9 | 3.85 |
+| ss | 125 | 1.71 | 155 | 1247 | 93.6 | 5.03 | 0.571 | 3.4 | 8.9 | 8.7 | 3.23 |
+| ss | 125 | 1.89 | 167 | 1284 | 93.7 | 5.03 | 0.583 | 3.6 | 8.7 | 8.5 | 3.77 |
+| ff | -40 | 1.71 | 88 | 1518 | 95.4 | 4.96 | 0.840 | 3.7 | 12.7 | 12.3 | 3.61 |
+| ff | -40 | 1.89 | 104 | 1581 | 95.1 | 4.97 | 0.861 | 4.3 | 12.3 | 11.8 | 4.26 |
+| ff | 125 | 1.71 | 167 | 1510 | 94.8 | 4.88 | 0.772 | 5.5 | 10.3 | 10.1 | 3.66 |
+| ff | 125 | 1.89 | 184 | 1560 | 94.7 | 4.83 | 0.788 | 3.7 | 10.1 | 9.7 | 4.32 |
 
 The drift of the band centre at a fixed code from -40 to 125 °C is given below,
 computed from the bands.csv files of the same runs at equal process and
@@ -762,21 +764,31 @@ and the fine range columns are the smallest at either temperature end.
 | 63 | +2.9 | 8.7 | 8.5 |
 
 A band searched at one temperature end therefore stays inside the fine range
-at the other, with about 6 to 11 points left. Each frequency is the mean over four
-periods after one start-up cycle. At the top codes those periods still spread
-by up to 3.4 %, so the top-band frequencies can read about 1 % high (0.7 %
-at code 63 hi and 1.5 % at code 60 hi against long runs at tt, -40 °C, DR32).
+at the other, with about 6 to 11 points left.
 
-Every one of the 192 points is a transient of its own. Each starts from an
-operating point guess, the operating point of code 32 given as `.nodeset`,
-which cuts its Newton iterations from about 500 to 50, and runs at 40 steps a
-cycle of its upper bound above 400 MHz and 50 below. Against the earlier
-bench, which found every operating point by gmin stepping and ran at 50
-steps a cycle, no band moved by more than 0.17 % at tt, -40 °C, 1.71 V,
-ss, 125 °C, 1.71 V and ff, -40 °C, 1.89 V, and every printed figure and
-calibration result stayed the same, for about 23 % less CPU time. Stepping
-the codes inside one transient was tried and dropped, because each code step
-kicks the DAC gate line and the kicks add up (DR31).
+Each band-table frequency is the mean over a fixed number of periods after
+the first rising edge and one start-up cycle: three on codes 1 to 23, four
+on codes 24 to 62 and six on codes 16, 32 and 48. Codes 0 and 63 count every
+period of their wide first windows (7 to 17 periods on code 0 and 9 to 14 on
+code 63). Each run ends just after its last counted edge, placed from the
+first-edge times of the codes already measured. The top codes still settle
+over those periods, so the top-band frequencies can read about 1 % high
+(0.7 % at code 63 hi and 1.5 % at code 60 hi against long runs at tt,
+-40 °C, DR32), and the fixed counts add at most 0.23 % to that on codes 24
+to 62.
+
+Every one of the 192 points is a transient of its own. Each starts from the
+operating point of code 32 given as `.nodeset`, and runs at 32 steps a cycle
+of its upper bound above 900 MHz, 40 from 400 to 900 MHz and 50 below. Codes
+between measured ones are bounded to 3 % of their interpolated guess, and
+codes 16, 32 and 48 to 5 % of a fixed bow over the line between the end
+codes. Against the CI tables of commit 317f6f9 no band moved by more than
+0.32 % at tt, -40 °C, 1.71 V, ss, 125 °C, 1.71 V and ff, -40 °C, 1.89 V,
+every printed figure stayed within 0.5 % and every calibration result was
+the same, for 25 % fewer Newton iterations (19 to 22 % less CPU time in runs
+side by side). Stepping the codes inside one transient was tried and
+dropped, because each code step kicks the DAC gate line and the kicks add up
+(DR31).
 
 ### 7.4 Gate-line filter
 
@@ -1030,8 +1042,8 @@ corners column says otherwise.
 | Row | Limit | Corners | Source (bench, figure) | Status |
 |---|---|---|---|---|
 | osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 183.7 MHz worst (ff, 125 °C, 1.89 V) |
-| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1222 MHz worst (ss, -40 °C, 1.71 V) |
-| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.5 % worst (ss, 125 °C, 1.71 V) |
+| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1220 MHz worst (ss, -40 °C, 1.71 V) |
+| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.4 % worst (ss, -40 °C, 1.89 V) |
 | static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | met, 41.3 ps worst (ss) |
 | static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | met, 101.2 ps worst (ss sample 6) |
 | reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | met, -64.9 dBc worst (ff) |
@@ -1055,9 +1067,9 @@ corners column says otherwise.
 | slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
-Each figure comes from the fresh-clone CI run of commit ef1788e, except
-the lock bench's rows (model_agreement, power), which come from that of
-commit 317f6f9. The other figures of that run were the same. The
+Each figure comes from the fresh-clone CI run of commit 259f5ee. The
+earlier runs of ef1788e and 317f6f9 gave the same figures, apart from the
+oscillator rows. The
 transistor figures are from the schematic, and the model's from the loop
 model fitted to schematic block simulations at the same corner. The
 sign-off configuration adds project rows on the drift bench
@@ -1138,7 +1150,7 @@ the frequency within 68 ppm of the cycle ending at 90 ns at every corner,
 inside the 150 ppm at which the preset stops correcting.
 
 The following table gives the lock runs of the fresh-clone CI run of commit
-317f6f9. The settling run is behavioural, the rest is schematic. At tt and ff
+259f5ee, which repeated those of 317f6f9 to the printed digits. The settling run is behavioural, the rest is schematic. At tt and ff
 the run on transistors was kept on its predicted timing (first compared
 divider edge -6.2 and +1.8 ps from the confirming pre-run). At ss the
 prediction was off by one ring period (-1251.5 ps), because the restart fell
@@ -1164,20 +1176,22 @@ against the model).
 At every corner the model's frequency falls 0.5 to 1.4 MHz ahead of the
 transistors' in the first cycles after the step and meets it within about
 0.3 MHz from the seventh cycle on (single runs before CI, on the cells
-before DR29). The bench took 1924 to 2305 CPU s a corner in the CI run of
-commit 317f6f9 (pre-runs 375 to 499 s, characterisation 178 to 261 s,
-settling run 311 to 352 s, run on transistors 882 to 1124 s for 0.53 us),
-and 20 to 24 minutes of wall time.
+before DR29). The bench took 1546 to 1813 CPU s a corner in the CI run of
+commit 259f5ee (pre-runs 328 to 425 s, characterisation 156 to 224 s,
+settling run 196 to 209 s, run on transistors 712 to 903 s for 0.53 us, 1340
+to 1705 CPU s/us), and 16 to 19 minutes of wall time.
 
 The N step over the model's whole settling window (`make step`) runs until
 the model last leaves 775 ± 2.5 MHz, about 1.4 to 1.5 us after the step, and
 prints the figure over the whole window beside the figure over its first ten
-cycles. At tt on the present cells (commit 7edc384) it gave 3.30 % over a
-window of 1.441 us (36 reference cycles), against 3.48 % over the first ten
-cycles, schematic against the model. On cells before the last changes to
+cycles. On the present cells it gave 3.30 % at tt over a window of
+1.441 us (36 reference cycles, commit 7edc384), against 3.48 % over the
+first ten cycles, and 2.87 % at ss over 1.521 us (38 cycles, commit a6cbf65,
+2281 CPU s for the 1.727 us run on transistors), against 2.60 % over the
+first ten, schematic against the model. On cells before the last changes to
 ico, v2i_i and pump_i it gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff), with
-1.44, 1.95 and 4.28 % over the first ten cycles. ss and ff have not been
-repeated on the present cells.
+1.44, 1.95 and 4.28 % over the first ten cycles. ff has not been repeated on
+the present cells.
 
 The whole loop was run once at tt outside CI on earlier cells (code 28,
 settled under 300 ps at 1.043 us, last ten errors within -288 ps, -176 ppm,

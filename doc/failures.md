@@ -556,3 +556,48 @@ with nothing on its standard output or error after the first line. The
 figures read again from its files, and a second run of the same commit, gave
 the same values (code 28, step_error_pct 2.747 %, 5.666 mW). The cause was
 not found.
+
+**Coarser band-table steps moved the slow bands.** Runs at 30 to 32 steps a
+cycle of their upper bound moved bands under 900 MHz by up to 0.6 % from the
+CI tables, and the error followed the step pattern rather than the number of
+steps (code 5 mid moved -0.62 % at 30 steps, 0.00 % at 32 and -0.15 % at 26).
+Only runs above 900 MHz take 32 steps. Tighter Newton tolerances did not
+change the steps or the frequencies.
+
+**Device bypass read the bands and the charges wrong.** `.option bypass=1`
+cut the device evaluation time by about a quarter, but at ff, -40 °C, 1.89 V
+it read 120 of the 192 bands wrong by 0.5 to 50 % (code 63 lo at half its
+frequency), and in the pump bench's charge runs the net charge a cycle came
+out wrong by femtocoulombs, so the zero crossing failed. It is not used.
+
+**Node guesses for the pump decks did not pay.** The operating point of the
+charge circuit given as .nodeset cut a charge run's operating point from 850
+to under 80 Newton iterations, but those iterations cost 1.1 to 1.9 s of a
+9.5 to 10 s run, while the deck that solves the guess costs 3.7 to 7.7 s,
+mostly in parsing the mismatch models. A guess held only near its own code.
+With the nodes that follow the code or the fine setting left out, every run
+converged, but the static phase error moved by up to 0.7 ps. Only the plain
+Newton attempt, which failed at every operating point of the bench, is now
+skipped (noopiter).
+
+**Pump band search from the nominal codes alone.** A first ring deck with
+only the nominal code of each ratio, in place of each nominal code and the
+code above it, needed 5.28 ring runs a sample against 6.17 in a replay on the
+CI waveforms and kept every code, but the CPU time of six samples ran side by
+side came to 89 to 109 % of the old bench. On ff sample 8 the N = 32, vint-low
+point moved from 31.62 to 28.33 ps through a 20 µV change of the ring voltage
+fed to the charge runs, which comes from a different time step in the ring
+run. A 1 mV change of the same voltage moved no point of ss sample 3 by more
+than 0.003 ps, so single points carry a few picoseconds of numerical spread.
+The search was left as it was.
+
+**Cheaper joined-loop runs.** The 60 ns pre-run at ff took 15392 Newton
+iterations at 50 steps a cycle and 14466 at 40, 9 % less CPU time, because
+the iterations follow the switching events rather than the step count, and
+holding out_en low saved 10 %. Neither was kept. Moving the ratio pins half
+a cycle earlier, so that the first cycle after the first compared edge
+counts 31, would shorten the run on transistors by 40 ns, but it leaves no
+divider cycle at N = 32 after the ring has settled in which to read the
+power in lock, so it was not made. The operating point of the joined loop
+at ff needs true gmin stepping after dynamic gmin stepping fails, about 27 s
+of CPU time a run.
