@@ -352,9 +352,9 @@ more, against the specification and the plan alone, and gave DR20 to DR24.
        the first ten cycles gave 1.44, 1.95 and 4.28 % against 1.57, 2.07 and
        4.03 % over the whole window.
      - lock bench prints the step edge and the window beside
-       lock.step_error_pct. On the present cells the whole-window run gave
-       3.30 % at tt (3.48 % over ten cycles) and 2.87 % at ss (2.60 %), and
-       has not been repeated at ff (step-window in signoff/pending).
+       lock.step_error_pct. On the present cells the whole-window run
+       (`make step`) gave 3.30 % at tt, 2.87 % at ss and 5.68 % at ff,
+       against 3.48, 2.60 and 6.10 % over the first ten cycles.
    * - DR20
      - Loss of reference on one empty div_clk read reports false losses when
        div_clk runs faster than the reference (one read in 18 at 26.5 MHz),

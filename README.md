@@ -103,11 +103,11 @@ The N step over the model's whole settling window (`make step`, about an
 hour a corner) gave 3.30 % of step error at tt on the present cells (commit
 7edc384, schematic against the model, a window of 1.441 µs or 36 reference
 cycles after the step edge, 3.48 % over its first ten cycles, 2802 CPU s for
-the 1.645 µs run on transistors) and 2.87 % at ss (commit a6cbf65, 1.521 µs
-or 38 cycles, 2.60 % over the first ten, 2281 CPU s for 1.727 µs). On cells
-before the last changes to ico, v2i_i and pump_i it gave 1.57 % (tt), 2.07 %
-(ss) and 4.03 % (ff) (doc/plots/step_response.png, tt). It has not been
-repeated at ff on the present cells.
+the 1.645 µs run on transistors), 2.87 % at ss (commit a6cbf65, 1.521 µs
+or 38 cycles, 2.60 % over the first ten, 2281 CPU s for 1.727 µs) and
+5.68 % at ff (commit 496f115, 1.281 µs or 32 cycles, 6.10 % over the first
+ten, 2160 CPU s for 1.485 µs). doc/plots/step_response.png shows tt on
+earlier cells.
 
 The model's jitter estimate is 10.3 to 10.7 ps at 800 MHz, with the shares
 of doc/plots/phase_noise.png (`make phase-noise`, tt). ngspice devices are

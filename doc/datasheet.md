@@ -1188,10 +1188,11 @@ cycles. On the present cells it gave 3.30 % at tt over a window of
 1.441 us (36 reference cycles, commit 7edc384), against 3.48 % over the
 first ten cycles, and 2.87 % at ss over 1.521 us (38 cycles, commit a6cbf65,
 2281 CPU s for the 1.727 us run on transistors), against 2.60 % over the
-first ten, schematic against the model. On cells before the last changes to
-ico, v2i_i and pump_i it gave 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff), with
-1.44, 1.95 and 4.28 % over the first ten cycles. ff has not been repeated on
-the present cells.
+first ten, and 5.68 % at ff over 1.281 us (32 cycles, commit 496f115, 2160
+CPU s for 1.485 us), against 6.10 % over the first ten, schematic against
+the model. On cells before the last changes to ico, v2i_i and pump_i it gave
+1.57 % (tt), 2.07 % (ss) and 4.03 % (ff), with 1.44, 1.95 and 4.28 % over
+the first ten cycles.
 
 The whole loop was run once at tt outside CI on earlier cells (code 28,
 settled under 300 ps at 1.043 us, last ten errors within -288 ps, -176 ppm,
