@@ -31,7 +31,7 @@ SPREAD = 0.10                                   # allowed period spread in a win
 ATTEMPTS = 3                                    # per operating point
 
 # First guesses of the end codes, MHz. A guess that misses costs one more pass.
-# Code 63 keeps its wide window of 10 to 14 periods, which reads the top band
+# Code 63 keeps its wide window of 9 to 14 periods, which reads the top band
 # closest to its settled frequency.
 PROBE = {(0, "lo"):  (70, 240),   (0, "mid"):  (200, 560),  (0, "hi"):  (320, 800),
          (63, "lo"): (600, 1500), (63, "mid"): (650, 1600), (63, "hi"): (700, 1700)}
