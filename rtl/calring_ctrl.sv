@@ -66,6 +66,7 @@ module calring_ctrl (
     localparam logic [5:0]  ADDR_BAND      = 6'h0C;
     localparam logic [5:0]  ADDR_COUNT     = 6'h10;
     localparam logic [5:0]  ADDR_ID        = 6'h14;
+    localparam logic [5:0]  ADDR_VCOUNT    = 6'h18;
 
     function automatic logic [EDGE_BITS-1:0] gray_to_binary(input logic [EDGE_BITS-1:0] gray);
         logic [EDGE_BITS-1:0] binary;
@@ -89,6 +90,8 @@ module calring_ctrl (
     logic                  report_toggle;
     logic [5:0]            report_band;
     logic [COUNT_BITS-1:0] report_count;
+    logic                  verify_toggle;
+    logic [COUNT_BITS-1:0] verify_count;
     logic                  ref_seen;
     logic                  seen_clear;
     logic                  ref_lost;
@@ -487,6 +490,30 @@ module calring_ctrl (
 
     assign dac_code = code;
 
+    // ==========================================================================
+    // Verify count
+    // ==========================================================================
+
+    // Kept on the power-on reset with a toggle of its own, because loss of
+    // reference resets the report bundle and would wipe the verify result or
+    // keep it, depending on the parity of report_toggle.
+    logic verify_end;
+
+    assign verify_end = enable_sync && !request_pending && state == VERIFY &&
+                        phase == COUNT && timer == 11'(VERIFY_WINDOW - 1);
+
+    always_ff @(posedge ref_clk or negedge ref_por_n) begin
+        if (!ref_por_n) begin
+            verify_count  <= '0;
+            verify_toggle <= 1'b0;
+        end else if (request_pending) begin
+            verify_count  <= '0;
+        end else if (verify_end) begin
+            verify_count  <= window_count;
+            verify_toggle <= ~verify_toggle;
+        end
+    end
+
     // Preset and pumps change on the falling edge, half a period before the
     // next reference edge is compared.
     always_ff @(negedge ref_clk or negedge ref_rst_n) begin
@@ -530,6 +557,7 @@ module calring_ctrl (
     logic [1:0] fail_chain;
     logic [1:0] lost_chain;
     logic [2:0] report_chain;
+    logic [2:0] verify_chain;
 
     always_ff @(posedge pclk or negedge presetn) begin
         if (!presetn) begin
@@ -540,6 +568,7 @@ module calring_ctrl (
             fail_chain   <= '0;
             lost_chain   <= '0;
             report_chain <= '0;
+            verify_chain <= '0;
         end else begin
             ack_meta     <= ack_gray;
             ack_sync     <= ack_meta;
@@ -548,6 +577,7 @@ module calring_ctrl (
             fail_chain   <= {fail_chain[0], ref_cal_fail};
             lost_chain   <= {lost_chain[0], ref_lost};
             report_chain <= {report_chain[1:0], report_toggle};
+            verify_chain <= {verify_chain[1:0], verify_toggle};
         end
     end
 
@@ -563,6 +593,7 @@ module calring_ctrl (
     logic                  lost_sticky;
     logic [5:0]            band_reg;
     logic [COUNT_BITS-1:0] count_reg;
+    logic [COUNT_BITS-1:0] verify_reg;
     logic                  write;
     logic                  refused;
     logic                  mapped;
@@ -575,8 +606,9 @@ module calring_ctrl (
 
     assign write   = psel && penable && pwrite;
     assign mapped  = paddr == ADDR_CTRL  || paddr == ADDR_DIVN  || paddr == ADDR_STATUS ||
-                     paddr == ADDR_BAND  || paddr == ADDR_COUNT || paddr == ADDR_ID;
-    assign refused = (paddr == ADDR_DIVN && pwdata[5:0] < DIVN_MIN) ||
+                     paddr == ADDR_BAND  || paddr == ADDR_COUNT || paddr == ADDR_ID     ||
+                     paddr == ADDR_VCOUNT;
+    assign refused = (paddr == ADDR_DIVN && (pwdata[31:6] != '0 || pwdata[5:0] < DIVN_MIN)) ||
                      (paddr == ADDR_CTRL && pwdata[3:2] == 2'd3);
     assign accepted_request = write && !refused && (paddr == ADDR_CTRL || paddr == ADDR_DIVN);
 
@@ -590,6 +622,7 @@ module calring_ctrl (
             lost_sticky    <= 1'b0;
             band_reg       <= DEFAULT_CODE;
             count_reg      <= '0;
+            verify_reg     <= '0;
         end else begin
             if (accepted_request) begin
                 if (paddr == ADDR_CTRL) begin
@@ -617,6 +650,14 @@ module calring_ctrl (
                 band_reg  <= report_band;
                 count_reg <= report_count;
             end
+
+            // A verify result that arrives while a request is outstanding
+            // belongs to the calibration that the request replaced, and its
+            // source may be clearing at that moment, so it is dropped.
+            if (accepted_request)
+                verify_reg <= '0;
+            else if (verify_chain[2] != verify_chain[1] && !busy)
+                verify_reg <= verify_count;
         end
     end
 
@@ -631,6 +672,7 @@ module calring_ctrl (
             ADDR_BAND:   prdata = {26'd0, band_reg};
             ADDR_COUNT:  prdata = {{(32 - COUNT_BITS){1'b0}}, count_reg};
             ADDR_ID:     prdata = ID_VALUE;
+            ADDR_VCOUNT: prdata = {{(32 - COUNT_BITS){1'b0}}, verify_reg};
             default:     prdata = 32'd0;
         endcase
     end

@@ -105,6 +105,22 @@ int calring_read_count(calring_device *device, uint32_t *count)
     return read_register(device, CALRING_COUNT, count);
 }
 
+/* COUNT is replaced by the first lock window 18 reference cycles after
+ * cal_done, so the verify result is read from VCOUNT, which holds it until
+ * the next calibration request. */
+int calring_read_verify_count(calring_device *device, uint32_t *count)
+{
+    int result;
+
+    if (!valid_device(device) || count == NULL)
+        return CALRING_ERR_ARGUMENT;
+
+    result = read_register(device, CALRING_VCOUNT, count);
+    if (result == CALRING_OK)
+        *count &= 0xFFu;
+    return result;
+}
+
 /* Loss of reference is checked ahead of busy, because a missing reference
  * never acknowledges a request and busy would then stay set for good. */
 int calring_wait_lock(calring_device *device)

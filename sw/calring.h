@@ -21,6 +21,7 @@ extern "C" {
 #define CALRING_BAND              0x0Cu
 #define CALRING_COUNT             0x10u
 #define CALRING_ID                0x14u
+#define CALRING_VCOUNT            0x18u
 
 #define CALRING_CTRL_ENABLE       (1u << 0)
 #define CALRING_CTRL_RESTART      (1u << 1)
@@ -94,6 +95,7 @@ int         calring_restart(calring_device *device);
 int         calring_read_status(calring_device *device, uint32_t *status);
 int         calring_read_band(calring_device *device, uint32_t *code);
 int         calring_read_count(calring_device *device, uint32_t *count);
+int         calring_read_verify_count(calring_device *device, uint32_t *count);
 int         calring_check_reference(calring_device *device);
 int         calring_clear_reference(calring_device *device);
 int         calring_power_down(calring_device *device);

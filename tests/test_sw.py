@@ -41,6 +41,10 @@ class Registers:
             return False, word
         if offset == 0x0C:
             return False, 0xFFFFFF00 | 41
+        if offset == 0x10:
+            return False, 16
+        if offset == 0x18:
+            return False, 0xFFFFFF00 | 63
         return True, 0
 
     def write(self, offset, value):
@@ -48,7 +52,7 @@ class Registers:
         if self.refuse_all:
             return True
         if offset == 0x04:
-            if value < 16:
+            if value < 16 or value > 63:
                 return True
             self.divn = value
         elif offset == 0x00:
@@ -86,7 +90,7 @@ def test_wrong_identifier_writes_nothing(library):
     assert registers.writes == []
 
 
-@pytest.mark.parametrize("n, post", [(15, 0), (0, 0), (64, 0), (32, 3)])
+@pytest.mark.parametrize("n, post", [(15, 0), (0, 0), (64, 0), (80, 0), (0xFFFFFFFF, 0), (32, 3)])
 def test_bad_argument_writes_nothing(library, n, post):
     registers = Registers([LOCKED])
     bring = device(library, registers)
@@ -171,6 +175,13 @@ def test_set_ratio_needs_enable(library):
 def test_band_is_masked(library):
     bring = device(library, Registers([LOCKED]))
     assert bring.read_value("read_band") == (bringup.OK, 41)
+
+
+def test_verify_count_reads_vcount(library):
+    # COUNT holds a lock window by the time software reads it
+    bring = device(library, Registers([LOCKED]))
+    assert bring.read_value("read_verify_count") == (bringup.OK, 63)
+    assert bring.read_value("read_count") == (bringup.OK, 16)
 
 
 def test_error_names_are_distinct(library):

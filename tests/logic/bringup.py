@@ -68,6 +68,7 @@ def load(path):
         "calring_read_status": [device, unsigned],
         "calring_read_band": [device, unsigned],
         "calring_read_count": [device, unsigned],
+        "calring_read_verify_count": [device, unsigned],
         "calring_check_reference": [device],
         "calring_clear_reference": [device],
         "calring_power_down": [device],

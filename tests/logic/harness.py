@@ -25,6 +25,7 @@ STATUS = 0x08
 BAND   = 0x0C
 COUNT  = 0x10
 ID     = 0x14
+VCOUNT = 0x18
 
 OUTPUTS = ("prdata", "pready", "pslverr", "core_en", "dac_code", "div_n", "div_rst",
            "post_sel", "int_preset", "pump_en", "out_en", "lock")

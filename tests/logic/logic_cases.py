@@ -12,7 +12,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 import bringup
 import harness
-from harness import BAND, COUNT, CTRL, DIVN, STATUS, level, now_ps
+from harness import BAND, COUNT, CTRL, DIVN, ID, STATUS, VCOUNT, level, now_ps
 
 US = 1000000
 CASE_LIMIT_US = 600
@@ -49,6 +49,7 @@ class Bench:
         self.pump_en = 0
         self.compared = 0
         self.wide_run = 0
+        self.verify_counts = []
 
     def fail(self, text):
         self.problems.append(text)
@@ -62,14 +63,14 @@ class Bench:
         self.notes.append(text)
 
     async def start(self, corner="tt", seed=1, period_ps=harness.REF_PERIOD_PS,
-                    reference_running=True, parameters=None):
+                    reference_running=True, parameters=None, pclk_ps=harness.PCLK_PS):
         dut = self.dut
         self.parameters = parameters or harness.parameters(corner)
         dut.presetn.value = 0
         dut.ref_clk.value = 0
         dut.div_clk.value = 0
         dut.wide.value = 0
-        self.clock = Clock(dut.pclk, harness.PCLK_PS, unit="ps")
+        self.clock = Clock(dut.pclk, pclk_ps, unit="ps")
         self.clock.start()
         self.reference = harness.Reference(period_ps, seed)
         self.reference.running = reference_running
@@ -87,6 +88,13 @@ class Bench:
         self.apb.watchers.append(self.watch_bus)
         self.software = harness.Software(self.apb, LIBRARY)
         cocotb.start_soon(self.run_driver())
+
+    # Verify count as the window counter reports it with cal_done
+    async def watch_verify(self):
+        while True:
+            await RisingEdge(self.dut.ref_cal_done)
+            await ReadOnly()
+            self.verify_counts.append(level(self.dut.report_count))
 
     async def run_driver(self):
         try:
@@ -596,6 +604,149 @@ async def refused_writes(bench):
                  "bring-up code sent N = 15 to the bus")
     await bench.cycles(20)
     bench.expect(len(bench.lock_falls()) == locked, "lock fell after a refused write")
+
+
+# ------------------------------------------------------------------------------
+# Verify count and DIVN range at both bus speeds
+# ------------------------------------------------------------------------------
+
+PCLK_SLOW_PS = 200000
+REGISTERS = (CTRL, DIVN, STATUS, BAND, COUNT, ID, VCOUNT)
+STATUS_POLLS = 4000
+
+
+async def read_registers(bench):
+    return [(await bench.apb.read(offset))[1] for offset in REGISTERS]
+
+
+async def verify_after_done(bench, pclk_ps, seed):
+    await bench.start("tt", seed=seed, pclk_ps=pclk_ps)
+    cocotb.start_soon(bench.watch_verify())
+    await enable(bench)
+
+    # STATUS polled through the bring-up code, VCOUNT read on the next access
+    status = 0
+    for _ in range(STATUS_POLLS):
+        result, status = await bench.software.read_value("read_status")
+        ended = status & (bringup.STATUS_CAL_DONE | bringup.STATUS_CAL_FAIL)
+        if result != bringup.OK or (ended and not status & bringup.STATUS_BUSY):
+            break
+    result, vcount = await bench.software.read_value("read_verify_count")
+    _, count = await bench.software.read_value("read_count")
+    if not bench.expect(status & bringup.STATUS_CAL_DONE,
+                        f"calibration ended with STATUS 0x{status:02x}"):
+        return
+    if not bench.expect(bench.verify_counts, "cal_done with no verify window seen"):
+        return
+    verify = bench.verify_counts[-1]
+    bench.expect(result == bringup.OK and vcount == verify,
+                 f"VCOUNT {vcount} after cal_done, verify counted {verify}")
+
+    result = await bench.software.call("wait_lock")
+    bench.expect(result == bringup.OK, f"wait_lock gave {bench.software.name(result)}")
+    _, held = await bench.software.read_value("read_verify_count")
+    bench.expect(held == verify, f"VCOUNT {held} in lock, verify counted {verify}")
+    bench.note(f"pclk {1e6 / pclk_ps:.0f} MHz: VCOUNT {vcount} read after cal_done, COUNT {count} "
+               f"on the read after it, verify counted {verify}")
+
+
+@case()
+async def vcount_pclk_5mhz(bench):
+    """VCOUNT read after cal_done on a 5 MHz pclk equals the verify count."""
+    await verify_after_done(bench, PCLK_SLOW_PS, 23)
+
+
+@case()
+async def vcount_pclk_100mhz(bench):
+    """VCOUNT read after cal_done on a 100 MHz pclk equals the verify count."""
+    await verify_after_done(bench, harness.PCLK_PS, 24)
+
+
+async def divn_high_bits(bench, pclk_ps, seed):
+    await bench.start("tt", seed=seed, pclk_ps=pclk_ps)
+    bench.expect(await bench.power_up(32, 1) == bringup.OK, "no first lock")
+    before = await read_registers(bench)
+    falls = len(bench.lock_falls())
+    for value in (64, 80, 0xFFFFFFFF):
+        error = await bench.apb.write(DIVN, value)
+        bench.expect(error == 1, f"DIVN = 0x{value:x} accepted")
+        after = await read_registers(bench)
+        bench.expect(after == before, f"registers moved after refused DIVN = 0x{value:x}: "
+                     f"{before} to {after}")
+        bench.expect(level(bench.dut.div_n) == 32,
+                     f"div_n {level(bench.dut.div_n)} after refused DIVN = 0x{value:x}")
+    transfers = bench.apb.transfers
+    result = await bench.software.call("set_ratio", 80, 0)
+    bench.expect(result == bringup.ERR_ARGUMENT and bench.apb.transfers == transfers,
+                 "bring-up code sent N = 80 to the bus")
+    await bench.cycles(20)
+    bench.expect(len(bench.lock_falls()) == falls, "lock fell after a refused write")
+
+
+@case()
+async def divn_high_bits_pclk_5mhz(bench):
+    """DIVN = 64, 80 and 0xFFFFFFFF refused on a 5 MHz pclk, registers unchanged."""
+    await divn_high_bits(bench, PCLK_SLOW_PS, 25)
+
+
+@case()
+async def divn_high_bits_pclk_100mhz(bench):
+    """DIVN = 64, 80 and 0xFFFFFFFF refused on a 100 MHz pclk, registers unchanged."""
+    await divn_high_bits(bench, harness.PCLK_PS, 26)
+
+
+@case()
+async def vcount_reference_stop(bench):
+    """Reference stopped in lock at either parity of report_toggle: VCOUNT keeps the verify count.
+
+    Loss of reference resets report_toggle, so a stop at parity 1 makes the
+    register block take the cleared report bundle again.
+    """
+    await bench.start("tt", seed=27)
+    cocotb.start_soon(bench.watch_verify())
+    bench.expect(await bench.power_up(32, 0) == bringup.OK, "no first lock")
+    for parity in (0, 1):
+        if not bench.expect(bench.verify_counts, "lock with no verify window seen"):
+            return
+        verify = bench.verify_counts[-1]
+        stopped = []
+
+        def stop_at_parity(time):
+            if (not stopped and bench.reference.level == 1 and level(bench.dut.lock) == 1
+                    and level(bench.dut.report_toggle) == parity):
+                stopped.append(time)
+                bench.reference.stop()
+
+        bench.driver.watchers.append(stop_at_parity)
+        await bench.wait_for(lambda: stopped, 100)
+        bench.driver.watchers.remove(stop_at_parity)
+        if not bench.expect(stopped, f"report_toggle never at {parity} in lock"):
+            return
+        took = await lor_within(bench, 250)
+        bench.expect(took is not None, f"no loss of reference after a stop at parity {parity}")
+        bench.expect(level(bench.dut.report_toggle) == 0,
+                     "report_toggle not reset by loss of reference")
+        _, stopped_count = await bench.software.read_value("read_verify_count")
+
+        bench.reference.start(now_ps())
+        await bench.cycles(20)
+        _, returned_count = await bench.software.read_value("read_verify_count")
+        bench.expect(stopped_count == verify and returned_count == verify,
+                     f"parity {parity}: VCOUNT {stopped_count} with no reference and "
+                     f"{returned_count} after its return, verify counted {verify}")
+
+        bench.expect(await bench.software.call("clear_reference") == bringup.OK,
+                     "loss of reference not cleared")
+        result = await bench.software.call("wait_lock")
+        if not bench.expect(result == bringup.OK, f"no relock after a stop at parity {parity} "
+                            f"({bench.software.name(result)})"):
+            return
+        _, relocked_count = await bench.software.read_value("read_verify_count")
+        bench.expect(relocked_count == bench.verify_counts[-1],
+                     f"VCOUNT {relocked_count} after relock, verify counted "
+                     f"{bench.verify_counts[-1]}")
+        bench.note(f"parity {parity}: VCOUNT {stopped_count} in the stop, {returned_count} after "
+                   f"the return, {relocked_count} after relock")
 
 
 # ------------------------------------------------------------------------------

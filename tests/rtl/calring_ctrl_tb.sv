@@ -18,6 +18,7 @@ module calring_ctrl_tb;
     localparam logic [5:0] BAND   = 6'h0C;
     localparam logic [5:0] COUNT  = 6'h10;
     localparam logic [5:0] ID     = 6'h14;
+    localparam logic [5:0] VCOUNT = 6'h18;
 
     localparam int LOCK = 0, DONE = 1, FAIL = 2, LOR = 3, BUSY = 4;
 
@@ -75,7 +76,9 @@ module calring_ctrl_tb;
         end
     end
 
-    always #(PCLK_PERIOD / 2.0) pclk = ~pclk;
+    real pclk_half = PCLK_PERIOD / 2.0;
+
+    always #(pclk_half) pclk = ~pclk;
 
     // ==========================================================================
     // Ring, divider and loop
@@ -204,7 +207,7 @@ module calring_ctrl_tb;
         do begin
             apb_read(STATUS, status);
             reads++;
-        end while (status[bit_index] !== level && reads < limit_us * 1000 / (3 * PCLK_PERIOD));
+        end while (status[bit_index] !== level && reads < limit_us * 1000 / (6.0 * pclk_half));
         check(status[bit_index] === level, $sformatf("%s within %0d us", what, limit_us));
     endtask
 
@@ -238,6 +241,11 @@ module calring_ctrl_tb;
         done_time = $realtime;
     end
 
+    // Verify count as the window counter reported it with cal_done
+    logic [7:0] done_count;
+
+    always @(posedge dut.ref_cal_done) #1 done_count = dut.report_count;
+
     // A clean start must qualify in 4 windows: lock 67 cycles after cal_done
     always @(posedge dut.ref_lock)
         if (loop_error == 0.0)
@@ -264,6 +272,10 @@ module calring_ctrl_tb;
         wait_status(LOCK, 1'b1, 10, $sformatf("%s: lock", what));
         check(lock && out_en, $sformatf("%s: lock and out_en outputs", what));
     endtask
+
+    logic [31:0] refused_divn [6] = '{0, 8, 15, 64, 80, 32'hFFFFFFFF};
+    logic [5:0]  registers [7]    = '{CTRL, DIVN, STATUS, BAND, COUNT, ID, VCOUNT};
+    logic [31:0] words_before [7];
 
     initial begin
         logic [31:0] data;
@@ -292,16 +304,17 @@ module calring_ctrl_tb;
         check(data == 32'h43414C31, "ID");
         apb_read(DIVN, data);
         check(data == 32'd32, "DIVN reset value");
+        apb_read(VCOUNT, data);
+        check(data == 32'd0 && !last_error, "VCOUNT reset value");
         apb_write(DIVN, 24);
         apb_read(DIVN, saved);
         check(saved == 32'd24 && !last_error, "DIVN write");
-        for (int i = 0; i < 3; i++) begin
-            int refused_value;
-            refused_value = i == 0 ? 0 : i == 1 ? 8 : 15;
-            apb_write(DIVN, refused_value);
-            check(last_error, $sformatf("DIVN = %0d not refused", refused_value));
+        foreach (refused_divn[i]) begin
+            apb_write(DIVN, refused_divn[i]);
+            check(last_error, $sformatf("DIVN = 0x%0h not refused", refused_divn[i]));
             apb_read(DIVN, data);
-            check(data == saved, $sformatf("DIVN changed by refused %0d", refused_value));
+            check(data == saved && div_n == saved[5:0],
+                  $sformatf("DIVN changed by refused 0x%0h", refused_divn[i]));
             apb_read(STATUS, data);
             check(data == 32'd0, "STATUS changed by a refused write");
         end
@@ -309,7 +322,7 @@ module calring_ctrl_tb;
         check(last_error, "post_sel = 3 not refused");
         apb_read(CTRL, data);
         check(data == 32'd0 && post_sel == 2'd0 && !core_en, "CTRL changed by a refused write");
-        apb_read(6'h18, data);
+        apb_read(6'h1C, data);
         check(last_error, "unmapped read not flagged");
         cases++;
 
@@ -326,6 +339,26 @@ module calring_ctrl_tb;
         check(lock && out_en, "lock lost with divider jitter either side of the reference");
         apb_read(COUNT, data);
         check(data == 32'd16, "COUNT in lock");
+        apb_read(VCOUNT, data);
+        check(data == 32'(done_count) && done_count != 8'd0,
+              $sformatf("VCOUNT %0d in lock, verify counted %0d", data, done_count));
+        cases++;
+
+        // DIVN bits above bit 5 refused in lock
+        foreach (registers[j])
+            apb_read(registers[j], words_before[j]);
+        for (int i = 3; i < 6; i++) begin
+            apb_write(DIVN, refused_divn[i]);
+            check(last_error, $sformatf("DIVN = 0x%0h not refused in lock", refused_divn[i]));
+            foreach (registers[j]) begin
+                apb_read(registers[j], data);
+                check(data == words_before[j],
+                      $sformatf("0x%0h reads 0x%0h, 0x%0h before refused DIVN = 0x%0h",
+                                registers[j], data, words_before[j], refused_divn[i]));
+            end
+            check(div_n == 6'd32 && lock && out_en,
+                  $sformatf("lock or div_n moved after refused DIVN = 0x%0h", refused_divn[i]));
+        end
         cases++;
 
         // First read after a write
@@ -335,8 +368,24 @@ module calring_ctrl_tb;
         apb_read(STATUS, status);
         check(status[BUSY] && !status[LOCK] && !status[DONE] && !status[FAIL],
               $sformatf("first STATUS after a DIVN write is 0x%0h", status));
+        apb_read(VCOUNT, data);
+        check(data == 32'd0, $sformatf("VCOUNT %0d after a DIVN write", data));
         wait_status(BUSY, 1'b0, 2, "busy released");
         wait_status(LOCK, 1'b1, 20, "relock at N = 30");
+        cases++;
+
+        // Verify count read after cal_done on a 5 MHz pclk, where the first
+        // lock window replaces COUNT before the read
+        pclk_half = 100.0;
+        apb_write(DIVN, 32);
+        wait_status(DONE, 1'b1, 20, "cal_done at pclk 5 MHz");
+        apb_read(VCOUNT, data);
+        check(data == 32'(done_count) && done_count != 8'd0,
+              $sformatf("VCOUNT %0d after cal_done at pclk 5 MHz, verify counted %0d", data, done_count));
+        wait_status(LOCK, 1'b1, 20, "lock at pclk 5 MHz");
+        apb_read(VCOUNT, data);
+        check(data == 32'(done_count), $sformatf("VCOUNT %0d in lock at pclk 5 MHz", data));
+        pclk_half = PCLK_PERIOD / 2.0;
         cases++;
 
         // Loss of lock on a 3 % step
@@ -373,6 +422,8 @@ module calring_ctrl_tb;
         apb_read(COUNT, saved);
         check(data == 32'd63 && saved < 32'd62, $sformatf("N = 48 ended at code %0d count %0d",
                                                         data, saved));
+        apb_read(VCOUNT, data);
+        check(data == saved, $sformatf("VCOUNT %0d after the refused verify counted %0d", data, saved));
         apb_write(DIVN, 32);
         apb_read(STATUS, status);
         check(status[BUSY] && !status[FAIL], "first STATUS after leaving a failed calibration");
@@ -402,6 +453,34 @@ module calring_ctrl_tb;
         apb_write(STATUS, 32'h8);
         apb_read(STATUS, status);
         check(!status[LOR], "lor not cleared by writing 1");
+        cases++;
+
+        // Reference stopped in lock with the report toggle at either parity.
+        // Loss of reference resets the toggle, so at parity 1 the report
+        // bundle is taken again into pclk.
+        for (int parity = 0; parity < 2; parity++) begin
+            apb_read(VCOUNT, saved);
+            check(saved == 32'(done_count) && done_count != 8'd0,
+                  $sformatf("VCOUNT %0d in lock, verify counted %0d", saved, done_count));
+            while (dut.report_toggle !== 1'(parity))
+                @(posedge ref_clk);
+            ref_running = 1'b0;
+            wait_status(LOR, 1'b1, 10, $sformatf("lor after a stop at parity %0d", parity));
+            check(dut.report_toggle == 1'b0, "report toggle not reset by loss of reference");
+            apb_read(VCOUNT, data);
+            check(data == saved, $sformatf("VCOUNT %0d with no reference at parity %0d, %0d before",
+                                           data, parity, saved));
+            ref_running = 1'b1;
+            wait_ref_cycles(20);
+            apb_read(VCOUNT, data);
+            check(data == saved, $sformatf("VCOUNT %0d after the reference returned at parity %0d",
+                                           data, parity));
+            wait_status(LOCK, 1'b1, 30, $sformatf("lock after a stop at parity %0d", parity));
+            apb_read(VCOUNT, data);
+            check(data == 32'(done_count), $sformatf("VCOUNT %0d after relock, verify counted %0d",
+                                                     data, done_count));
+            apb_write(STATUS, 32'h8);
+        end
         cases++;
 
         // Reference stopped while div_rst is high

@@ -1213,15 +1213,16 @@ Every signal that crosses a domain goes through a two-flop synchroniser. The
 edge count crosses in Gray code. The request number (pclk to ref_clk) and its
 acknowledge (ref_clk to pclk) are two-bit Gray counters. BAND and COUNT cross
 as a bundle qualified by a toggle that changes on the same ref_clk edge as the
-data. Generic synthesis in Yosys (rtl/synth.ys, `make synth`) gives 925 cells
-and 196 flip-flops, with no latch and no multi-driven net.
+data. The verify count crosses with a toggle of its own (section 12.1).
+Generic synthesis in Yosys (rtl/synth.ys, `make synth`) gives 1014 cells and
+215 flip-flops, with no latch and no multi-driven net.
 
 ### 12.1 Registers
 
 The registers are 32 bits wide at byte offsets. Every register answers
 pready = 1 at once. An access to any other offset answers pslverr = 1, reads
-0 and changes nothing. A write to BAND, COUNT or ID is ignored without an
-error.
+0 and changes nothing. A write to BAND, COUNT, ID or VCOUNT is ignored without
+an error.
 
 | Offset | Name | Access | Reset | Fields |
 |---|---|---|---|---|
@@ -1231,9 +1232,11 @@ error.
 | 0x0C | BAND | R | 32 | bits 5:0 code at the end of the last window |
 | 0x10 | COUNT | R | 0 | bits 7:0 count of the last window, saturating at 255 |
 | 0x14 | ID | R | 0x43414C31 | constant |
+| 0x18 | VCOUNT | R | 0 | bits 7:0 count of the last verify window, cleared by a calibration request |
 
-A write of DIVN with n below 16, or of CTRL with post_sel = 3, is refused. It
-answers pslverr = 1 and leaves every register unchanged. Every accepted write
+A write of DIVN below 16 or with any bit above bit 5 set (64, 80 or
+0xFFFFFFFF, for example), or of CTRL with post_sel = 3, is refused. It answers
+pslverr = 1 and leaves every register unchanged. Every accepted write
 of DIVN or CTRL is a calibration request. It sets busy and clears lock,
 cal_done and cal_fail in STATUS, and it drops the lock and out_en outputs, on
 the same pclk edge. They stay cleared until the ref_clk domain acknowledges
@@ -1244,9 +1247,19 @@ flight, and a fourth is merged into the third. With no reference, busy stays
 set until the reference returns.
 
 STATUS.lor is set while loss of reference is flagged and stays set until a 1
-is written to bit 3 while the reference is present. BAND and COUNT are
-captured on the same ref_clk edge as cal_done, so a read of BAND or COUNT that
-follows a read showing cal_done returns the verify result.
+is written to bit 3 while the reference is present. BAND is captured on the
+same ref_clk edge as cal_done, so a read of BAND that follows a read showing
+cal_done returns the calibrated code.
+
+COUNT is replaced by the first lock window 18 reference cycles (720 ns) after
+cal_done, so the verify count must be read from VCOUNT. VCOUNT is loaded at
+the end of every verify window, accepted or refused, including the verify of a
+search that follows loss of lock. It is cleared by every accepted write of
+DIVN or CTRL, so it reads 0 from that write until the next verify ends. Its ref_clk source is reset by presetn alone and cleared by the
+request, not by loss of reference, and it crosses into pclk with a toggle of
+its own. A reference stop therefore leaves VCOUNT unchanged until a new verify
+ends. A verify count that reaches pclk while busy is set belongs to a
+calibration that the request has replaced, and it is dropped.
 
 ### 12.2 Sequencer
 
@@ -1352,7 +1365,7 @@ detector running.
 
 ### 12.3 Verification
 
-The control logic is checked by its own Icarus testbench (tests/rtl/calring_ctrl_tb.sv, `make rtl`, 11 cases with 0 failures), by generic synthesis in Yosys (`make synth`, no latch and no multi-driven net) and by the oscillator bench, which runs the search and verify of calring_ctrl against the schematic band table of each of its twelve conditions. At the four ss conditions every N of 16 to 32 calibrated, and N = 48 was refused at ss, 125 °C, 1.71 V with a verify count of 61 (`signoff sim -j 1 signoff/calring.toml osc --corner ss`, one condition a run, schematic).
+The control logic is checked by its own Icarus testbench (tests/rtl/calring_ctrl_tb.sv, `make rtl`, 14 cases with 0 failures), by generic synthesis in Yosys (`make synth`, no latch and no multi-driven net) and by the oscillator bench, which runs the search and verify of calring_ctrl against the schematic band table of each of its twelve conditions. At the four ss conditions every N of 16 to 32 calibrated, and N = 48 was refused at ss, 125 °C, 1.71 V with a verify count of 61 (`signoff sim -j 1 signoff/calring.toml osc --corner ss`, one condition a run, schematic).
 
 ## 13 Bring-up code
 
@@ -1387,6 +1400,7 @@ section 13.3.
 | calring_check_reference(device) | Reports lor |
 | calring_clear_reference(device) | Writes 1 to STATUS.lor and reports whether it stays clear |
 | calring_read_status, calring_read_band, calring_read_count | Read STATUS, BAND (code 0 to 63) and COUNT |
+| calring_read_verify_count(device, count) | Reads VCOUNT, the verify count of the last calibration (0 to 255) |
 | calring_power_down(device) | Clears CTRL.enable |
 | calring_error_name(result) | Text of a result code |
 
@@ -1406,6 +1420,11 @@ The wait reads STATUS in this order of precedence:
    are not read.
 3. cal_fail set ends the wait with CALRING_ERR_CAL_FAILED.
 4. lock set ends the wait with CALRING_OK.
+
+After the wait, calring_read_verify_count returns the verify count of the
+calibration, whether it was accepted or refused. It reads VCOUNT, which holds
+the count at any pclk until the next request, because COUNT holds a lock
+window by the time lock is reported.
 
 A new ratio is programmed with calring_set_ratio while enabled. Every accepted
 CTRL or DIVN write sets busy and clears lock, cal_done and cal_fail at once,
