@@ -124,6 +124,15 @@ SAVES = ["v(ref_clk)", "v(div_clk)", "v(xcore.clk_ring)", "v(xcore.vint)", "v(xc
          "v(xcore.vring)", "i(vdd)"]
 JUDGED = ["v(ref_clk)", "v(div_clk)"]
 
+# The DAC's gate line settles through Rf with about 87 us, so a line that
+# starts off its DC value drifts the ring through the whole run. Every run on
+# transistors starts from the operating point with core_en high throughout,
+# and its log gives the line at the start and the end of the run.
+GATE_LINE = "v(xcore.xico.gl)"
+GATE_LINE_PRINT = (f"let gl_start_v = {GATE_LINE}[0]\n"
+                   f"let gl_end_v = {GATE_LINE}[length({GATE_LINE}) - 1]\n"
+                   "print gl_start_v gl_end_v")
+
 
 def step_levels(value, vdd, switch):
     """Source value of a pin whose bit moves from value[0] to value[1] at switch."""
@@ -162,7 +171,7 @@ def logic_sources(vdd, code, release, n_switch=None):
 
 
 def loop_deck(env, what, code, vint, ref_delay, release, run, n_switch=None,
-              core=(ROOT / "cells" / "calring_core.spice",), saves=SAVES):
+              core=(ROOT / "cells" / "calring_core.spice",), saves=SAVES, probes=(GATE_LINE,)):
     period = 1.0 / F_REF
     return DECK.format(
         what=what, header=env["header"], netlist=env["netlist"],
@@ -170,7 +179,7 @@ def loop_deck(env, what, code, vint, ref_delay, release, run, n_switch=None,
         core="\n".join(f".include {path}" for path in core), vdd=env["vdd"],
         ref_delay=f"{ref_delay:.5e}", ref_high=f"{period / 2 - 200e-12:.5e}",
         ref_period=f"{period:.5e}", logic=logic_sources(env["vdd"], code, release, n_switch),
-        vint=vint, kick=env.get("kick", RING_KICK), saves=" ".join(saves), run=run)
+        vint=vint, kick=env.get("kick", RING_KICK), saves=" ".join([*saves, *probes]), run=run)
 
 
 def time_step():
@@ -180,7 +189,8 @@ def time_step():
 def batch_run(tstop, wave):
     step = f"{time_step():.3e}"
     return (f"tran {step} {tstop:.5e} 0 {step}\n"
-            f"wrdata {wave} {' '.join(SAVES)}")
+            f"wrdata {wave} {' '.join(SAVES)}\n"
+            f"{GATE_LINE_PRINT}")
 
 
 # ------------------------------------------------------------------------------
@@ -345,6 +355,21 @@ def judge(ref_edges, div_edges, start):
         "error_last_ps": measure.worst(last) * 1e12,
         "freq_error_ppm": ppm,
     }, ref_used, errors
+
+
+def cycles_past_settling(errors):
+    """Reference cycles from the settling edge to the first edge of the judged cycles.
+
+    The settling edge is the first compared edge after the last error of
+    LOCK_PS or more. A negative count means the judged cycles reach back
+    before it.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if len(errors) < LOCK_CYCLES + 1:
+        raise measure.MeasureError(f"{len(errors)} compared edges, {LOCK_CYCLES + 1} needed")
+    outside = np.nonzero(np.abs(errors) * 1e12 >= LOCK_PS)[0]
+    settled = outside[-1] + 1 if len(outside) else 0
+    return int(len(errors) - 1 - LOCK_CYCLES - settled)
 
 
 def mean_power(time, current, vdd, start, stop):
@@ -770,13 +795,15 @@ def loop_timing(probe, lead):
 
 
 # ------------------------------------------------------------------------------
-# Whole loop, halted as soon as lock can be judged
+# Whole loop, halted once lock has held past the settling
 # ------------------------------------------------------------------------------
 
-def whole_loop(work, env, code, probe):
+def whole_loop(work, env, code, probe, length=LOOP_MAX, past=LOCK_CYCLES):
+    """Whole loop from the preset until the lock check passes on cycles that open
+    past reference cycles after the settling edge, or for length at most."""
     timing = loop_timing(probe, SKEW)
     start = timing["start"]
-    tstop = start + LOOP_MAX
+    tstop = start + length
     deck = work / "loop.spice"
     deck.write_text(loop_deck(env, f"whole loop at N = {N_LOCK}, code {code}, "
                               f"{SKEW * 1e9:g} ns phase error", code, probe["vint"],
@@ -786,26 +813,29 @@ def whole_loop(work, env, code, probe):
     try:
         halt = timing["target"] + (LOCK_CYCLES + 0.25) / F_REF
         figures = None
-        for _ in range(int(LOOP_MAX * F_REF / CHUNK_CYCLES) + 1):
+        for _ in range(int(length * F_REF / CHUNK_CYCLES) + 1):
             halt = min(halt, tstop)
             session.advance(halt, tstop)
             session.write(work / "judge.dat", JUDGED)
             _, (ref, div) = clock_edges(work / "judge.dat", env["vdd"])
             try:
-                figures, _, _ = judge(ref, div, start)
+                figures, _, errors = judge(ref, div, start)
             except measure.MeasureError:
                 figures = None
-            if (figures and figures["locked"]) or halt >= tstop:
+            if (figures and figures["locked"] and cycles_past_settling(errors) >= past) \
+                    or halt >= tstop:
                 break
             halt += CHUNK_CYCLES / F_REF
         session.write(work / "loop.dat", SAVES)
+        session.command(GATE_LINE_PRINT)
     finally:
         cpu = session.close()
     figures, table = lock_figures(work / "loop.dat", env["vdd"], start)
     np.savetxt(work / "lock_transient.csv", table, delimiter=",",
                header="time_s,phase_error_s,vint_v,vprop_v", comments="")
     figures.update({"run_us": halt * 1e6, "cpu_s": cpu, "cpu_s_per_us": cpu / (halt * 1e6),
-                    "wall_s": clock.time() - wall})
+                    "wall_s": clock.time() - wall,
+                    "past_settling": cycles_past_settling(table[:, 1])})
     return figures
 
 
@@ -1040,7 +1070,8 @@ def behavioural_loop(work, env, code, probe, fit, tstop):
                      code, probe["vint"], timing["ref_delay"], timing["release"],
                      f"tran {BEHAV_STEP:.3e} {timing['start'] + tstop:.5e} 0 {BEHAV_STEP:.3e}\n"
                      f"wrdata behav.dat {' '.join(BEHAV_SAVES)}",
-                     core=(behav / "osc_divider.spice", behav / "core.spice"), saves=BEHAV_SAVES)
+                     core=(behav / "osc_divider.spice", behav / "core.spice"), saves=BEHAV_SAVES,
+                     probes=())
     text = text.replace(".option method=trap klu",
                         f".param {params} phase0={phase0:.6f}\n.option method=trap klu")
     deck = work / "behav.spice"

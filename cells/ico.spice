@@ -18,12 +18,14 @@ XMNA  y  a s1  vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.2
 XMNB  s1 b vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends ico_nand2
 
-.subckt ico_nor2 a b y vdd vss wn=0.5 wp=2.0
+.subckt ico_nor3 a b c y vdd vss wn=0.5 wp=2.0
 XMPA  s1 a vdd vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XMPB  y  b s1  vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPB  s2 b s1  vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XMPC  y  c s2  vdd  sky130_fd_pr__pfet_01v8  w={wp} l=0.15  ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XMNA  y  a vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XMNB  y  b vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends ico_nor2
+XMNC  y  c vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+.ends ico_nor3
 
 * ------------------------------------------------------------------------------
 * Code edge detector
@@ -31,12 +33,15 @@ XMNB  y  b vss vss  sky130_fd_pr__nfet_01v8  w={wn} l=0.15  ad={0.29*wn} as={0.2
 * Pulls tm low for a few nanoseconds while d and its delayed copy differ
 
 .subckt ico_edge d db tm vdd vss
-* Slow inverter, its gate load and the long devices give a pulse of several ns
+* Slow inverter, its gate load and the long devices set the pulse. In
+* ico_timer_tb on the schematic it lasts 6.9 ns after a rising bit and 19 ns
+* after a falling one at ss, -40 C, 1.71 V, and 4.4 and 11 ns at ff, -40 C.
 XMsp  dlb d   vdd vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=4     ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMsn  dlb d   vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=8     ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcd  vss dlb vss vss  sky130_fd_pr__nfet_01v8  w=2    l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xdl   dlb dl  vdd vss  ico_inv  wn=0.42 wp=0.84
-* Wide enough to empty Ct within the pulse at ff, -40 C
+* One pair alone takes the 3 pC of Ct to 10 % of vdd in 4.2 ns at ss, -40 C,
+* 1.71 V and in 2.3 ns at ff, -40 C, so a change of d0 alone restarts the hold
 XMa   tm  d   x1  vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMb   x1  dlb vss vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMc   tm  db  x2  vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -54,9 +59,6 @@ XMd   x2  dl  vss vss  sky130_fd_pr__nfet_01v8  w=3    l=0.15  ad=0.87 as=0.87 p
 .subckt ico_stage a y vring vss
 XMP  y a vring vring  sky130_fd_pr__pfet_01v8  w=10  l=0.15  m=8 mult=8  ad=2.90 as=2.90 pd=20.58 ps=20.58
 XMN  y a vss   vss    sky130_fd_pr__nfet_01v8  w=5   l=0.15  m=8 mult=8  ad=1.45 as=1.45 pd=10.58 ps=10.58
-
-* Estimated wire load of the stage output
-Cwire y vss 10f
 .ends ico_stage
 
 * ------------------------------------------------------------------------------
@@ -69,11 +71,53 @@ Cwire y vss 10f
 .subckt ico_front ring y vtrip vhead vdd vss
 XC   ring a  sky130_fd_pr__cap_mim_m3_1  w=5 l=5
 * 30 kohm with 56 fF puts the coupling corner near 95 MHz, below the lowest band
-XR   a vtrip vss  sky130_fd_pr__res_high_po  w=0.35 l=30
+XR   a vtrip vss  sky130_fd_pr__res_high_po_0p35  l=30
 * Small inverter keeps the load on each ring node near 5 fF
 XMP  y a vhead vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMN  y a vss   vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15  ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends ico_front
+
+* ------------------------------------------------------------------------------
+* Gate-line resistor
+* ------------------------------------------------------------------------------
+* Straight bars of the kit's fixed-width high-resistance poly, joined end to
+* end in metal 1. The 32 bars of 100 um give 3.21 Mohm at tt, within 1 % of
+* one res_high_po of w=0.35 and l=3200 (3.18 Mohm).
+
+.subckt ico_rf a b vss
+XR1   a    r1   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR2   r1   r2   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR3   r2   r3   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR4   r3   r4   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR5   r4   r5   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR6   r5   r6   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR7   r6   r7   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR8   r7   r8   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR9   r8   r9   vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR10  r9   r10  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR11  r10  r11  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR12  r11  r12  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR13  r12  r13  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR14  r13  r14  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR15  r14  r15  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR16  r15  r16  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR17  r16  r17  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR18  r17  r18  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR19  r18  r19  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR20  r19  r20  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR21  r20  r21  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR22  r21  r22  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR23  r22  r23  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR24  r23  r24  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR25  r24  r25  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR26  r25  r26  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR27  r26  r27  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR28  r27  r28  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR29  r28  r29  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR30  r29  r30  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR31  r30  r31  vss  sky130_fd_pr__res_high_po_0p35  l=100
+XR32  r31  b    vss  sky130_fd_pr__res_high_po_0p35  l=100
+.ends ico_rf
 
 * ------------------------------------------------------------------------------
 * Oscillator
@@ -112,9 +156,10 @@ XMoff  ib   en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.0  l=0.15         ad=0.2
 * the ring current across the loop bandwidth. Rf carries no DC current, so it
 * adds neither offset nor flicker noise, and its own thermal noise falls with
 * the total capacitance, which sets Cf.
-XRf    ib   gl   vss  sky130_fd_pr__res_high_po  w=0.35  l=3200
-* Drawn over the DAC array, on metal 3 and 4
-XCf    gl   vdd  sky130_fd_pr__cap_mim_m3_1  w=100  l=100
+XRf    ib   gl   vss  ico_rf
+* Drawn over the DAC array and Rf as 16 plates, because the generator stops
+* at 30 um a side. 20.22 pF at tt, 0.8 % over one plate of 100 x 100.
+XCf    gl   vdd  sky130_fd_pr__cap_mim_m3_1  w=24.2  l=25.8  m=16
 
 * Rf is bypassed for 1.4 to 3.3 us after en rises and after every code edge,
 * because each code change kicks gl by up to 5 mV through the gate charge of
@@ -132,21 +177,41 @@ XMtr   tm   enb  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.
 XMtc   tm   enb  tc   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMtc2  tc   enb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCt    tm   vss  sky130_fd_pr__cap_mim_m3_1  w=28  l=28
-* Long-L first inverter limits the crossbar current while tm ramps
-XMt1p  bypb tm   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The first gate is a NOR of tm and pre, so the bypass stays open while the
+* start-up sink runs. Long L on the tm input limits the crossbar current while
+* tm ramps.
+XMt1q  tn   pre  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMt1p  bypb tm   tn   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMt1n  bypb tm   vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=2     ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMt1m  bypb pre  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xbyp   bypb byp vdd vss  ico_inv
 
 * The bias sinks only 20 uA from ib, which would take over a microsecond to
-* pull the 28 pF line down from vdd. For 0.3 to 0.7 us after en rises a sink
-* of about 100 uA helps it, and because it loads the diode, gl cannot fall
-* below the diode's voltage at 120 uA.
+* pull the 28 pF line down from vdd. After en rises, a sink of 60 to 210 uA
+* pulls gl itself down while the bypass is held open, and the diode, alone on
+* ib, sits at its nominal density. The sink ends on a level, when the units on
+* gl reach half the diode's density, 10 to 40 mV above the settled line. The
+* bias then finishes the line through the bypass from above, so the DAC never
+* runs above its settled current. An earlier sink on ib held gl at the diode's
+* voltage at 120 uA and put the ring at up to 2.9 GHz at enable.
+
+* Backstop timer, ends the sink 0.3 to 0.7 us after en rises
 XMpr   tp   enb  vss  vss  sky130_fd_pr__nfet_01v8  w=1.0  l=0.15  ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMpc   tp   enb  tq   vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpc2  tq   enb  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=10    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCp    tp   vss  sky130_fd_pr__cap_mim_m3_1  w=12  l=12
-Xpre   tp enb pre vdd vss  ico_nor2
-XMpre  ib   pre  vss  vss  sky130_fd_pr__nfet_01v8  w=1.5  l=3     ad=0.44 as=0.44 pd=3.58 ps=3.58
+Xpre   enb tp lvl pre vdd vss  ico_nor3
+XMpre  gl   pre  vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=3     ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Level detector. Eight units on gl are set against a mirror of four on the
+* diode, so the trip follows the diode over process and temperature. The ratio
+* of two covers the comparator's delay and offset at the sink's slew.
+XMla   lvl  gl   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=8 mult=8     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMlb   lref ib   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.5  l=0.5  m=4 mult=4     ad=0.15 as=0.15 pd=1.58 ps=1.58
+XMld   lref lref vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMlm   lvl  lref vss  vss  sky130_fd_pr__nfet_01v8  w=2    l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58
+* No current defines lvl while disabled, so it is held low for the next enable
+XMlr   lvl  enb  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15  ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Code edge detector, each bit compared with a copy delayed by a slow inverter
 Xe0    d0 db0 tm vdd vss  ico_edge

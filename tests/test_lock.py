@@ -766,3 +766,54 @@ def test_side_work_runs_at_a_lower_priority():
                              preexec_fn=lock.lowered(lock.SIDE_NICE)).stdout
     assert int(lowered) == min(own + lock.SIDE_NICE, 19)
     assert lock.lowered(0) is None
+
+
+# ------------------------------------------------------------------------------
+# Start of the transistor decks and the gate line
+# ------------------------------------------------------------------------------
+
+def transistor_deck(tmp_path):
+    env = {"header": str(tmp_path / "header.spice"), "netlist": str(tmp_path / "cells.spice"),
+           "vdd": VDD}
+    return lock.loop_deck(env, "pre-run 0, detector held off", 28, 0.65, lock.PROBE_REF_DELAY, None,
+                          lock.batch_run(lock.PROBE_STOP, "probe_0.dat"))
+
+
+def test_transistor_deck_starts_enabled_from_the_operating_point(tmp_path):
+    lines = transistor_deck(tmp_path).splitlines()
+    enable = [line for line in lines if line.startswith("Vcore_en")]
+    assert len(enable) == 1 and enable[0].split()[-1] == f"{VDD:g}"
+    tran = [line for line in lines if line.startswith("tran ")]
+    assert len(tran) == 1 and "uic" not in tran[0].lower()
+
+
+def test_transistor_deck_prints_the_gate_line_after_its_run(tmp_path):
+    text = transistor_deck(tmp_path)
+    save = next(line for line in text.splitlines() if line.startswith("save "))
+    assert lock.GATE_LINE in save.split()
+    assert text.index(lock.GATE_LINE_PRINT) > text.index("wrdata probe_0.dat")
+    assert "gl_start_v" in lock.GATE_LINE_PRINT and "gl_end_v" in lock.GATE_LINE_PRINT
+
+
+def test_behavioural_deck_has_no_gate_line(tmp_path):
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": VDD}
+    text = lock.loop_deck(env, "behavioural", 28, 0.65, 5e-9, 50e-9, "tran 1p 1n",
+                          saves=lock.BEHAV_SAVES, probes=())
+    assert lock.GATE_LINE not in text
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not on the path")
+def test_gate_line_print_runs_in_ngspice(tmp_path):
+    deck = tmp_path / "line.spice"
+    deck.write_text("* lock test: gate line printed at start and end\n"
+                    ".subckt ico a\nR1 a gl 1k\nC1 gl 0 1p\n.ends ico\n"
+                    ".subckt core a\nXico a ico\n.ends core\n"
+                    "V1 a 0 pwl(0 0 1n 1)\nXcore a core\n"
+                    f".control\nset num_threads=1\nsave {lock.GATE_LINE}\ntran 0.1n 20n\n"
+                    f"{lock.GATE_LINE_PRINT}\n.endc\n.end\n")
+    log = tmp_path / "line.log"
+    lock.run_batch(deck, log)
+    values = dict(line.split(" = ") for line in log.read_text().splitlines()
+                  if line.startswith("gl_"))
+    assert float(values["gl_start_v"]) == pytest.approx(0.0, abs=1e-9)
+    assert float(values["gl_end_v"]) == pytest.approx(1.0, abs=1e-3)
