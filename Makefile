@@ -16,13 +16,82 @@ BLOCK_BENCHES := $(notdir $(basename $(wildcard benches/blocks/*_tb.spice)))
 # Main job: typical-corner oscillator and loop benches
 # ------------------------------------------------------------------------------
 
-all: setup
-	signoff sim signoff/calring.toml osc --corner tt
-	signoff sim signoff/calring.toml lock --corner tt
+# The benches run from their own scripts on the tt header and the cells that
+# signoff/calring.toml gives them, because signoff sim judges every row at the
+# corner asked for, n48_refused (ss only) included. Figures are printed, and a
+# failed run or bench still stops make.
+TYPICAL_DIR := build/typical
+
+all: setup extract
+	$(call bench_run,$(TYPICAL_DIR)/osc,osc,tt,1.8,27,python3 benches/osc.py)
+	$(call bench_run,$(TYPICAL_DIR)/lock,lock,tt,1.8,27,python3 benches/model.py --loop)
 	$(MAKE) --no-print-directory results
 
 results: setup
-	python3 benches/results.py --plots doc/plots
+	python3 benches/results.py --runs $(TYPICAL_DIR) --plots doc/plots
+
+# Run folder $(1), cells of bench $(2), corner $(3) at $(4) V and $(5) C, by the
+# command $(6). The ico is its merged extraction, as under signoff. ngspice
+# gets the kit's settings (ngbehavior=hsa), as under signoff, because they
+# change the models' results.
+SPICE_INIT := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
+
+define bench_run
+	rm -rf $(1)
+	mkdir -p $(1)
+	python3 benches/header.py $(3) -o $(1)/header.spice
+	cells=$$(python3 -c 'import sys, tomllib; config = tomllib.load(open("signoff/calring.toml", "rb")); \
+	    print(" ".join(sys.argv[2] if cell == "ico" else f"cells/{cell}.spice" for bench in config["bench"] \
+	    if bench["name"] == sys.argv[1] for cell in bench["cell"]))' $(2) $(ICO_NETLIST)); \
+	    test -n "$$cells"; cat $$cells > $(1)/cells.spice
+	printf '$(SPICE_INIT)' > $(1)/.spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(1)) SIGNOFF_DIR=$(1) \
+	    SIGNOFF_HEADER=$(1)/header.spice SIGNOFF_NETLIST=$(1)/cells.spice \
+	    SIGNOFF_CORNER=$(3) SIGNOFF_VDD=$(4) SIGNOFF_TEMP=$(5) \
+	    $(6) 2>&1 | tee $(1)/run.log
+endef
+
+# ------------------------------------------------------------------------------
+# Whole transistor loop at tt with its record, outside CI
+# ------------------------------------------------------------------------------
+
+# About 45 minutes of one core on the extracted ico with its units merged
+# (ICO_NETLIST=cells/ico.spice runs the schematic). WHOLE_LOOP_CUTOFF_US ends the
+# loop early to test the target, and its record and plot then stay in the run
+# folder.
+WHOLE_LOOP_DIR       := build/whole-loop
+WHOLE_LOOP_CUTOFF_US ?=
+ifeq ($(WHOLE_LOOP_CUTOFF_US),)
+WHOLE_LOOP_RECORD    := doc/runs/whole_loop_tt.txt
+WHOLE_LOOP_PLOT      := doc/plots/lock_transient.png
+else
+WHOLE_LOOP_RECORD    := $(WHOLE_LOOP_DIR)/whole_loop_tt.txt
+WHOLE_LOOP_PLOT      := $(WHOLE_LOOP_DIR)/lock_transient.png
+endif
+
+.PHONY: whole-loop
+
+whole-loop: setup extract
+	rm -rf $(WHOLE_LOOP_DIR)
+	mkdir -p $(WHOLE_LOOP_DIR)
+	python3 benches/whole_loop.py --folder $(WHOLE_LOOP_DIR) --ico $(ICO_NETLIST) \
+	    --record $(WHOLE_LOOP_RECORD) --plot $(WHOLE_LOOP_PLOT) \
+	    $(if $(WHOLE_LOOP_CUTOFF_US),--cutoff-us $(WHOLE_LOOP_CUTOFF_US)) 2>&1 | tee $(WHOLE_LOOP_DIR)/run.log
+
+# ------------------------------------------------------------------------------
+# Plot of the drawn ico
+# ------------------------------------------------------------------------------
+
+# KLayout's Python module is not in .venv, so the tools' own Python draws it
+LAYOUT_GDS     ?= build/layout/ico.gds
+LAYOUT_PLOT    ?= doc/plots/layout.png
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
+
+.PHONY: layout-plot
+
+layout-plot:
+	test -f $(LAYOUT_GDS) || { echo "no $(LAYOUT_GDS); run make layout first"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/plot.py $(LAYOUT_GDS) -o $(LAYOUT_PLOT)
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -40,7 +109,7 @@ $(VENV)/.done: requirements.txt
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: setup rtl synth sw unit signoff pending
+test: setup rtl synth sw unit extract signoff pending
 
 unit: setup
 	python3 -m pytest -q -n auto tests
@@ -97,46 +166,81 @@ build/blocks-$(CORNER)-%/run.log: benches/blocks/%.spice cells/*.spice
 # N step of the loop bench against the model, one corner a run (CORNER=tt|ss|ff)
 # ------------------------------------------------------------------------------
 
-# signoff sim passes no option to a bench, so the header and the lock bench's
-# cells are put together here. ngspice gets the kit's settings (ngbehavior=hsa),
-# as under signoff, because they change the models' results.
-SPICE_INIT := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
-STEP_DIR  := build/step-$(CORNER)
 STEP_VDD  := tt=1.8 ss=1.71 ff=1.89
 STEP_TEMP := tt=27 ss=125 ff=-40
 
-.PHONY: step
+.PHONY: step phase-noise
 
-step: setup
-	mkdir -p $(STEP_DIR)
-	python3 benches/header.py $(CORNER) -o $(STEP_DIR)/header.spice
-	cells=$$(python3 -c 'import tomllib; config = tomllib.load(open("signoff/calring.toml", "rb")); \
-	    print(" ".join(f"cells/{cell}.spice" for bench in config["bench"] if bench["name"] == "lock" \
-	    for cell in bench["cell"]))'); \
-	    test -n "$$cells"; cat $$cells > $(STEP_DIR)/cells.spice
-	printf '$(SPICE_INIT)' > $(STEP_DIR)/.spiceinit
-	SPICE_USERINIT_DIR=$(abspath $(STEP_DIR)) SIGNOFF_HEADER=$(STEP_DIR)/header.spice SIGNOFF_NETLIST=$(STEP_DIR)/cells.spice \
-	    SIGNOFF_DIR=$(STEP_DIR) SIGNOFF_CORNER=$(CORNER) \
-	    SIGNOFF_VDD=$(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(STEP_VDD))) \
-	    SIGNOFF_TEMP=$(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(STEP_TEMP))) \
-	    python3 benches/model.py --loop --step 2>&1 | tee $(STEP_DIR)/run.log
+step: setup extract
+	$(call bench_run,build/step-$(CORNER),lock,$(CORNER),$(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(STEP_VDD))),$(patsubst $(CORNER)=%,%,$(filter $(CORNER)=%,$(STEP_TEMP))),python3 benches/model.py --loop --step)
 
 # Phase noise by source at the typical corner, drawn into doc/plots
-NOISE_DIR := build/phase-noise
-
-.PHONY: phase-noise
-
-phase-noise: setup
-	mkdir -p $(NOISE_DIR)
-	python3 benches/header.py tt -o $(NOISE_DIR)/header.spice
-	cells=$$(python3 -c 'import tomllib; config = tomllib.load(open("signoff/calring.toml", "rb")); \
-	    print(" ".join(f"cells/{cell}.spice" for bench in config["bench"] if bench["name"] == "model" \
-	    for cell in bench["cell"]))'); \
-	    test -n "$$cells"; cat $$cells > $(NOISE_DIR)/cells.spice
-	printf '$(SPICE_INIT)' > $(NOISE_DIR)/.spiceinit
-	SPICE_USERINIT_DIR=$(abspath $(NOISE_DIR)) SIGNOFF_HEADER=$(NOISE_DIR)/header.spice SIGNOFF_NETLIST=$(NOISE_DIR)/cells.spice \
-	    SIGNOFF_DIR=$(NOISE_DIR) SIGNOFF_CORNER=tt SIGNOFF_VDD=1.8 SIGNOFF_TEMP=27 \
-	    python3 benches/model.py --plot 2>&1 | tee $(NOISE_DIR)/run.log
+phase-noise: setup extract
+	$(call bench_run,build/phase-noise,model,tt,1.8,27,python3 benches/model.py --plot)
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Drawn ico
+# ------------------------------------------------------------------------------
+
+# Magic leaves a script on a Tcl error and still exits 0, so layout/ico.tcl
+# exits 1 on any error itself and the GDS is checked for as well
+ICO_LAYOUT_DIR := build/layout
+ICO_EXTRACTED  := build/extracted/ico_merged.spice
+ICO_NETLIST    ?= $(ICO_EXTRACTED)
+MAGIC_RC       := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout extract
+
+layout:
+	mkdir -p $(ICO_LAYOUT_DIR)
+	rm -f $(ICO_LAYOUT_DIR)/ico.gds
+	ICO_LAYOUT_DIR=$(ICO_LAYOUT_DIR) magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/ico.tcl \
+	    < /dev/null > $(ICO_LAYOUT_DIR)/magic.log 2>&1 || { tail -20 $(ICO_LAYOUT_DIR)/magic.log; exit 1; }
+	test -s $(ICO_LAYOUT_DIR)/ico.gds || { tail -20 $(ICO_LAYOUT_DIR)/magic.log; echo "no $(ICO_LAYOUT_DIR)/ico.gds"; exit 1; }
+	@echo "$(ICO_LAYOUT_DIR)/ico.gds written"
+
+# signoff extract copies the project's netlist once ico_netlist is set, so
+# Magic's own netlist is taken with it emptied. Its 5,278 DAC units are then
+# merged into m=N lines, which ngspice runs about 67 times faster.
+extract: layout setup
+	rm -rf build/extracted/magic
+	signoff extract signoff/ico.toml ico -D ico_netlist= --to build/extracted/magic --out build/extracted/log
+	python3 benches/merge_units.py build/extracted/magic/ico.spice -o $(ICO_EXTRACTED)
+
+# ------------------------------------------------------------------------------
+# Start-up, code steps and bypass timer of the ico
+# ------------------------------------------------------------------------------
+
+# A run is named corner_temperature_supply and sits two levels below the root,
+# as the block benches do. Runs are independent, so make -j3 runs three at a
+# time. ngspice gets the kit's settings, as under signoff. A failed run keeps
+# its log as deck.log and leaves no run.log, so the next make repeats it.
+ICO_ENABLE_RUNS := ff_-40_1.71 ff_-40_1.89 ff_125_1.71 ff_125_1.89 \
+                   ss_-40_1.71 ss_-40_1.89 ss_125_1.71 ss_125_1.89 tt_27_1.8
+ICO_STEP_RUNS   := ss_-40_1.71 tt_27_1.8
+ICO_TIMER_RUNS  := ss_-40_1.71 ff_-40_1.89 tt_27_1.8
+
+.PHONY: ico-enable ico-step ico-timer
+
+define ico_bench
+build/ico-$(1)-%/run.log: benches/blocks/ico_$(1)_tb.spice benches/header.py cells/*.spice
+	mkdir -p $$(@D)
+	python3 benches/header.py $$(word 1,$$(subst _, ,$$*)) --temp $$(word 2,$$(subst _, ,$$*)) \
+	    --vdd $$(word 3,$$(subst _, ,$$*)) -o $$(@D)/header.spice
+	cp $$< $$(@D)/deck.spice
+	printf '$$(SPICE_INIT)' > $$(@D)/.spiceinit
+	cd $$(@D) && SPICE_USERINIT_DIR=$$(CURDIR)/$$(@D) ngspice -b deck.spice > deck.log 2>&1 \
+	    || { grep -E '^(ERROR|FAIL)' deck.log; tail -20 deck.log; exit 1; }
+	mv $$(@D)/deck.log $$@
+
+ico-$(1): $$(foreach run,$(2),build/ico-$(1)-$$(run)/run.log)
+	@for run in $(2); do echo "$(1) $$run"; \
+	    grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' build/ico-$(1)-$$run/run.log | sed 's/^/    /'; done
+endef
+
+$(eval $(call ico_bench,enable,$(ICO_ENABLE_RUNS)))
+$(eval $(call ico_bench,step,$(ICO_STEP_RUNS)))
+$(eval $(call ico_bench,timer,$(ICO_TIMER_RUNS)))

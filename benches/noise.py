@@ -39,13 +39,21 @@ CYCLE_READ    = 7            # ring cycles read after that
 HINT_SPREAD   = (0.80, 1.25) # ring frequency over the hint, lowest and highest
 
 # Devices of each source at the ring node, by instance path. The ring stages
-# and restorer front ends are the ring's own noise and are left out there.
+# and restorer front ends are the ring's own noise and are left out of the
+# DAC by ring_groups, which finds them in the netlist.
 RING_NODE_GROUPS = {
-    "dac":   r"^xico\.(?!x[rf]\d\.)",
+    "dac":   r"^xico\.",
     "bias":  r"^xbias\.",
     "v2i_p": r"^xvp\.",
     "v2i_i": r"^xvi\.",
 }
+
+# Nets of the ring's own instances: the ring nodes, and on an extracted
+# (flat) netlist the nets inside the restorer front ends. An extracted net
+# with no schematic name (net_...), such as the joint of a resistor drawn in
+# two bars, belongs to the instances that reach it.
+RING_NETS = re.compile(r"^(n\d+|xf\d+_\w+)$")
+UNNAMED   = re.compile(r"^net_")
 
 
 class NoiseError(Exception):
@@ -154,6 +162,57 @@ def group_psd(vectors, groups):
             raise NoiseError(f"no device of source {group} in the noise output")
         result[group] = np.sum([np.asarray(vectors[name]) ** 2 for name in found], axis=0)
     return result
+
+
+def ring_instances(netlist):
+    """Instances of ico that belong to the ring itself, lower case.
+
+    In the schematic these are the stages and front ends (xr0 to xr4, xf0 to
+    xf4). An extracted ico is flat and its devices are renumbered, so they
+    are found by their nets instead, which extraction names as the schematic
+    does (the front end's inner net a of xf0 becomes xf0_a).
+    """
+    try:
+        with open(netlist) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise NoiseError(f"{netlist}: cannot read ({error})") from None
+    joined = []
+    for line in lines:
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+
+    instances, inside = {}, False
+    for line in joined:
+        fields = line.lower().split()
+        if not fields:
+            continue
+        if fields[0] == ".subckt":
+            inside = len(fields) > 1 and fields[1] == "ico"
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x"):
+            positional = [field for field in fields[1:] if "=" not in field]
+            instances[fields[0]] = set(positional[:-1])
+
+    found = {name for name, nets in instances.items() if any(RING_NETS.match(net) for net in nets)}
+    while True:
+        reached = {net for name in found for net in instances[name] if UNNAMED.match(net)}
+        more = {name for name, nets in instances.items() if nets & reached} - found
+        if not more:
+            break
+        found |= more
+    if not found:
+        raise NoiseError(f"{netlist}: no ring stage found in subcircuit ico")
+    return found
+
+
+def ring_groups(netlist):
+    """RING_NODE_GROUPS with the ring's own instances left out of the DAC."""
+    own = "|".join(re.escape(name) for name in sorted(ring_instances(netlist)))
+    return dict(RING_NODE_GROUPS, dac=rf"^xico\.(?!(?:{own})\.)")
 
 
 def sweep_frequencies(sweep):
@@ -587,7 +646,7 @@ def noise_steps(header, netlist, folder, vdd, corner, code_step, reset_step):
         node_plot = spectrum(files["ring_node"])
         sources = []
         frequency = node_plot["frequency"]
-        for name, psd in group_psd(node_plot, RING_NODE_GROUPS).items():
+        for name, psd in group_psd(node_plot, ring_groups(netlist)).items():
             sources.append(NoiseSource(name, "ring_node", "A^2/Hz", list(frequency), list(psd)))
         vprop = spectrum(files["vprop"])
         sources.append(NoiseSource("r_p", "vprop", "V^2/Hz", list(vprop["frequency"]),

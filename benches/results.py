@@ -1,15 +1,17 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# results.py               Results table and plots of the typical benches
+# results.py               Figures and plots of the typical benches
 # ==============================================================================
 
 import argparse
 import csv
 import pathlib
 import re
+import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "typical"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
 
 
@@ -22,41 +24,52 @@ def figures(log):
     return values
 
 
-def runs(bench):
-    base = ROOT / "build" / "signoff" / f"calring.sim.{bench}" / "spec" / bench
-    if not base.is_dir():
-        raise SystemExit(f"results: no runs of bench {bench} under {base}; run 'make' first")
-    found = sorted(path.parent for path in base.glob("*/command.log"))
-    if not found:
-        raise SystemExit(f"results: bench {bench} left no command.log under {base}")
-    return found
+def table(title, log):
+    if not log.is_file():
+        raise SystemExit(f"results: no {log}; run 'make' first")
+    values = figures(log)
+    if not values:
+        raise SystemExit(f"results: {log} holds no figures")
+    print(f"\n{title}")
+    for name, value in values.items():
+        print(f"  {name:<28s} {value:>14.6g}")
+    return values
 
 
-def table(bench):
-    rows = []
-    for folder in runs(bench):
-        values = figures(folder / "command.log")
-        if not values:
-            raise SystemExit(f"results: {folder}/command.log holds no figures")
-        rows.append((folder.name, values))
-    names = sorted({name for _, values in rows for name in values})
-    print(f"\nBench {bench} (schematic, signoff sim at the typical corner)")
-    print(f"{'run':<28s}" + "".join(f"{name:>16s}" for name in names))
-    for where, values in rows:
-        print(f"{where:<28s}" + "".join(f"{values.get(name, float('nan')):>16.4g}" for name in names))
-    return rows
+def revision(root=ROOT):
+    """Short commit of the tree, marked when tracked files differ from it."""
+    def git(*words):
+        run = subprocess.run(["git", "-C", str(root), *words], capture_output=True, text=True)
+        return run.stdout.strip() if run.returncode == 0 else None
+
+    commit = git("rev-parse", "--short=7", "HEAD")
+    if commit is None:
+        return "tree outside git"
+    changed = git("status", "--porcelain", "--untracked-files=no")
+    return f"{commit} with changes" if changed else commit
+
+
+def run_file(folder, name):
+    """A file of the loop bench, in its run folder or, run from the model bench, in lock/."""
+    for path in (folder / name, folder / "lock" / name):
+        if path.is_file():
+            return path
+    raise SystemExit(f"results: no {name} in {folder}")
 
 
 # ------------------------------------------------------------------------------
 # Plots
 # ------------------------------------------------------------------------------
 
-def plot_bands(folder, out):
+def pyplot():
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    return plt
 
-    path = folder / "bands.csv"
+
+def plot_bands(path, out, title):
+    plt = pyplot()
     with open(path) as handle:
         rows = [row for row in csv.DictReader(handle)]
     if len(rows) != 64:
@@ -69,7 +82,7 @@ def plot_bands(folder, out):
     axes.axhline(800, color="grey", lw=0.6, ls="--")
     axes.set_xlabel("centre code")
     axes.set_ylabel("frequency (MHz)")
-    axes.set_title(f"Tuning curves, schematic, {folder.name}", fontsize=9)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8)
     axes.grid(alpha=0.3)
     figure.tight_layout()
@@ -77,43 +90,46 @@ def plot_bands(folder, out):
     plt.close(figure)
 
 
-def run_file(folder, name):
-    """A file of the loop bench, in its run folder or, run from the model bench, in lock/."""
-    for path in (folder / name, folder / "lock" / name):
-        if path.is_file():
-            return path
-    raise SystemExit(f"results: no {name} in {folder}")
+def plot_transient(path, out, title, settle_us=None, judged=None):
+    """Phase error, vint and vprop at each compared reference edge.
 
-
-def plot_lock(folder, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
+    settle_us marks the settling edge, and judged shades the cycles of the
+    lock check, both in microseconds from the loop start.
+    """
     import numpy as np
+    plt = pyplot()
 
-    data = np.loadtxt(run_file(folder, "lock_transient.csv"), delimiter=",", skiprows=1, ndmin=2)
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != 4:
+        raise SystemExit(f"results: {path} holds no transient table")
+    time = data[:, 0] * 1e6
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.0, 4.4), dpi=100, sharex=True)
-    top.plot(data[:, 0] * 1e6, data[:, 1] * 1e9, ".-", ms=2, lw=0.8)
+    top.plot(time, data[:, 1] * 1e9, ".-", ms=2, lw=0.8)
     top.axhspan(-0.3, 0.3, color="green", alpha=0.15)
     top.set_ylabel("phase error (ns)")
-    top.set_title(f"Lock transient, transistor loop, schematic, {folder.name}", fontsize=9)
+    top.set_title(title, fontsize=9)
     top.grid(alpha=0.3)
-    bottom.plot(data[:, 0] * 1e6, data[:, 2], label="vint")
-    bottom.plot(data[:, 0] * 1e6, data[:, 3], label="vprop")
+    bottom.plot(time, data[:, 2], label="vint")
+    bottom.plot(time, data[:, 3], label="vprop")
     bottom.set_xlabel("time from loop start (us)")
     bottom.set_ylabel("volts")
     bottom.legend(fontsize=8)
     bottom.grid(alpha=0.3)
+    for axes in (top, bottom):
+        if settle_us is not None:
+            axes.axvline(settle_us, color="grey", lw=0.8, ls="--", label="settling edge")
+        if judged is not None:
+            axes.axvspan(*judged, color="orange", alpha=0.15, label="judged cycles")
+    if settle_us is not None or judged is not None:
+        top.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
 
 
 def plot_step(folder, out):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
     import numpy as np
+    plt = pyplot()
 
     data = np.loadtxt(run_file(folder, "step_response.csv"), delimiter=",", skiprows=1, ndmin=2)
     figure, axes = plt.subplots(figsize=(6.0, 3.4), dpi=100)
@@ -130,28 +146,38 @@ def plot_step(folder, out):
     plt.close(figure)
 
 
+# ------------------------------------------------------------------------------
+# Main job
+# ------------------------------------------------------------------------------
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the typical results and draw their plots.")
+    parser.add_argument("--runs", type=pathlib.Path, default=RUNS,
+                        help="folder holding the osc and lock run folders of make")
     parser.add_argument("--plots", type=pathlib.Path)
     args = parser.parse_args(argv)
+    osc, loop = args.runs / "osc", args.runs / "lock"
 
-    table("osc")
-    lock_rows = table("lock")
+    table("Oscillator bench, schematic, tt, 27 C, 1.8 V", osc / "run.log")
+    table("Loop bench, two-run substitute, tt", loop / "run.log")
 
     if args.plots:
         args.plots.mkdir(parents=True, exist_ok=True)
-        nominal = [folder for folder in runs("osc") if folder.name == "tt_temp_27_vdd_1.8"]
-        plot_bands(nominal[0] if nominal else runs("osc")[0], args.plots / "tuning_curves.png")
-        plot_lock(runs("lock")[0], args.plots / "lock_transient.png")
+        commit = revision()
+        plot_bands(osc / "bands.csv", args.plots / "tuning_curves.png",
+                   f"Tuning curves, osc bench, schematic, tt, 27 C, 1.8 V\nmake at {commit}")
+        plot_transient(run_file(loop, "behav_transient.csv"), args.plots / "lock_settling.png",
+                       f"Lock bench settling run at tt, 2 ns phase error (make at {commit})\n"
+                       f"behavioural ring and divider, fitted to pre-runs on transistors")
 
-        # The lock bench runs the N step only under make step
+        # The N step over the model's whole window runs only under make step
         step = ROOT / "build" / "step-tt"
         if any((folder / "step_response.csv").is_file() for folder in (step, step / "lock")):
             plot_step(step, args.plots / "step_response.png")
         else:
             print("results: no N step run at tt (make step CORNER=tt), step_response.png not redrawn")
         print(f"\nplots written to {args.plots}")
-    return 0 if lock_rows else 1
+    return 0
 
 
 if __name__ == "__main__":

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -14,7 +15,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, ROOT)
 
 from calring.measure import MeasureError                      # noqa: E402
-from noise import (NoiseError, cycle_weights, group_psd, kick_phases,  # noqa: E402
+from noise import (NoiseError, cycle_weights, group_psd, kick_phases, ring_groups,  # noqa: E402
                    kick_shifts, node_noise, read_raw, ring_phase_noise, spectrum,
                    sweep_frequencies)
 
@@ -233,3 +234,52 @@ def test_kicks_without_edges_fail():
     time, quiet, kicked, period = two_rings([])
     with pytest.raises(MeasureError):
         kick_shifts(time, quiet, kicked, 0.0, [10e-9, 10.5e-9], period)
+
+
+# ------------------------------------------------------------------------------
+# Ring's own instances in the schematic and the extracted netlist
+# ------------------------------------------------------------------------------
+
+def test_schematic_ring_instances_are_stages_and_front_ends():
+    groups = ring_groups(os.path.join(ROOT, "cells", "ico.spice"))
+    paths = ["xico.xr0.xmp", "xico.xf4.xr", "xico.xm5", "xico.xgate.xmpa", "xico.xrf",
+             "xico.xe0.xma", "xico.xsbp", "xico.xr10.xm"]
+    assert [bool(re.search(groups["dac"], path)) for path in paths] == [
+        False, False, True, True, True, True, True, True]
+    assert groups["bias"] == r"^xbias\."
+
+
+def test_extracted_ring_instances_found_by_their_nets(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("""* ico, extracted by Magic
+.subckt ico en d0 d1 d2 d3 d4 d5 ib irp iri vring clk vdd vss
+X0 n1 n0 vring vring sky130_fd_pr__pfet_01v8 w=10 l=0.15 m=8 mult=8
+X1 xf0_a n0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+X2 b0 xf0_a vhead vdd
++ sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X3 vring gl vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.5 m=960 mult=960
+X4 xe0_dlb d0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4
+X10 c0 b0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+X11 net_n119_59_59_92 xf0_a vss sky130_fd_pr__res_high_po_0p35 l=15
+X12 vtrip net_n119_59_59_92 vss sky130_fd_pr__res_high_po_0p35 l=15
+X13 gl net_n20_10_5_5 vss sky130_fd_pr__res_high_po_0p35 l=100
+Cw0 n0 vss 1e-15
+.ends ico
+.subckt bias en ib_ico ib_vp ib_vi vrefp vrefi vdd vss
+X0 n0 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1
+.ends bias
+""")
+    dac = ring_groups(str(netlist))["dac"]
+    found = [path for path in ("xico.x0.m", "xico.x1.c", "xico.x2.m", "xico.x3.m", "xico.x4.m",
+                               "xico.x10.m", "xico.x00.m", "xico.x11.r", "xico.x12.r", "xico.x13.r")
+             if re.search(dac, path)]
+    assert found == ["xico.x3.m", "xico.x4.m", "xico.x10.m", "xico.x00.m", "xico.x13.r"]
+
+
+def test_netlist_without_ring_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt ico a b\nX0 a b vdd vdd p w=1 l=1\n.ends ico\n")
+    with pytest.raises(NoiseError, match="no ring stage"):
+        ring_groups(str(netlist))
+    with pytest.raises(NoiseError, match="cannot read"):
+        ring_groups(str(tmp_path / "missing.spice"))

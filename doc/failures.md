@@ -601,3 +601,127 @@ divider cycle at N = 32 after the ring has settled in which to read the
 power in lock, so it was not made. The operating point of the joined loop
 at ff needs true gmin stepping after dynamic gmin stepping fails, about 27 s
 of CPU time a run.
+
+## 15 Control logic registers
+
+**Verify count lost on a slow bus.** COUNT is loaded at the end of every
+window, and the first lock window ends 18 reference cycles (720 ns) after
+cal_done. With the verify result read from COUNT, the RTL testbench read 16
+(the lock window) in place of the verify count of 63 after cal_done at a
+5 MHz pclk. The verify count now has its own register, VCOUNT at 0x18, loaded
+at the end of every verify window and cleared by every accepted DIVN or CTRL
+write.
+
+**Verify register wiped by loss of reference.** Loss of reference resets the
+ref_clk domain, report_toggle included, so a register crossed on the report
+bundle was taken again or kept by the toggle's parity at the stop (VCOUNT
+read 16 at parity 0 and 0 at parity 1). A toggle of its own with its source
+on the ref_clk reset read 0 at both parities. The source of VCOUNT is now
+reset by the power-on reset of the ref_clk domain, which follows presetn
+only, and is cleared by a calibration request.
+
+**DIVN above 63 ran on its low bits.** The refusal tested pwdata[5:0] only,
+so DIVN = 80 ran as N = 16 and 0xFFFFFFFF as N = 63. A DIVN write with any of
+bits 31:6 set is now refused with pslverr and changes nothing.
+
+**Stale verify capture while a request is outstanding.** A verify result
+that reaches pclk after an accepted DIVN or CTRL write belongs to the
+replaced calibration, and its source may be clearing at the same ref_clk
+edge. The capture is skipped while busy is set. This was found by reading the
+crossing; removing the guard is not caught by either testbench, because the
+window is a few pclk cycles wide.
+
+## 16 Drawn ico
+
+**Wiring capacitance a hundred times too large.** The first extraction of
+the ring gave 1.2 to 2.3 pF between ring nodes and vring, and the ring did
+not oscillate. The extraction script had turned every Magic option off and
+back on one by one, which left out `adjust` and `length`, so the coupling
+inside one transistor read 22 fF instead of 0.07 fF. The extraction keeps
+Magic's defaults and sets only `ext2spice cthresh 0`.
+
+**Design rule faults in the first drawings.** Front ends on the 6 um stage
+pitch failed capm.11 against the next bottom plate, and now sit on a 6.6 um
+pitch. The trip replica's well stood 0.89 um from the last front end's
+(nwell.2a), and moved with the wider pitch. The NAND's series node and output
+met 0.12 um apart on metal2, and now join 0.25 um either side of the strips'
+middle. A gate join drawn as one 4 um metal1 block beside the strips of the
+edge detector failed met1.3b, and is now a 0.29 um bar. The kit's KLayout
+deck found 25 psdm.1 faults (0.375 against 0.38 um) between edge detectors,
+which Magic's rules do not flag, and the edge cell is now 0.1 um wider. Both
+metal2-to-metal4 stacks on gl failed met3.6 and carry a 0.5 um metal3 pad.
+
+**High-resistance poly under another name.** Magic extracts the generator's
+0.35 um bars as sky130_fd_pr__res_high_po_0p35 with l only, and netgen does
+not match it to a res_high_po of w=0.35, nor pass l through the kit's
+wrapper. The schematic now names the same kit device as drawn: the front
+end's XR is res_high_po_0p35 l=30, and Rf is ico_rf, 32 bars of l=100 in
+series (0.9 to 1.0 % above one bar of l=3200 at tt, ss and ff).
+
+**Cf larger than the generator draws.** The MIM generator stops at 30 um a
+side, so Cf is 16 plates of 24.2 by 25.8 um (20.22 pF at tt, 0.8 % over one
+plate of 100 by 100 um).
+
+**Shorts and opens found by LVS.** The bypass switches' gl bar stopped 1.8 um
+short of the via stack to Cf. Gate joins of the timer and the level-detector
+units crossed the metal1 of a PMOS guard ring on vdd, which put enb and ib on
+vdd; the pads are now joined in the gap under the guard rings. tm came out in
+two pieces, because the riser from the bottom channel met the control
+channel's track 16 um west of its start. Each was redrawn until the whole ico
+matched.
+
+**Front-end row tied to vss through the substrate.** Sign-off's LVS refused
+the first front end's NMOS, whose source reached vss only through the well or
+substrate, although netgen matched, because Magic puts taps and substrate on
+vss. The metal2 vss rail of the front-end row was joined to nothing, so its
+48 tap shapes and the sources of the five front-end NMOS and the replica's
+two formed one island. A 0.4 um metal2 riser at the east end of the replica
+now joins it to the metal3 vss bus. Risers beside Xf0 or Xf4 added about
+0.5 fF to that front end's coupling node and slowed the ring by 0.03 to
+0.06 %, so they were not used.
+
+**Estimated wire loads refused by LVS.** Sign-off's LVS refuses ideal
+elements, so the `Cwire y vss 10f` of each ring stage left cells/ico.spice.
+The extraction gives 44.9 to 45.1 fF of wiring on each ring node.
+
+**Magic's netlist too slow to simulate.** Magic writes each of the 5,278 DAC
+units as its own device. A 15 ns transient of the ico at code 63 took 168 s
+of CPU so, against 2.5 s with the units as m=N, for the same 1270.34 MHz.
+`ext2spice merge aggressive` merges them but keeps the junction areas of one
+member a group, which is zero or a whole row's area times m. The benches
+simulate signoff's extraction with parallel units merged and their junction
+areas averaged (benches/merge_units.py). Because `signoff extract` copies the
+project's netlist once `extracted` is set, the merge reads an extraction made
+with that path emptied.
+
+**Noise sources found by instance name.** benches/noise.py counted every ico
+device outside xr* and xf* as DAC noise, which on a flat extracted ico would
+put the ring in the DAC's share. The ring's devices are now found by their
+nets.
+
+## 17 Main job and whole-loop record
+
+**`make` stopped after the oscillator bench.** `signoff sim` judges every row
+at the corner asked for, so the ss-only row n48_refused read 0 at tt and
+make stopped before the loop bench. `make` now runs the bench scripts on the
+tt header and each bench's cells, as `make step` does, so no row is judged
+and a failed run still stops it.
+
+**`make results` asked for a file that the loop bench no longer writes.**
+The loop bench writes behav_transient.csv and step_response.csv since the
+two-run substitute took over. `make` draws the settling run into
+doc/plots/lock_settling.png, and lock_transient.png is drawn only by `make
+whole-loop`.
+
+**ngspice's listings cannot serve as the hash of what it read.** `listing`
+cuts long model lines, and `option` shows defaults until an analysis has run.
+benches/whole_loop.py flattens the deck itself and hashes the flat netlist,
+the deck and the options apart.
+
+**Bench settings that saved too little.** A 4 ns step limit in the pump's
+charge runs held every figure within 0.01 ps but cut 2.1 % of its Newton
+iterations. Divider falling edges placed at the reference's saved 3 % and
+moved phase errors by up to 0.58 ps. Looser tolerances in the band table cut
+0.4 to 3.9 % of iterations, and reltol of 3e-3 moved code 1 by 520 ppm.
+Counting band periods from the first edge moved bands by up to 0.94 %. None
+was kept.
