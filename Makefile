@@ -136,10 +136,17 @@ build/sw/libcalring.so: sw/calring.c sw/calring.h
 	mkdir -p build/sw
 	gcc -O2 -Wall -Wextra -Werror -std=c99 -fPIC -shared -o $@ sw/calring.c
 
+# The drawn ico's configuration runs beside calring's to shorten the whole
+# run, and its output is printed after calring's.
 signoff: setup
-	@status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p build; status=0; pids=""; \
+	for config in $(filter-out signoff/calring.toml,$(CONFIGS)); do \
+	    signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run signoff/calring.toml || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(filter-out signoff/calring.toml,$(CONFIGS)); do \
+	    cat build/$$(basename $$config .toml).signoff.log; \
 	done; \
 	exit $$status
 
