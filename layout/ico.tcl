@@ -37,7 +37,9 @@ proc pin {name layer x0 y0 x1 y1} {
 # ------------------------------------------------------------------------------
 # Each contact is painted over its metals, centred on (x, y). The metals carry
 # the extra one-direction overlap along y for the lower layer and along x for
-# the upper one, so a contact on a horizontal strap needs no extra paint.
+# the upper one, so a contact on a horizontal strap needs no extra paint. The
+# DAC routes metal2 along x and metal3 along y, so via2 and via23 take the
+# axis of the metal2 overlap (x there).
 
 proc via1 {x y} {
     rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
@@ -45,10 +47,15 @@ proc via1 {x y} {
     rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
-    rect metal3 [expr {$x - 0.2}]  [expr {$y - 0.165}] [expr {$x + 0.2}]  [expr {$y + 0.165}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}]  [expr {$x + 0.14}] [expr {$y + 0.14}]
+proc via2 {x y {axis y}} {
+    if {$axis eq "y"} {
+        rect metal2 [expr {$x - 0.14}]  [expr {$y - 0.185}] [expr {$x + 0.14}]  [expr {$y + 0.185}]
+        rect metal3 [expr {$x - 0.2}]   [expr {$y - 0.165}] [expr {$x + 0.2}]   [expr {$y + 0.165}]
+    } else {
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}]  [expr {$x + 0.185}] [expr {$y + 0.14}]
+        rect metal3 [expr {$x - 0.165}] [expr {$y - 0.2}]   [expr {$x + 0.165}] [expr {$y + 0.2}]
+    }
+    rect via2   [expr {$x - 0.14}]  [expr {$y - 0.14}]  [expr {$x + 0.14}]  [expr {$y + 0.14}]
 }
 
 proc via3 {x y} {
@@ -58,8 +65,8 @@ proc via3 {x y} {
 }
 
 # Metal2 to metal4 on one spot, with enough metal3 for its own area
-proc via23 {x y} {
-    via2 $x $y
+proc via23 {x y {axis y}} {
+    via2 $x $y $axis
     via3 $x $y
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
@@ -84,9 +91,10 @@ proc path {layer w points} {
 # ------------------------------------------------------------------------------
 # Kit devices
 # ------------------------------------------------------------------------------
-# Every device comes from the kit's generator. Its cell is written out once and
-# read back, so the wiring below can find strips, gate pads and guard rings
-# from the generated shapes instead of from a copy of the generator's rules.
+# Every device comes from the kit's generator. Its cell is drawn and written
+# out once for each parameter set and read back, so the wiring below can find
+# strips, gate pads and guard rings from the generated shapes instead of from
+# a copy of the generator's rules.
 
 proc cell_rects {cell layers} {
     set file [open $cell.mag]
@@ -130,17 +138,18 @@ proc shift {r dx dy} {
     return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
 }
 
-set generated {}
+set generated [dict create]
 
 proc generate {device parameters} {
     global generated current_cell
-    set cell [magic::gencell_makecell sky130::$device {*}$parameters]
-    if {[lsearch -exact $generated $cell] < 0} {
+    set key "$device $parameters"
+    if {![dict exists $generated $key]} {
+        set cell [magic::gencell_makecell sky130::$device {*}$parameters]
         writeall force $cell
-        lappend generated $cell
+        dict set generated $key $cell
     }
     load $current_cell
-    return $cell
+    return [dict get $generated $key]
 }
 
 proc begin_cell {name} {
@@ -1160,86 +1169,18 @@ proc ctl_units {name count_a count_b} {
 # ==============================================================================
 # Centre DAC
 # ==============================================================================
-# Built by ico_dac into its own cell, with its pins on the west edge. Its
-# procs carry the prefix dac_.
+# Built by ico_dac into its own cell, with its pins on the west edge. Its own
+# procs carry the prefix dac_, and it shares the paint, contact and device
+# helpers above.
 
 # ------------------------------------------------------------------------------
-# Paint
+# Contacts
 # ------------------------------------------------------------------------------
-# Coordinates are in microns on Magic's 5 nm grid.
-
-proc dac_grid {value} {
-    return [expr {round($value * 200)}]i
-}
-
-proc dac_rect {layer x0 y0 x1 y1} {
-    box values [dac_grid [expr {min($x0, $x1)}]] [dac_grid [expr {min($y0, $y1)}]] \
-        [dac_grid [expr {max($x0, $x1)}]] [dac_grid [expr {max($y0, $y1)}]]
-    paint $layer
-}
-
-proc dac_pin {name layer x0 y0 x1 y1} {
-    dac_rect $layer $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make
-}
 
 proc dac_mcon {x y} {
-    dac_rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-    dac_rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
-    dac_rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-}
-
-# Metal1 carries the extra overlap along y, metal2 along x
-proc dac_via1 {x y} {
-    dac_rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    dac_rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-    dac_rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc dac_via2 {x y} {
-    dac_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}]  [expr {$x + 0.185}] [expr {$y + 0.14}]
-    dac_rect metal3 [expr {$x - 0.165}] [expr {$y - 0.2}]   [expr {$x + 0.165}] [expr {$y + 0.2}]
-    dac_rect via2   [expr {$x - 0.14}]  [expr {$y - 0.14}]  [expr {$x + 0.14}]  [expr {$y + 0.14}]
-}
-
-# Metal2 to metal4 on one spot, with enough metal3 for its own area
-proc dac_via23 {x y} {
-    dac_via2 $x $y
-    dac_via3 $x $y
-    dac_rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-proc dac_via3 {x y} {
-    dac_rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    dac_rect metal4 [expr {$x - 0.2}]  [expr {$y - 0.2}]  [expr {$x + 0.2}]  [expr {$y + 0.2}]
-    dac_rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-}
-
-# ------------------------------------------------------------------------------
-# Kit devices
-# ------------------------------------------------------------------------------
-
-proc dac_generate {device parameters} {
-    global dac_generated
-    if {![info exists dac_generated]} { set dac_generated [dict create] }
-    set key "$device $parameters"
-    if {![dict exists $dac_generated $key]} {
-        dict set dac_generated $key [magic::gencell_makecell sky130::$device {*}$parameters]
-    }
-    return [dict get $dac_generated $key]
-}
-
-# Cell origin at (x, y), flipped about its own x axis when flip is 1
-proc dac_place {cell name x y {flip 0}} {
-    if {$flip} {
-        set instance [getcell $cell v child 0 0 parent [dac_grid $x] [dac_grid $y]]
-    } else {
-        set instance [getcell $cell child 0 0 parent [dac_grid $x] [dac_grid $y]]
-    }
-    select cell $instance
-    identify $name
-    select clear
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect metal1 [expr {$x - 0.145}] [expr {$y - 0.115}] [expr {$x + 0.145}] [expr {$y + 0.115}]
+    rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
 }
 
 # ==============================================================================
@@ -1344,7 +1285,7 @@ proc dac_y {row local} {
 }
 
 proc dac_lrect {row layer x0 l0 x1 l1} {
-    dac_rect $layer $x0 [dac_y $row $l0] $x1 [dac_y $row $l1]
+    rect $layer $x0 [dac_y $row $l0] $x1 [dac_y $row $l1]
 }
 
 proc dac_track_local {k} { return [expr {-0.18 + 0.42 * $k}] }
@@ -1382,9 +1323,9 @@ proc dac_row_draw {index segments flip yd gl_x} {
         set nf [llength $gates]
         set width [expr {$nf * $pitch + 0.29}]
         set x [expr {$count == 1 ? 0.0 : (2 * $k - 1) * ($width / 2.0 + 0.135)}]
-        set cell [dac_generate sky130_fd_pr__pfet_01v8 \
+        set cell [generate sky130_fd_pr__pfet_01v8 \
             [list w 0.5 l 0.5 nf $nf m 1 guard 0 topc 1 botc 0 viagate 0]]
-        dac_place $cell XU${index}_$k $x [dict get $row y0] $flip
+        place $cell XU${index}_$k $x [dict get $row y0] [expr {$flip ? "v" : 0}]
         for {set j 0} {$j < $nf} {incr j} {
             lappend fingers [list [expr {$x + ($j + 0.5 - $nf / 2.0) * $pitch}] [lindex $gates $j]]
         }
@@ -1432,7 +1373,7 @@ proc dac_row_draw {index segments flip yd gl_x} {
         if {$local > -0.18} {
             dac_lrect $row metal1 [expr {$x - 0.115}] 0.0 [expr {$x + 0.115}] $local
         }
-        dac_via1 $x [dac_y $row $local]
+        via1 $x [dac_y $row $local]
         dict set east $net $x
     }
 
@@ -1441,9 +1382,9 @@ proc dac_row_draw {index segments flip yd gl_x} {
     set x [lindex $fingers $j 0]
     set y [dac_y $row 0.39]
     if {$x ne ""} {
-        dac_rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
-        dac_rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$gl_x + 0.13}] [expr {$y + 0.145}]
-        dac_via1 $gl_x $y
+        rect viali  [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+        rect metal1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$gl_x + 0.13}] [expr {$y + 0.145}]
+        via1 $gl_x $y
     }
 
     # Tracks reach the west edge of the array
@@ -1507,21 +1448,21 @@ proc dac_array {y_base x_west x_east gl_x} {
 
     # Taps and rails between facing sources
     foreach y $rails {
-        dac_rect nsd -52.4 [expr {$y - 0.205}] 52.4 [expr {$y + 0.205}]
-        dac_rect nsc -52.28 [expr {$y - 0.085}] 52.28 [expr {$y + 0.085}]
-        dac_rect locali -52.36 [expr {$y - 0.085}] 52.36 [expr {$y + 0.085}]
-        dac_rect viali -52.1 [expr {$y - 0.085}] 52.1 [expr {$y + 0.085}]
-        dac_rect metal1 $x_west [expr {$y - 0.205}] $x_east [expr {$y + 0.205}]
-        dac_rect metal2 $x_west [expr {$y - 0.205}] $x_east [expr {$y + 0.205}]
+        rect nsd -52.4 [expr {$y - 0.205}] 52.4 [expr {$y + 0.205}]
+        rect nsc -52.28 [expr {$y - 0.085}] 52.28 [expr {$y + 0.085}]
+        rect locali -52.36 [expr {$y - 0.085}] 52.36 [expr {$y + 0.085}]
+        rect viali -52.1 [expr {$y - 0.085}] 52.1 [expr {$y + 0.085}]
+        rect metal1 $x_west [expr {$y - 0.205}] $x_east [expr {$y + 0.205}]
+        rect metal2 $x_west [expr {$y - 0.205}] $x_east [expr {$y + 0.205}]
         for {set x -50.0} {$x <= 50.0} {set x [expr {$x + 4.0}]} {
-            dac_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
         }
     }
 
     # Well
     set y0 [expr {[lindex $placed 0 3] - 0.6}]
     set y1 [expr {[lindex $placed end 3] + 1.1}]
-    dac_rect nwell -52.8 $y0 52.8 $y1
+    rect nwell -52.8 $y0 52.8 $y1
 
     return [dict create tracks $tracks rails $rails y0 $y0 y1 $y1]
 }
@@ -1532,64 +1473,10 @@ proc dac_array {y_base x_west x_east gl_x} {
 # The switches, the resistor and the capacitor are wired from the shapes the
 # generator drew, read back from the cell written to the working folder.
 
-proc dac_cell_rects {cell layers} {
-    set file [open $cell.mag]
-    set text [read $file]
-    close $file
-    set unit 0.01
-    set rects {}
-    set inside 0
-    foreach line [split $text "\n"] {
-        if {[lindex $line 0] eq "magscale"} {
-            set unit [expr {0.01 * [lindex $line 1] / [lindex $line 2]}]
-        } elseif {[string match "<< * >>" $line]} {
-            set inside [expr {[lsearch -exact $layers [lindex $line 1]] >= 0}]
-        } elseif {$inside && [lindex $line 0] eq "rect"} {
-            lassign [lrange $line 1 4] x0 y0 x1 y1
-            lappend rects [list [expr {$x0 * $unit}] [expr {$y0 * $unit}] \
-                               [expr {$x1 * $unit}] [expr {$y1 * $unit}]]
-        }
-    }
-    return $rects
-}
-
-proc dac_bounds {rects} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    foreach r $rects {
-        set x0 [expr {min($x0, [lindex $r 0])}]
-        set y0 [expr {min($y0, [lindex $r 1])}]
-        set x1 [expr {max($x1, [lindex $r 2])}]
-        set y1 [expr {max($y1, [lindex $r 3])}]
-    }
-    return [list $x0 $y0 $x1 $y1]
-}
-
-proc dac_grow {r dx dy} {
-    lassign $r x0 y0 x1 y1
-    return [list [expr {$x0 - $dx}] [expr {$y0 - $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-
-proc dac_shift {r dx dy} {
-    lassign $r x0 y0 x1 y1
-    return [list [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
-}
-
 # Rectangle after a quarter turn clockwise, as Magic's orientation 90
 proc dac_turn {r} {
     lassign $r x0 y0 x1 y1
     return [list $y0 [expr {-$x1}] $y1 [expr {-$x0}]]
-}
-
-proc dac_cx {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
-proc dac_cy {r} { return [expr {([lindex $r 1] + [lindex $r 3]) / 2.0}] }
-
-proc dac_saved {cell} {
-    global dac_saved_cells
-    if {![info exists dac_saved_cells]} { set dac_saved_cells {} }
-    if {[lsearch -exact $dac_saved_cells $cell] < 0} {
-        writeall force $cell
-        lappend dac_saved_cells $cell
-    }
 }
 
 # Switch transistor with l = 0.15 and its diffusion's lower left corner at
@@ -1597,24 +1484,23 @@ proc dac_saved {cell} {
 # interleaved by the generator when there is more than one finger) and its
 # diffusion.
 proc dac_switch {type name x y w nf} {
-    set cell [dac_generate sky130_fd_pr__${type}_01v8 \
+    set cell [generate sky130_fd_pr__${type}_01v8 \
         [list w $w l 0.15 nf $nf m 1 guard 0 topc 0 botc 1 viagate 0]]
-    dac_saved $cell
     set diff_layer [expr {$type eq "pfet" ? "pdiff" : "ndiff"}]
     set gate_layer [expr {$type eq "pfet" ? "pmos" : "nmos"}]
-    set diff [dac_bounds [dac_cell_rects $cell [list $diff_layer $gate_layer]]]
+    set diff [bounds [cell_rects $cell [list $diff_layer $gate_layer]]]
     set dx [expr {$x - [lindex $diff 0]}]
     set dy [expr {$y - [lindex $diff 1]}]
-    dac_place $cell $name $dx $dy
+    place $cell $name $dx $dy
     set strips {}
-    foreach r [lsort -real -index 0 [dac_cell_rects $cell {pdiffc ndiffc}]] {
-        lappend strips [dac_shift [dac_grow $r 0.03 0.06] $dx $dy]
+    foreach r [lsort -real -index 0 [cell_rects $cell {pdiffc ndiffc}]] {
+        lappend strips [shift [grow $r 0.03 0.06] $dx $dy]
     }
     set pads {}
-    foreach r [lsort -real -index 0 [dac_cell_rects $cell polycont]] {
-        lappend pads [dac_shift [dac_grow $r 0.08 0] $dx $dy]
+    foreach r [lsort -real -index 0 [cell_rects $cell polycont]] {
+        lappend pads [shift [grow $r 0.08 0] $dx $dy]
     }
-    return [dict create strips $strips pads $pads diff [dac_shift $diff $dx $dy]]
+    return [dict create strips $strips pads $pads diff [shift $diff $dx $dy]]
 }
 
 # Gate pads joined in local interconnect below the diffusion, the pads above
@@ -1626,15 +1512,15 @@ proc dac_gate_join {device {reach 0.6}} {
     foreach pad [dict get $device pads] {
         if {[lindex $pad 1] < [lindex $diff 1]} { lappend below $pad } else { lappend above $pad }
     }
-    set low [dac_bounds $below]
+    set low [bounds $below]
     set x_left [expr {[lindex $diff 0] - $reach}]
-    dac_rect locali $x_left [lindex $low 1] [lindex $low 2] [lindex $low 3]
+    rect locali $x_left [lindex $low 1] [lindex $low 2] [lindex $low 3]
     if {[llength $above]} {
-        set high [dac_bounds $above]
-        dac_rect locali $x_left [lindex $high 1] [lindex $high 2] [lindex $high 3]
-        dac_rect locali $x_left [lindex $low 1] [expr {$x_left + 0.17}] [lindex $high 3]
+        set high [bounds $above]
+        rect locali $x_left [lindex $high 1] [lindex $high 2] [lindex $high 3]
+        rect locali $x_left [lindex $low 1] [expr {$x_left + 0.17}] [lindex $high 3]
     }
-    return [list [expr {$x_left + 0.085}] [dac_cy $low]]
+    return [list [expr {$x_left + 0.085}] [centre_y $low]]
 }
 
 # ==============================================================================
@@ -1673,8 +1559,8 @@ proc dac_tracks {tracks buses} {
     foreach track $tracks {
         lassign $track net y x_east
         set x [dict get $buses $net]
-        dac_rect metal2 [expr {$x - 0.185}] [expr {$y - 0.13}] $x_east [expr {$y + 0.13}]
-        dac_via2 $x $y
+        rect metal2 [expr {$x - 0.185}] [expr {$y - 0.13}] $x_east [expr {$y + 0.13}]
+        via2 $x $y x
         if {[dict exists $span $net]} {
             lassign [dict get $span $net] y0 y1
             dict set span $net [list [expr {min($y0, $y)}] [expr {max($y1, $y)}]]
@@ -1715,11 +1601,11 @@ proc dac_switch_bands {x_west x_left y_top x_vdd buses} {
         set y_d [expr {$y_b + 1.115}]
 
         # Tap and vdd rail
-        dac_rect nsd $tap_x0 $y_b $tap_x1 [expr {$y_b + 0.41}]
-        dac_rect nsc [expr {$tap_x0 + 0.12}] [expr {$y_b + 0.12}] [expr {$tap_x1 - 0.12}] [expr {$y_b + 0.29}]
-        dac_rect locali [expr {$tap_x0 + 0.04}] [expr {$y_b + 0.12}] [expr {$tap_x1 - 0.04}] [expr {$y_b + 0.29}]
-        dac_rect viali [expr {$tap_x0 + 0.3}] [expr {$y_b + 0.12}] [expr {$tap_x1 - 0.3}] [expr {$y_b + 0.29}]
-        dac_rect metal1 [expr {$tap_x0 + 0.2}] [expr {$y_b + 0.06}] $x_vdd [expr {$y_b + 0.35}]
+        rect nsd $tap_x0 $y_b $tap_x1 [expr {$y_b + 0.41}]
+        rect nsc [expr {$tap_x0 + 0.12}] [expr {$y_b + 0.12}] [expr {$tap_x1 - 0.12}] [expr {$y_b + 0.29}]
+        rect locali [expr {$tap_x0 + 0.04}] [expr {$y_b + 0.12}] [expr {$tap_x1 - 0.04}] [expr {$y_b + 0.29}]
+        rect viali [expr {$tap_x0 + 0.3}] [expr {$y_b + 0.12}] [expr {$tap_x1 - 0.3}] [expr {$y_b + 0.29}]
+        rect metal1 [expr {$tap_x0 + 0.2}] [expr {$y_b + 0.06}] $x_vdd [expr {$y_b + 0.35}]
 
         # Switches
         set x $x_left
@@ -1733,11 +1619,11 @@ proc dac_switch_bands {x_west x_left y_top x_vdd buses} {
         # Gate line
         set join [dac_gate_join [lindex $devices 0]]
         set last [lindex [dict get [lindex $devices end] pads] end]
-        dac_rect locali [expr {[lindex $join 0] - 0.085}] [lindex $last 1] [lindex $last 2] [lindex $last 3]
+        rect locali [expr {[lindex $join 0] - 0.085}] [lindex $last 1] [lindex $last 2] [lindex $last 3]
         lassign $join x_g y_g
         dac_mcon $x_g $y_g
-        dac_via1 $x_g $y_g
-        dac_rect metal2 $x_west [expr {$y_g - 0.13}] [expr {$x_g + 0.16}] [expr {$y_g + 0.13}]
+        via1 $x_g $y_g
+        rect metal2 $x_west [expr {$y_g - 0.13}] [expr {$x_g + 0.16}] [expr {$y_g + 0.13}]
         dict set span db$bit [list $x_west $y_g]
 
         # Drains and sources to their bars
@@ -1749,10 +1635,10 @@ proc dac_switch_bands {x_west x_left y_top x_vdd buses} {
                 set side [expr {$k % 2}]
                 set y [expr {$y_d + 0.3 + 0.42 * ($bar + $side)}]
                 if {[lindex $strip 3] < $y + 0.16} {
-                    dac_rect metal1 [lindex $strip 0] [lindex $strip 1] [lindex $strip 2] [expr {$y + 0.16}]
+                    rect metal1 [lindex $strip 0] [lindex $strip 1] [lindex $strip 2] [expr {$y + 0.16}]
                 }
-                dac_via1 [dac_cx $strip] $y
-                lset xs $side [concat [lindex $xs $side] [dac_cx $strip]]
+                via1 [centre_x $strip] $y
+                lset xs $side [concat [lindex $xs $side] [centre_x $strip]]
                 incr k
             }
             foreach net [list $drain $source] side {0 1} {
@@ -1761,8 +1647,8 @@ proc dac_switch_bands {x_west x_left y_top x_vdd buses} {
                 set strip_xs [lindex $xs $side]
                 set x0 [expr {min($bus - 0.185, [tcl::mathfunc::min {*}$strip_xs] - 0.16)}]
                 set x1 [expr {max($bus + 0.185, [tcl::mathfunc::max {*}$strip_xs] + 0.16)}]
-                dac_rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
-                dac_via2 $bus $y
+                rect metal2 $x0 [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+                via2 $bus $y x
                 dict lappend span $net $y
             }
             incr bar 2
@@ -1771,7 +1657,7 @@ proc dac_switch_bands {x_west x_left y_top x_vdd buses} {
     }
 
     # Well over the switches
-    dac_rect nwell [expr {$tap_x0 - 0.2}] [expr {$y_band - 0.2}] [expr {$tap_x1 + 0.2}] [expr {$y_top + 0.1}]
+    rect nwell [expr {$tap_x0 - 0.2}] [expr {$y_band - 0.2}] [expr {$tap_x1 + 0.2}] [expr {$y_top + 0.1}]
     return [list $y_band $span]
 }
 
@@ -1783,24 +1669,19 @@ proc dac_switch_bands {x_west x_left y_top x_vdd buses} {
 # The generator draws the bars upright; the cell is turned a quarter clockwise.
 
 proc dac_resistor {name x_west y_top} {
-    set cell [dac_generate sky130_fd_pr__res_high_po_0p35 \
+    set cell [generate sky130_fd_pr__res_high_po_0p35 \
         [list w 0.35 l 100 nx 32 m 1 guard 1 viagr 100]]
-    dac_saved $cell
-    set all [dac_bounds [dac_cell_rects $cell {locali psubdiff pwell}]]
+    set all [bounds [cell_rects $cell {locali psubdiff pwell}]]
     set turned [dac_turn $all]
     set dx [expr {$x_west - [lindex $turned 0]}]
     set dy [expr {$y_top - [lindex $turned 3]}]
-    box values [dac_grid 0] [dac_grid 0] [dac_grid 0] [dac_grid 0]
-    set instance [getcell $cell 90 child 0 0 parent [dac_grid $dx] [dac_grid $dy]]
-    select cell $instance
-    identify $name
-    select clear
+    place $cell $name $dx $dy 90
 
     # Head metal of each bar, bottom bar first
-    set heads [dac_cell_rects $cell xpolycontact]
+    set heads [cell_rects $cell xpolycontact]
     set ends {}
     set tap {}
-    foreach r [dac_cell_rects $cell viali] {
+    foreach r [cell_rects $cell viali] {
         set inside 0
         foreach head $heads {
             if {[lindex $r 0] >= [lindex $head 0] && [lindex $r 2] <= [lindex $head 2] &&
@@ -1809,16 +1690,16 @@ proc dac_resistor {name x_west y_top} {
             }
         }
         if {$inside} {
-            lappend ends [dac_shift [dac_turn [dac_grow $r 0.03 0.06]] $dx $dy]
+            lappend ends [shift [dac_turn [grow $r 0.03 0.06]] $dx $dy]
         } else {
-            lappend tap [dac_shift [dac_turn $r] $dx $dy]
+            lappend tap [shift [dac_turn $r] $dx $dy]
         }
     }
     set west {}
     set east {}
-    set middle [expr {[dac_cx [dac_shift $turned $dx $dy]]}]
+    set middle [expr {[centre_x [shift $turned $dx $dy]]}]
     foreach r [lsort -real -index 1 $ends] {
-        if {[dac_cx $r] < $middle} { lappend west $r } else { lappend east $r }
+        if {[centre_x $r] < $middle} { lappend west $r } else { lappend east $r }
     }
 
     # Bars in series
@@ -1827,13 +1708,13 @@ proc dac_resistor {name x_west y_top} {
         set side [expr {$k % 2 ? $west : $east}]
         set a [lindex $side $k]
         set b [lindex $side [expr {$k + 1}]]
-        dac_rect metal1 [lindex $a 0] [lindex $a 1] [lindex $a 2] [lindex $b 3]
+        rect metal1 [lindex $a 0] [lindex $a 1] [lindex $a 2] [lindex $b 3]
     }
 
     # Guard ring metal is on the bottom side once turned
     return [dict create ib [lindex $west 0] gl [lindex $west end] \
-                        tap [dac_grow [dac_bounds $tap] 0.06 0.03] \
-                        outline [dac_shift $turned $dx $dy]]
+                        tap [grow [bounds $tap] 0.06 0.03] \
+                        outline [shift $turned $dx $dy]]
 }
 
 # ------------------------------------------------------------------------------
@@ -1846,27 +1727,26 @@ proc dac_resistor {name x_west y_top} {
 # array from the gl plate above and feeds the vdd rails from both ends.
 
 proc dac_cap {name x0 y0 w l sheet_x0 sheet_x1} {
-    set cell [dac_generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx 4 ny 4]]
-    dac_saved $cell
-    set plates [dac_bounds [dac_cell_rects $cell mimcap]]
+    set cell [generate sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx 4 ny 4]]
+    set plates [bounds [cell_rects $cell mimcap]]
     set dx [expr {$x0 - [lindex $plates 0]}]
     set dy [expr {$y0 - [lindex $plates 1]}]
-    dac_place $cell $name $dx $dy
-    lassign [dac_shift $plates $dx $dy] px0 py0 px1 py1
+    place $cell $name $dx $dy
+    lassign [shift $plates $dx $dy] px0 py0 px1 py1
 
     # Bottom-plate sheet
-    dac_rect metal3 $sheet_x0 [expr {$py0 - 0.2}] $sheet_x1 [expr {$py1 + 0.2}]
+    rect metal3 $sheet_x0 [expr {$py0 - 0.2}] $sheet_x1 [expr {$py1 + 0.2}]
 
     # Spines out to the bars
     set top [expr {$py1 + 1.1}]
     set bottom [expr {$py0 - 1.1}]
     for {set k 0} {$k < 4} {incr k} {
         set x [expr {$px0 + $k * ($w + 3.06) + $w / 2.0}]
-        dac_rect metal4 [expr {$x - 0.26}] [expr {$py1 + 0.7}] [expr {$x + 0.26}] $top
-        dac_rect metal4 [expr {$x - 0.26}] $bottom [expr {$x + 0.26}] [expr {$py0 - 0.7}]
+        rect metal4 [expr {$x - 0.26}] [expr {$py1 + 0.7}] [expr {$x + 0.26}] $top
+        rect metal4 [expr {$x - 0.26}] $bottom [expr {$x + 0.26}] [expr {$py0 - 0.7}]
     }
-    dac_rect metal4 [expr {$px0 + $w / 2.0 - 0.26}] $top [expr {$px1 - $w / 2.0 + 0.26}] [expr {$top + 0.5}]
-    dac_rect metal4 [expr {$px0 + $w / 2.0 - 0.26}] [expr {$bottom - 0.5}] [expr {$px1 - $w / 2.0 + 0.26}] $bottom
+    rect metal4 [expr {$px0 + $w / 2.0 - 0.26}] $top [expr {$px1 - $w / 2.0 + 0.26}] [expr {$top + 0.5}]
+    rect metal4 [expr {$px0 + $w / 2.0 - 0.26}] [expr {$bottom - 0.5}] [expr {$px1 - $w / 2.0 + 0.26}] $bottom
     return [dict create plates [list $px0 $py0 $px1 $py1] top [expr {$top + 0.25}] \
                         bottom [expr {$bottom - 0.25}] \
                         spines [list [expr {$px0 + $w / 2.0}] [expr {$px1 - $w / 2.0}]]]
@@ -1894,10 +1774,10 @@ proc dac_bypass {x y_d x_vdd} {
             set net [lindex $nets [expr {$k % 2}]]
             set y [dict get $bars $net]
             if {[lindex $strip 3] < $y + 0.16} {
-                dac_rect metal1 [lindex $strip 0] [lindex $strip 1] [lindex $strip 2] [expr {$y + 0.16}]
+                rect metal1 [lindex $strip 0] [lindex $strip 1] [lindex $strip 2] [expr {$y + 0.16}]
             }
-            dac_via1 [dac_cx $strip] $y
-            dict lappend reach $net [dac_cx $strip]
+            via1 [centre_x $strip] $y
+            dict lappend reach $net [centre_x $strip]
             incr k
         }
     }
@@ -1907,7 +1787,7 @@ proc dac_bypass {x y_d x_vdd} {
     foreach device [list $off $bypass_p $bypass_n] net {en byp bypb} {
         set join [dac_gate_join $device 0.6]
         dac_mcon {*}$join
-        dac_via1 {*}$join
+        via1 {*}$join
         dict set gates $net $join
     }
 
@@ -1917,19 +1797,19 @@ proc dac_bypass {x y_d x_vdd} {
     set n_diff [dict get $bypass_n diff]
     set nx0 [expr {$x - 1.0}]
     set nx1 [expr {[lindex $p_diff 2] + 0.3}]
-    dac_rect nsd $nx0 $y_tap $nx1 [expr {$y_tap + 0.41}]
-    dac_rect nsc [expr {$nx0 + 0.12}] [expr {$y_tap + 0.12}] [expr {$nx1 - 0.12}] [expr {$y_tap + 0.29}]
-    dac_rect locali [expr {$nx0 + 0.04}] [expr {$y_tap + 0.12}] [expr {$nx1 - 0.04}] [expr {$y_tap + 0.29}]
-    dac_rect viali [expr {$nx0 + 0.3}] [expr {$y_tap + 0.12}] [expr {$nx1 - 0.3}] [expr {$y_tap + 0.29}]
-    dac_rect metal1 $x_vdd [expr {$y_tap + 0.06}] [expr {$nx1 - 0.2}] [expr {$y_tap + 0.35}]
-    dac_rect nwell [expr {$nx0 - 0.2}] [expr {$y_tap - 0.2}] [expr {[lindex $p_diff 2] + 0.5}] [expr {[lindex $p_diff 3] + 0.4}]
+    rect nsd $nx0 $y_tap $nx1 [expr {$y_tap + 0.41}]
+    rect nsc [expr {$nx0 + 0.12}] [expr {$y_tap + 0.12}] [expr {$nx1 - 0.12}] [expr {$y_tap + 0.29}]
+    rect locali [expr {$nx0 + 0.04}] [expr {$y_tap + 0.12}] [expr {$nx1 - 0.04}] [expr {$y_tap + 0.29}]
+    rect viali [expr {$nx0 + 0.3}] [expr {$y_tap + 0.12}] [expr {$nx1 - 0.3}] [expr {$y_tap + 0.29}]
+    rect metal1 $x_vdd [expr {$y_tap + 0.06}] [expr {$nx1 - 0.2}] [expr {$y_tap + 0.35}]
+    rect nwell [expr {$nx0 - 0.2}] [expr {$y_tap - 0.2}] [expr {[lindex $p_diff 2] + 0.5}] [expr {[lindex $p_diff 3] + 0.4}]
     set px0 [expr {[lindex $n_diff 0] - 0.6}]
     set px1 [expr {[lindex $n_diff 2] + 0.6}]
-    dac_rect psd $px0 $y_tap $px1 [expr {$y_tap + 0.41}]
-    dac_rect psc [expr {$px0 + 0.12}] [expr {$y_tap + 0.12}] [expr {$px1 - 0.12}] [expr {$y_tap + 0.29}]
-    dac_rect locali [expr {$px0 + 0.04}] [expr {$y_tap + 0.12}] [expr {$px1 - 0.04}] [expr {$y_tap + 0.29}]
-    dac_rect viali [expr {$px0 + 0.3}] [expr {$y_tap + 0.12}] [expr {$px1 - 0.3}] [expr {$y_tap + 0.29}]
-    dac_rect metal1 [expr {$px0 + 0.2}] [expr {$y_tap + 0.06}] [expr {$px1 - 0.2}] [expr {$y_tap + 0.35}]
+    rect psd $px0 $y_tap $px1 [expr {$y_tap + 0.41}]
+    rect psc [expr {$px0 + 0.12}] [expr {$y_tap + 0.12}] [expr {$px1 - 0.12}] [expr {$y_tap + 0.29}]
+    rect locali [expr {$px0 + 0.04}] [expr {$y_tap + 0.12}] [expr {$px1 - 0.04}] [expr {$y_tap + 0.29}]
+    rect viali [expr {$px0 + 0.3}] [expr {$y_tap + 0.12}] [expr {$px1 - 0.3}] [expr {$y_tap + 0.29}]
+    rect metal1 [expr {$px0 + 0.2}] [expr {$y_tap + 0.06}] [expr {$px1 - 0.2}] [expr {$y_tap + 0.35}]
 
     return [dict create bars $bars reach $reach gates $gates \
                         vss [list [expr {($px0 + $px1) / 2.0}] [expr {$y_tap + 0.205}]] \
@@ -1943,12 +1823,11 @@ proc dac_bypass {x y_d x_vdd} {
 # metal3 bus along the edge, every other pin on metal2.
 
 proc dac_vertical {layer x half y0 y1} {
-    dac_rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
+    rect $layer [expr {$x - $half}] [expr {min($y0, $y1)}] [expr {$x + $half}] [expr {max($y0, $y1)}]
 }
 
 proc ico_dac {} {
-    cellname create ico_dac
-    load ico_dac
+    begin_cell ico_dac
 
     set x_west  -74.4
     set x_vdd   -53.9
@@ -1980,14 +1859,14 @@ proc ico_dac {} {
     }
     set x_lines [dict get $bypass east]
     dict for {net y} $lines {
-        dac_rect metal2 $x_west [expr {$y - 0.15}] $x_lines [expr {$y + 0.15}]
-        dac_pin $net metal2 $x_west [expr {$y - 0.15}] [expr {$x_west + 0.3}] [expr {$y + 0.15}]
+        rect metal2 $x_west [expr {$y - 0.15}] $x_lines [expr {$y + 0.15}]
+        pin $net metal2 $x_west [expr {$y - 0.15}] [expr {$x_west + 0.3}] [expr {$y + 0.15}]
     }
 
     # vdd bus on metal1 from the array down to the vdd line
-    dac_rect metal1 [expr {$x_vdd - 0.3}] [expr {[dict get $lines vdd] - 0.15}] \
-                    [expr {$x_vdd + 0.3}] [dict get $array y1]
-    dac_via1 $x_vdd [dict get $lines vdd]
+    rect metal1 [expr {$x_vdd - 0.3}] [expr {[dict get $lines vdd] - 0.15}] \
+                [expr {$x_vdd + 0.3}] [dict get $array y1]
+    via1 $x_vdd [dict get $lines vdd]
 
     # Buses
     dict for {net x} $buses {
@@ -1998,7 +1877,7 @@ proc ico_dac {} {
             vring - irp - iri { lappend ys $y_switch $y_top }
             ib {
                 lappend ys [dict get $lines ib]
-                dac_via2 $x [dict get $lines ib]
+                via2 $x [dict get $lines ib] x
             }
         }
         set half [expr {[dac_bus_width $net] / 2.0}]
@@ -2012,89 +1891,89 @@ proc ico_dac {} {
     set gl_end [dict get $rf gl]
     set x_ib [expr {[lindex $ib_end 0] + 0.3}]
     set x_gl [expr {[lindex $gl_end 2] - 0.3}]
-    dac_via1 $x_ib [dac_cy $ib_end]
-    dac_vertical metal2 $x_ib 0.16 [dict get $bars ib] [dac_cy $ib_end]
-    dac_via1 $x_gl [dac_cy $gl_end]
-    dac_vertical metal2 $x_gl 0.16 [dict get $bars gl] [dac_cy $gl_end]
+    via1 $x_ib [centre_y $ib_end]
+    dac_vertical metal2 $x_ib 0.16 [dict get $bars ib] [centre_y $ib_end]
+    via1 $x_gl [centre_y $gl_end]
+    dac_vertical metal2 $x_gl 0.16 [dict get $bars gl] [centre_y $gl_end]
 
     # Bypass bars
     set reach [dict get $bypass reach]
     foreach {net x0} [list vdd $x_vdd ib $x_ib gl $x_gl] {
         set y [dict get $bars $net]
         set x1 [expr {[tcl::mathfunc::max {*}[dict get $reach $net]] + 0.16}]
-        dac_rect metal2 [expr {$x0 - 0.16}] [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
+        rect metal2 [expr {$x0 - 0.16}] [expr {$y - 0.13}] $x1 [expr {$y + 0.13}]
     }
-    dac_via1 $x_vdd [dict get $bars vdd]
+    via1 $x_vdd [dict get $bars vdd]
 
     # Bypass gates, ib and vss down to their lines on metal3
     dict for {net join} [dict get $bypass gates] {
         lassign $join x y
-        dac_via2 $x $y
+        via2 $x $y x
         dac_vertical metal3 $x 0.165 $y [dict get $lines $net]
-        dac_via2 $x [dict get $lines $net]
+        via2 $x [dict get $lines $net] x
     }
     set x_ib_drop [expr {[tcl::mathfunc::max {*}[dict get $reach ib]] + 0.6}]
     set x $x_ib_drop
-    dac_rect metal2 [expr {$x - 0.6}] [expr {[dict get $bars ib] - 0.13}] [expr {$x + 0.16}] [expr {[dict get $bars ib] + 0.13}]
-    dac_via2 $x [dict get $bars ib]
+    rect metal2 [expr {$x - 0.6}] [expr {[dict get $bars ib] - 0.13}] [expr {$x + 0.16}] [expr {[dict get $bars ib] + 0.13}]
+    via2 $x [dict get $bars ib] x
     dac_vertical metal3 $x 0.165 [dict get $bars ib] [dict get $lines ib]
-    dac_via2 $x [dict get $lines ib]
+    via2 $x [dict get $lines ib] x
     lassign [dict get $bypass vss] x y
-    dac_via1 $x $y
-    dac_via2 $x $y
+    via1 $x $y
+    via2 $x $y x
     dac_vertical metal3 $x 0.165 $y [dict get $lines vss]
-    dac_via2 $x [dict get $lines vss]
+    via2 $x [dict get $lines vss] x
 
     # Rf guard ring to the vss line
     set tap [dict get $rf tap]
     set x [expr {$x_ib_drop + 2.4}]
-    set y [dac_cy $tap]
-    dac_via1 $x $y
+    set y [centre_y $tap]
+    via1 $x $y
     dac_vertical metal2 $x 0.16 $y [expr {$rf_y0 - 1.0}]
-    dac_via2 $x [expr {$rf_y0 - 1.0}]
+    via2 $x [expr {$rf_y0 - 1.0}] x
     dac_vertical metal3 $x 0.165 [expr {$rf_y0 - 1.0}] [dict get $lines vss]
-    dac_via2 $x [dict get $lines vss]
-    dac_rect metal2 $x_lines [expr {[dict get $lines vss] - 0.15}] [expr {$x + 0.185}] [expr {[dict get $lines vss] + 0.15}]
+    via2 $x [dict get $lines vss] x
+    rect metal2 $x_lines [expr {[dict get $lines vss] - 0.15}] [expr {$x + 0.185}] [expr {[dict get $lines vss] + 0.15}]
 
     # Cf over the array and Rf
     set cap [dac_cap XCf -52.6 [expr {$rf_y0 + 0.8}] 24.2 25.8 -53.45 54.2]
 
     # vdd rails into the bottom-plate sheet at both ends
     foreach y [dict get $array rails] {
-        dac_via2 -53.2 $y
-        dac_via2 53.9 $y
+        via2 -53.2 $y x
+        via2 53.9 $y x
     }
 
     # Gate line: east bus up to the top bar of Cf, and the bypass gl bar up to
     # the bottom bar
     set gl_top [dict get $cap top]
     dac_vertical metal2 $gl_x 0.2 [dict get $array y0] $gl_top
-    dac_via23 $gl_x $gl_top
-    dac_rect metal4 [lindex [dict get $cap spines] 1] [expr {$gl_top - 0.25}] \
-                    [expr {$gl_x + 0.2}] [expr {$gl_top + 0.25}]
+    via23 $gl_x $gl_top x
+    rect metal4 [lindex [dict get $cap spines] 1] [expr {$gl_top - 0.25}] \
+                [expr {$gl_x + 0.2}] [expr {$gl_top + 0.25}]
     set x_stack [expr {$x_ib_drop + 1.2}]
     set y [dict get $bars gl]
-    dac_rect metal2 [tcl::mathfunc::max {*}[dict get $reach gl]] [expr {$y - 0.13}] \
-                    [expr {$x_stack + 0.185}] [expr {$y + 0.13}]
-    dac_via23 $x_stack $y
+    rect metal2 [tcl::mathfunc::max {*}[dict get $reach gl]] [expr {$y - 0.13}] \
+                [expr {$x_stack + 0.185}] [expr {$y + 0.13}]
+    via23 $x_stack $y x
     set y_bar [dict get $cap bottom]
     dac_vertical metal4 $x_stack 0.2 $y $y_bar
-    dac_rect metal4 [expr {$x_stack - 0.2}] [expr {$y_bar - 0.25}] \
-                    [lindex [dict get $cap spines] 0] [expr {$y_bar + 0.25}]
-    dac_rect metal2 [expr {$gl_x - 0.2}] 10.0 [expr {$gl_x + 0.2}] 10.5
+    rect metal4 [expr {$x_stack - 0.2}] [expr {$y_bar - 0.25}] \
+                [lindex [dict get $cap spines] 0] [expr {$y_bar + 0.25}]
+    rect metal2 [expr {$gl_x - 0.2}] 10.0 [expr {$gl_x + 0.2}] 10.5
     label gl c metal2
 
     # Pins
-    dac_pin vring metal3 $x_west 20.0 [expr {$x_west + 2.0}] 21.0
+    pin vring metal3 $x_west 20.0 [expr {$x_west + 2.0}] 21.0
     foreach net {irp iri} y [lrange [dict get $array rails] 0 1] {
         set x [dict get $buses $net]
-        dac_via2 $x $y
-        dac_rect metal2 $x_west [expr {$y - 0.15}] $x [expr {$y + 0.15}]
-        dac_pin $net metal2 $x_west [expr {$y - 0.15}] [expr {$x_west + 0.3}] [expr {$y + 0.15}]
+        via2 $x $y x
+        rect metal2 $x_west [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+        pin $net metal2 $x_west [expr {$y - 0.15}] [expr {$x_west + 0.3}] [expr {$y + 0.15}]
     }
     foreach bit {0 1 2 3 4 5} {
         lassign [dict get $band_span db$bit] x y
-        dac_pin db$bit metal2 $x_west [expr {$y - 0.13}] [expr {$x_west + 0.3}] [expr {$y + 0.13}]
+        pin db$bit metal2 $x_west [expr {$y - 0.13}] [expr {$x_west + 0.3}] [expr {$y + 0.13}]
     }
     save ico_dac
     return [dict create array $array cap $cap rf $rf lines $lines]
