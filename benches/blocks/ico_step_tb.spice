@@ -15,14 +15,16 @@ ico_step_tb: search windows of the ico after code steps 31 to 32, 32 to 31 and 0
 * Code sequence
 * ------------------------------------------------------------------------------
 * The code is first_code in the operating point, second_code from the update
-* at 0.3 us and third_code from the update 36 reference cycles later, as the
-* search updates the code at the end of each window.
+* at t_update and third_code from the update 36 reference cycles later, as the
+* search updates the code at the end of each window. held_bypass starts the
+* bypass timer empty, as in the middle of a search.
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 .param first_code  = 31
 .param second_code = 32
 .param third_code  = 31
-.param t_update    = 0.3u
-.param t_next      = {0.3u + 36*40n}
+.param t_update    = 1.3u
+.param t_next      = {t_update + 36*40n}
+.param held_bypass = 1
 
 .subckt code_bit d_s first=0 second=0 third=0
 V1  d_s 0 PWL(0 {first*vdd} {t_update} {first*vdd} {t_update+100p} {second*vdd}
@@ -65,8 +67,8 @@ XMiri  iri iri 0 0  sky130_fd_pr__nfet_01v8  w=4 l=2 m=3  ad=1.16 as=1.16 pd=8.5
 * Estimated load of the divider's first cell, postdiv and output gate
 Cclk   clk 0 40f
 
-* Starts the ring from the operating point
-.ic v(xico.n0)=0
+* Starts the ring from the operating point, with the bypass on or off
+.ic v(xico.n0)=0 v(xico.tm)={(1-held_bypass)*vdd}
 
 .control
 set num_threads=1
@@ -76,87 +78,81 @@ setplot const
 * Windows
 * ------------------------------------------------------------------------------
 * A window opens two reference cycles after its update and counts 32. The
-* settled bands are read over 0.05 to 0.28 us after a start at the held code,
-* where the gate line sits at its operating point.
+* first run holds code 31 with the bypass on until the ring's start has left
+* the gate line, then steps to 32 and back. The second starts at code 0 with
+* the bypass released, as after a long lock, and steps to 32. A settled band
+* is read over 0.45 us with the bypass on, at least 0.8 us after the last
+* disturbance of the line.
 * Slot 0: code 31 settled, 1: 31 to 32, 2: 32 to 31, 3: 0 to 32, 4: code 32 settled
-let t_update = 0.3e-6
-let t_next   = t_update + 36 * 40e-9
-let opens    = vector(5)
-let closes   = vector(5)
-let opens[0]  = 0.05e-6
-let closes[0] = 0.28e-6
-let opens[1]  = t_update + 2 * 40e-9
-let closes[1] = opens[1] + 32 * 40e-9
-let opens[2]  = t_next + 2 * 40e-9
-let closes[2] = opens[2] + 32 * 40e-9
-let opens[3]  = opens[1]
-let closes[3] = closes[1]
-let opens[4]  = opens[0]
-let closes[4] = closes[0]
+let cycle     = 40e-9
+let opens     = vector(5)
+let closes    = vector(5)
+let opens[0]  = 0.8e-6
+let closes[0] = 1.25e-6
+let opens[1]  = 1.3e-6 + 2 * cycle
+let closes[1] = opens[1] + 32 * cycle
+let opens[2]  = 1.3e-6 + 38 * cycle
+let closes[2] = opens[2] + 32 * cycle
+let opens[3]  = 0.3e-6 + 2 * cycle
+let closes[3] = opens[3] + 32 * cycle
+let opens[4]  = closes[3] + 0.1e-6
+let closes[4] = opens[4] + 0.45e-6
+let updates   = vector(3)
+let updates[0] = 1.3e-6
+let updates[1] = 1.3e-6 + 36 * cycle
+let updates[2] = 0.3e-6
 let freq      = vector(5) + 1e30
 let kick_mv   = vector(3) + 1e30
 let slot      = 0
 let last_slot = 0
 let k         = 0
+let last_kick = 0
 
-foreach run 1 2 3
+foreach run 1 2
 
   if $run = 1
     alterparam first_code  = 31
     alterparam second_code = 32
     alterparam third_code  = 31
+    alterparam t_update    = 1.3u
+    alterparam held_bypass = 1
     reset
-    tran 15p 3.12u 0 15p
+    tran 15p 4.12u 0 15p
     let const.last_slot = 2
+    let const.last_kick = 1
   end
   if $run = 2
     alterparam first_code  = 0
     alterparam second_code = 32
     alterparam third_code  = 32
+    alterparam t_update    = 0.3u
+    alterparam held_bypass = 0
     reset
-    tran 15p 1.68u 0 15p
-    let const.last_slot = 3
-  end
-  if $run = 3
-    alterparam first_code  = 32
-    alterparam second_code = 32
-    alterparam third_code  = 32
-    reset
-    tran 15p 0.3u 0 15p
+    tran 15p 2.28u 0 15p
     let const.last_slot = 4
+    let const.last_kick = 2
   end
   let th = 0.5 * v(vdd_ico)[0]
 
   * ----------------------------------------------------------------------------
   * Gate-line kick of each update, the larger excursion over the next 40 ns
   * ----------------------------------------------------------------------------
-  if $run < 3
-    let steps = 1
-    if $run = 1
-      let steps = 2
+  while const.k <= const.last_kick
+    let tu = const.updates[const.k]
+    let ahead = tu - 1e-9
+    let behind = tu + 40e-9
+    let before = 0
+    let high = 0
+    let low = 0
+    meas tran before find v(xico.gl) at=$&ahead > /dev/null
+    meas tran high max v(xico.gl) from=$&tu to=$&behind > /dev/null
+    meas tran low min v(xico.gl) from=$&tu to=$&behind > /dev/null
+    let kick = high - before
+    if abs(low - before) > abs(kick)
+      let kick = low - before
     end
-    let j = 0
-    while j < steps
-      let tu = const.t_update
-      if j = 1
-        let tu = const.t_next
-      end
-      let ahead = tu - 1e-9
-      let behind = tu + 40e-9
-      let before = 0
-      let high = 0
-      let low = 0
-      meas tran before find v(xico.gl) at=$&ahead > /dev/null
-      meas tran high max v(xico.gl) from=$&tu to=$&behind > /dev/null
-      meas tran low min v(xico.gl) from=$&tu to=$&behind > /dev/null
-      let kick = high - before
-      if abs(low - before) > abs(kick)
-        let kick = low - before
-      end
-      let const.kick_mv[const.k] = 1e3 * kick
-      let const.k = const.k + 1
-      let j = j + 1
-    end
+    let const.kick_mv[const.k] = 1e3 * kick
+    let const.k = const.k + 1
   end
 
   * ----------------------------------------------------------------------------

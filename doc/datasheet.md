@@ -710,7 +710,7 @@ The sizes are listed below (W/L in um). One DAC unit is a pfet_01v8 of
 |---|---|---|
 | Ring NMOS | 5/0.15, m = 8 per stage | with the PMOS, about 1 GHz at 2 mA and vring under 1.25 V at ss, -40 °C |
 | Ring PMOS | 10/0.15, m = 8 per stage, well on vring | similar rise and fall, no body effect |
-| Ring node wire load | 10 fF per node | estimate |
+| Ring node wiring | 44.9 to 45.1 fF per node | extracted from the drawn ico, mostly coupling inside the eight-finger devices |
 | Reference diode | 52 units | 0.385 uA a unit at 20 uA |
 | Minimum current | 960 units (0.37 mA) | keeps code 0 running at its lowest fine setting against the largest sink of v2i_i (0.31 mA at ff, -40 °C) |
 | Binary bits | 64 · 2^k units (I_lsb = 24.6 uA) | I_c(63) = 1.92 mA, I_c(63)/I_c(0) = 5.2 by units |
@@ -730,7 +730,7 @@ band.
 ### 7.3 Measured figures
 
 The oscillator figures are given below from the fresh-clone CI run of
-commit 259f5ee (osc bench, schematic). fmin is code 0 at its lowest fine
+commit 1ff9658 (osc bench, extracted ico). fmin is code 0 at its lowest fine
 setting and fmax code 63 at its highest. The fine range is the smallest over
 all codes, which falls at or near code 63. I_c(63)/I_c(0) is measured at irp,
 and the power is that of the ring and DAC at code 63. Every N of 16 to 32
@@ -738,22 +738,23 @@ calibrated in Icarus at all twelve conditions (cal_misses 0).
 
 | Corner | Temp (°C) | vdd (V) | fmin (MHz) | fmax (MHz) | Overlap (%) | I_c(63)/I_c(0) | G_i (mS) | G_i deviation (%) | Fine below (%) | Fine above (%) | Ring and DAC (mW) |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|
-| tt | -40 | 1.71 | 92 | 1335 | 94.8 | 4.96 | 0.710 | 3.9 | 11.5 | 11.3 | 3.38 |
-| tt | -40 | 1.89 | 106 | 1389 | 94.5 | 4.97 | 0.728 | 4.8 | 11.2 | 10.9 | 3.97 |
-| tt | 125 | 1.71 | 152 | 1348 | 94.4 | 5.00 | 0.654 | 4.0 | 9.9 | 9.6 | 3.33 |
-| tt | 125 | 1.89 | 166 | 1390 | 94.3 | 5.00 | 0.668 | 3.5 | 9.6 | 9.3 | 3.90 |
-| ss | -40 | 1.71 | 102 | 1220 | 93.5 | 4.96 | 0.617 | 3.9 | 10.3 | 9.0 | 3.29 |
-| ss | -40 | 1.89 | 115 | 1277 | 93.4 | 4.97 | 0.634 | 5.3 | 9.9 | 9.9 | 3.85 |
-| ss | 125 | 1.71 | 155 | 1247 | 93.6 | 5.03 | 0.571 | 3.4 | 8.9 | 8.7 | 3.23 |
-| ss | 125 | 1.89 | 167 | 1284 | 93.7 | 5.03 | 0.583 | 3.6 | 8.7 | 8.5 | 3.77 |
-| ff | -40 | 1.71 | 88 | 1518 | 95.4 | 4.96 | 0.840 | 3.7 | 12.7 | 12.3 | 3.61 |
-| ff | -40 | 1.89 | 104 | 1581 | 95.1 | 4.97 | 0.861 | 4.3 | 12.3 | 11.8 | 4.26 |
-| ff | 125 | 1.71 | 167 | 1510 | 94.8 | 4.88 | 0.772 | 5.5 | 10.3 | 10.1 | 3.66 |
-| ff | 125 | 1.89 | 184 | 1560 | 94.7 | 4.83 | 0.788 | 3.7 | 10.1 | 9.7 | 4.32 |
+| tt | -40 | 1.71 | 86 | 1223 | 94.0 | 4.94 | 0.710 | 3.9 | 11.3 | 11.0 | 3.43 |
+| tt | -40 | 1.89 | 98 | 1270 | 93.6 | 4.96 | 0.728 | 4.8 | 10.7 | 10.5 | 4.04 |
+| tt | 125 | 1.71 | 143 | 1253 | 93.7 | 4.97 | 0.654 | 4.0 | 9.9 | 9.4 | 3.39 |
+| tt | 125 | 1.89 | 156 | 1293 | 94.0 | 4.97 | 0.668 | 3.5 | 9.5 | 8.9 | 3.98 |
+| ss | -40 | 1.71 | 95 | 1118 | 93.1 | 4.95 | 0.617 | 3.9 | 9.6 | 9.7 | 3.33 |
+| ss | -40 | 1.89 | 107 | 1176 | 92.7 | 4.95 | 0.634 | 5.3 | 9.6 | 9.4 | 3.93 |
+| ss | 125 | 1.71 | 147 | 1165 | 92.9 | 5.00 | 0.571 | 3.4 | 8.8 | 8.6 | 3.28 |
+| ss | 125 | 1.89 | 158 | 1203 | 92.3 | 5.01 | 0.583 | 3.6 | 8.8 | 8.1 | 3.84 |
+| ff | -40 | 1.71 | 81 | 1377 | 94.5 | 4.94 | 0.840 | 3.7 | 12.9 | 12.1 | 3.67 |
+| ff | -40 | 1.89 | 95 | 1435 | 94.9 | 4.96 | 0.861 | 4.3 | 12.6 | 11.4 | 4.33 |
+| ff | 125 | 1.71 | 157 | 1392 | 94.8 | 4.85 | 0.772 | 5.5 | 10.5 | 9.9 | 3.71 |
+| ff | 125 | 1.89 | 172 | 1437 | 94.8 | 4.81 | 0.788 | 3.7 | 10.3 | 9.6 | 4.40 |
 
 The drift of the band centre at a fixed code from -40 to 125 °C is given below,
-computed from the bands.csv files of the same runs at equal process and
-supply. The drift column is the largest over tt, ss and ff at 1.71 and 1.89 V,
+computed from the bands.csv files of the schematic runs of commit 259f5ee at
+equal process and supply. It was not recomputed on the extracted ico, whose
+hold rows are in section 11. The drift column is the largest over tt, ss and ff at 1.71 and 1.89 V,
 and the fine range columns are the smallest at either temperature end.
 
 | Code | Largest drift (%) | Fine below (%) | Fine above (%) |
@@ -800,8 +801,8 @@ listed in the following table.
 
 | Item | Device | Value | Area |
 |---|---|---|---|
-| Rf | res_high_po w=0.35 l=3200 | 3.1 Mohm | about 4 300 um2 as a serpentine |
-| Cf | cap_mim_m3_1 100 x 100 | 20 pF | 10 000 um2, drawn over the DAC array on metal 3 and 4 |
+| Rf | 32 bars of res_high_po_0p35 l=100 in series | 3.2 Mohm at tt | under the DAC array |
+| Cf | 16 plates of cap_mim_m3_1 24.2 x 25.8 | 20.2 pF at tt | drawn over the DAC array and Rf |
 | Gate line | 5 226 units of 0.5/0.5 | about 8 pF | (in the DAC) |
 | Pole | | 1.8 kHz at tt | |
 
@@ -822,9 +823,14 @@ transmission gate (PMOS 16/0.15, NMOS 8/0.15) whenever the line may move:
   copy, and two NMOS stacks pull tm low while the bit and its copy differ).
 - Two 0.42/10 PMOS in series charge a 1.6 pF MIM (28 x 28) on tm. The bypass
   is on while tm is below the threshold of a long-L inverter.
-- For 0.3 to 0.7 us after en rises, a sink of about 100 uA on the diode node
-  helps the bias's 20 uA pull the 28 pF line down from vdd. It loads the
-  diode, so gl cannot fall below the diode's voltage at about 120 uA.
+- After en rises, a sink (2/3 NMOS) pulls gl itself down from vdd with the
+  bypass held open, so the reference diode stays alone on ib at its nominal
+  density. A level detector (eight DAC units on gl against a mirror of four
+  units on ib) ends the sink when the units on gl reach half the diode's
+  density, and the bias closes the last 10 to 40 mV through the bypass from
+  above. The old timer of 0.3 to 0.7 us stays only as a backstop. The bypass
+  drive is a NOR of tm and the sink, so the bypass is open while the sink
+  runs.
 
 The bypass lasts as follows (transient of bias and DAC with vring held at
 1.1 V, en at 0.1 us, code 32 to 16 at 4 us, build/noise/kick_*.sp, final
@@ -844,6 +850,55 @@ window therefore sees a settled line, and the sequencer needs no extra signal
 or port. The filter takes over within 3.3 us of the last code edge, that is
 before or early in TRACK, where its release step is at most 0.11 mV on gl
 (about 0.2 % of the DAC current), which the loop removes.
+
+### 7.5 Layout
+
+The ico is drawn in Magic by layout/ico.tcl from the kit's generated devices
+(pfet, nfet, res_high_po_0p35 and cap_mim_m3_1), placed in rows and wired with
+explicit paint (doc/plots/layout.png). The block measures 223.1 x 181.5 um
+(40,475 um2), of which the DAC takes 129.9 x 131.6 um.
+
+The 5,278 DAC units are fingers of 42 generated pfet rows of 130 fingers,
+with a dummy row at each end of the array and every dummy's gate, source and
+drain on vdd. The bits, vring's minimum current and the pump replicas fill
+rows mirrored about the array's centre, so every bit, vring, rp1 to rp5 and
+ri1 to ri5 has its centroid at the centre. Only the nets with an odd count
+are off it (irp by 3.4 um, iri by 0.3 um, rp0 and ri0 by about half a row).
+The reference diode shares the end slots with the spares, because it sets no
+ratio. Cf's 16 plates sit over the array and Rf, and the bypass switches sit
+beside the end of gl.
+
+The five ring stages (eight-finger devices, PMOS well on vring) abut on a 6 um
+pitch under seven metal3 tracks, with vss shields at both edges and the order
+n0 n2 n4 n1 n3, so that every node sees the same neighbours' load. Each node
+carries one front end, on a 6.6 um pitch, and the trip replica closes the row.
+The level detector's units are drawn in the control row, over 100 um from the
+reference diode, so their match to it is weaker than inside the array; they
+only end the start-up sink.
+
+The drawn block passes Magic's full rules and the kit's KLayout deck with no
+error, and LVS matches the schematic (212 devices, 14 ports) in signoff's
+checks (`signoff run signoff/ico.toml`). Capacitance-only extraction gives
+6,377 fF of wiring, of which 44.9 to 45.1 fF sits on each ring node and
+2.26 pF on gl. The ring row alone, extracted and fed the schematic's current,
+ran at 0.895 to 0.898 of the schematic at codes 32 and 63 at tt, 27 °C and ss,
+-40 °C, 1.71 V. The following table gives the centre of code 63 with 20 uA at
+ib and no converter current (ring bench, `signoff sim signoff/ico.toml ring`
+on the final drawing, extracted layout against the schematic without its
+estimated wire loads).
+
+| Corner | -40 °C, 1.71 V | -40 °C, 1.89 V | 125 °C, 1.71 V | 125 °C, 1.89 V |
+|---|---:|---:|---:|---:|
+| tt (MHz, ratio) | 1100.1, 0.872 | 1122.8, 0.871 | 1207.9, 0.889 | 1225.7, 0.889 |
+| ss (MHz, ratio) | 1042.2, 0.879 | 1064.2, 0.878 | 1148.2, 0.895 | 1165.4, 0.895 |
+| ff (MHz, ratio) | 1173.1, 0.864 | 1197.7, 0.864 | 1257.9, 0.881 | 1276.7, 0.881 |
+
+Every ratio stays above the 0.75 that the verify rule needs at ss (section 12),
+and ring_top_centre (at least 800 MHz) is met with 1042.2 MHz at its worst.
+Magic writes each unit as its own device, which ngspice runs about 67 times
+slower than m=N instances, so the benches simulate signoff's extraction with
+parallel devices merged and their junction areas averaged
+(benches/merge_units.py, 6,025 devices written as 218).
 
 ## 8 Feedback divider (divider, div23)
 
@@ -1041,25 +1096,25 @@ corners column says otherwise.
 
 | Row | Limit | Corners | Source (bench, figure) | Status |
 |---|---|---|---|---|
-| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 183.7 MHz worst (ff, 125 °C, 1.89 V) |
-| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1220 MHz worst (ss, -40 °C, 1.71 V) |
-| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 93.4 % worst (ss, -40 °C, 1.89 V) |
-| static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | met, 41.3 ps worst (ss) |
-| static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | met, 101.2 ps worst (ss sample 6) |
-| reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | met, -64.9 dBc worst (ff) |
+| osc_fmin | ≤ 400 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmin_mhz | met, 171.9 MHz worst (ff, 125 °C, 1.89 V) |
+| osc_fmax | ≥ 800 MHz | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.fmax_mhz | met, 1118 MHz worst (ss, -40 °C, 1.71 V) |
+| osc_overlap | ≥ 25 % of band | every corner at -40 and 125 °C and 1.71 and 1.89 V | osc, osc.overlap_pct | met, 92.27 % worst (ss, 125 °C, 1.89 V) |
+| static_phase_error | ≤ 150 ps | every corner | pump, pump.phase_error_ps | met, 37.4 ps worst (ss) |
+| static_phase_error_mismatch | ≤ 150 ps, 20 mismatch samples | tt, ss, ff | pump, pump.phase_error_ps | met, 96.0 ps worst (ss sample 6) |
+| reference_spur | ≤ -30 dBc at 800 MHz | every corner | pump, pump.spur_dbc | met, -66.7 dBc worst (ss) |
 | reference_spur_stretch | ≤ -35 dBc at 800 MHz (stretch) | every corner | pump, pump.spur_dbc | met |
-| bandwidth_min | ≥ 0.4 MHz over N = 16 to 32 | every corner | model, model.bw_min_mhz | met, 0.894 MHz (ss) |
-| bandwidth_max | ≤ 1.6 MHz over N = 16 to 32 | every corner | model, model.bw_max_mhz | met, 1.168 MHz (ff) |
+| bandwidth_min | ≥ 0.4 MHz over N = 16 to 32 | every corner | model, model.bw_min_mhz | met, 0.890 MHz (ss) |
+| bandwidth_max | ≤ 1.6 MHz over N = 16 to 32 | every corner | model, model.bw_max_mhz | met, 1.157 MHz (ff) |
 | phase_margin | ≥ 50° over N = 16 to 32 | every corner | model, model.pm_min_deg | met, 62.8° (ff) |
-| jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | met, 10.70 ps (ff), an estimate |
+| jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | met, 9.54 ps (ss), an estimate |
 | jitter_stretch | ≤ 12 ps rms (stretch) | every corner | model, model.jitter_ps | met |
-| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.88 us (ss) |
+| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.96 us (ss) |
 | lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met by the two-run substitute |
 | lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met by the two-run substitute at tt, ss and ff |
-| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | met, 6.11 % worst (ff), over the ten reference cycles after the step |
-| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.67 mW |
-| logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 26 cases |
-| logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 26 |
+| model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | met, 5.44 % worst (ff), over the ten reference cycles after the step |
+| power | ≤ 28 mW locked at 800 MHz | tt | lock, lock.power_mw | met, 5.98 mW |
+| logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 31 cases |
+| logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 31 |
 | logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | met, 0 |
 | route_violations | 0 after detailed routing | tt | flow, flow.route_violations | not built, pending |
 | slack_slow_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_setup_slack_ns | not built, pending |
@@ -1067,13 +1122,14 @@ corners column says otherwise.
 | slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
 | slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
 
-Each figure comes from the fresh-clone CI run of commit 259f5ee. The
-earlier runs of ef1788e and 317f6f9 gave the same figures, apart from the
-oscillator rows. The
-transistor figures are from the schematic, and the model's from the loop
-model fitted to schematic block simulations at the same corner. The
+Each figure comes from the fresh-clone CI run of commit 1ff9658. The
+transistor figures are from the extracted ico (section 7.5) with the other
+blocks from their schematics, and the model's from the loop model fitted to
+those block simulations at the same corner. The drawn ico's own row,
+ring_top_centre (at least 800 MHz at code 63 with 20 uA at ib), is judged
+in its own sign-off configuration (section 7.5). The
 sign-off configuration adds project rows on the drift bench
-(hold_cold_to_hot and hold_hot_to_cold, 7.95 % and 7.12 % at ss) and on the
+(hold_cold_to_hot and hold_hot_to_cold, 5.36 % and 4.78 % at ss) and on the
 osc bench (cal_misses, 0 at every condition, and n48_refused, 1 at ss,
 125 °C, 1.71 V). They are not rows of the specification and are not listed
 above.

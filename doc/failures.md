@@ -725,3 +725,36 @@ moved phase errors by up to 0.58 ps. Looser tolerances in the band table cut
 0.4 to 3.9 % of iterations, and reltol of 3e-3 moved code 1 by 520 ppm.
 Counting band periods from the first edge moved bands by up to 0.94 %. None
 was kept.
+
+## 18 Start-up of the ico
+
+**Ring far above its band at enable.** The start-up sink of about 100 uA sat
+on ib, ran through the reference diode and held the gate line at the diode's
+voltage at 120 uA until its timer ended. From en low to high (schematic, ff,
+-40 °C, 1.89 V, code 32) gl sat at 0.713 V against 0.845 V settled and the
+ring reached 2855 MHz at 0.31 us, within 1 % of its final 941 MHz only after
+0.71 us. The sink now pulls gl itself with the bypass held open, and a level
+detector (eight DAC units on gl against a mirror of four on the diode) ends
+it when the line reaches half the diode's density. The timer stays as a
+backstop.
+
+**Level stop too far above the settled line.** The first level detector
+tripped at a sixteenth and then an eighth of the diode's density. The line
+stopped 90 to 150 mV above its settled value, and at ss, 125 °C, where it
+settles over the diode with about 190 ns, the ring was still 2 % low at
+1.2 us, past the first divider restart. A ratio of two and a sink of w=2 in
+place of 1.5 stop the line 10 to 40 mV above its settled value, and the same
+case settled at 1.01 us. A ratio nearer one was not taken, because the
+detector's offset and delay at the sink's slew of up to 7 mV/ns could then
+let the line pass its settled value.
+
+**Enable runs kicked into false edges.** Kicks of 50 uA on n0 while vring
+was still near 0.15 V toggled the restorer and gave clock edges that were no
+ring cycles. The enable bench has no kick, and the ring starts on its own
+about 15 ns later.
+
+**Edge search stuck on one edge.** The enable bench gave the next search
+start as the last edge plus 1 ps through ngspice's `$&` substitution, which
+keeps six significant digits, so near 1 us the start fell before the edge
+just found. The start is now the last edge plus 0.1 ns, below the shortest
+period of the limit (0.6 ns).
