@@ -8,7 +8,7 @@ VENV         := .venv
 export PATH  := $(CURDIR)/$(VENV)/bin:$(PATH)
 CORNER       ?= tt
 CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BLOCK_BENCHES := $(notdir $(basename $(wildcard benches/blocks/*_tb.spice)))
+BLOCK_BENCHES := $(filter-out ico_%,$(notdir $(basename $(wildcard benches/blocks/*_tb.spice))))
 
 .PHONY: all setup results test unit rtl synth sw signoff pending blocks clean
 
@@ -244,8 +244,8 @@ build/ico-$(1)-%/run.log: benches/blocks/ico_$(1)_tb.spice benches/header.py cel
 	mv $$(@D)/deck.log $$@
 
 ico-$(1): $$(foreach run,$(2),build/ico-$(1)-$$(run)/run.log)
-	@for run in $(2); do echo "$(1) $$run"; \
-	    grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' build/ico-$(1)-$$run/run.log | sed 's/^/    /'; done
+	@for run in $(2); do echo "$(1) $$$$run"; \
+	    grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' build/ico-$(1)-$$$$run/run.log | sed 's/^/    /'; done
 endef
 
 $(eval $(call ico_bench,enable,$(ICO_ENABLE_RUNS)))
