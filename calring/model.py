@@ -443,11 +443,16 @@ class Loop:
     wide_threshold and cleared when it did not, and it is cleared while the
     detector is off. The detector and both pumps run only with core_en and
     pump_en set.
+
+    An oscillator, when given, stands in for the ring table: it is called as
+    oscillator(code, current) with the ring's supply current (A) and returns
+    the frequency (Hz) and its slope df/dI (Hz/A). It may change between
+    calls to advance, and takes effect from the next edge.
     """
 
     MAX_STEPS = 50_000_000
 
-    def __init__(self, parameters, seed=0, time=0.0):
+    def __init__(self, parameters, seed=0, time=0.0, oscillator=None):
         """A loop at rest: core_en 0, code 32, n 32, int_preset 1, pump_en 0.
 
         seed sets the ring's start phase and the divider's state each time
@@ -455,9 +460,12 @@ class Loop:
         """
         if not isinstance(parameters, LoopParameters):
             raise ModelError("parameters must be LoopParameters")
+        if oscillator is not None and not callable(oscillator):
+            raise ModelError("oscillator must be callable")
         parameters.validate()
         _finite_time("time", time)
         self.parameters = parameters
+        self.oscillator = oscillator
         self._random = random.Random(seed)
 
         # Tables as plain lists for the inner loop
@@ -606,13 +614,15 @@ class Loop:
                 return events
         raise ModelError(f"no end after {self.MAX_STEPS} steps")
 
-    def place_in_lock(self, time, code, n):
+    def place_in_lock(self, time, code, n, vint_offset=None):
         """Set the loop locked on code and n with a divider rising edge at time (s).
 
         core_en and pump_en are set and int_preset cleared, vprop sits at
         vrefp and vint where the code runs at n * f_ref. div_clk is high
         after the call and that edge is not compared, so reference edges at
         time + k / f_ref follow a locked loop. Queued changes are dropped.
+        vint_offset (vint - vrefi, V) is given with an oscillator, whose band
+        the parameters do not hold.
         """
         _finite_time("time", time)
         if time < self._time:
@@ -620,7 +630,13 @@ class Loop:
         if isinstance(n, bool) or not isinstance(n, (int, np.integer)) or not 2 <= n < CODES:
             raise ModelError(f"n {n!r} outside 2 to 63")
         code = _code(code)
-        offset = self.parameters.vint_offset_for(code, n * self.parameters.f_ref)
+        if vint_offset is None:
+            offset = self.parameters.vint_offset_for(code, n * self.parameters.f_ref)
+        else:
+            _finite_time("vint_offset", vint_offset)
+            if not self._int_low <= vint_offset <= self._int_high:
+                raise ModelError(f"vint offset {vint_offset:+.3f} V outside the pump's range")
+            offset = float(vint_offset)
         self._queue = []
         self._time = float(time)
         self._core_en, self._code, self._n, self._n_next = 1, code, int(n), None
@@ -687,6 +703,8 @@ class Loop:
 
     def _ring(self, current):
         """Ring frequency (Hz) and gain df/dI (Hz/A), log-log, ends extrapolated."""
+        if self.oscillator is not None:
+            return self.oscillator(self._code, current)
         current = max(current, 1e-9)
         logarithm = math.log(current)
         table = self._log_current
