@@ -185,6 +185,16 @@ step: setup extract
 phase-noise: setup extract
 	$(call bench_run,build/phase-noise,model,tt,1.8,27,python3 benches/model.py --plot)
 
+# ------------------------------------------------------------------------------
+# Control logic through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+.PHONY: flow
+
+# The same script is the flow bench of signoff/calring.toml.
+flow:
+	python3 flow/flow.py --folder build/flow
+
 clean:
 	rm -rf build
 
@@ -228,16 +238,21 @@ extract: layout setup
 ICO_ENABLE_RUNS := ff_-40_1.71 ff_-40_1.89 ff_125_1.71 ff_125_1.89 \
                    ss_-40_1.71 ss_-40_1.89 ss_125_1.71 ss_125_1.89 tt_27_1.8
 ICO_STEP_RUNS   := ss_-40_1.71 tt_27_1.8
+ICO_STEP_X_RUNS := ss_-40_1.71 tt_27_1.8 ss_125_1.71 ss_125_1.89 ff_125_1.89 ff_-40_1.89
 ICO_TIMER_RUNS  := ss_-40_1.71 ff_-40_1.89 tt_27_1.8
 
-.PHONY: ico-enable ico-step ico-timer
+.PHONY: ico-enable ico-step ico-timer ico-step-extracted
 
+# ico_bench name, runs, deck, ico netlist: the deck's ico include is replaced
+# by the netlist given, so ico-step-extracted runs the code steps on the drawn
+# ico (R3, DR31) with the same deck.
 define ico_bench
-build/ico-$(1)-%/run.log: benches/blocks/ico_$(1)_tb.spice benches/header.py cells/*.spice
+build/ico-$(1)-%/run.log: benches/blocks/ico_$(3)_tb.spice benches/header.py cells/*.spice $(4)
 	mkdir -p $$(@D)
 	python3 benches/header.py $$(word 1,$$(subst _, ,$$*)) --temp $$(word 2,$$(subst _, ,$$*)) \
 	    --vdd $$(word 3,$$(subst _, ,$$*)) -o $$(@D)/header.spice
-	cp $$< $$(@D)/deck.spice
+	sed 's|^\.include \.\./\.\./cells/ico\.spice$$$$|.include $$(CURDIR)/$(4)|' $$< > $$(@D)/deck.spice
+	grep -q '^\.include $$(CURDIR)/$(4)$$$$' $$(@D)/deck.spice || { echo "no ico include in $$<"; exit 1; }
 	printf '$$(SPICE_INIT)' > $$(@D)/.spiceinit
 	cd $$(@D) && SPICE_USERINIT_DIR=$$(CURDIR)/$$(@D) ngspice -b deck.spice > deck.log 2>&1 \
 	    || { grep -E '^(ERROR|FAIL)' deck.log; tail -20 deck.log; exit 1; }
@@ -248,6 +263,7 @@ ico-$(1): $$(foreach run,$(2),build/ico-$(1)-$$(run)/run.log)
 	    grep -E '^[a-z_0-9]+ *= *[-+0-9.eE]+' build/ico-$(1)-$$$$run/run.log | sed 's/^/    /'; done
 endef
 
-$(eval $(call ico_bench,enable,$(ICO_ENABLE_RUNS)))
-$(eval $(call ico_bench,step,$(ICO_STEP_RUNS)))
-$(eval $(call ico_bench,timer,$(ICO_TIMER_RUNS)))
+$(eval $(call ico_bench,enable,$(ICO_ENABLE_RUNS),enable,cells/ico.spice))
+$(eval $(call ico_bench,step,$(ICO_STEP_RUNS),step,cells/ico.spice))
+$(eval $(call ico_bench,timer,$(ICO_TIMER_RUNS),timer,cells/ico.spice))
+$(eval $(call ico_bench,step-extracted,$(ICO_STEP_X_RUNS),step,$(ICO_EXTRACTED)))

@@ -15,7 +15,7 @@ from calring.model import CODES, Loop, LoopParameters, ModelError
 START_CYCLES     = 3        # enable synchroniser and the OFF state
 BIAS_CYCLES      = 25       # reference cycles
 SEARCH_STEPS     = 6
-SETTLE_CYCLES    = 2
+SETTLE_CYCLES    = 6        # reference cycles from a code update to the divider restart
 SEARCH_WINDOW    = 32       # reference cycles
 VERIFY_WINDOW    = 64       # reference cycles
 VERIFY_TOP_MIN   = 62       # least verify count accepted at code 63

@@ -686,7 +686,9 @@ section 6 and DR31 are closed here with the runs that cover them.
        cycles that start ten cycles past the settling (R7), and writes a
        record with the commit, the hashes of what ngspice read and the
        kit's version (R8, DR41).
-     - Not yet run to the end (signoff/pending, whole-loop).
+     - `make whole-loop` at commit 107bf1f (extracted ico, tt): settled
+       under 300 ps at 0.323 µs, last ten errors within -296 ps, +12 ppm,
+       5.98 mW, 1649 CPU s (doc/runs/whole_loop_tt.txt).
    * - DR38
      - An output gate held by its own timer in the ico would open near
        1.75 us at ss, -40 °C, past the first search window's restart.
@@ -730,7 +732,8 @@ section 6 and DR31 are closed here with the runs that cover them.
        -40 °C, 1.71 V 31 to 32 read +0.008 % and 32 to 31 -0.010 % of f, and
        0 to 32 +0.308 %, 0.169 of the 1.82 % band step. At tt 0 to 32 read
        +0.349 %, 0.204 of the 1.71 % band step, under the quarter step
-       allowed. The run on the extracted ico is listed in signoff/pending.
+       allowed. On the extracted ico the same window read 0.31 band steps
+       at tt, which section 9 closes with six settling cycles.
    * - R4
      - A loop run that starts with the gate line off its DC value drifts the
        ring through the whole run.
@@ -738,3 +741,72 @@ section 6 and DR31 are closed here with the runs that cover them.
      - Every transistor loop run starts from the operating point with en
        high throughout.
      - The lock bench's decks print gl at the start and the end of each run.
+
+9 Review of the settling before each window
+============================================
+
+The code-step bench on the extracted ico read the first window after a step
+from code 0 to 32 at 0.31 band steps above its settled band at tt and 0.25 at
+ss, -40 °C, 1.71 V, with the window opened 2 reference cycles after the
+step. The change gives every search and verify window more settling cycles
+before its divider restart. It was read, against the specification and the
+plan alone, by a reader who had no part in it, with the readings at 2, 3 and
+4 cycles. The cases below were shown by that reading and by the runs named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - S1
+     - Only tt and ss, -40 °C, 1.71 V were measured. The kick's decay fitted
+       3.1 to 3.3 reference cycles there, and a longer one at the hot ends
+       would leave four cycles short. At ss, 125 °C, 1.71 V four cycles
+       read 0.292 band steps, and six 0.196.
+     - medium
+     - Six settling cycles (calring_ctrl SETTLE_CYCLES). The search and
+       verify take 13.5 µs from BIAS, against 12.4 µs before.
+     - `make ico-step-extracted` (extracted ico, six settling cycles): the
+       0 to 32 step read 0.196 band steps at ss, 125 °C, 1.71 V, 0.166 at
+       ss, 125 °C, 1.89 V, 0.113 at ff, 125 °C, 1.89 V, 0.089 at tt, 0.066
+       at ss, -40 °C, 1.71 V and -0.058 at ff, -40 °C, 1.89 V. The steps 31
+       to 32 and 32 to 31 read 0.025 or less, apart from -0.090 for 31 to 32
+       at ff, -40 °C.
+   * - S2
+     - No CI check sees the kick. The oscillator bench's search reads a
+       static band table and the lock bench starts from a preset, so an RTL
+       that opened its windows sooner would pass every row.
+     - medium
+     - The RTL testbench checks that every search and verify window opens
+       exactly six reference cycles after its code update. The kick itself is
+       judged outside CI, because the code-step bench takes 35 to 45 minutes
+       of one core a condition.
+     - RTL testbench (settle_windows, 91 windows). `make
+       ico-step-extracted`.
+   * - S3
+     - A window error under a quarter band step can still move the search's
+       end code by one, so the kick does not leave every decision unchanged.
+     - low
+     - The bound is on the end code: within 1.25 band steps below and 0.25
+       above the target, which the verify's fine-range margin covers.
+     - Datasheet section 12.2 states the bound.
+   * - S4
+     - At ff, -40 °C, 1.89 V the bypass ends 1.33 µs after a code edge,
+       inside a window that now ends 1.52 µs after it, and its release moves
+       gl.
+     - low
+     - None. The step 31 to 32 read -0.090 band steps there with four
+       settling cycles and with six, inside the quarter step.
+     - `make ico-step-extracted` at ff, -40 °C, 1.89 V.
+   * - S5
+     - The first window after enable and the first window of a search started
+       from TRACK also carry the bias start-up and the return of vint to its
+       preset, which the code-step bench does not hold.
+     - low
+     - None yet. The enable runs of DR35 and DR39 show the ring within 1 % by
+       1.06 µs, before the first divider restart at 1.36 µs.
+     - Not run on the extracted ico (signoff/pending, review-open).

@@ -39,7 +39,11 @@ module calring_ctrl (
 
     localparam logic [5:0]  DEFAULT_CODE   = 6'd32;
     localparam int          BIAS_CYCLES    = 25;
-    localparam int          SETTLE_CYCLES  = 2;
+    // A step from code 0 to 32 kicks the DAC's gate line by 6 to 10 mV, which
+    // decays with the bypass on in about 5 cycles at ss, 125 C. Six cycles
+    // before each window keep the extracted ico's mean over it within 0.2 of
+    // a band step of the settled band (0.29 after four cycles there).
+    localparam int          SETTLE_CYCLES  = 6;
     localparam int          SEARCH_WINDOW  = 32;
     localparam int          VERIFY_WINDOW  = 64;
     localparam int          LOCK_WINDOW    = 16;

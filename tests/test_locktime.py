@@ -102,7 +102,7 @@ def test_midway_targets_never_fail(typical):
 
 def test_lock_time_of_one_n(typical):
     result = lock_time(typical, 32)
-    fewest = (locktime.START_CYCLES + locktime.BIAS_CYCLES + 6 * (2 + 32 + 2) + (2 + 64 + 2)
+    fewest = (locktime.START_CYCLES + locktime.BIAS_CYCLES + 6 * (6 + 32 + 2) + (6 + 64 + 2)
               + locktime.LOCK_WINDOWS * locktime.LOCK_WINDOW) * PERIOD
     assert result.state == "LOCKED"
     assert fewest < result.lock_bit <= result.time < locktime.BUDGET

@@ -15,7 +15,7 @@ ico_step_tb: search windows of the ico after code steps 31 to 32, 32 to 31 and 0
 * Code sequence
 * ------------------------------------------------------------------------------
 * The code is first_code in the operating point, second_code from the update
-* at t_update and third_code from the update 36 reference cycles later, as the
+* at t_update and third_code from the update 40 reference cycles later, as the
 * search updates the code at the end of each window. held_bypass starts the
 * bypass timer empty, as in the middle of a search.
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
@@ -23,7 +23,7 @@ ico_step_tb: search windows of the ico after code steps 31 to 32, 32 to 31 and 0
 .param second_code = 32
 .param third_code  = 31
 .param t_update    = 1.3u
-.param t_next      = {t_update + 36*40n}
+.param t_next      = {t_update + 40*40n}
 .param held_bypass = 1
 
 .subckt code_bit d_s first=0 second=0 third=0
@@ -77,7 +77,7 @@ setplot const
 * ------------------------------------------------------------------------------
 * Windows
 * ------------------------------------------------------------------------------
-* A window opens two reference cycles after its update and counts 32. The
+* A window opens six reference cycles after its update and counts 32. The
 * first run holds code 31 with the bypass on until the ring's start has left
 * the gate line, then steps to 32 and back. The second starts at code 0 with
 * the bypass released, as after a long lock, and steps to 32. A settled band
@@ -89,17 +89,17 @@ let opens     = vector(5)
 let closes    = vector(5)
 let opens[0]  = 0.8e-6
 let closes[0] = 1.25e-6
-let opens[1]  = 1.3e-6 + 2 * cycle
+let opens[1]  = 1.3e-6 + 6 * cycle
 let closes[1] = opens[1] + 32 * cycle
-let opens[2]  = 1.3e-6 + 38 * cycle
+let opens[2]  = 1.3e-6 + 46 * cycle
 let closes[2] = opens[2] + 32 * cycle
-let opens[3]  = 0.3e-6 + 2 * cycle
+let opens[3]  = 0.3e-6 + 6 * cycle
 let closes[3] = opens[3] + 32 * cycle
 let opens[4]  = closes[3] + 0.1e-6
 let closes[4] = opens[4] + 0.45e-6
 let updates   = vector(3)
 let updates[0] = 1.3e-6
-let updates[1] = 1.3e-6 + 36 * cycle
+let updates[1] = 1.3e-6 + 40 * cycle
 let updates[2] = 0.3e-6
 let freq      = vector(5) + 1e30
 let kick_mv   = vector(3) + 1e30
@@ -117,7 +117,7 @@ foreach run 1 2
     alterparam t_update    = 1.3u
     alterparam held_bypass = 1
     reset
-    tran 15p 4.12u 0 15p
+    tran 15p 4.44u 0 15p
     let const.last_slot = 2
     let const.last_kick = 1
   end
@@ -128,7 +128,7 @@ foreach run 1 2
     alterparam t_update    = 0.3u
     alterparam held_bypass = 0
     reset
-    tran 15p 2.28u 0 15p
+    tran 15p 2.44u 0 15p
     let const.last_slot = 4
     let const.last_kick = 2
   end

@@ -18,8 +18,9 @@ US = 1000000
 CASE_LIMIT_US = 600
 
 # Lock needs 4 exact windows and 64 narrow cycles, a fresh calibration at
-# least the bias wait, 6 search steps and the verify.
-CALIBRATION_MIN_CYCLES = 25 + 6 * 34 + 66
+# least the bias wait, 6 search steps and the verify, each after 6 settling
+# cycles.
+CALIBRATION_MIN_CYCLES = 25 + 6 * 38 + 70
 
 # Eight empty reads at a locked div_clk and the synchronisers take about
 # 0.4 us, so lock may outlive the last compared reference edge by this much.

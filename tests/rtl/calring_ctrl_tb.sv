@@ -81,6 +81,33 @@ module calring_ctrl_tb;
     always #(pclk_half) pclk = ~pclk;
 
     // ==========================================================================
+    // Settling before each search and verify window
+    // ==========================================================================
+
+    // The gate-line kick of a code step must have six reference cycles to
+    // decay before the divider restart that opens the next window. Values are
+    // sampled ahead of the edge's own updates, so a restart seen at one edge
+    // was raised at the edge before.
+    localparam int SETTLE_EDGES = 6;
+    localparam int STATE_SEARCH = 2, STATE_VERIFY = 3, PHASE_SETTLE = 0;
+
+    int settle_edges   = 0;
+    int settle_windows = 0;
+    bit settling       = 1'b0;
+
+    always @(posedge ref_clk) begin
+        if (div_rst && settling) begin
+            settle_windows++;
+            check(settle_edges == SETTLE_EDGES,
+                  $sformatf("window opened %0d reference cycles after its code update",
+                            settle_edges));
+        end
+        settling = (int'(dut.state) == STATE_SEARCH || int'(dut.state) == STATE_VERIFY)
+                   && int'(dut.phase) == PHASE_SETTLE;
+        settle_edges = settling ? settle_edges + 1 : 0;
+    end
+
+    // ==========================================================================
     // Ring, divider and loop
     // ==========================================================================
 
@@ -546,6 +573,9 @@ module calring_ctrl_tb;
         band_base = 305.0;
         cases++;
 
+        check(settle_windows >= 7, $sformatf("only %0d search and verify windows seen",
+                                             settle_windows));
+        $display("settle_windows = %0d", settle_windows);
         $display("cases = %0d", cases);
         $display("failures = %0d", errors);
         if (errors != 0)

@@ -67,7 +67,9 @@ are the worst of the four temperature and supply ends of each corner.
 | logic_cases | ≥ 6 cases | 31 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | ring_top_centre | ≥ 800 MHz | 1100.1 | 1042.2 | 1173.1 | ring, extracted ico alone (signoff/ico.toml) | met |
-| route_violations, slack rows | 0, ≥ 0 ns | | | | flow, not built | pending |
+| route_violations | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, routed layout (bench run before CI, datasheet section 12.4) | met |
+| slack_slow_setup, slack_slow_hold | ≥ 0 ns | | 0.711, 0.280 | | flow, slow library corner (ss, 100 °C, 1.60 V), 5 % derate | met |
+| slack_fast_setup, slack_fast_hold | ≥ 0 ns | | | 2.754, 0.102 | flow, fast library corner (ff, −40 °C, 1.95 V), 5 % derate | met |
 
 The project's own rows are given below, from the same run.
 
@@ -75,6 +77,7 @@ The project's own rows are given below, from the same run.
 |---|---|---|---|---|---|
 | hold_cold_to_hot | ≥ 0 % of f | 8.48 | 5.36 | 11.94 | drift, fast band tables of the extracted ico |
 | hold_hot_to_cold | ≥ 0 % of f | 7.80 | 4.78 | 11.80 | drift, fast band tables of the extracted ico |
+| temperature_hold | 1 | 1 | 1 | 1 | drift, model on the drift bench's band tables of the extracted ico, every N of 16 to 32 through a 100 µs ramp in both directions (signoff sim at each corner, before the CI run) |
 | cal_misses | 0 ratios | 0 | 0 | 0 | osc, band table of the extracted ico, calring_ctrl in Icarus, at all four ends |
 | n48_refused (ss, 125 °C, 1.71 V) | 1 | | 1 | | osc, as above |
 
@@ -94,18 +97,18 @@ at 800 MHz with both outputs at /1 into 200 fF and 100 fF. The same run gives
 lock.step_error_pct, the model's step of the same corner against the
 transistors' cycle frequencies over the ten cycles.
 
-The whole transistor loop was last run end to end at tt outside CI on the
-first loop's cells, with the ico from its schematic (benches/lock.py before
-the substitute took over at tt). From the preset
-(code 28, -49 ppm after one correction) and a 2 ns phase error, it settled
-under 300 ps at 1.043 µs and ended its lock check at 1.513 µs, with the last
-ten errors within -288 ps and the divided frequency 176 ppm from the
-reference, 5.65 mW, in 2024 CPU s (1338 s/µs). doc/plots/lock_transient.png
-shows it. Its run on the extracted ico (`make whole-loop`, about 1.9 µs
-with the judged cycles ten cycles past the settling) has not been made to the
-end yet and stands in signoff/pending. The loop undershoots to about -300 ps after the 2 ns step at every
-corner, so the lock check passes with little margin (doc/failures.md,
-section 12).
+The whole transistor loop was run end to end at tt outside CI on the
+extracted ico (`make whole-loop` at commit 107bf1f, record in
+doc/runs/whole_loop_tt.txt with the hashes of what ngspice read). From the
+preset (code 33, +29 ppm after two corrections, vint 1.1006 V) and a 2 ns
+phase error, the first compared error was 1786 ps, the loop settled under
+300 ps at 0.323 µs, and the lock check on the ten cycles that open ten cycles
+past the settling edge passed with every error within -296 ps and the
+divided frequency 12 ppm from the reference, 5.98 mW, in 1649 CPU s for the
+1.175 µs loop (1403 s/µs, 2003 s with the band search and pre-runs).
+doc/plots/lock_transient.png shows it. The loop undershoots to about -300 ps
+after the 2 ns step, as it does at every corner in the settling runs, so the
+lock check passes with little margin (doc/failures.md, section 12).
 
 The N step over the model's whole settling window (`make step`, about an
 hour a corner) gave 3.30 % of step error at tt on the present cells (commit
@@ -143,6 +146,8 @@ sweeps that CI leaves out.
 | `make phase-noise` | Runs the model bench at tt and draws doc/plots/phase_noise.png by source |
 | `make blocks CORNER=ss` | Runs the block testbenches in benches/blocks at one corner |
 | `make ico-enable`, `make ico-step`, `make ico-timer` | Run the ico's enable, code-step and bypass-timer benches at their corners, temperatures and supplies |
+| `make ico-step-extracted` | Runs the code-step bench on the extracted ico at six conditions (35 to 45 minutes of one core each) |
+| `make flow` | Places and routes calring_ctrl with the stock OpenROAD flow on sky130hd and prints its violations, slacks and logic power (about 8 minutes on 2 cores) |
 
 `make` ran to the end on a fresh clone of commit 7f9294f with an empty HOME
 in 1347 s (22.5 minutes, 8 cores, nothing else running), with the loop bench
@@ -171,7 +176,7 @@ The repository is laid out as follows.
 | sw/ | C bring-up code (calring.h, calring.c) |
 | calring/ | Loop model (model.py, linear.py, locktime.py, jitter.py) and the frequency counter (measure.py) |
 | benches/osc.py | Oscillator bench: band table, fmin, fmax, overlap, fine range, converter gain, and calibration of every N in Icarus |
-| benches/drift.py | Drift bench: fine range left when a code is held from one temperature end to the other |
+| benches/drift.py | Drift bench: fine range left when a code is held from one temperature end to the other, and the loop model held in lock through a temperature ramp between the two band tables |
 | benches/pump.py | Detector and pump bench: static phase error and reference spur |
 | benches/characterise.py, benches/noise.py | Block characterisation and noise runs that fill the loop model's parameters |
 | benches/model.py | Model bench, and with `--loop` the loop bench (benches/lock.py) |
@@ -223,8 +228,9 @@ reference, looser tolerances and a shorter window in the band table) and
 each saved under 10 % or moved a figure (doc/failures.md, section 17), so
 ci-time stays in signoff/pending. The earlier attempts are in section 14.
 
-The following parts of the specification are not built yet: the OpenROAD
-flow, the temperature-hold run, the block benches at every crossing of the
-ranges, and spread-spectrum modulation. The whole-loop record on the
-extracted ico and the code-step run on it are not made yet. Each stands in
-signoff/pending with its reason.
+The following parts of the specification are not built yet: the block
+benches at every crossing of the ranges, and spread-spectrum modulation. The
+code-step bench on the extracted ico (`make ico-step-extracted`) read at most
+0.196 of a band step at six conditions once the sequencer waited six
+reference cycles before each window (datasheet section 12.2). Each open part
+stands in signoff/pending with its reason.

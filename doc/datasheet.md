@@ -845,9 +845,9 @@ cells).
 
 With the bypass on, the line settles through the switches about as fast as
 through the diode alone: 0.5 us after the code change the current is within
-0.25 % of its final value at every corner above. Every search and verify
-window therefore sees a settled line, and the sequencer needs no extra signal
-or port. The filter takes over within 3.3 us of the last code edge, that is
+0.25 % of its final value at every corner above. The kick itself decays in
+the 6 settling cycles before each window (section 12.2), so the sequencer needs
+no extra signal or port. The filter takes over within 3.3 us of the last code edge, that is
 before or early in TRACK, where its release step is at most 0.11 mV on gl
 (about 0.2 % of the DAC current), which the loop removes.
 
@@ -1116,11 +1116,11 @@ corners column says otherwise.
 | logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 31 cases |
 | logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 31 |
 | logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | met, 0 |
-| route_violations | 0 after detailed routing | tt | flow, flow.route_violations | not built, pending |
-| slack_slow_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_setup_slack_ns | not built, pending |
-| slack_slow_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_hold_slack_ns | not built, pending |
-| slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | not built, pending |
-| slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | not built, pending |
+| route_violations | 0 after detailed routing | tt | flow, flow.route_violations | met, 0 in the flow bench run of section 12.4, not yet in CI |
+| slack_slow_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_setup_slack_ns | met, 0.711 ns in the flow bench run of section 12.4, not yet in CI |
+| slack_slow_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_hold_slack_ns | met, 0.280 ns in the flow bench run of section 12.4, not yet in CI |
+| slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | met, 2.754 ns in the flow bench run of section 12.4, not yet in CI |
+| slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | met, 0.102 ns in the flow bench run of section 12.4, not yet in CI |
 
 Each figure comes from the fresh-clone CI run of commit 1ff9658. The
 transistor figures are from the extracted ico (section 7.5) with the other
@@ -1129,10 +1129,32 @@ those block simulations at the same corner. The drawn ico's own row,
 ring_top_centre (at least 800 MHz at code 63 with 20 uA at ib), is judged
 in its own sign-off configuration (section 7.5). The
 sign-off configuration adds project rows on the drift bench
-(hold_cold_to_hot and hold_hot_to_cold, 5.36 % and 4.78 % at ss) and on the
-osc bench (cal_misses, 0 at every condition, and n48_refused, 1 at ss,
-125 °C, 1.71 V). They are not rows of the specification and are not listed
-above.
+(hold_cold_to_hot and hold_hot_to_cold, 5.36 % and 4.78 % at ss, and
+temperature_hold) and on the osc bench (cal_misses, 0 at every condition, and
+n48_refused, 1 at ss, 125 °C, 1.71 V). They are not rows of the specification
+and are not listed above.
+
+temperature_hold runs the loop model on the drift bench's two band tables of
+the extracted ico. For every N of 16 to 32 the code is the one the search
+picks at one temperature end, the model starts in lock there, and the
+temperature ramps to the other end over 100 us (2500 reference cycles), far
+faster than a die can heat. Each fine setting of a code is taken as linear in
+temperature between the ends. The loop must keep exact counts in every
+16-cycle window, never see wide for four cycles in a row, and hold vint inside
+its fine range. The pump, filter and detector values come from the drift
+bench's own block runs at the end nearest the corner's temperature. The
+following table gives the figures of `signoff sim` of the drift bench at each
+corner before the CI run (model).
+
+| Corner | temperature_hold | Worst phase error (ps) | Least vint margin (mV) |
+|---|---|---|---|
+| tt | 1 | 480.8 | 158.5 |
+| ss | 1 | 583.2 | 133.8 |
+| ff | 1 | 423.6 | 181.9 |
+
+The phase error scales with the ramp's rate (at ff, N = 16 from 125 °C, 424,
+212 and 106 ps for ramps of 100, 200 and 400 us). The widest detector pulse,
+602 ps at ff, stays under the wide threshold of 703 ps.
 
 ### 11.1 Transistor loop
 
@@ -1250,9 +1272,11 @@ the model. On cells before the last changes to ico, v2i_i and pump_i it gave
 1.57 % (tt), 2.07 % (ss) and 4.03 % (ff), with 1.44, 1.95 and 4.28 % over
 the first ten cycles.
 
-The whole loop was run once at tt outside CI on earlier cells (code 28,
-settled under 300 ps at 1.043 us, last ten errors within -288 ps, -176 ppm,
-5.65 mW, 2024 CPU s).
+The whole loop was run once at tt outside CI on the extracted ico (`make
+whole-loop` at commit 107bf1f, doc/runs/whole_loop_tt.txt). From code 33 and
+a 2 ns phase error it settled under 300 ps at 0.323 us, and its last ten
+errors, ten cycles past the settling edge, stayed within -296 ps at +12 ppm
+and 5.98 mW (1649 CPU s for 1.175 us).
 
 ## 12 Control logic (calring_ctrl)
 
@@ -1340,17 +1364,38 @@ change on the falling ref_clk edge after the state changes.
 #### Search and verify
 
 The search tries code 32 first and decides one bit a step, MSB first. Each
-step sets the code, waits 2 settling cycles, restarts the divider (div_rst is
+step sets the code, waits 6 settling cycles, restarts the divider (div_rst is
 high for one cycle from the rising edge that opens the window) and counts
 div_clk over 32 reference cycles. The count is the number of divider edges
 between the falling edge after the restart and the rising edge that closes
 the window, so it is floor(32·f_div/f_ref) less the restart latency of two
 ring cycles, for any div_clk below twice ref_clk. A count of 32 or more means
 too fast and clears the bit. The decision is taken 2 cycles after the window
-closes, so each step takes 36 cycles. Verify counts the end code in the same
-way over 64 cycles (68 cycles with settling and the read latency). From BIAS
-to the verify decision takes 25 + 6 × 36 + 68 = 309 reference cycles
-(12.4 µs), and 2 to 3 cycles more from the CTRL or DIVN write.
+closes, so each step takes 40 cycles. Verify counts the end code in the same
+way over 64 cycles (72 cycles with settling and the read latency). From BIAS
+to the verify decision takes 25 + 6 × 40 + 72 = 337 reference cycles
+(13.5 µs), and 2 to 3 cycles more from the CTRL or DIVN write.
+
+The 6 settling cycles are set by the gate-line kick of a code step. A step
+from code 0 to 32, the entry to a new search from a low code, kicks gl by 6
+to 10 mV, and with the bypass on the kick decays with a time constant of 3 to
+5 reference cycles, longest at ss, 125 °C. The window's mean frequency must
+stay within a quarter of a band step of the settled band, so that the end
+code lies within 1.25 band steps below and 0.25 above the target, inside the
+fine range that the verify keeps for drift. The following table gives the
+largest error of the steps 0 to 32, 31 to 32 and 32 to 31 on the extracted
+ico (`make ico-step-extracted`, benches/blocks/ico_step_tb.spice) against the
+number of settling cycles. The runs at 2 and 4 cycles were made with the
+bench's windows moved, before the change.
+
+| Condition | 2 cycles | 4 cycles | 6 cycles |
+|---|---|---|---|
+| tt, 27 °C, 1.80 V | 0.310 | 0.167 | 0.089 |
+| ss, -40 °C, 1.71 V | 0.253 | 0.130 | 0.066 |
+| ss, 125 °C, 1.71 V | | 0.292 | 0.196 |
+| ss, 125 °C, 1.89 V | | | 0.166 |
+| ff, 125 °C, 1.89 V | | 0.173 | 0.113 |
+| ff, -40 °C, 1.89 V | | 0.090 | 0.090 |
 
 Window counts are summed from one reference cycle to the next and saturate at
 255. A window counter that wraps would read a long window at a slow reference
@@ -1422,6 +1467,72 @@ detector running.
 ### 12.3 Verification
 
 The control logic is checked by its own Icarus testbench (tests/rtl/calring_ctrl_tb.sv, `make rtl`, 14 cases with 0 failures), by generic synthesis in Yosys (`make synth`, no latch and no multi-driven net) and by the oscillator bench, which runs the search and verify of calring_ctrl against the schematic band table of each of its twelve conditions. At the four ss conditions every N of 16 to 32 calibrated, and N = 48 was refused at ss, 125 °C, 1.71 V with a verify count of 61 (`signoff sim -j 1 signoff/calring.toml osc --corner ss`, one condition a run, schematic).
+
+### 12.4 Placement and routing
+
+calring_ctrl is placed and routed on sky130hd by the stock OpenROAD flow
+scripts (flow/config.mk), started by flow/flow.py through `make flow` or as
+the flow bench of signoff/calring.toml. Yosys reads the SystemVerilog with
+its built-in read_slang front end. The flow repairs timing at a slow corner
+(ss, 100 °C, 1.60 V) and a fast corner (ff, −40 °C, 1.95 V) together, with
+setup and hold margins of 0.2 ns and 0.15 ns. Repair after the clock tree
+waits until the SDC has been read again with propagated clocks
+(flow/post_cts.tcl).
+
+The constraints (flow/calring_ctrl.sdc) give the clocks below. They form
+three asynchronous groups, and a 0.2 ns setup and 0.05 ns hold uncertainty is
+applied to each.
+
+| Clock | Period | Source |
+|---|---|---|
+| ref_clk | 40 ns | 25 MHz reference |
+| div_clk | 10 ns | top band divided by 16 at ff |
+| pclk | 10 ns | APB at 100 MHz |
+
+Every port is driven by a buf_4 and every output carries 20 fF. The port
+budgets are listed in the following table, with a minimum of 0 ns on each.
+
+| Ports | Clock | Delay outside the block |
+|---|---|---|
+| presetn, psel, penable, pwrite, paddr, pwdata | pclk | 3.0 ns (30 %) |
+| prdata, pready, pslverr | pclk | 3.0 ns (30 %) |
+| core_en, div_n, post_sel | pclk | 3.0 ns (30 %) |
+| dac_code, div_rst, int_preset, pump_en, lock, out_en | ref_clk | 8.0 ns (20 %) |
+| wide | ref_clk | 0 ns |
+
+Every crossing ends on the first flop of a synchroniser or on BAND, COUNT or
+VCOUNT, whose data is held while its toggle crosses. Each one is bounded to
+5 ns, half the fastest period, without clock latency and without a hold
+check, so that no Gray-coded bus has two bits in flight. The same bound
+applies from busy to the lock and out_en ports. The ref_clk reset chains are
+not timed, because they release through their own two stages. Nor is the
+release of presetn into div_clk, because presetn also clears CTRL.enable, so
+the ring and div_clk are stopped when it is released.
+
+Each corner is timed alone in OpenROAD on the routed database
+(6_final.odb), with parasitics extracted by OpenRCX from the kit's rules
+(maximum at slow, minimum at fast) and derates of 0.95 early and 1.05 late.
+The results below are from the extracted layout, in the run
+`signoff sim signoff/calring.toml flow` on the working tree after commit
+107bf1f (484 s of wall time and 735 CPU s with 2 threads).
+
+| Figure | Value | Limit |
+|---|---|---|
+| Violations after detailed routing | 0 | 0 |
+| Worst setup slack, slow (pwdata to pslverr) | 0.711 ns | ≥ 0 ns |
+| Worst hold slack, slow (reset removal at fall_sync) | 0.280 ns | ≥ 0 ns |
+| Worst setup slack, fast | 2.754 ns | ≥ 0 ns |
+| Worst hold slack, fast (reset removal at fall_sync) | 0.102 ns | ≥ 0 ns |
+| Logic cells (fill and tap cells excluded) | 1101 | |
+| Cell area | 12,507 µm² | |
+| Die | 162.75 × 162.75 µm (26,488 µm²) | |
+| Logic power at 25 MHz, tt | 0.468 mW | |
+
+The logic power is an estimate from the typical library (25 °C, 1.80 V) and
+the nominal extraction, with all three clocks at 25 MHz (div_clk in lock at
+N = 32, pclk at the reference rate) and an activity of 0.1 on every input.
+The clock tree takes 45 % of it. It is not part of the analog power of
+section 11 (lock.power_mw).
 
 ## 13 Bring-up code
 
@@ -1633,10 +1744,10 @@ the stated zero, ripple pole and delay. The phase margins and peaking agree.
 ### 14.4 Lock time
 
 `locktime` runs a Python copy of the sequencer on the event model, with
-reference edges at k/f_ref from reset. Each step of the search takes 2
+reference edges at k/f_ref from reset. Each step of the search takes 6
 settling cycles, a window of 32 cycles from the divider restart on the
 opening edge and 2 cycles for the synchronised count, as in calring_ctrl.sv,
-so one step is 36 cycles and the verify 68. TRACK restarts the divider on the
+so one step is 40 cycles and the verify 72. TRACK restarts the divider on the
 verify's decision edge and releases int_preset and pump_en on the falling
 edge that follows. Lock windows of 16 cycles run between falling edges; the
 lock bit is set after 4 exact windows and 64 cycles without wide (read

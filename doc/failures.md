@@ -758,3 +758,85 @@ start as the last edge plus 1 ps through ngspice's `$&` substitution, which
 keeps six significant digits, so near 1 us the start fell before the edge
 just found. The start is now the last edge plus 0.1 ns, below the shortest
 period of the limit (0.6 ns).
+
+## 19 Repeated work in the benches
+
+**Pump samples seeded from the nominal codes moved a sample's phase error.**
+With the nominal run's band codes as the first bracket of each mismatch
+sample, a replay of the search on the 63 runs of CI (commit 1ff9658) chose
+the same codes everywhere and cut about 8 % of the bench's CPU. The final
+code is then measured by a ring run with another time step, which moves the
+vring handed to the charge runs by 2 to 70 uV. At ff, sample 8 went from
+38.7 to 45.6 ps (n16_lo, from 30 uV at code 5). Not kept.
+
+**The lock bench's fit from an earlier preset pass saved 3.8 %.** Taking
+the first preset pass as the fit's second point, where it lies 4 to 16 MHz
+from the preset, drops one 60 ns pre-run at tt and ss and none at ff. No run
+on transistors changes, but the saving stays under 5 % of the bench. Not
+kept.
+
+**The characterisation in the lock bench repeats the model bench's.** Its
+parameters equal the model bench's apart from the noise sources, about 10 %
+of the lock bench's CPU. Each bench runs in its own folder at its own corner
+and reads no other's output, so it stays.
+
+**The oscillator's passes cannot share ngspice starts.** A deck start costs
+1.3 to 1.4 CPU s, and each pass of the band table is placed from the one
+before, so sharing starts would save under 1 % of a condition.
+
+These were measured on the inputs of the CI run of commit 1ff9658 (pump at
+ss samples 3 and 6, tt sample 1, ff sample 8 and nominal ss, lock at tt). With
+sections 14 and 17 they are the third recorded attempt at the CI time, and
+ci-time stays in signoff/pending with its figures.
+
+## 20 Placement and routing of the logic
+
+**The clock-tree step could not read the SDC's variables.** The flow sources
+POST_CTS_TCL, and the SDC with it, inside a procedure, so the SDC's
+top-level variables were local and its crossing procedure could not reach
+them. The procedure now takes the bound as an argument.
+
+**A maximum delay into a synchroniser was ignored.** OpenSTA lets
+set_clock_groups -asynchronous cut every path between the groups, ahead of
+set_max_delay, so report_checks found no path. The groups carry
+-allow_paths, and every crossing takes set_max_delay -ignore_clock_latency
+with set_false_path -hold. Each of the 52 crossing paths of the routed design
+was then timed against its 5 ns bound and none against a clock edge.
+
+**The busy path to lock and out_en missed its bound by 5.2 ns.** A maximum
+delay to an output port includes the port's output delay (8 ns on ref_clk),
+so that bound is the crossing bound plus the output delay.
+
+**wide was reported as an input without a delay.** It now has a zero input
+delay on ref_clk and the crossing bound of the other first stages, and the
+bench fails on any warning of check_setup.
+
+**abc was given a target of 40 ps.** The flow reads abc's target from the
+first -period of the SDC as picoseconds, while the SDC is in nanoseconds
+with its periods in Tcl variables. ABC_CLOCK_PERIOD_IN_PS is set to 10000.
+
+## 21 Temperature hold
+
+**Every ratio first read out of lock.** The bench counted divider edges only
+from the half cycle after each reference edge, while a locked divider edge
+falls on the reference edge itself, so windows counted 3 to 6. Edges of both
+halves of the cycle are now counted.
+
+**A drift past the fine range read as lost lock.** The test's typical case
+clipped vint exactly at the range's ends, so a drift past the range gave a
+margin of -1e-16 V. The case's pump range is widened to +-0.4 V, so that vint
+is seen leaving the range.
+
+## 22 Code step on the extracted ico
+
+**The first window after a step from code 0 to 32 read high on the extracted
+ico.** With the window opened 2 reference cycles after the step, as the
+sequencer did, the mean frequency read 0.31 band steps above the settled band
+at tt and 0.25 at ss, -40 °C, 1.71 V, against 0.20 and 0.17 on the schematic
+and a quarter allowed. The extraction adds coupling between the switched
+units' drains and the gate line, so the kick grew from 6.8 to 7.9 mV at tt.
+Four settling cycles brought tt and ss, -40 °C to 0.17 and 0.13, but ss,
+125 °C, 1.71 V then read 0.29, because the bias diode's lower
+transconductance there slows the kick's decay to about 5 cycles. Six
+settling cycles hold every one of the six conditions run under 0.2 band
+steps (calring_ctrl SETTLE_CYCLES, doc/design_review.rst section 9).
