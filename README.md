@@ -41,7 +41,7 @@ capacitance-only extraction of the drawn ring and DAC, parallel units
 merged) with the other blocks from their schematics (junction areas and
 estimated wire loads). The model is fitted to those block simulations at the
 same corner. Every figure comes from the fresh-clone CI run of section 5
-(commit 1ff9658, `make test` with an empty HOME), and the oscillator figures
+(commit 2b0a554, `make test` with an empty HOME), and the oscillator figures
 are the worst of the four temperature and supply ends of each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -58,7 +58,7 @@ are the worst of the four temperature and supply ends of each corner.
 | phase_margin | ≥ 50° | 64.7 | 65.8 | 62.8 | model | met |
 | jitter | ≤ 15 ps rms | 9.32 | 9.54 | 9.42 | model, estimate from simulated noise | met |
 | jitter_stretch | ≤ 12 ps rms | 9.32 | 9.54 | 9.42 | model | met |
-| lock_time | ≤ 30 µs | 17.52 | 17.96 | 17.08 | model | met |
+| lock_time | ≤ 30 µs | 18.68 | 19.12 | 18.20 | model, search and verify with six settling cycles a window | met |
 | lock_typical | 1 | 1 | | | lock, two-run substitute (behavioural settling run, ten cycles on transistors with the extracted ico) | met |
 | lock_corners | 1 | 1 | 1 | 1 | lock, as above | met |
 | model_agreement | ≤ 20 % | 4.06 | 3.20 | 5.44 | lock, transistors with the extracted ico against the model over the ten cycles after the N step | met |
@@ -67,9 +67,9 @@ are the worst of the four temperature and supply ends of each corner.
 | logic_cases | ≥ 6 cases | 31 | | | logic | met |
 | logic_reset | 0 unknown outputs | 0 | | | logic, Icarus | met |
 | ring_top_centre | ≥ 800 MHz | 1100.1 | 1042.2 | 1173.1 | ring, extracted ico alone (signoff/ico.toml) | met |
-| route_violations | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, routed layout (bench run before CI, datasheet section 12.4) | met |
-| slack_slow_setup, slack_slow_hold | ≥ 0 ns | | 0.711, 0.280 | | flow, slow library corner (ss, 100 °C, 1.60 V), 5 % derate | met |
-| slack_fast_setup, slack_fast_hold | ≥ 0 ns | | | 2.754, 0.102 | flow, fast library corner (ff, −40 °C, 1.95 V), 5 % derate | met |
+| route_violations | 0 | 0 | | | flow, stock OpenROAD flow on sky130hd, routed layout (datasheet section 12.4) | met |
+| slack_slow_setup, slack_slow_hold | ≥ 0 ns | | 0.744, 0.191 | | flow, slow library corner (ss, 100 °C, 1.60 V), 5 % derate | met |
+| slack_fast_setup, slack_fast_hold | ≥ 0 ns | | | 2.755, 0.077 | flow, fast library corner (ff, −40 °C, 1.95 V), 5 % derate | met |
 
 The project's own rows are given below, from the same run.
 
@@ -77,7 +77,7 @@ The project's own rows are given below, from the same run.
 |---|---|---|---|---|---|
 | hold_cold_to_hot | ≥ 0 % of f | 8.48 | 5.36 | 11.94 | drift, fast band tables of the extracted ico |
 | hold_hot_to_cold | ≥ 0 % of f | 7.80 | 4.78 | 11.80 | drift, fast band tables of the extracted ico |
-| temperature_hold | 1 | 1 | 1 | 1 | drift, model on the drift bench's band tables of the extracted ico, every N of 16 to 32 through a 100 µs ramp in both directions (signoff sim at each corner, before the CI run) |
+| temperature_hold | 1 | 1 | 1 | 1 | drift, model on the drift bench's band tables of the extracted ico, every N of 16 to 32 through a 100 µs ramp in both directions |
 | cal_misses | 0 ratios | 0 | 0 | 0 | osc, band table of the extracted ico, calring_ctrl in Icarus, at all four ends |
 | n48_refused (ss, 125 °C, 1.71 V) | 1 | | 1 | | osc, as above |
 
@@ -190,43 +190,33 @@ The repository is laid out as follows.
 ## 5 Status and CI time
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. Each
-bench prints its CPU time. The last fresh-clone `.ci/run` (commit 1ff9658,
-an empty HOME and a copy of shared/ beside the clone, 8 cores) passed with
-SIGNOFF OPEN for calring and SIGNOFF PASS for the drawn ico in 5456 s (90.9
-minutes). It spent 95 s on set-up, RTL, synthesis, C library, unit tests and
-the drawing and extraction of the ico, 4976 s on the specification rows, and
-385 s on the three faults of calring, which all passed. The drawn ico's
-configuration (DRC, LVS, extraction, ring_top_centre and its layout fault) ran
-beside the rows. Every binding row of the specification was met except the
-five flow rows, which are not built. The run did not stay under the 60
-minutes that CI may take. Three to six more ngspice processes ran beside it
-on the 8 cores (block benches of the ico and a whole-loop run, stopped after
-40 minutes), so the time is high, but the benches' own CPU time has grown
-too.
+bench prints its CPU time. The last fresh-clone `.ci/run` (commit 2b0a554, an
+empty HOME and a copy of shared/ beside the clone, 8 cores, nothing else
+running) passed with SIGNOFF PASS for calring (28 of 28 rows, 3 of 3 faults)
+and SIGNOFF PASS for the drawn ico in 3069 s (51.2 minutes). The rows took
+2634 s and the faults 359 s. The drawn ico's configuration (DRC, LVS,
+extraction, ring_top_centre and its layout fault) reported 226 s over its checks.
 
-The following table gives the CPU time of the benches in that CI run, on 8
-cores loaded by the other runs.
+The following table gives the CPU time of the benches in that CI run.
 
 | Bench | Runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 489 to 752 s | 123.0 min |
-| pump | 3 corners and 60 mismatch samples | 88 to 215 s | 133.2 min |
-| model | 3 | 400 to 456 s | 21.5 min |
-| lock (two-run substitute with the N step) | 3 | 1404 to 1969 s | 84.9 min |
-| logic | 1 | 694 s | 11.6 min |
-| drift | 3 | 210 to 298 s | 13.0 min |
-| all benches of the rows | 85 | | 387.2 min |
+| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 376 to 537 s | 87.8 min |
+| pump | 3 corners and 60 mismatch samples | 69 to 196 s | 109.3 min |
+| model | 3 | 346 to 405 s | 19.0 min |
+| lock (two-run substitute with the N step) | 3 | 1274 to 1690 s | 74.7 min |
+| logic | 1 | 598 s | 10.0 min |
+| drift (with the temperature hold) | 3 | 251 to 288 s | 13.6 min |
+| flow (2 threads) | 1 | 743 s | 12.4 min |
+| all benches of the rows | 86 | | 326.8 min |
 
-The extracted ico adds 6,377 fF of wiring capacitance and its coupling to
-every deck that holds it. The osc bench took about 1.6 times the CPU of the
-same runs on the schematic without wire loads, and 10 to 40 % more than on
-the schematic with its estimated loads in the CI run before (396 to 546 s a
-run). On 2 cores the 387 CPU minutes of benches alone would pass CI's
-120-minute limit. Bench settings that might cut them were tried again (a
-longer step limit in the pump's charge runs, divider edges aligned with the
-reference, looser tolerances and a shorter window in the band table) and
-each saved under 10 % or moved a figure (doc/failures.md, section 17), so
-ci-time stays in signoff/pending. The earlier attempts are in section 14.
+The run stays under the 60 minutes that CI may take but not near the 30
+minutes it aims at, and on 2 cores its 327 CPU minutes of benches would pass
+CI's 120-minute limit. Three attempts at cutting the benches' CPU without
+moving a printed figure saved under 5 to 10 % each (doc/failures.md,
+sections 14, 17 and 19), so ci-time stays in signoff/pending. The previous
+run (commit 1ff9658) took 90.9 minutes with three to six more ngspice
+processes beside it.
 
 The following parts of the specification are not built yet: the block
 benches at every crossing of the ranges, and spread-spectrum modulation. The

@@ -1108,7 +1108,7 @@ corners column says otherwise.
 | phase_margin | ≥ 50° over N = 16 to 32 | every corner | model, model.pm_min_deg | met, 62.8° (ff) |
 | jitter | ≤ 15 ps rms, 10 kHz to 12.5 MHz at 800 MHz | every corner | model, model.jitter_ps | met, 9.54 ps (ss), an estimate |
 | jitter_stretch | ≤ 12 ps rms (stretch) | every corner | model, model.jitter_ps | met |
-| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 17.96 us (ss) |
+| lock_time | ≤ 30 us, worst N from 16 to 32 | every corner | model, model.lock_time_us | met, 19.12 us (ss) |
 | lock_typical | lock.locked ≥ 1 | tt | lock, lock.locked | met by the two-run substitute |
 | lock_corners | lock.locked ≥ 1 | every corner | lock, lock.locked | met by the two-run substitute at tt, ss and ff |
 | model_agreement | ≤ 20 % on a one-step change of N | every corner | lock, lock.step_error_pct | met, 5.44 % worst (ff), over the ten reference cycles after the step |
@@ -1116,13 +1116,13 @@ corners column says otherwise.
 | logic_bench | 0 failures | tt | logic, logic.failures | met, 0 of 31 cases |
 | logic_cases | ≥ 6 cases | tt | logic, logic.cases | met, 31 |
 | logic_reset | 0 unknown outputs after reset | tt | logic, logic.unknown_outputs | met, 0 |
-| route_violations | 0 after detailed routing | tt | flow, flow.route_violations | met, 0 in the flow bench run of section 12.4, not yet in CI |
-| slack_slow_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_setup_slack_ns | met, 0.711 ns in the flow bench run of section 12.4, not yet in CI |
-| slack_slow_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_hold_slack_ns | met, 0.280 ns in the flow bench run of section 12.4, not yet in CI |
-| slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | met, 2.754 ns in the flow bench run of section 12.4, not yet in CI |
-| slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | met, 0.102 ns in the flow bench run of section 12.4, not yet in CI |
+| route_violations | 0 after detailed routing | tt | flow, flow.route_violations | met, 0 |
+| slack_slow_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_setup_slack_ns | met, 0.744 ns |
+| slack_slow_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.slow_hold_slack_ns | met, 0.191 ns |
+| slack_fast_setup | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_setup_slack_ns | met, 2.755 ns |
+| slack_fast_hold | ≥ 0 ns, 5 % derate | tt | flow, flow.fast_hold_slack_ns | met, 0.077 ns |
 
-Each figure comes from the fresh-clone CI run of commit 1ff9658. The
+Each figure comes from the fresh-clone CI run of commit 2b0a554. The
 transistor figures are from the extracted ico (section 7.5) with the other
 blocks from their schematics, and the model's from the loop model fitted to
 those block simulations at the same corner. The drawn ico's own row,
@@ -1143,8 +1143,8 @@ temperature between the ends. The loop must keep exact counts in every
 16-cycle window, never see wide for four cycles in a row, and hold vint inside
 its fine range. The pump, filter and detector values come from the drift
 bench's own block runs at the end nearest the corner's temperature. The
-following table gives the figures of `signoff sim` of the drift bench at each
-corner before the CI run (model).
+following table gives the drift bench's figures in the fresh-clone CI run of
+commit 2b0a554 (model).
 
 | Corner | temperature_hold | Worst phase error (ps) | Least vint margin (mV) |
 |---|---|---|---|
@@ -1512,21 +1512,20 @@ the ring and div_clk are stopped when it is released.
 Each corner is timed alone in OpenROAD on the routed database
 (6_final.odb), with parasitics extracted by OpenRCX from the kit's rules
 (maximum at slow, minimum at fast) and derates of 0.95 early and 1.05 late.
-The results below are from the extracted layout, in the run
-`signoff sim signoff/calring.toml flow` on the working tree after commit
-107bf1f (484 s of wall time and 735 CPU s with 2 threads).
+The results below are from the extracted layout, in the flow bench of the
+fresh-clone CI run of commit 2b0a554 (742 CPU s with 2 threads).
 
 | Figure | Value | Limit |
 |---|---|---|
 | Violations after detailed routing | 0 | 0 |
-| Worst setup slack, slow (pwdata to pslverr) | 0.711 ns | ≥ 0 ns |
-| Worst hold slack, slow (reset removal at fall_sync) | 0.280 ns | ≥ 0 ns |
-| Worst setup slack, fast | 2.754 ns | ≥ 0 ns |
-| Worst hold slack, fast (reset removal at fall_sync) | 0.102 ns | ≥ 0 ns |
-| Logic cells (fill and tap cells excluded) | 1101 | |
-| Cell area | 12,507 µm² | |
-| Die | 162.75 × 162.75 µm (26,488 µm²) | |
-| Logic power at 25 MHz, tt | 0.468 mW | |
+| Worst setup slack, slow | 0.744 ns | ≥ 0 ns |
+| Worst hold slack, slow | 0.191 ns | ≥ 0 ns |
+| Worst setup slack, fast | 2.755 ns | ≥ 0 ns |
+| Worst hold slack, fast | 0.077 ns | ≥ 0 ns |
+| Logic cells (fill and tap cells excluded) | 1126 | |
+| Cell area | 12,622 µm² | |
+| Die | 163.84 × 163.84 µm (26,842 µm²) | |
+| Logic power at 25 MHz, tt | 0.454 mW | |
 
 The logic power is an estimate from the typical library (25 °C, 1.80 V) and
 the nominal extraction, with all three clocks at 25 MHz (div_clk in lock at
