@@ -1316,19 +1316,7 @@ def block_steps(header, netlist, folder, vdd, corner, slots=JOBS):
     def finish(results, logs):
         fields, extra = results["band"]
         fields, extra = dict(fields), dict(extra)
-        admittance_p = read_table(folder / "y_p.txt", ["yre", "yim"], "frequency")
-        admittance_i = read_table(folder / "y_i.txt", ["yre", "yim"], "frequency")
-        # i(vxp) flows out of vprop into the source, so the node's admittance is its negative
-        r_p = -1.0 / float(np.interp(3, np.log10(admittance_p["frequency"]), admittance_p["yre"]))
-        omega = 2 * math.pi * 1e6
-        c_r = -float(np.interp(6, np.log10(admittance_p["frequency"]), admittance_p["yim"])) / omega
-        omega = 2 * math.pi * 1e5
-        c_i = -float(np.interp(5, np.log10(admittance_i["frequency"]), admittance_i["yim"])) / omega
-
-        wave = read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(wide)"])
-        ref, _, offsets = pfd_schedule()
-        reset, threshold = reset_and_threshold(wave["time"], wave["v(up)"], wave["v(dn)"],
-                                               wave["v(wide)"], vdd / 2, ref, offsets)
+        filter_fields = filter_and_detector(folder, vdd)
         latencies = []
         for phase in DIVIDER_PHASES:
             wave = read_wrdata(folder / f"divider_{int(phase * 100):02d}.txt",
@@ -1339,8 +1327,7 @@ def block_steps(header, netlist, folder, vdd, corner, slots=JOBS):
         if max(latencies) - min(latencies) > 1:
             raise MeasureError(f"divider latency moves with the restart phase: {latencies}")
 
-        fields.update(r_p=r_p, c_r=c_r, c_i=c_i, pfd_reset_width=reset, wide_threshold=threshold,
-                      divider_latency=int(max(latencies)))
+        fields.update(filter_fields, divider_latency=int(max(latencies)))
         extra.update(latencies=latencies, fields=fields)
         characterise.last = extra
         fields = dict(fields, ring_noise_1mhz=None, ring_flicker_corner=None, noise=[])
@@ -1384,6 +1371,25 @@ def block_steps(header, netlist, folder, vdd, corner, slots=JOBS):
              then=finish),
     ]
     return chain, rest
+
+
+def filter_and_detector(folder, vdd):
+    """r_p, c_r and c_i from the filter run and the detector's reset and wide threshold."""
+    folder = pathlib.Path(folder)
+    admittance_p = read_table(folder / "y_p.txt", ["yre", "yim"], "frequency")
+    admittance_i = read_table(folder / "y_i.txt", ["yre", "yim"], "frequency")
+    # i(vxp) flows out of vprop into the source, so the node's admittance is its negative
+    r_p = -1.0 / float(np.interp(3, np.log10(admittance_p["frequency"]), admittance_p["yre"]))
+    omega = 2 * math.pi * 1e6
+    c_r = -float(np.interp(6, np.log10(admittance_p["frequency"]), admittance_p["yim"])) / omega
+    omega = 2 * math.pi * 1e5
+    c_i = -float(np.interp(5, np.log10(admittance_i["frequency"]), admittance_i["yim"])) / omega
+
+    wave = read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(wide)"])
+    ref, _, offsets = pfd_schedule()
+    reset, threshold = reset_and_threshold(wave["time"], wave["v(up)"], wave["v(dn)"],
+                                           wave["v(wide)"], vdd / 2, ref, offsets)
+    return dict(r_p=r_p, c_r=c_r, c_i=c_i, pfd_reset_width=reset, wide_threshold=threshold)
 
 
 class BandView(LoopParameters):

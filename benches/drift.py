@@ -18,7 +18,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from calring.measure import MeasureError, read_wrdata        # noqa: E402
+from calring.measure import MeasureError                     # noqa: E402
 from calring.model import CODES, Loop, ModelError, ParameterError   # noqa: E402
 import characterise                                          # noqa: E402
 import lock                                                  # noqa: E402
@@ -290,21 +290,9 @@ EXTRA_DECKS = ("pump", "comply", "filter", "pfd")
 
 def loop_parameters(folder, fields, vdd):
     """NoiselessParameters from the band step's fields and the filter and detector runs."""
-    admittance_p = characterise.read_table(folder / "y_p.txt", ["yre", "yim"], "frequency")
-    admittance_i = characterise.read_table(folder / "y_i.txt", ["yre", "yim"], "frequency")
-    r_p = -1.0 / float(np.interp(3, np.log10(admittance_p["frequency"]), admittance_p["yre"]))
-    c_r = -float(np.interp(6, np.log10(admittance_p["frequency"]), admittance_p["yim"])) \
-        / (2 * math.pi * 1e6)
-    c_i = -float(np.interp(5, np.log10(admittance_i["frequency"]), admittance_i["yim"])) \
-        / (2 * math.pi * 1e5)
-
-    wave = read_wrdata(folder / "pfd.txt", ["v(up)", "v(dn)", "v(wide)"])
-    ref, _, offsets = characterise.pfd_schedule()
-    reset, threshold = characterise.reset_and_threshold(wave["time"], wave["v(up)"], wave["v(dn)"],
-                                                        wave["v(wide)"], vdd / 2, ref, offsets)
     return characterise.NoiselessParameters(**dict(
-        fields, r_p=r_p, c_r=c_r, c_i=c_i, pfd_reset_width=reset, wide_threshold=threshold,
-        divider_latency=0, ring_noise_1mhz=None, ring_flicker_corner=None, noise=[]))
+        fields, **characterise.filter_and_detector(folder, vdd), divider_latency=0,
+        ring_noise_1mhz=None, ring_flicker_corner=None, noise=[]))
 
 
 def loop_end_run(header, netlist, folder, vdd, corner, spent):
