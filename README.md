@@ -149,9 +149,9 @@ sweeps that CI leaves out.
 | `make ico-step-extracted` | Runs the code-step bench on the extracted ico at six conditions (35 to 45 minutes of one core each) |
 | `make flow` | Places and routes calring_ctrl with the stock OpenROAD flow on sky130hd and prints its violations, slacks and logic power (about 8 minutes on 2 cores) |
 
-`make` ran to the end on a fresh clone of commit 7f9294f with an empty HOME
-in 1347 s (22.5 minutes, 8 cores, nothing else running), with the loop bench
-locked at tt (step error 4.06 %, 5.98 mW). It drew doc/plots/tuning_curves.png
+`make` ran to the end on a fresh clone of commit d166a92 with an empty HOME
+in 1487 s (24.8 minutes, 8 cores, nothing else running), with the loop bench
+locked at tt on the extracted ico (step error 4.06 %, 5.98 mW). It drew doc/plots/tuning_curves.png
 and doc/plots/lock_settling.png from the extracted ico.
 
 The project needs these tools on the path: ngspice, Icarus Verilog (iverilog,
