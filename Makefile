@@ -31,15 +31,15 @@ results: setup
 	python3 benches/results.py --runs $(TYPICAL_DIR) --plots doc/plots
 
 # Run folder $(1), cells of bench $(2), corner $(3) at $(4) V and $(5) C, by the
-# command $(6). The ico is its merged extraction, as under signoff. ngspice
-# gets the kit's settings (ngbehavior=hsa), as under signoff, because they
-# change the models' results.
+# command $(6), with header options $(7). The ico is its merged extraction, as
+# under signoff. ngspice gets the kit's settings (ngbehavior=hsa), as under
+# signoff, because they change the models' results.
 SPICE_INIT := set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n
 
 define bench_run
 	rm -rf $(1)
 	mkdir -p $(1)
-	python3 benches/header.py $(3) -o $(1)/header.spice
+	python3 benches/header.py $(3) --vdd $(4) --temp $(5) $(7) -o $(1)/header.spice
 	cells=$$(python3 -c 'import sys, tomllib; config = tomllib.load(open("signoff/calring.toml", "rb")); \
 	    print(" ".join(sys.argv[2] if cell == "ico" else f"cells/{cell}.spice" for bench in config["bench"] \
 	    if bench["name"] == sys.argv[1] for cell in bench["cell"]))' $(2) $(ICO_NETLIST)); \
@@ -267,3 +267,51 @@ $(eval $(call ico_bench,enable,$(ICO_ENABLE_RUNS),enable,cells/ico.spice))
 $(eval $(call ico_bench,step,$(ICO_STEP_RUNS),step,cells/ico.spice))
 $(eval $(call ico_bench,timer,$(ICO_TIMER_RUNS),timer,cells/ico.spice))
 $(eval $(call ico_bench,step-extracted,$(ICO_STEP_X_RUNS),step,$(ICO_EXTRACTED)))
+
+# ------------------------------------------------------------------------------
+# Crossings of the ranges, outside CI
+# ------------------------------------------------------------------------------
+
+# A crossing is named corner_temperature_supply_passives: slow and cold, fast
+# and hot at low supply, and each signoff corner with the passives of the
+# other. Every block bench runs at each, the ico by its shortest deck (timer),
+# and the osc, pump and model benches give the rows on the extracted ico. Runs are
+# independent, so make -j6 runs six at a time; the osc, pump and model
+# benches run up to three ngspice processes each.
+CROSSINGS    := ss_-40_1.71_high ff_125_1.71_low ss_125_1.71_low ff_-40_1.89_high
+CROSS_DECKS  := bias refbuf divider outbuf pfd pump v2i ico_timer
+cross_field   = $(word $(1),$(subst _, ,$(2)))
+
+.PHONY: crossings
+
+define cross_deck
+build/cross-$(1)-%/run.log: benches/blocks/$(1)_tb.spice benches/header.py cells/*.spice
+	mkdir -p $$(@D)
+	python3 benches/header.py $$(call cross_field,1,$$*) --temp $$(call cross_field,2,$$*) \
+	    --vdd $$(call cross_field,3,$$*) --passives $$(call cross_field,4,$$*) -o $$(@D)/header.spice
+	cp $$< $$(@D)/deck.spice
+	printf '$$(SPICE_INIT)' > $$(@D)/.spiceinit
+	cd $$(@D) && SPICE_USERINIT_DIR=$$(CURDIR)/$$(@D) /usr/bin/time -o cpu.txt -f '%U %S' \
+	    ngspice -b deck.spice > deck.log 2>&1 || { grep -E '^(ERROR|FAIL)' deck.log; tail -20 deck.log; exit 1; }
+	awk '{ printf "cpu_s = %.1f\n", $$$$1 + $$$$2 }' $$(@D)/cpu.txt >> $$(@D)/deck.log
+	mv $$(@D)/deck.log $$@
+endef
+
+# cross_bench run name, bench, command
+define cross_bench
+build/cross-$(1)-%/run.log: $$(ICO_NETLIST) signoff/calring.toml benches/header.py cells/*.spice
+	$$(call bench_run,$$(@D).tmp,$(2),$$(call cross_field,1,$$*),$$(call cross_field,3,$$*),$$(call cross_field,2,$$*),$(3),--passives $$(call cross_field,4,$$*))
+	rm -rf $$(@D) && mv $$(@D).tmp $$(@D)
+endef
+
+$(foreach deck,$(CROSS_DECKS),$(eval $(call cross_deck,$(deck))))
+$(eval $(call cross_bench,osc,osc,python3 benches/osc.py))
+$(eval $(call cross_bench,pump_bench,pump,python3 benches/pump.py))
+$(eval $(call cross_bench,model,model,python3 benches/model.py))
+
+CROSS_RUNS := $(foreach run,$(CROSSINGS),$(foreach block,$(CROSS_DECKS) osc pump_bench model,build/cross-$(block)-$(run)/run.log))
+
+crossings: setup extract
+	$(MAKE) --no-print-directory -k $(CROSS_RUNS); status=$$?; \
+	python3 benches/crossings.py $(CROSSINGS) --blocks $(CROSS_DECKS) osc pump_bench model \
+	    -o doc/runs/crossings.txt || status=1; exit $$status

@@ -19,10 +19,19 @@ CORNERS = {
 }
 
 
-def header(corner, temp=None, vdd=None, seed=1, mismatch=False):
+PASSIVES = {"typical": ("nom", "res_typical__cap_typical"), "high": ("high", "res_high__cap_high"),
+            "low": ("low", "res_low__cap_low")}
+
+
+def header(corner, temp=None, vdd=None, seed=1, mismatch=False, passives=None):
     if corner not in CORNERS:
         raise SystemExit(f"header.py: unknown corner '{corner}'")
     process, res, cap, rescap, temp0, vdd0 = CORNERS[corner]
+    if passives is not None:
+        if passives not in PASSIVES:
+            raise SystemExit(f"header.py: unknown passives corner '{passives}'")
+        res, rescap = PASSIVES[passives]
+        cap = res
     temp = temp0 if temp is None else temp
     vdd = vdd0 if vdd is None else vdd
     kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), os.environ.get("PDK", "sky130A"),
@@ -31,7 +40,7 @@ def header(corner, temp=None, vdd=None, seed=1, mismatch=False):
         raise SystemExit(f"header.py: kit models not found at {kit}")
     switch = 1 if mismatch else 0
     lines = [
-        f"* {corner} temp={temp:g} vdd={vdd:g}",
+        f"* {corner} temp={temp:g} vdd={vdd:g} passives={res}",
         f".param MC_MM_SWITCH={switch}",
         ".param MC_PR_SWITCH=0",
         ".param corner_factor=1",
@@ -61,9 +70,11 @@ def main(argv=None):
     parser.add_argument("--temp", type=float)
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--passives", choices=sorted(PASSIVES),
+                        help="resistor and capacitor corner, by default the transistors'")
     parser.add_argument("-o", "--output", default="-")
     args = parser.parse_args(argv)
-    text = header(args.corner, args.temp, args.vdd, args.seed)
+    text = header(args.corner, args.temp, args.vdd, args.seed, passives=args.passives)
     if args.output == "-":
         sys.stdout.write(text)
     else:

@@ -75,10 +75,14 @@ near 5 MHz, and crossovers of 0.64 to 0.69 MHz over N = 16 to 32.
 
 ### 1.3 Figures
 
-Every figure in this datasheet is from the schematic, with junction areas and
-estimated wire loads, except the figures of section 14, which are from the
-loop model fitted to schematic block simulations. None is from an extracted
-layout.
+Every figure in this datasheet is from simulation, and each table names the
+run that made it. The blocks are simulated from their schematics with junction
+areas and estimated wire loads, except the ico, which the benches of
+signoff/calring.toml run as its extracted layout (section 7.5) from the CI
+run of commit 1ff9658 on. Tables from earlier runs are from the schematic ico
+(sections 5.4, 11.1 and 14.9, and the drift table of section 7.3). The
+figures of section 14 and the model rows of section 11 are from the loop
+model fitted to block simulations at the same corner.
 A combination is written as process, temperature and supply (for example ss,
 125 °C, 1.71 V).
 
@@ -91,12 +95,7 @@ its own folder with the bench copied as deck.spice and the header written by
 The oscillator figures come from
 `signoff sim signoff/calring.toml osc --corner tt|ss|ff`, which runs bias,
 ico, v2i_p and v2i_i at both temperature ends and both supply ends of the
-corner. The tables of sections 5.4 and 14.9 come from the fresh-clone CI
-run of commit ef1788e, those of section 11.1 from that of commit 317f6f9,
-and those of sections 7.3 and 11 from that of commit 259f5ee. Each later run
-repeated every figure of the earlier ones to the printed digits, except the
-oscillator figures, whose band-table windows changed in 259f5ee. Every run
-covered every bench of signoff/calring.toml at every corner.
+corner.
 
 ## 2 Bias (bias)
 
@@ -227,20 +226,22 @@ The sizes are listed below (W/L in um).
 |---|---|---|
 | Schmitt stack | P 1.0/0.15, N 0.5/0.15 | two in series on each side |
 | Schmitt feedback | 0.42/0.15 | 0.44 to 0.61 V of hysteresis |
-| Output inverters | N 0.42, 1.0, 2.0 with P twice N | 85 to 120 ps output edges into 30 fF |
+| Output inverters | N 0.42, 1.0, 2.0 with P twice N | 50 to 70 ps output edges into the detector and ref_clk |
 
 ### 3.3 Measured figures
 
-The buffer was driven from 50 ohm with 1 ns edges into 30 fF, and its
-thresholds were taken from a 100 ns ramp. These figures come from short decks
-(quick_ref.sh and hyst.sh) run outside the block testbenches. The decks are
-not in the repository, so the figures cannot be rerun with `make blocks`.
+The buffer figures are given below from benches/blocks/refbuf_tb.spice (`make
+blocks`, schematic). The pad is driven from 50 ohm with 1 ns edges through a
+2 nH bond wire into 1 pF, and the buffer drives the detector's ref input and
+20 fF for the logic's ref_clk. The thresholds are taken on a second buffer
+from a 100 ns ramp. Every one of the eight input edges gave exactly one
+output edge at each corner.
 
-| Combination | Threshold up (V) | Threshold down (V) | Delay rise, fall (ps) | Output rise (ps) | Power (uW) |
-|---|---:|---:|---|---:|---:|
-| tt, 27 °C, 1.8 V | 1.21 | 0.68 | 493, 485 | 101 | 5.5 |
-| ss, 125 °C, 1.71 V | 1.16 | 0.71 | 574, 533 | 119 | 4.8 |
-| ff, -40 °C, 1.89 V | 1.28 | 0.67 | 433, 452 | 85 | 6.4 |
+| Corner | Threshold up (V) | Threshold down (V) | Hysteresis (V) | Delay rise, fall (ps) | Output rise 20 to 80 % (ps) | Power (uW) |
+|---|---:|---:|---:|---|---:|---:|
+| tt, 27 °C, 1.8 V | 1.21 | 0.68 | 0.53 | 486, 479 | 58 | 5.1 |
+| ss, 125 °C, 1.71 V | 1.16 | 0.71 | 0.44 | 566, 526 | 69 | 4.5 |
+| ff, -40 °C, 1.89 V | 1.28 | 0.67 | 0.61 | 428, 448 | 49 | 6.0 |
 
 ## 4 Detector (pfd)
 
@@ -1278,6 +1279,51 @@ a 2 ns phase error it settled under 300 ps at 0.323 us, and its last ten
 errors, ten cycles past the settling edge, stayed within -296 ps at +12 ppm
 and 5.98 mW (1649 CPU s for 1.175 us).
 
+### 11.2 Crossings of the ranges
+
+Each block testbench, and the osc, pump and model benches with the extracted
+ico, was run once outside CI (`make crossings`, record doc/runs/crossings.txt,
+on the cells of commit 67d7d49) at four crossings of the specification's
+ranges: slow and cold (ss, -40 °C, 1.71 V), fast and hot at low supply (ff,
+125 °C, 1.71 V), and each sign-off corner with the kit's resistors and
+capacitors at the other corner (ss, 125 °C, 1.71 V with the low corner, and
+ff, -40 °C, 1.89 V with the high corner). The first two keep the passives of
+their transistor corner. The runs took 4.6 CPU hours.
+
+Every block testbench (bias, refbuf, divider, outbuf, pfd, pump, v2i and the
+ico's timer deck) ran to the end at all four with no FAIL line. The rows of
+the three benches are given in the following table. The model figures at ss
+with low passives are from a copy of the model bench whose ring sweep ends at
+the highest current (below).
+
+| Crossing | fmin (MHz) | fmax (MHz) | Overlap (%) | cal_misses | Static phase error (ps) | Spur (dBc) | Bandwidth (MHz) | Phase margin (°) | Lock time (us) | Jitter (ps) |
+|---|---:|---:|---:|---:|---:|---:|---|---:|---:|---:|
+| ss, -40 °C, 1.71 V | 95.0 | 1118 | 93.1 | 0 | 23.5 | -67.0 | 0.967 to 1.055 | 65.5 | 18.76 | 8.50 |
+| ff, 125 °C, 1.71 V | 156.7 | 1392 | 94.8 | 0 | 78.1 | -55.9 | 0.948 to 1.006 | 62.9 | 18.20 | 11.20 |
+| ss, 125 °C, 1.71 V, low passives | 246.1 | 1555 | 92.3 | 0 | 34.8 | -62.0 | 0.916 to 1.084 | 62.7 | 18.52 | 10.28 |
+| ff, -40 °C, 1.89 V, high passives | 47.9 | 1068 | 95.5 | 0 | 24.2 | -74.2 | 1.065 to 1.143 | 65.2 | 18.96 | 8.83 |
+
+Every row of section 11 that these benches give is met at all four. The
+passives crossings move ib_ico far outside its ±10 % target, to 28.1 uA
+(+44 %) at ss with low passives and 14.7 uA (-36 %) at ff with high passives,
+because the bias offsets Rr's process spread with the Vgs of a PMOS of the
+same corner (section 2). The ring's range absorbs it, and the search finds
+every N of 16 to 32 at both. Two figures differ from the sign-off corners:
+
+- At ss with low passives, code 63 reaches 1555 MHz, so N = 48 calibrates and
+  the osc bench's n48_refused reads 0. At ff with high passives it reads 1.
+- At ss with low passives, the model bench stops in its ring sweep, which runs
+  to 1.15 times the highest current of the DAC and both converters (3.8 mA).
+  There the ring runs at 1.93 GHz and clk swings only to 0.75 V. A copy of the
+  bench with the sweep ending at the highest current gave the figures in the
+  table (272 CPU s). The bench itself is unchanged, and the case stands in
+  signoff/pending (crossings).
+
+The pump testbench gives up to 190.5 ps of phase error for pump_i's net
+charge at its lowest code at ff with high passives (128.5 ps at ff, 125 °C,
+1.71 V), against up to 77 ps at the three sign-off corners (section 16). The pump bench's
+static phase error in the loop stays at 24.2 and 78.1 ps there.
+
 ## 12 Control logic (calring_ctrl)
 
 calring_ctrl holds the start-up sequencer, the band search and verify, the
@@ -1954,7 +2000,22 @@ of 2 ring cycles, vrefp = vrefi = 1.080 V, and vint limits of 0.06 and 1.73 V
 
 ## 15 Area
 
-The area waits for the layout of the ico, which is not drawn yet.
+The drawn ico and the placed and routed logic are the only parts with a
+layout. Their areas are listed in the following table, with the ico from
+its drawing (section 7.5, `make layout`) and the logic from the
+flow bench of the fresh-clone CI run of commit 2b0a554 (section 12.4).
+
+| Block | Outline (um) | Area (um2) |
+|---|---|---:|
+| ico (ring, DAC, gate-line filter, front ends) | 223.1 x 181.5 | 40,475 |
+| calring_ctrl, die at 40 % utilisation | 163.84 x 163.84 | 26,842 |
+| calring_ctrl, standard cells alone | | 12,622 |
+
+The other blocks are schematics and have no drawn area. Their MIM
+capacitors, read from the cells' netlists, take 25,471 um2 of plate: bias
+8,946, pump_i 10,001 (the integral capacitor alone 9,880), v2i_i 5,684 and
+pump_p 839. These plates sit on metal 3 and 4 and can cover the blocks'
+devices.
 
 ## 16 Open limits of the first cut
 
@@ -1965,17 +2026,15 @@ The following figures of the first cut are missed or marginal.
   of the ib_ico loop, and the device that carries it has not been found.
 - ib_ico spans -10.4 % to +9.4 % of 20 uA over the oscillator's twelve
   combinations, at the edge of its ±10 % target. The residual is mostly
-  process, carried in by the core's PTAT share.
+  process, carried in by the core's PTAT share. With the resistors at the
+  corner opposite to the transistors it moves by +44 % and -36 %
+  (section 11.2).
 - G_p (0.235 to 0.371 mS) and G_i (0.561 to 0.880 mS) miss their ±20 %
   windows by 2 to 6 points at the resistor corners. Both follow 1/Rdeg on
   purpose, because that is what holds R_P·G_p within ±3 %.
 - The DAC span I_c(63)/I_c(0) is 4.74 to 4.96, under the 5 to 7 aimed for and
   lowest at ff, 125 °C. It still meets the architecture's minimum of 4, and
   the 94 % band overlap shows the span is ample for the search.
-- The lowest fmax is 1222 MHz (ss, -40 °C, 1.71 V), so osc_fmax holds down to
-  an extraction factor of 0.66. An extracted ring runs at 0.45 to 0.8 of the
-  schematic, so the layout, which is not drawn, must keep the ring's wiring
-  short.
 - The highest top band is 1581 MHz (ff, -40 °C, 1.89 V), within 2 % of the
   1.6 GHz that the divider is sized for, so fmax margin cannot be raised by
   the DAC alone.
@@ -2002,10 +2061,8 @@ The following figures of the first cut are missed or marginal.
   of the threefold cut aimed for. With the DAC's gate-line filter the model
   bench gives 10.3 to 10.7 ps of jitter, within the 15 ps limit and the 12 ps
   stretch row, and v2i_i (6.0 ps) and the DAC (5.2 ps) are its largest shares.
-- The enable transient of the oscillator has not been repeated with the
-  present bias.
-- The refbuf figures and the pump and detector power come from short decks
-  that are not in the repository.
+- The pump and detector power come from a short deck that is not in the
+  repository.
 - An enable edge that arrives exactly at a rising clock edge can leave an
   outbuf latch metastable, and an N change during the divider's output pulse
   can give one output period of a mixed ratio. The divider state is lost when

@@ -840,3 +840,22 @@ Four settling cycles brought tt and ss, -40 °C to 0.17 and 0.13, but ss,
 transconductance there slows the kick's decay to about 5 cycles. Six
 settling cycles hold every one of the six conditions run under 0.2 band
 steps (calring_ctrl SETTLE_CYCLES, doc/design_review.rst section 9).
+
+## 23 Crossings of the ranges
+
+**ib_ico follows the resistor corner when the transistors do not.** With the
+kit's low resistor and capacitor corner at ss, 125 °C, 1.71 V, ib_ico read
+28.1 uA (+44 %), and with the high corner at ff, -40 °C, 1.89 V it read
+14.7 uA (-36 %), against the ±10 % aimed for. The bias offsets the process
+spread of Rr with the Vgs of a PMOS of the same corner, which holds only while
+both move together. The oscillator still covers 400 to 800 MHz at both (fmin
+246 and 48 MHz, fmax 1555 and 1068 MHz on the extracted ico) and every N of
+16 to 32 calibrates. It is not fixed. A reference current that does not rest
+on one resistor corner is needed.
+
+**The model bench stopped in its ring sweep at ss with low resistors.** The
+sweep runs to 1.15 times the highest current that the DAC and both converters
+can give, 3.8 mA there, where the ring runs at 1.93 GHz and clk swings only to
+0.75 V, so no steady ring is found. The DAC itself tops out at 1555 MHz. A
+copy of the bench with the sweep ending at the highest current met every model
+row there. The bench is unchanged, and the case is listed in signoff/pending.
