@@ -268,6 +268,14 @@ $(eval $(call ico_bench,step,$(ICO_STEP_RUNS),step,cells/ico.spice))
 $(eval $(call ico_bench,timer,$(ICO_TIMER_RUNS),timer,cells/ico.spice))
 $(eval $(call ico_bench,step-extracted,$(ICO_STEP_X_RUNS),step,$(ICO_EXTRACTED)))
 
+# First search window after enable and after loss of lock, on the drawn ico at
+# the conditions where the enable start-up and the code step were slowest
+ICO_FIRST_X_RUNS := ss_125_1.71 ss_-40_1.71 tt_27_1.8 ff_125_1.89
+
+.PHONY: ico-first-extracted
+
+$(eval $(call ico_bench,first-extracted,$(ICO_FIRST_X_RUNS),first,$(ICO_EXTRACTED)))
+
 # ------------------------------------------------------------------------------
 # Crossings of the ranges, outside CI
 # ------------------------------------------------------------------------------

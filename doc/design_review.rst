@@ -804,9 +804,18 @@ plan alone, by a reader who had no part in it, with the readings at 2, 3 and
      - `make ico-step-extracted` at ff, -40 °C, 1.89 V.
    * - S5
      - The first window after enable and the first window of a search started
-       from TRACK also carry the bias start-up and the return of vint to its
+       from LOCKED also carry the bias start-up and the return of vint to its
        preset, which the code-step bench does not hold.
-     - low
-     - None yet. The enable runs of DR35 and DR39 show the ring within 1 % by
-       1.06 µs, before the first divider restart at 1.36 µs.
-     - Not run on the extracted ico (signoff/pending, review-open).
+     - high
+     - None yet. pump_i's preset switch nearly stops conducting as vint
+       nears vrefi, and closing it puts C_I on vrefi, whose excursion
+       v2i_i's reference filter holds for tens of microseconds. The switch
+       must conduct at vrefi and the charge of C_I must be kept off vrefi
+       and the filter. More settling cycles alone would need over 270 at
+       ss, -40 °C.
+     - `make ico-first-extracted` (extracted ico): the first window after
+       enable read -2.89, -5.74 and -3.20 band steps at ss, 125 °C, 1.71 V,
+       ss, -40 °C, 1.71 V and tt (-0.17 at ff, 125 °C, 1.89 V), and the
+       first window after loss of lock from code 0 or 63 with vint at the
+       pump's compliance +2.04 to -7.07, against a quarter step
+       (signoff/pending, first-window).

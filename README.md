@@ -147,6 +147,7 @@ sweeps that CI leaves out.
 | `make blocks CORNER=ss` | Runs the block testbenches in benches/blocks at one corner |
 | `make ico-enable`, `make ico-step`, `make ico-timer` | Run the ico's enable, code-step and bypass-timer benches at their corners, temperatures and supplies |
 | `make ico-step-extracted` | Runs the code-step bench on the extracted ico at six conditions (35 to 45 minutes of one core each) |
+| `make ico-first-extracted` | Runs the first search window after enable and after loss of lock on the extracted ico at four conditions (59 to 62 minutes of one core each) |
 | `make crossings` | Runs every block testbench, and the osc, pump and model benches on the extracted ico, at the four crossings of the ranges (slow and cold, fast and hot at low supply, each corner with the other corner's passives) and writes doc/runs/crossings.txt (4.6 CPU hours, `make -j6 crossings`) |
 | `make flow` | Places and routes calring_ctrl with the stock OpenROAD flow on sky130hd and prints its violations, slacks and logic power (about 8 minutes on 2 cores) |
 
@@ -222,9 +223,12 @@ processes beside it.
 The block testbenches and the osc, pump and model benches were run at four
 crossings of the ranges (`make crossings`, datasheet section 11.2). Every row
 that they give is met there, but at ss with the low resistor corner the model
-bench stops in its ring sweep, which stands in signoff/pending. Spread-spectrum
-modulation is not built yet. The
-code-step bench on the extracted ico (`make ico-step-extracted`) read at most
-0.196 of a band step at six conditions once the sequencer waited six
-reference cycles before each window (datasheet section 12.2). Each open part
-stands in signoff/pending with its reason.
+bench stops in its ring sweep, which stands in signoff/pending. The code-step
+bench on the extracted ico (`make ico-step-extracted`) read at most 0.196 of
+a band step at six conditions once the sequencer waited six reference cycles
+before each window (datasheet section 12.2). The first search window after
+enable and after loss of lock (`make ico-first-extracted`) reads up to 7.7
+band steps off, because vint returns to its preset slowly through pump_i's
+preset switch. This is not fixed (doc/design_review.rst, S5).
+Spread-spectrum modulation is not built yet. Each open part stands in
+signoff/pending with its reason.

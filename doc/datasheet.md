@@ -1443,6 +1443,32 @@ bench's windows moved, before the change.
 | ff, 125 °C, 1.89 V | | 0.173 | 0.113 |
 | ff, -40 °C, 1.89 V | | 0.090 | 0.090 |
 
+The first window after enable and the first window after loss of lock also
+wait for vint to return to its preset. Enable opens the first window 33
+reference cycles after core_en at the earliest (two for the synchroniser, 25
+in BIAS and 6 in SEARCH), with int_preset high throughout. Loss of lock sets
+code 32 on the edge that leaves LOCKED, closes the preset half a cycle later
+and opens the window 6 cycles after the edge. The following table gives the
+error of that window in band steps against the settled band of code 32 on
+the extracted ico (`make ico-first-extracted`, benches/blocks/ico_first_tb.spice,
+cells of commit fe34859), with vint at the integral pump's compliance ends
+when lock is lost.
+
+| Condition | After enable | From code 0, vint high | From code 63, vint low |
+|---|---:|---:|---:|
+| tt, 27 °C, 1.80 V | -3.20 | +5.06 | -5.36 |
+| ss, -40 °C, 1.71 V | -5.74 | +7.72 | -7.07 |
+| ss, 125 °C, 1.71 V | -2.89 | +4.17 | -5.68 |
+| ff, 125 °C, 1.89 V | -0.17 | +2.04 | -2.07 |
+
+Every figure but the enable window at ff, 125 °C is over the quarter band
+step allowed, so the search can end several codes from the target. vint was
+still 142 to 240 mV below vrefi when the first window opened after enable at
+tt and ss. pump_i's preset switch nearly stops conducting as vint nears
+vrefi, and closing it puts C_I on vrefi, whose excursion v2i_i's reference
+filter holds for tens of microseconds (doc/design_review.rst, S5). This is
+not fixed and stands in signoff/pending (first-window).
+
 Window counts are summed from one reference cycle to the next and saturate at
 255. A window counter that wraps would read a long window at a slow reference
 as a small count, which reads as too slow and drives the search the wrong way.
@@ -1841,7 +1867,8 @@ total (doc/plots/phase_noise.png is drawn by the model bench).
 The model has no pump up/down mismatch, charge injection, C_I leakage or
 detector asymmetry, so it gives no static phase error. It has no noise in the
 time domain, no DAC settling after a code change, no bias start-up (the ring
-runs at its code as soon as core_en rises), no dependence of the DAC current
+runs at its code as soon as core_en rises), no return of vint to its preset
+through pump_i's switch (vint is set to the preset at once), no dependence of the DAC current
 on the ring's supply node, and no supply or temperature drift within a run.
 The converter tables are read at one ring-node voltage. The lock-window flop
 is reduced to its threshold, and a pulse that never ends leaves wide as it was.

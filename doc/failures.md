@@ -859,3 +859,24 @@ can give, 3.8 mA there, where the ring runs at 1.93 GHz and clk swings only to
 0.75 V, so no steady ring is found. The DAC itself tops out at 1555 MHz. A
 copy of the bench with the sweep ending at the highest current met every model
 row there. The bench is unchanged, and the case is listed in signoff/pending.
+
+## 24 First search window after enable and after loss of lock
+
+**The first window read several band steps off its band on the extracted
+ico.** The first search window after enable read -2.89 to -5.74 band steps at
+tt and ss, and the first window after loss of lock, with vint at the integral
+pump's compliance, up to +7.72 (`make ico-first-extracted`), against the
+quarter step allowed. vint had not returned to its preset. pump_i's preset
+switch (NMOS 1.0/0.5, PMOS 2.0/0.5 in a well on vdd) almost stops conducting
+as vint nears vrefi, and closing it puts C_I (20 pF) on vrefi (4 pF), whose
+excursion of 0.2 to 0.6 V v2i_i's reference filter then holds for tens of
+microseconds. In copies of the cells, a switch that conducts at vrefi (PMOS
+in a well on vref, as v2i_i's bypass) still left 3.3 band steps at ss,
+-40 °C, and the same switch with v2i_i's filter shorted left 0.01 to 0.03 at
+ss, 125 °C and 0.63 at ss, -40 °C. More settling cycles alone would need 25
+to over 270. It is not fixed. The preset switch must conduct at vrefi, and
+the charge of C_I must be kept off vrefi and v2i_i's reference filter.
+
+**ngspice read a loop variable with its suffix as one name.** `write
+out_$run.raw` inside `foreach run` wrote one file named out_, because ngspice
+reads `$run.raw` as one variable. `out_{$run}.raw` writes one file a run.
