@@ -232,3 +232,9 @@ band steps off, because vint returns to its preset slowly through pump_i's
 preset switch. This is not fixed (doc/design_review.rst, S5).
 Spread-spectrum modulation is not built yet. Each open part stands in
 signoff/pending with its reason.
+
+`signoff run --release` passed on both configurations on a fresh clone of
+commit fe34859 (doc/runs/release_check.txt), with every row and fault of
+signoff/calring.toml and signoff/ico.toml met. The items of signoff/pending
+are the project's own list, which no configuration names, so the release
+check does not see them, and they stay open.
