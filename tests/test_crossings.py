@@ -19,15 +19,18 @@ def run(build, name, log, text):
     (folder / log).write_text(text)
 
 
+def rows(text):
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("  ")}
+
+
 def test_both_runs_ok(tmp_path):
     run(tmp_path, "cross-pfd-ss_-40_1.71_high", "run.log", "reset_ps = 281\ncpu_s = 12.0\n")
     run(tmp_path, "cross-pfd-ff_125_1.71_low", "run.log", "reset_ps = 190\nwide = 1\ncpu_s = 9.5\n")
     text, status = crossings.record(tmp_path, CROSSINGS, ["pfd"])
     assert status == 0
-    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("  ")}
-    assert rows["state"] == ["ok", "ok"]
-    assert rows["reset_ps"] == ["281", "190"]
-    assert rows["wide"] == ["-", "1"]
+    assert rows(text)["state"] == ["ok", "ok"]
+    assert rows(text)["reset_ps"] == ["281", "190"]
+    assert rows(text)["wide"] == ["-", "1"]
 
 
 def test_failed_deck_and_missing_run(tmp_path):
@@ -35,8 +38,7 @@ def test_failed_deck_and_missing_run(tmp_path):
     text, status = crossings.record(tmp_path, CROSSINGS, ["pfd"])
     assert status == 1
     assert "ss_-40_1.71_high: FAIL: reset width" in text
-    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("  ")}
-    assert rows["state"] == ["failed", "missing"]
+    assert rows(text)["state"] == ["failed", "missing"]
 
 
 def test_fail_line_in_finished_run(tmp_path):
@@ -54,8 +56,7 @@ def test_failed_bench_left_in_its_temporary_folder(tmp_path):
     run(tmp_path, "cross-model-ff_125_1.71_low.tmp", "run.log", "jitter_ps = 11.0\n")
     text, status = crossings.record(tmp_path, CROSSINGS, ["model"])
     assert status == 1
-    rows = {line.split()[0]: line.split()[1:] for line in text.splitlines() if line.startswith("  ")}
-    assert rows["state"] == ["ok", "failed"]
+    assert rows(text)["state"] == ["ok", "failed"]
     assert "ff_125_1.71_low: last line: jitter_ps = 11.0" in text
 
 
@@ -88,7 +89,7 @@ def test_measure_lines_and_dotted_names(tmp_path):
         run(tmp_path, f"cross-pump-{crossing}", "run.log", text)
     record, status = crossings.record(tmp_path, CROSSINGS, ["pump"])
     assert status == 0
-    rows = {line.split()[0]: line.split()[1:] for line in record.splitlines() if line.startswith("  ")}
-    assert rows["p_quiet"] == ["-1.370842e-05"] * 2
-    assert rows["pump.i_phase_ps_worst"] == ["82.9994"] * 2
-    assert "Reference" not in rows
+    table = rows(record)
+    assert table["p_quiet"] == ["-1.370842e-05"] * 2
+    assert table["pump.i_phase_ps_worst"] == ["82.9994"] * 2
+    assert "Reference" not in table

@@ -41,7 +41,7 @@ capacitance-only extraction of the drawn ring and DAC, parallel units
 merged) with the other blocks from their schematics (junction areas and
 estimated wire loads). The model is fitted to those block simulations at the
 same corner. Every figure comes from the fresh-clone CI run of section 5
-(commit 2b0a554, `make test` with an empty HOME), and the oscillator figures
+(commit 292e00f, `make test` with an empty HOME), and the oscillator figures
 are the worst of the four temperature and supply ends of each corner.
 
 | Row | Limit | tt | ss | ff | Source | Status |
@@ -192,33 +192,34 @@ The repository is laid out as follows.
 ## 5 Status and CI time
 
 CI runs `.ci/run`, which installs what it needs and calls `make test`. Each
-bench prints its CPU time. The last fresh-clone `.ci/run` (commit 2b0a554, an
+bench prints its CPU time. The last fresh-clone `.ci/run` (commit 292e00f, an
 empty HOME and a copy of shared/ beside the clone, 8 cores, nothing else
 running) passed with SIGNOFF PASS for calring (28 of 28 rows, 3 of 3 faults)
-and SIGNOFF PASS for the drawn ico in 3069 s (51.2 minutes). The rows took
-2634 s and the faults 359 s. The drawn ico's configuration (DRC, LVS,
-extraction, ring_top_centre and its layout fault) reported 226 s over its checks.
+and SIGNOFF PASS for the drawn ico in 3421 s (57.0 minutes). The rows took
+2909 s and the faults 429 s. The drawn ico's configuration (DRC, LVS,
+extraction, ring_top_centre and its layout fault) reported 259 s over its
+checks. Every row's figure equals that of the run of commit 2b0a554.
 
 The following table gives the CPU time of the benches in that CI run.
 
 | Bench | Runs in CI | CPU a run | CPU in all |
 |---|---|---|---|
-| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 376 to 537 s | 87.8 min |
-| pump | 3 corners and 60 mismatch samples | 69 to 196 s | 109.3 min |
-| model | 3 | 346 to 405 s | 19.0 min |
-| lock (two-run substitute with the N step) | 3 | 1274 to 1690 s | 74.7 min |
-| logic | 1 | 598 s | 10.0 min |
-| drift (with the temperature hold) | 3 | 251 to 288 s | 13.6 min |
-| flow (2 threads) | 1 | 743 s | 12.4 min |
-| all benches of the rows | 86 | | 326.8 min |
+| osc | 12 (3 corners, 2 temperatures, 2 supplies) | 407 to 596 s | 101.5 min |
+| pump | 3 corners and 60 mismatch samples | 79 to 198 s | 116.4 min |
+| model | 3 | 380 to 419 s | 20.1 min |
+| lock (two-run substitute with the N step) | 3 | 1350 to 1870 s | 80.8 min |
+| logic | 1 | 629 s | 10.5 min |
+| drift (with the temperature hold) | 3 | 276 to 300 s | 14.6 min |
+| flow (2 threads) | 1 | 742 s | 12.4 min |
+| all benches of the rows | 86 | | 356.1 min |
 
 The run stays under the 60 minutes that CI may take but not near the 30
-minutes it aims at, and on 2 cores its 327 CPU minutes of benches would pass
+minutes it aims at, and on 2 cores its 356 CPU minutes of benches would pass
 CI's 120-minute limit. Three attempts at cutting the benches' CPU without
 moving a printed figure saved under 5 to 10 % each (doc/failures.md,
-sections 14, 17 and 19), so ci-time stays in signoff/pending. The previous
-run (commit 1ff9658) took 90.9 minutes with three to six more ngspice
-processes beside it.
+sections 14, 17 and 19), so ci-time stays in signoff/pending. The run of
+commit 2b0a554, with the same benches, took 51.2 minutes and 327 CPU minutes,
+so the machine ran about 9 % slower this time.
 
 The block testbenches and the osc, pump and model benches were run at four
 crossings of the ranges (`make crossings`, datasheet section 11.2). Every row
