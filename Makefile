@@ -320,6 +320,6 @@ $(eval $(call cross_bench,model,model,python3 benches/model.py))
 CROSS_RUNS := $(foreach run,$(CROSSINGS),$(foreach block,$(CROSS_DECKS) osc pump_bench model,build/cross-$(block)-$(run)/run.log))
 
 crossings: setup extract
-	$(MAKE) --no-print-directory -k $(CROSS_RUNS); status=$$?; \
+	status=0; $(MAKE) --no-print-directory -k $(CROSS_RUNS) || status=1; \
 	python3 benches/crossings.py $(CROSSINGS) --blocks $(CROSS_DECKS) osc pump_bench model \
 	    -o doc/runs/crossings.txt || status=1; exit $$status

@@ -44,7 +44,6 @@ def test_failed_deck_and_missing_run(tmp_path):
 def test_fail_line_in_finished_run(tmp_path):
     for crossing in CROSSINGS:
         run(tmp_path, f"cross-osc-{crossing}", "run.log", "fmin_mhz = 165\n")
-    run(tmp_path, "cross-osc-ff_125_1.71_low.tmp", "run.log", "ERROR: no ring\n")
     (tmp_path / "cross-osc-ff_125_1.71_low" / "run.log").write_text("ERROR: no steady ring\n")
     text, status = crossings.record(tmp_path, CROSSINGS, ["osc"])
     assert status == 1

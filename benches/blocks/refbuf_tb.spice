@@ -1,6 +1,6 @@
-Reference buffer bench: thresholds, delay, edges and power from a pad with ringing edges
+Reference buffer bench: thresholds, delay, edges and power from a bonded pad
 * ==============================================================================
-* refbuf_tb.spice          Reference buffer bench from a ringing pad
+* refbuf_tb.spice          Reference buffer bench from a bonded pad
 * ==============================================================================
 
 .include header.spice
