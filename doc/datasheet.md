@@ -231,7 +231,7 @@ The sizes are listed below (W/L in um).
 ### 3.3 Measured figures
 
 The buffer figures are given below from benches/blocks/refbuf_tb.spice (`make
-blocks`, schematic). The pad is driven from 50 ohm with 1 ns edges through a
+blocks` on the cells of commit fe34859, schematic). The pad is driven from 50 ohm with 1 ns edges through a
 2 nH bond wire into 1 pF, and the buffer drives the detector's ref input and
 20 fF for the logic's ref_clk. The thresholds are taken on a second buffer
 from a 100 ns ramp. Every one of the eight input edges gave exactly one
