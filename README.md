@@ -151,10 +151,11 @@ sweeps that CI leaves out.
 | `make crossings` | Runs every block testbench, and the osc, pump and model benches on the extracted ico, at the four crossings of the ranges (slow and cold, fast and hot at low supply, each corner with the other corner's passives) and writes doc/runs/crossings.txt (4.6 CPU hours, `make -j6 crossings`) |
 | `make flow` | Places and routes calring_ctrl with the stock OpenROAD flow on sky130hd and prints its violations, slacks and logic power (about 8 minutes on 2 cores) |
 
-`make` ran to the end on a fresh clone of commit d166a92 with an empty HOME
-in 1487 s (24.8 minutes, 8 cores, nothing else running), with the loop bench
-locked at tt on the extracted ico (step error 4.06 %, 5.98 mW). It drew doc/plots/tuning_curves.png
-and doc/plots/lock_settling.png from the extracted ico.
+`make` ran to the end on a fresh clone of commit 8371e8f with an empty HOME
+in 1243 s (20.7 minutes, 8 cores, nothing else running), with the loop bench
+locked at tt on the extracted ico (step error 4.06 %, 5.98 mW). It drew
+doc/plots/tuning_curves.png and doc/plots/lock_settling.png from the
+extracted ico.
 
 The project needs these tools on the path: ngspice, Icarus Verilog (iverilog,
 vvp), Yosys with read_slang, Magic, Netgen, KLayout, gcc, Python 3 with venv,
